@@ -3,7 +3,7 @@ PYTHON := python3
 VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 
-.PHONY: lock test setup tuning signoff startup clean
+.PHONY: lock test setup tuning signoff startup drift clean
 
 # Transistor loop at one corner and its lock transient plot
 lock: $(VENV)/ready
@@ -23,10 +23,19 @@ $(VENV)/ready: requirements.txt
 
 tuning: $(VENV)/ready
 	$(PYTHON) benches/tuning.py --corner $(CORNER)
-	$(VENV_PYTHON) scripts/plot_tuning.py build/tuning/$(CORNER) doc/plots/tuning_$(CORNER).png
+	$(VENV_PYTHON) scripts/plot_tuning.py --corner $(CORNER)
 
 signoff:
 	signoff run signoff/krivo.toml
 
 clean:
 	rm -rf build
+
+# Cold start of the oscillator from discharged nodes, 5.12 us at ss, against the secant-settled state
+startup:
+	$(PYTHON) benches/vco_startup.py --corner ss
+	$(PYTHON) benches/vco_startup.py --corner tt
+
+# Frequency drift at a fixed band over temperature and supply, every process corner
+drift:
+	$(PYTHON) benches/drift.py --jobs 2

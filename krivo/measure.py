@@ -35,6 +35,13 @@ def _edge_list(values, name):
     return values
 
 
+def _count(value, name, least=1):
+    value = float(value)
+    if not np.isfinite(value) or value != int(value) or value < least:
+        raise ValueError(f"{name} must be a whole number of at least {least}")
+    return int(value)
+
+
 def _band_table(bands, least):
     table = np.asarray(bands, dtype=float)
     if table.ndim != 2 or table.shape[1] != 2:
@@ -82,6 +89,149 @@ def frequency(t, v, level, t_start=None, t_stop=None):
     return (times.size - 1) / (times[-1] - times[0])
 
 
+def hysteresis_edges(t, v, low, high, rising=True):
+    """Times at which v passes the midpoint of low and high, once for each swing from below low to above high.
+
+    Each edge is the last midpoint crossing before v goes past high, so ringing between the two
+    levels adds no edge. A falling edge is a swing from above high to below low.
+    """
+    t, v = _trace(t, v)
+    low = _finite(low, "low")
+    high = _finite(high, "high")
+    if not low < high:
+        raise ValueError("low must be below high")
+    if not rising:
+        v, low, high = -v, -high, -low
+    middle = 0.5 * (low + high)
+
+    found = []
+    armed = v[0] < low
+    start = 0
+    for index in range(1, v.size):
+        if armed and v[index] > high:
+            for back in range(index, start, -1):
+                if v[back - 1] < middle <= v[back]:
+                    fraction = (middle - v[back - 1]) / (v[back] - v[back - 1])
+                    found.append(t[back - 1] + fraction * (t[back] - t[back - 1]))
+                    break
+            armed = False
+        elif not armed and v[index] < low:
+            armed = True
+            start = index
+    return np.array(found)
+
+
+def last_edge_before(times, moment):
+    """Last of the edge times that lies strictly before moment."""
+    times = _edge_list(times, "candidate")
+    moment = _finite(moment, "moment")
+    earlier = times[times < moment]
+    if earlier.size == 0:
+        raise ValueError(f"no edge before {moment:.4e} s")
+    return float(earlier[-1])
+
+
+def division_ratio(input_edges, output_edges):
+    """Mean count of input edges in each output period, over [first output edge, last output edge)."""
+    inputs = _edge_list(input_edges, "input")
+    outputs = _edge_list(output_edges, "output")
+    if outputs.size < 2:
+        raise ValueError("at least 2 output edges are needed")
+    count = np.count_nonzero((inputs >= outputs[0]) & (inputs < outputs[-1]))
+    return count / (outputs.size - 1)
+
+
+def divides(t, v, frequency, ratio, t_start, low, high):
+    """True when v, from t_start on, swings past low and high once every ratio cycles of the input.
+
+    Every rising edge must follow the one before it by ratio input periods within 0.1 of a period,
+    and the edges must number at least 4 and at least the output periods in the window less 1.5.
+    """
+    t, v = _trace(t, v)
+    frequency = _finite(frequency, "frequency")
+    ratio = _finite(ratio, "ratio")
+    t_start = _finite(t_start, "t_start")
+    if frequency <= 0 or ratio <= 0:
+        raise ValueError("frequency and ratio must be positive")
+    inside = t >= t_start
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"fewer than 10 samples after {t_start:.6e} s")
+
+    rising = hysteresis_edges(t[inside], v[inside], low, high)
+    expected = (t[-1] - t_start) * frequency / ratio
+    if rising.size < max(4, expected - 1.5):
+        return False
+    periods = np.diff(rising) * frequency
+    return bool(np.all(np.abs(periods - ratio) < 0.1))
+
+
+def fundamental(t, v, frequency, t_start, cycles):
+    """Complex amplitude of v at frequency over a whole number of cycles from t_start.
+
+    A cos(2 pi f t + phi) gives A exp(j phi), and a constant gives nothing.
+    """
+    t, v = _trace(t, v)
+    frequency = _finite(frequency, "frequency")
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    cycles = _count(cycles, "cycles")
+    t_start = _finite(t_start, "t_start")
+    t_stop = t_start + cycles / frequency
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} s is outside the record {t[0]:.6e} to {t[-1]:.6e} s")
+
+    grid = np.linspace(t_start, t_stop, cycles * 400, endpoint=False)
+    sampled = np.interp(grid, t, v)
+    return complex(2.0 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid)))
+
+
+# PULSES
+
+def pulse_width(t, v, level, t_start):
+    """Width of the first high pulse that begins after t_start, or 0 when v stays low after t_start.
+
+    A pulse that never ends is an error, and so is v high after t_start with no rising edge, since
+    a pulse that began before t_start would otherwise read as no pulse.
+    """
+    t, v = _trace(t, v)
+    t_start = _finite(t_start, "t_start")
+    if t_start >= t[-1]:
+        raise ValueError(f"t_start {t_start:.6e} s is past the record")
+
+    rises = edges(t, v, level, rising=True)
+    rises = rises[rises > t_start]
+    if rises.size == 0:
+        if np.any(v[t > t_start] >= level):
+            raise ValueError(f"high after {t_start:.6e} s with no rising edge")
+        return 0.0
+    falls = edges(t, v, level, rising=False)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise ValueError(f"the pulse that begins at {rises[0]:.6e} s does not end")
+    return float(falls[0] - rises[0])
+
+
+def complement_skew(t, true, complement, level, t_start):
+    """(rise, fall) skew of an output against its complement.
+
+    Each is the first edge of the true output after t_start minus the nearest opposite edge of the
+    complement, so a positive skew means the true output switches late.
+    """
+    t, true = _trace(t, true, "true")
+    t, complement = _trace(t, complement, "complement")
+    t_start = _finite(t_start, "t_start")
+
+    skews = []
+    for rising in (True, False):
+        own = edges(t, true, level, rising)
+        own = own[own > t_start]
+        others = edges(t, complement, level, not rising)
+        if own.size == 0 or others.size == 0:
+            raise ValueError(f"no {'rising' if rising else 'falling'} edge of the true output to compare")
+        skews.append(float(own[0] - others[np.argmin(np.abs(others - own[0]))]))
+    return tuple(skews)
+
+
 # LOOP
 
 def phase_errors(ref_edges, fb_edges, period):
@@ -114,6 +264,8 @@ def phase_errors(ref_edges, fb_edges, period):
     return errors
 
 
+# SETTLING
+
 def settling(errors, tolerance=25e-12, tail=1):
     """Cycle from which every error stays within tolerance of the mean of the last tail errors."""
     errors = np.asarray(errors, dtype=float)
@@ -133,7 +285,39 @@ def settling(errors, tolerance=25e-12, tail=1):
     return {"settle_cycles": settle, "hold_cycles": int(errors.size - settle), "final": final}
 
 
-# POWER
+def settle_time(t, v, target, band):
+    """Time of the first sample from which v stays within band of target, or None when it ends outside."""
+    t, v = _trace(t, v)
+    target = _finite(target, "target")
+    band = _finite(band, "band")
+    if band < 0:
+        raise ValueError("band is negative")
+
+    outside = np.abs(v - target) > band
+    if outside[-1]:
+        return None
+    index = np.flatnonzero(outside)
+    return float(t[index[-1] + 1]) if index.size else float(t[0])
+
+
+# AVERAGES AND POWER
+
+def average(t, v, t_start, t_stop):
+    """Time average of v over [t_start, t_stop], with v interpolated at both ends of the window."""
+    t, v = _trace(t, v)
+    t_start = _finite(t_start, "t_start")
+    t_stop = _finite(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise ValueError("the window is empty")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} s is outside the record {t[0]:.6e} to {t[-1]:.6e} s")
+
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.interp(times, t, v)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (t_stop - t_start))
+
 
 def power(t, current, voltage, t_start, t_stop):
     """Average power in W that a supply delivers over [t_start, t_stop].
@@ -146,18 +330,43 @@ def power(t, current, voltage, t_start, t_stop):
         voltage = np.full_like(t, _finite(voltage, "voltage"))
     else:
         t, voltage = _trace(t, voltage, "voltage")
-    t_start = _finite(t_start, "t_start")
-    t_stop = _finite(t_stop, "t_stop")
-    if t_stop <= t_start:
-        raise ValueError("the window is empty")
-    if t_start < t[0] or t_stop > t[-1]:
-        raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} s is outside the record {t[0]:.6e} to {t[-1]:.6e} s")
+    return average(t, -voltage * current, t_start, t_stop)
 
-    inside = (t > t_start) & (t < t_stop)
-    times = np.concatenate(([t_start], t[inside], [t_stop]))
-    delivered = np.interp(times, t, -voltage * current)
-    energy = np.sum(0.5 * (delivered[1:] + delivered[:-1]) * np.diff(times))
-    return float(energy / (t_stop - t_start))
+
+# MATCHING AND SWEEPS
+
+def mismatch(first, second):
+    """Difference of two current magnitudes in % of their mean, positive when first is larger."""
+    first = _finite(first, "first")
+    second = _finite(second, "second")
+    if first < 0 or second < 0 or first + second == 0:
+        raise ValueError("mismatch needs two magnitudes, not both zero")
+    return 200 * (first - second) / (first + second)
+
+
+def passing_range(passed, centre):
+    """(lowest, highest) point of the unbroken run of passing points that contains centre.
+
+    passed maps each sweep point (a frequency, for example) to whether it passed.
+    """
+    if len(passed) == 0:
+        raise ValueError("no sweep points")
+    points = sorted(passed)
+    if not np.all(np.isfinite(np.asarray(points, dtype=float))):
+        raise ValueError("a sweep point is not finite")
+    if centre not in passed:
+        raise ValueError(f"{centre:g} is not a sweep point")
+    if not passed[centre]:
+        raise ValueError(f"the sweep fails at its centre point {centre:g}")
+
+    middle = points.index(centre)
+    high = middle
+    while high + 1 < len(points) and passed[points[high + 1]]:
+        high += 1
+    low = middle
+    while low > 0 and passed[points[low - 1]]:
+        low -= 1
+    return points[low], points[high]
 
 
 # TUNING
@@ -185,3 +394,43 @@ def step_max(centres):
     if not np.all(np.isfinite(centres)):
         raise ValueError("a frequency is not finite")
     return float(np.max(np.abs(np.diff(centres))))
+
+
+# OSCILLATOR SHAPE
+
+def local_slope(points, at, nearest=5):
+    """Slope at `at` of a quadratic through the `nearest` (x, y) points closest to it."""
+    table = np.asarray(points, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise ValueError("points must be (x, y) pairs")
+    if len(table) < 3:
+        raise ValueError(f"{len(table)} points, a quadratic needs at least 3")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("a point is not finite")
+    at = _finite(at, "at")
+    closest = table[np.argsort(np.abs(table[:, 0] - at), kind="stable")[:nearest]]
+    if len(np.unique(closest[:, 0])) < 3:
+        raise ValueError("fewer than 3 distinct x values near the point")
+    _, slope, _ = np.polyfit(closest[:, 0] - at, closest[:, 1], 2)
+    return float(slope)
+
+
+def envelope(t, plus, minus, width):
+    """Single-ended amplitude (a quarter of the differential peak to peak) in windows of `width`.
+
+    Returns rows of (window centre, amplitude) for every whole window in the record.
+    """
+    t, plus = _trace(t, plus, "plus")
+    _, minus = _trace(t, minus, "minus")
+    width = _finite(width, "width")
+    if width <= 0 or width > t[-1] - t[0]:
+        raise ValueError("the window is not inside the record")
+    swing = plus - minus
+    rows = []
+    count = int(np.floor((t[-1] - t[0]) / width * (1 + 1e-9)))
+    for start in t[0] + width * np.arange(count):
+        window = (t >= start) & (t < start + width)
+        if np.count_nonzero(window) < 2:
+            raise ValueError(f"fewer than 2 samples in the window at {start:.4g} s")
+        rows.append((start + width / 2, 0.25 * np.ptp(swing[window])))
+    return np.array(rows)

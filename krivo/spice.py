@@ -53,11 +53,16 @@ def corner_values(corner):
     return values
 
 
-def header(corner):
-    """Model cards, temperature and vdd: signoff's header when it runs the bench, else our own copy."""
-    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner:
+def header(corner, vdd=None, temp=None):
+    """Model cards, temperature and vdd: signoff's header when it runs the bench, else our own copy.
+
+    vdd and temp move a corner's supply and temperature away from its own, for drift runs.
+    """
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner and vdd is temp is None:
         return Path(os.environ["SIGNOFF_HEADER"]).read_text()
     values = corner_values(corner)
+    values["vdd"] = values["vdd"] if vdd is None else vdd
+    values["temp"] = values["temp"] if temp is None else temp
     models = pdk_models()
     lines = [f"* {corner}"]
     for library, key in [("cornerMOSlv", "mos"), ("cornerMOShv", "mos"), ("cornerRES", "res"),
@@ -99,9 +104,11 @@ def spiceinit(folder):
     return env
 
 
+# Singular-matrix and failed gmin-stepping warnings are left out: ngspice goes on to source stepping,
+# and when that fails too the run ends with one of these lines.
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"unable to open|undefined parameter|too (few|many) parameters|no such command|"
-                    r"could not find a valid modelname|singular matrix", re.I | re.M)
+                    r"could not find a valid modelname", re.I | re.M)
 
 
 def run(deck, folder, name="run", timeout=None):

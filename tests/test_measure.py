@@ -28,6 +28,28 @@ def square(period, duty, count, edge=40e-12, delay=0.1e-9, step=1e-12):
     return t, np.interp(t, corners_t, corners_v)
 
 
+def pulses(spans, stop=4e-9, edge=20e-12, step=1e-12):
+    """0 to 1.2 V pulses whose edges cross 0.6 V at the given (rise, fall) times."""
+    corners_t, corners_v = [0.0], [0.0]
+    for rise, fall in spans:
+        corners_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        corners_v += [0.0, 1.2, 1.2, 0.0]
+    t = np.arange(0.3e-12, stop, step)
+    return t, np.interp(t, corners_t + [stop], corners_v + [corners_v[-1]])
+
+
+BAD_TRACES = [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0], [0.0]),
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, NAN, 1.0]),
+    ([0.0, math.inf, 2.0], [0.0, 1.0, 0.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([[0.0, 1.0], [2.0, 3.0]], [[0.0, 1.0], [0.0, 1.0]]),
+]
+
+
 # EDGES
 
 def test_edges_of_sine_at_known_phase():
@@ -96,6 +118,240 @@ def test_edges_reject_bad_level():
         measure.edges([0.0, 1.0], [0.0, 1.0], NAN)
 
 
+# EDGES WITH HYSTERESIS
+
+def test_hysteresis_edges_of_sine_at_known_phase():
+    frequency, phase = 6e9, 0.3
+    t, v = sine(frequency, 40, phase)
+    offset = phase / (2 * np.pi)
+
+    rising = measure.hysteresis_edges(t, v, 1.1, 1.3)
+    falling = measure.hysteresis_edges(t, v, 1.1, 1.3, rising=False)
+
+    # The first falling edge counts since the trace starts above 1.3 V.
+    assert rising == pytest.approx((np.arange(1, 40) - offset) / frequency, abs=0.5e-12)
+    assert falling == pytest.approx((np.arange(40) + 0.5 - offset) / frequency, abs=0.5e-12)
+
+
+def test_hysteresis_edges_ignore_ringing_between_the_levels():
+    t = np.arange(9.0)
+    v = [-0.5, 0.05, -0.05, 0.5, 0.5, -0.5, 0.5, -0.05, 0.5]
+
+    # The rise takes the last midpoint crossing before 0.1; the dip to -0.05 does not rearm.
+    assert measure.hysteresis_edges(t, v, -0.1, 0.1) == pytest.approx([2 + 0.05 / 0.55, 5.5])
+    assert measure.hysteresis_edges(t, v, -0.1, 0.1, rising=False) == pytest.approx([4.5])
+
+
+def test_hysteresis_edges_take_the_midpoint_not_the_upper_level():
+    t = np.arange(5.0)
+    v = [-0.5, -0.2, 0.02, 0.08, 0.5]
+    assert measure.hysteresis_edges(t, v, -0.1, 0.1) == pytest.approx([1 + 0.2 / 0.22])
+
+
+def test_hysteresis_edges_skip_a_first_swing_that_starts_between_the_levels():
+    t = np.arange(5.0)
+    v = [-0.05, 0.5, -0.5, 0.5, 0.5]
+    assert measure.hysteresis_edges(t, v, -0.1, 0.1) == pytest.approx([2.5])
+    assert measure.hysteresis_edges(t, -np.array(v), -0.1, 0.1, rising=False) == pytest.approx([2.5])
+
+
+def test_hysteresis_edges_need_a_swing_past_both_levels():
+    t = np.linspace(0, 1e-9, 11)
+    v = 0.6 + 0.05 * (-1.0) ** np.arange(11)
+
+    assert measure.edges(t, v, 0.6).size == 5
+    assert measure.hysteresis_edges(t, v, 0.5, 0.7).size == 0
+
+
+@pytest.mark.parametrize("t, v", BAD_TRACES)
+def test_hysteresis_edges_reject_bad_traces(t, v):
+    with pytest.raises(ValueError):
+        measure.hysteresis_edges(t, v, -0.1, 0.1)
+
+
+@pytest.mark.parametrize("low, high", [(0.1, -0.1), (0.1, 0.1), (NAN, 0.1), (-0.1, math.inf)])
+def test_hysteresis_edges_reject_bad_levels(low, high):
+    with pytest.raises(ValueError):
+        measure.hysteresis_edges([0.0, 1.0, 2.0], [-1.0, 1.0, -1.0], low, high)
+
+
+# LAST EDGE
+
+@pytest.mark.parametrize("moment, expected", [(2.5, 2.0), (2.0, 1.0), (10.0, 3.0), (1.0001, 1.0)])
+def test_last_edge_before(moment, expected):
+    assert measure.last_edge_before([1.0, 2.0, 3.0], moment) == expected
+
+
+@pytest.mark.parametrize("times, moment", [
+    ([1.0, 2.0, 3.0], 1.0),
+    ([1.0, 2.0, 3.0], 0.5),
+    ([], 2.0),
+    ([1.0, NAN, 3.0], 2.0),
+    ([1.0, 3.0, 2.0], 2.5),
+    ([1.0, 2.0, 3.0], NAN),
+])
+def test_last_edge_before_rejects_missing_edge(times, moment):
+    with pytest.raises(ValueError):
+        measure.last_edge_before(times, moment)
+
+
+# DIVISION RATIO
+
+def test_division_ratio_of_divide_by_30():
+    inputs = np.arange(100) * 1e-9
+    assert measure.division_ratio(inputs, [0.5e-9, 30.5e-9, 60.5e-9, 90.5e-9]) == 30
+    assert measure.division_ratio(inputs, [0.5e-9, 15.5e-9, 30.5e-9]) == 15
+
+
+def test_division_ratio_window_takes_first_output_edge_not_last():
+    # An input edge on each output edge: 60 in [0, 60 ns), not 61
+    inputs = np.arange(100) * 1e-9
+    assert measure.division_ratio(inputs, inputs[[0, 30, 60]]) == 30
+
+
+def test_division_ratio_counts_a_missed_input_edge():
+    inputs = np.delete(np.arange(100) * 1e-9, 40)
+    assert measure.division_ratio(inputs, [0.5e-9, 30.5e-9, 60.5e-9]) == 29.5
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    (np.arange(100) * 1e-9, [0.5e-9]),
+    (np.arange(100) * 1e-9, []),
+    ([], [0.5e-9, 30.5e-9]),
+    (np.arange(100) * 1e-9, [30.5e-9, 0.5e-9]),
+    (np.arange(100) * 1e-9, [0.5e-9, NAN]),
+    (np.where(np.arange(100) == 7, NAN, np.arange(100) * 1e-9), [0.5e-9, 30.5e-9]),
+])
+def test_division_ratio_rejects_bad_edges(inputs, outputs):
+    with pytest.raises(ValueError):
+        measure.division_ratio(inputs, outputs)
+
+
+# DIVISION CHECK
+
+F_IN = 6e9
+SETTLE = 3e-9
+
+
+def divided(ratio, stop_at=None, cycles=24):
+    """Differential output of a divider clocked at F_IN, 50 samples an input cycle after SETTLE."""
+    t = np.arange(int((SETTLE * F_IN + cycles) * 50)) / (F_IN * 50)
+    v = 0.3 * np.sin(2 * np.pi * F_IN / ratio * t)
+    if stop_at is not None:
+        v[t > stop_at] = 0.3
+    return t, v
+
+
+def test_divides_by_two():
+    t, v = divided(2)
+    assert measure.divides(t, v, F_IN, 2, SETTLE, -0.1, 0.1)
+
+
+@pytest.mark.parametrize("ratio", [1, 4])
+def test_divides_rejects_another_ratio(ratio):
+    t, v = divided(ratio)
+    assert not measure.divides(t, v, F_IN, 2, SETTLE, -0.1, 0.1)
+
+
+def test_divides_checks_the_given_ratio():
+    t, v = divided(4)
+    assert measure.divides(t, v, F_IN, 4, SETTLE, -0.1, 0.1)
+    assert not measure.divides(t, v, F_IN, 8, SETTLE, -0.1, 0.1)
+
+
+def test_divides_fails_when_the_output_stops():
+    t, v = divided(2, stop_at=SETTLE + 12 / F_IN)
+    assert not measure.divides(t, v, F_IN, 2, SETTLE, -0.1, 0.1)
+
+
+def test_divides_fails_on_a_small_swing():
+    t, v = divided(2)
+    assert not measure.divides(t, v / 4, F_IN, 2, SETTLE, -0.1, 0.1)
+
+
+def test_divides_fails_on_a_slow_divider():
+    t = np.arange(int((SETTLE * F_IN + 24) * 50)) / (F_IN * 50)
+    assert not measure.divides(t, 0.3 * np.sin(2 * np.pi * F_IN / 2.2 * t), F_IN, 2, SETTLE, -0.1, 0.1)
+
+
+@pytest.mark.parametrize("change", [
+    {"v": lambda t, v: v[:-1]},
+    {"v": lambda t, v: np.where(np.arange(v.size) == 500, NAN, v)},
+    {"t": lambda t, v: t[::-1]},
+    {"frequency": 0.0},
+    {"frequency": -F_IN},
+    {"ratio": 0.0},
+    {"t_start": NAN},
+    {"t_start": 1e-6},
+    {"low": 0.1, "high": -0.1},
+])
+def test_divides_rejects_bad_input(change):
+    t, v = divided(2)
+    arguments = {"frequency": F_IN, "ratio": 2, "t_start": SETTLE, "low": -0.1, "high": 0.1}
+    arguments.update({key: value for key, value in change.items() if key not in ("t", "v")})
+    if "v" in change:
+        v = change["v"](t, v)
+    if "t" in change:
+        t = change["t"](t, v)
+    with pytest.raises(ValueError):
+        measure.divides(t, v, **arguments)
+
+
+# FUNDAMENTAL
+
+def cosine(amplitude, phase, frequency=6e9, cycles=40, points=200):
+    t = np.arange(cycles * points + 1) / (frequency * points)
+    w = 2 * np.pi * frequency
+    v = 1.2 + amplitude * np.cos(w * t + phase) + 0.1 * np.cos(2 * w * t)
+    return t, v
+
+
+@pytest.mark.parametrize("phase", [0.3, -0.3, 2.5])
+def test_fundamental_amplitude_and_phase(phase):
+    t, v = cosine(0.4, phase)
+    value = measure.fundamental(t, v, 6e9, 1e-9, 20)
+
+    assert abs(value) == pytest.approx(0.4, rel=1e-3)
+    assert np.angle(value) == pytest.approx(phase, abs=1e-3)
+
+
+def test_fundamental_of_capacitor_current():
+    # i = C dv/dt with C = 14 fF gives Y = j w C
+    frequency, capacitance = 6e9, 14e-15
+    t, v = cosine(0.4, 0.3)
+    w = 2 * np.pi * frequency
+    current = -capacitance * w * (0.4 * np.sin(w * t + 0.3) + 0.2 * np.sin(2 * w * t))
+
+    voltage = measure.fundamental(t, v, frequency, 0.5e-9, 30)
+    admittance = measure.fundamental(t, current, frequency, 0.5e-9, 30) / voltage
+    assert admittance.imag / w == pytest.approx(capacitance, rel=1e-3)
+    assert abs(admittance.real) < 1e-3 * abs(admittance.imag)
+
+
+@pytest.mark.parametrize("frequency, t_start, cycles", [
+    (6e9, -1e-9, 10),
+    (6e9, 6e-9, 10),
+    (6e9, 1e-9, 0),
+    (6e9, 1e-9, 2.5),
+    (6e9, 1e-9, NAN),
+    (6e9, 1e-9, math.inf),
+    (0.0, 1e-9, 10),
+    (-6e9, 1e-9, 10),
+    (NAN, 1e-9, 10),
+    (6e9, NAN, 10),
+])
+def test_fundamental_rejects_bad_window(frequency, t_start, cycles):
+    t, v = cosine(0.4, 0.3)
+    with pytest.raises(ValueError):
+        measure.fundamental(t, v, frequency, t_start, cycles)
+
+
+@pytest.mark.parametrize("t, v", BAD_TRACES)
+def test_fundamental_rejects_bad_traces(t, v):
+    with pytest.raises(ValueError):
+        measure.fundamental(t, v, 1.0, 0.0, 1)
+
+
 # FREQUENCY
 
 def test_frequency_of_6_ghz_sine():
@@ -139,6 +395,111 @@ def test_frequency_rejects_bad_trace():
         measure.frequency(t, v, 1.2)
     with pytest.raises(ValueError):
         measure.frequency(t[::-1], v, 1.2)
+
+
+# PULSES
+
+@pytest.mark.parametrize("spans, t_start, expected", [
+    ([(1e-9, 1.2e-9), (2e-9, 2.5e-9)], 0.5e-9, 0.2e-9),
+    ([(1e-9, 1.2e-9), (2e-9, 2.5e-9)], 1.5e-9, 0.5e-9),
+    ([(1e-9, 1.5e-9), (2e-9, 2.2e-9)], 0.5e-9, 0.5e-9),
+    ([(1e-9, 1.5e-9), (2e-9, 2.2e-9)], 1.5e-9, 0.2e-9),
+])
+def test_pulse_width_of_first_pulse_after_start(spans, t_start, expected):
+    t, v = pulses(spans)
+    assert measure.pulse_width(t, v, 0.6, t_start) == pytest.approx(expected, abs=1e-15)
+
+
+def test_pulse_width_of_low_pulses_measures_the_high_time():
+    t, v = pulses([(1e-9, 1.2e-9), (2e-9, 2.5e-9)])
+    assert measure.pulse_width(t, 1.2 - v, 0.6, 0.5e-9) == pytest.approx(0.8e-9, abs=1e-15)
+
+
+def test_pulse_width_is_zero_without_a_pulse():
+    t, v = pulses([(1e-9, 1.2e-9)])
+    assert measure.pulse_width(t, v, 0.6, 1.5e-9) == 0.0
+    assert measure.pulse_width(t, np.zeros(t.size), 0.6, 1.5e-9) == 0.0
+
+
+def test_pulse_width_of_pulse_that_never_ends():
+    t, v = pulses([(1e-9, 1.2e-9), (2e-9, 5e-9)])
+    with pytest.raises(ValueError):
+        measure.pulse_width(t, v, 0.6, 1.5e-9)
+
+
+def test_pulse_width_of_pulse_under_way_at_start():
+    t, v = pulses([(1e-9, 1.5e-9)])
+    with pytest.raises(ValueError):
+        measure.pulse_width(t, v, 0.6, 1.2e-9)
+
+
+@pytest.mark.parametrize("t, v", BAD_TRACES)
+def test_pulse_width_rejects_bad_traces(t, v):
+    with pytest.raises(ValueError):
+        measure.pulse_width(t, v, 0.5, 0.0)
+
+
+@pytest.mark.parametrize("level, t_start", [(NAN, 0.5e-9), (0.6, NAN), (0.6, 5e-9)])
+def test_pulse_width_rejects_bad_level_or_start(level, t_start):
+    t, v = pulses([(1e-9, 1.2e-9)])
+    with pytest.raises(ValueError):
+        measure.pulse_width(t, v, level, t_start)
+
+
+# COMPLEMENT SKEW
+
+def test_complement_skew_signs():
+    t, true = pulses([(1.0e-9, 1.5e-9)])
+    _, complement = pulses([(0.2e-9, 1.02e-9), (1.47e-9, 3e-9)])
+
+    # Rise 20 ps early against the complement's fall, fall 30 ps late against its rise
+    rise, fall = measure.complement_skew(t, true, complement, 0.6, 0.5e-9)
+    assert rise == pytest.approx(-20e-12, abs=1e-15)
+    assert fall == pytest.approx(30e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("spans, expected", [
+    ([(0.2e-9, 0.9e-9), (0.95e-9, 1.05e-9), (1.5e-9, 3e-9)], -50e-12),
+    ([(0.2e-9, 0.95e-9), (1.0e-9, 1.1e-9), (1.5e-9, 3e-9)], 50e-12),
+])
+def test_complement_skew_takes_nearest_opposite_edge(spans, expected):
+    t, true = pulses([(1.0e-9, 1.5e-9)])
+    _, complement = pulses(spans)
+    assert measure.complement_skew(t, true, complement, 0.6, 0.5e-9)[0] == pytest.approx(expected, abs=1e-15)
+
+
+def test_complement_skew_takes_first_edge_after_start():
+    t, true = pulses([(1.0e-9, 1.5e-9), (2.5e-9, 3.0e-9)])
+    _, complement = pulses([(0.2e-9, 1.01e-9), (1.49e-9, 2.54e-9), (2.98e-9, 3.9e-9)])
+
+    assert measure.complement_skew(t, true, complement, 0.6, 0.5e-9) == pytest.approx((-10e-12, 10e-12), abs=1e-15)
+    assert measure.complement_skew(t, true, complement, 0.6, 2e-9) == pytest.approx((-40e-12, 20e-12), abs=1e-15)
+
+
+def test_complement_skew_without_edges():
+    t, true = pulses([(1.0e-9, 1.5e-9)])
+    _, complement = pulses([(0.2e-9, 1.02e-9), (1.47e-9, 3e-9)])
+    with pytest.raises(ValueError):
+        measure.complement_skew(t, true, complement, 0.6, 2e-9)
+    with pytest.raises(ValueError):
+        measure.complement_skew(t, true, np.full(t.size, 1.2), 0.6, 0.5e-9)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "reversed", "level"])
+def test_complement_skew_rejects_bad_input(change):
+    t, true = pulses([(1.0e-9, 1.5e-9)])
+    _, complement = pulses([(0.2e-9, 1.02e-9), (1.47e-9, 3e-9)])
+    level = 0.6
+    if change == "short":
+        complement = complement[:-1]
+    elif change == "nan":
+        true[100] = NAN
+    elif change == "reversed":
+        t = t[::-1]
+    else:
+        level = NAN
+    with pytest.raises(ValueError):
+        measure.complement_skew(t, true, complement, level, 0.5e-9)
 
 
 # PHASE ERRORS
@@ -268,9 +629,86 @@ def test_settling_rejects_bad_input(errors, tail, tolerance):
         measure.settling(errors, tolerance=tolerance, tail=tail)
 
 
-# POWER
-
 TIME = np.linspace(0, 100e-9, 101)
+
+
+# SETTLE TIME
+
+def test_settle_time_of_exponential():
+    # Within 1 % of 1 V from tau ln 100
+    t = np.linspace(0, 1e-6, 100001)
+    v = 1.0 - np.exp(-t / 100e-9)
+
+    assert measure.settle_time(t, v, 1.0, 0.01) == pytest.approx(100e-9 * np.log(100), abs=10e-12)
+    assert measure.settle_time(t, v, 1.0, 0.02) == pytest.approx(100e-9 * np.log(50), abs=10e-12)
+    assert measure.settle_time(t, 2.0 - v, 1.0, 0.01) == pytest.approx(100e-9 * np.log(100), abs=10e-12)
+
+
+@pytest.mark.parametrize("v", [
+    [0.0, 0.0, 1.5, 1.0, 1.0, 1.03, 1.0, 1.0, 1.0, 1.0],
+    [0.0, 0.0, 1.03, 1.0, 1.0, 1.5, 1.0, 1.0, 1.0, 1.0],
+    [0.0, 0.0, 1.5, 1.0, 1.0, 0.97, 1.0, 1.0, 1.0, 1.0],
+])
+def test_settle_time_after_the_last_excursion(v):
+    assert measure.settle_time(np.arange(10.0), v, 1.0, 0.01) == 6.0
+
+
+def test_settle_time_within_band_from_the_start():
+    assert measure.settle_time([2.0, 3.0, 4.0], [1.005, 0.995, 1.0], 1.0, 0.01) == 2.0
+
+
+def test_settle_time_never_settled():
+    assert measure.settle_time(np.arange(5.0), [0.0, 1.0, 1.0, 1.0, 0.5], 1.0, 0.01) is None
+
+
+def test_settle_time_of_negative_target():
+    assert measure.settle_time(np.arange(5.0), [0.0, -0.5, -1.1, -1.0, -1.0], -1.0, 0.05) == 3.0
+
+
+@pytest.mark.parametrize("t, v", BAD_TRACES)
+def test_settle_time_rejects_bad_traces(t, v):
+    with pytest.raises(ValueError):
+        measure.settle_time(t, v, 1.0, 0.01)
+
+
+@pytest.mark.parametrize("target, band", [(NAN, 0.01), (1.0, NAN), (1.0, -0.01), (math.inf, 0.01)])
+def test_settle_time_rejects_bad_target(target, band):
+    with pytest.raises(ValueError):
+        measure.settle_time([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], target, band)
+
+
+# AVERAGE
+
+def test_average_of_ramp_between_samples():
+    t = np.linspace(0, 100e-9, 11)
+    assert measure.average(t, 2.0 * t / 100e-9, 15e-9, 38e-9) == pytest.approx(0.53, rel=1e-12)
+
+
+def test_average_is_weighted_by_time():
+    t = [0.0, 1.0, 1.001, 4.0]
+    v = [1.0, 1.0, 3.0, 3.0]
+    expected = (1.0 + 0.001 * 2.0 + 2.999 * 3.0) / 4.0
+    assert measure.average(t, v, 0.0, 4.0) == pytest.approx(expected, rel=1e-12)
+
+
+def test_average_keeps_the_sign():
+    assert measure.average(TIME, np.full(101, -3e-6), 10e-9, 20e-9) == pytest.approx(-3e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("t_start, t_stop", [(-1e-9, 50e-9), (50e-9, 101e-9), (50e-9, 50e-9), (60e-9, 50e-9),
+                                             (NAN, 50e-9), (0.0, NAN)])
+def test_average_rejects_bad_window(t_start, t_stop):
+    with pytest.raises(ValueError):
+        measure.average(TIME, np.ones(101), t_start, t_stop)
+
+
+@pytest.mark.parametrize("t, v", BAD_TRACES)
+def test_average_rejects_bad_traces(t, v):
+    with pytest.raises(ValueError):
+        measure.average(t, v, 0.0, 0.5)
+
+
+# POWER
 
 
 def test_power_of_supply_delivering_current():
@@ -322,6 +760,60 @@ def test_power_with_voltage_trace():
 def test_power_rejects_bad_input(t, current, voltage, t_start, t_stop):
     with pytest.raises(ValueError):
         measure.power(t, current, voltage, t_start, t_stop)
+
+
+# MISMATCH
+
+@pytest.mark.parametrize("first, second, expected", [
+    (190e-6, 180e-6, 200 * 10 / 370),
+    (180e-6, 190e-6, -200 * 10 / 370),
+    (100e-6, 0.0, 200.0),
+    (185e-6, 185e-6, 0.0),
+])
+def test_mismatch(first, second, expected):
+    assert measure.mismatch(first, second) == pytest.approx(expected, rel=1e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 0.0), (-185e-6, 185e-6), (185e-6, -1e-6), (NAN, 185e-6),
+                                           (185e-6, math.inf)])
+def test_mismatch_rejects_bad_currents(first, second):
+    with pytest.raises(ValueError):
+        measure.mismatch(first, second)
+
+
+# PASSING RANGE
+
+SWEEP = {4.0: True, 4.5: False, 5.0: True, 5.5: True, 6.0: True, 6.5: True, 7.0: False, 8.0: True}
+
+
+def test_passing_range_stops_at_the_first_failure_each_side():
+    assert measure.passing_range(SWEEP, 6.0) == (5.0, 6.5)
+
+
+def test_passing_range_in_any_order():
+    shuffled = {key: SWEEP[key] for key in [8.0, 5.5, 4.0, 7.0, 6.0, 4.5, 6.5, 5.0]}
+    assert measure.passing_range(shuffled, 6.0) == (5.0, 6.5)
+
+
+@pytest.mark.parametrize("failing, expected", [(5.5, (6.0, 6.5)), (6.5, (5.0, 6.0))])
+def test_passing_range_of_unequal_sides(failing, expected):
+    assert measure.passing_range({**SWEEP, failing: False}, 6.0) == expected
+
+
+def test_passing_range_reaches_the_sweep_ends():
+    assert measure.passing_range({4.0: True, 6.0: True, 10.0: True}, 6.0) == (4.0, 10.0)
+    assert measure.passing_range({6.0: True}, 6.0) == (6.0, 6.0)
+
+
+@pytest.mark.parametrize("passed, centre", [
+    ({}, 6.0),
+    ({**SWEEP, 6.0: False}, 6.0),
+    (SWEEP, 6.2),
+    ({**SWEEP, NAN: True}, 6.0),
+])
+def test_passing_range_rejects_missing_or_failing_centre(passed, centre):
+    with pytest.raises(ValueError):
+        measure.passing_range(passed, centre)
 
 
 # TUNING
@@ -393,3 +885,78 @@ def test_step_max(centres, expected):
 def test_step_max_rejects_bad_input(centres):
     with pytest.raises(ValueError):
         measure.step_max(centres)
+
+
+# LOCAL SLOPE
+
+def test_local_slope_of_quadratic():
+    x = np.linspace(0.3, 0.9, 7)
+    y = 6e9 + 250e6 * (x - 0.6) - 400e6 * (x - 0.6) ** 2
+    assert measure.local_slope(list(zip(x, y)), 0.6) == pytest.approx(250e6, rel=1e-9)
+    assert measure.local_slope(list(zip(x, y)), 0.4) == pytest.approx(250e6 + 160e6, rel=1e-9)
+
+
+def test_local_slope_sign_follows_data():
+    x = np.linspace(0.3, 0.9, 7)
+    assert measure.local_slope(list(zip(x, -3 * x)), 0.6) == pytest.approx(-3)
+
+
+def test_local_slope_uses_nearest_points_in_any_order():
+    # A kink far from the point must not move the slope there, whichever end it lies at.
+    x = np.linspace(0.0, 1.0, 11)
+    y = np.where(x > 0.8, 10 * x, x)
+    forward = measure.local_slope(list(zip(x, y)), 0.3)
+    backward = measure.local_slope(list(zip(x[::-1], y[::-1])), 0.3)
+    assert forward == pytest.approx(1.0) and backward == pytest.approx(1.0)
+    y = np.where(x < 0.2, 10 * x, x)
+    assert measure.local_slope(list(zip(x, y)), 0.7) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("points", [[], [(0, 1), (1, 2)], [(0, 1), (1, np.nan), (2, 3)], [(0, 1, 2)],
+                                    [(0.5, 1), (0.5, 2), (0.5, 3)]])
+def test_local_slope_refuses_bad_points(points):
+    with pytest.raises(ValueError):
+        measure.local_slope(points, 0.5)
+
+
+# ENVELOPE
+
+def test_envelope_reads_growing_amplitude():
+    t = np.linspace(0, 40e-9, 40 * 6 * 50 + 1)
+    amplitude = 0.1 + 0.005e9 * t
+    plus = 1.2 + amplitude * np.sin(2 * np.pi * 6e9 * t)
+    minus = 1.2 - amplitude * np.sin(2 * np.pi * 6e9 * t)
+    rows = measure.envelope(t, plus, minus, 10e-9)
+    assert rows.shape == (4, 2)
+    assert rows[:, 0] == pytest.approx([5e-9, 15e-9, 25e-9, 35e-9])
+    # the largest swing in each window is near its end
+    assert rows[:, 1] == pytest.approx(0.1 + 0.005e9 * np.array([10e-9, 20e-9, 30e-9, 40e-9]), rel=1e-2)
+
+
+def test_envelope_is_single_ended_and_ignores_sign():
+    t = np.linspace(0, 10e-9, 3001)
+    plus = 1.2 + 0.3 * np.sin(2 * np.pi * 6e9 * t)
+    minus = 1.2 - 0.3 * np.sin(2 * np.pi * 6e9 * t)
+    forward = measure.envelope(t, plus, minus, 2e-9)[:, 1]
+    swapped = measure.envelope(t, minus, plus, 2e-9)[:, 1]
+    assert forward == pytest.approx(0.3, rel=3e-3)
+    assert swapped == pytest.approx(forward)
+
+
+@pytest.mark.parametrize("width", [0, -1e-9, 20e-9, np.nan])
+def test_envelope_refuses_bad_window(width):
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        measure.envelope(t, np.ones_like(t), np.zeros_like(t), width)
+
+
+def test_envelope_refuses_garbled_traces():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        measure.envelope(t, np.ones(100), np.zeros_like(t), 1e-9)
+    with pytest.raises(ValueError):
+        measure.envelope(t[::-1], np.ones_like(t), np.zeros_like(t), 1e-9)
+    bad = np.ones_like(t)
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.envelope(t, bad, np.zeros_like(t), 1e-9)

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from krivo import measure, spice
+
+PERIOD = 5e-9
+START = 2e-9
+CYCLES = 3
+EDGE = 30e-12
+CLEAR = 1e-9
+
+# Phase error of the feedback against the reference; positive means the feedback lags.
+# Two decks of three cases run side by side.
+CASES = {"lag_1ns": 1e-9, "lead_1ns": -1e-9, "lag_100ps": 100e-12, "lead_100ps": -100e-12,
+         "lag_20ps": 20e-12, "zero": 0.0}
+GROUPS = [["lag_1ns", "lag_100ps", "lag_20ps"], ["lead_1ns", "lead_100ps", "zero"]]
+
+
+def clock(name, delay):
+    """Pulse source with real edges, then two kit inverters as the driving gate.
+
+    Only kit cells that the detector itself uses are in the netlist under sign-off, hence inv_1 twice.
+    """
+    return (f"v{name} {name}s 0 pulse(0 {{vdd}} {delay} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})\n"
+            f"x{name}1 {name}i {name}s vdd 0 sg13g2_inv_1\n"
+            f"x{name}2 {name} {name}i vdd 0 sg13g2_inv_1\n")
+
+
+def instance(case, error):
+    ref, fb = f"ref_{case}", f"fb_{case}"
+    ports = f"{ref} {fb} rst clr up_{case} upb_{case} dn_{case} dnb_{case} wide_{case}"
+    text = clock(ref, START) + clock(fb, START + error)
+    text += f"xpfd_{case} {ports} vdd_{case} 0 pfd\nvdd_{case} vdd_{case} 0 {{vdd}}\n"
+
+    # Pump switches as the load of each output, and the synchroniser flip-flop on wide
+    text += f"xload_up_{case} dump_{case} up_{case} source_p_{case} vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u\n"
+    text += f"xload_upb_{case} vctrl_{case} upb_{case} source_p_{case} vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u\n"
+    text += f"xload_dn_{case} vctrl_{case} dn_{case} source_n_{case} 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u\n"
+    text += f"xload_dnb_{case} dump_{case} dnb_{case} source_n_{case} 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u\n"
+    text += f"vvctrl_{case} vctrl_{case} 0 {{vdd/2}}\nvdump_{case} dump_{case} 0 {{vdd/2}}\n"
+    text += f"rsource_p_{case} source_p_{case} vdd 2k\nrsource_n_{case} source_n_{case} 0 2k\n"
+    text += f"xsync_{case} sq_{case} sqb_{case} clk_logic wide_{case} vdd vdd 0 sg13g2_dfrbp_1\n"
+    return text
+
+
+def deck(corner, cases):
+    stop = START + CYCLES * PERIOD + CLEAR
+    text = "pfd bench\n" + spice.header(corner) + spice.netlist(["pfd"])
+    text += "vvdd vdd 0 {vdd}\nvclk clk_logic 0 0\n"
+
+    # Reset and clear during the first nanosecond, then clear again for the last one
+    text += "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)\n"
+    text += f"vclr clr 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0 {stop - CLEAR:.4g} 0 {stop - CLEAR + 50e-12:.4g} {{vdd}})\n"
+    for case in cases:
+        text += instance(case, CASES[case])
+    vectors = " ".join(f"v(up_{c}) v(upb_{c}) v(dn_{c}) v(dnb_{c}) v(wide_{c}) v(xpfd_{c}.resetb) i(vdd_{c})"
+                       for c in cases)
+
+    # A maximum step of exactly 2 ps once stalled ngspice on a source breakpoint, hence 1.9 ps.
+    text += f"""
+.options method=trap
+.control
+save {vectors}
+tran 1.9p {stop:.4g} 0 1.9p
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt {vectors}
+.endc
+.end
+"""
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
+    corner = parser.parse_args().corner
+    folder = Path(__file__).resolve().parent.parent / "build" / "pump" / "pfd" / corner
+    folder = Path(os.environ.get("SIGNOFF_DIR") or folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(spice.run, deck(corner, group), folder / f"group{index}", "pfd")
+                for index, group in enumerate(GROUPS)]
+        for job in jobs:
+            job.result()
+    level = spice.corner_values(corner)["vdd"] / 2
+
+    # Last reference cycle, so every case has left its start-up transient
+    last = START + (CYCLES - 1) * PERIOD - 1.5e-9
+    for index, group in enumerate(GROUPS):
+        waves = spice.read_table(folder / f"group{index}" / "waves.txt")
+        time = waves["time"]
+        before_clear = np.searchsorted(time, START + CYCLES * PERIOD - 0.1e-9)
+        for case in group:
+            up = measure.pulse_width(time, waves[f"v(up_{case})"], level, last)
+            dn = measure.pulse_width(time, waves[f"v(dn_{case})"], level, last)
+            reset = measure.pulse_width(time, level * 2 - waves[f"v(xpfd_{case}.resetb)"], level, last)
+            print(f"up_ps_{case} = {up * 1e12:.1f}")
+            print(f"dn_ps_{case} = {dn * 1e12:.1f}")
+            print(f"reset_ps_{case} = {reset * 1e12:.1f}")
+            print(f"wide_{case} = {int(waves[f'v(wide_{case})'][before_clear] > level)}")
+            print(f"cleared_{case} = {int(waves[f'v(wide_{case})'][-1] < level)}")
+            if case == "zero":
+                # Mean supply current of the detector over the last reference cycle, in lock
+                supply = measure.average(time, -waves[f"i(vdd_{case})"], last, last + PERIOD)
+                print(f"supply_ua = {supply * 1e6:.1f}")
+                for name in ("up", "dn"):
+                    rise, fall = measure.complement_skew(time, waves[f"v({name}_{case})"], waves[f"v({name}b_{case})"],
+                                                         level, last)
+                    print(f"{name}_skew_rise_ps = {rise * 1e12:.1f}")
+                    print(f"{name}_skew_fall_ps = {fall * 1e12:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()

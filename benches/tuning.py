@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from krivo import measure, oscillator, spice  # noqa: E402
+
+CODES = range(16)
+TARGET = 6.0e9
+ENDS = (0.3, 0.9)
+DENSE = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+STEPS_BAND = 50       # steps a cycle for the code ends
+STEPS_DENSE = 200     # steps a cycle where the loop model takes its slope
+LENGTH = 3.5e-9       # each tuning run, from the settled state
+T_MEASURE = 1.5e-9    # start of the frequency window
+SETTLE_CODE = 7
+VB_GUESSES = (0.68, 0.78)
+
+# The varactor gate bias drifts by a few mV under the swing with a 30 ns time constant, which moves the
+# frequency by about 2 MHz, so it is settled like the slow nodes.
+SETTLE_NODES = {
+    "xvco.vcs": (0.30, "xvco.vcs"),
+    "xvco.xcore.vtg": (0.48, "itail"),  # the filter node settles to the diode's gate
+    "xvco.xcore.vgv": (1.12, "xvco.xcore.vgv"),
+}
+SUPPLIES = ("vsup", "vsit", "vsib")
+
+
+def arguments():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--jobs", type=int, default=1, help="simulations at once")
+    return parser.parse_args()
+
+
+def cells(netlist):
+    return {name for name in re.findall(r"^\s*\.subckt\s+(\w+)", netlist, re.M | re.I)}
+
+
+def body(code, vctrl, defined):
+    bits = "".join(f"vb{k} bs{k} 0 {{{(code >> k) & 1}*vdd}}\nxrb{k} bs{k} b{k} 0 rppd w=0.5u l=2u\n"
+                   for k in range(4))
+    lines = f"""
+* SUPPLIES, the oscillator's own and its references'
+vsup vdd 0 {{vdd}}
+vsit vdd_tail 0 {{vdd}}
+vsib vdd_amp 0 {{vdd}}
+vsref vddr 0 {{vdd}}
+vsload vddl 0 {{vdd}}
+
+* REFERENCES FROM KIT RESISTORS
+xrt vdd_tail itail 0 rppd w=0.5u l=13.6u
+xra vdd_amp ibamp 0 rppd w=0.5u l=61u
+xrv1 vddr vref 0 rppd w=1u l=58u
+xrv2 vref 0 0 rppd w=1u l=19u
+xrm1 vddr vmid 0 rppd w=2u l=8u
+xrm2 vmid 0 0 rppd w=2u l=8u
+
+* TUNING VOLTAGE AND BAND BITS
+vtune tune 0 {vctrl}
+xrc tune vctrl 0 rppd w=1u l=4u
+xcc vctrl 0 cap_cmim w=18u l=18u
+{bits}
+xvco tankp tankn vctrl b0 b1 b2 b3 vmid vref itail ibamp vdd 0 vco
+"""
+    if {"div2_cml"} <= defined or {"buffer_cml"} <= defined:
+        lines += "xrcml vddl ibcml 0 rppd w=0.5u l=13.6u\nxmcml ibcml ibcml 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 " \
+                 "as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
+    if "div2_cml" in defined:
+        lines += ("xdiv tankp tankn dp dn ibcml vddl 0 div2_cml\n"
+                  "xcdp dp 0 cap_cmim w=2.5u l=2.5u\nxcdn dn 0 cap_cmim w=2.5u l=2.5u\n")
+    else:
+        lines += "xldp tankp 0 cap_cmim w=3.6u l=3.6u\nxldn tankn 0 cap_cmim w=3.6u l=3.6u\n"
+    if "buffer_cml" in defined:
+        lines += ("xbuf tankp tankn op on ibcml vddl 0 buffer_cml\n"
+                  "xcop op 0 cap_cmim w=11.5u l=11.5u\nxcon on 0 cap_cmim w=11.5u l=11.5u\n")
+    else:
+        lines += "xlbp tankp 0 cap_cmim w=3.6u l=3.6u\nxlbn tankn 0 cap_cmim w=3.6u l=3.6u\n"
+    return lines
+
+
+def sweep(header, netlist, defined, folder, code, points, steps, f_guess, state, tag=""):
+    step = 1.0 / (f_guess * steps)
+    alters = [[f"alter vtune dc = {v}"] for v in points]
+    deck = body(code, points[0], defined) + oscillator.kick("tankp", "tankn", state["kick"])
+    ic = state["ic"]
+    tables = oscillator.transient(header, netlist, deck, folder,
+                                  f"code{code:02d}_{steps}{tag}", ic, ["tankp", "tankn"], LENGTH, step, alters)
+    return [(code, v, oscillator.tone(t, "tankp", "tankn", T_MEASURE)[0], steps) for v, t in zip(points, tables)]
+
+
+def main():
+    args = arguments()
+    corner = args.corner
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "tuning" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header = spice.header(corner)
+    leaves = ["vco_core", "cap_bank", "dynbias_amp"] + [name for name in ("div2_cml", "buffer_cml")
+                                                       if (spice.CIRCUITS / f"{name}.sp").exists()]
+    netlist = spice.netlist(leaves) + spice.parents("vco")
+    defined = cells(netlist)
+    vdd = spice.corner_values(corner)["vdd"]
+    vmid = vdd / 2
+
+    # SETTLED STATE
+    state = oscillator.settle(header, netlist, body(SETTLE_CODE, vmid, defined), folder,
+                              ("xvco.vb", *VB_GUESSES), SETTLE_NODES, currents=SUPPLIES)
+    table, t_start = state["table"], state["t_start"]
+    power = sum(measure.power(table["time"], table[f"i({name})"], vdd, t_start, table["time"][-1])
+                for name in SUPPLIES)
+    f_settle = state["frequency"]
+
+    def guess(code):
+        return f_settle + (SETTLE_CODE - code) * 60e6
+
+    # EVERY CODE AT BOTH ENDS AND AT VMID
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        jobs = [pool.submit(sweep, header, netlist, defined, folder, code, [ENDS[0], vmid, ENDS[1]], STEPS_BAND,
+                            guess(code), state) for code in CODES]
+        coarse = [row for job in jobs for row in job.result()]
+    at_mid = {code: f for code, v, f, s in coarse if v == vmid}
+    found = min(CODES, key=lambda code: abs(at_mid[code] - TARGET))
+
+    # DENSE SWEEP ON THE FOUND BAND AND ITS NEIGHBOURS
+    dense_codes = [code for code in (found - 1, found, found + 1) if code in CODES]
+    dense_points = sorted(set(DENSE) | {vmid})
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        jobs = [pool.submit(sweep, header, netlist, defined, folder, code, dense_points, STEPS_DENSE,
+                            at_mid[code], state) for code in dense_codes]
+        dense = [row for job in jobs for row in job.result()]
+
+    # RANGE ENDS AGAIN AT THE FINE STEP
+    # Trap at 50 steps a cycle reads the tank about 0.13 % slow; overlap, steps and reach are ratios of
+    # neighbouring runs and keep the coarse step, but the range ends are absolute.
+    extremes = [sweep(header, netlist, defined, folder, code, [v], STEPS_DENSE, f, state, "_end")[0]
+                for code, v, f in ((CODES[-1], ENDS[0], at_mid[CODES[-1]]), (CODES[0], ENDS[1], at_mid[CODES[0]]))]
+
+    rows = coarse + dense + extremes
+    with open(folder / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vctrl", "f_hz", "steps_per_cycle"])
+        writer.writerows(rows)
+
+    # FIGURES
+    ends = {(code, v): f for code, v, f, s in coarse}
+    bands = [(min(ends[(c, ENDS[0])], ends[(c, ENDS[1])]), max(ends[(c, ENDS[0])], ends[(c, ENDS[1])])) for c in CODES]
+    f_low, f_high = extremes[0][2], extremes[1][2]
+    found_curve = [(v, f) for code, v, f, s in dense if code == found]
+    figures = {
+        "f_low_ghz": f_low / 1e9,
+        "f_high_ghz": f_high / 1e9,
+        "overlap_pct": measure.band_overlap(bands),
+        "step_max_mhz": measure.step_max([at_mid[c] for c in CODES]) / 1e6,
+        "reach_low_mhz": min(at_mid[c] - ends[(c, ENDS[0])] for c in CODES) / 1e6,
+        "reach_high_mhz": min(ends[(c, ENDS[1])] - at_mid[c] for c in CODES) / 1e6,
+        "kvco_mhz_per_v": measure.local_slope(found_curve, vmid) / 1e6,
+        "found_code": found,
+        "amplitude_v": state["amplitude"],
+        "power_mw": power * 1e3,
+        "cpu_s": spice.cpu_seconds(),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        sys.exit(1)

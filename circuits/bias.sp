@@ -1,0 +1,79 @@
+.subckt bias en ib_cml ib_amp iref_cp iref_tail vref vmid vdd vss
+
+* ENABLE
+xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
+xenbp enb en vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; logic
+xoffp gp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xoffn gn enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+
+* CONSTANT-GM CORE
+* 20 uA a branch. The four-unit NMOS and its source resistor set gm.
+xcorep1 gn gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror, long for ro
+xcorep2 gp gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror, long for ro
+xcoren1 gn gn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit
+xcoren2a gp gn coresource vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit
+xcoren2b gp gn coresource vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit
+xcoren2c gp gn coresource vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit
+xcoren2d gp gn coresource vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit
+xcorer coresource vss vss rppd w=2u l=45.9u ; sets 20 uA
+
+* START-UP
+* A weak pull-up raises the kick node while the core is off. The kick device then pulls the PMOS gate
+* line down and feeds the NMOS diode until gn rises and releases it.
+xstartp kick enb vdd vdd sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 1 uA
+xstartn kick gn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; overrides pull-up
+xstartoff kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; quiet when off
+xkick gp kick gn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; start current
+
+* CURRENT OUTPUTS
+xampout ib_amp gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
+xcmlout1 ib_cml gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
+xcmlout2 ib_cml gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
+xcmlout3 ib_cml gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
+xcmlout4 ib_cml gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
+xcmlout5 ib_cml gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
+xcmldiode ib_cml ib_cml vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; CML tail reference
+
+* DIVIDER
+* Four equal segments give vmid = vdd/2 and vref = vdd/4 with 6 kohm behind vmid, which presets the
+* loop filter's 13 pF well inside the bias phase.
+xdivon divtop enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 0.2 % of the string
+xdiv1 divtop div1 vss rppd w=2u l=46.14u ; 6 kohm, loop filter R1 segment
+xdiv2 div1 vmid vss rppd w=2u l=46.14u ; 6 kohm
+xdiv3 vmid vref vss rppd w=2u l=46.14u ; 6 kohm
+xdiv4 vref vss vss rppd w=2u l=46.14u ; 6 kohm
+xvmidcap vmid vss cap_cmim w=36.5u l=36.5u ; 2 pF
+xvrefcap vref vss cap_cmim w=25.8u l=25.8u ; 1 pF
+
+* V/R BRANCH
+* The amplifier forces vmid across five R1 segments, so the pump and tail currents scale as vmid/R1.
+xvrtail vrtail gn vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
+xvrin1 vrload vrx vrtail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input pair
+xvrin2 vrgate vmid vrtail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input pair
+xvrload1 vrload vrload vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror load
+xvrload2 vrgate vrload vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror load
+xvroff vrgate en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xvrcomp vrgate vrx cap_cmim w=25.8u l=25.8u ; Miller, 1 pF
+xvrpass vrx vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
+xvr1 vrx vr1 vss rppd w=2u l=46.14u ; R1 segment
+xvr2 vr1 vr2 vss rppd w=2u l=46.14u ; R1 segment
+xvr3 vr2 vr3 vss rppd w=2u l=46.14u ; R1 segment
+xvr4 vr3 vr4 vss rppd w=2u l=46.14u ; R1 segment
+xvr5 vr4 vss vss rppd w=2u l=46.14u ; R1 segment
+
+xcpout iref_cp vrgate vdd vdd sg13_lv_pmos w=8.05u l=2u as=2.737p ad=2.737p ps=16.78u pd=16.78u ; 20 uA, trimmed for its drain voltage
+xtailout1 iref_tail vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
+xtailout2 iref_tail vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
+xtailout3 iref_tail vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
+xtailout4 iref_tail vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
+xtailout5 iref_tail vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
+
+* WIRE LOADS
+* About 300 um of line from the bias block to each consumer, estimated at 0.1 fF/um.
+xwirecml ib_cml vss cap_cmim w=4.5u l=4.5u ; 30 fF
+xwireamp ib_amp vss cap_cmim w=4.5u l=4.5u ; 30 fF
+xwirecp iref_cp vss cap_cmim w=4.5u l=4.5u ; 30 fF
+xwiretail iref_tail vss cap_cmim w=4.5u l=4.5u ; 30 fF
+xwireref vref vss cap_cmim w=4.5u l=4.5u ; 30 fF
+
+.ends bias

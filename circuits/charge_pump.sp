@@ -1,0 +1,131 @@
+.subckt charge_pump up upb dn dnb vctrl icp0 icp1 icp2 iref en vdd vss
+
+* CONTROL INVERTERS
+xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
+xenbp enb en vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; logic
+xicp0bn icp0b icp0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
+xicp0bp icp0b icp0 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; logic
+xicp1bn icp1b icp1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
+xicp1bp icp1b icp1 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; logic
+xicp2bn icp2b icp2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
+xicp2bp icp2b icp2 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; logic
+
+* REFERENCE
+* The input diode runs in strong inversion near 0.6 V, which keeps the drain of the source in the bias
+* block close to that of its own reference.
+xdiode iref iref vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA at 0.6 V
+xenpass iref en vbias vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xenoff vbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gate line only
+
+* The cascode holds the mirror's drain at the diode voltage, because the NMOS output resistance would
+* otherwise move the pump current by 5 % between the slow and fast corners. Its gate sits one wide
+* device above a quarter-size copy of the diode. At the slow corner the cascode runs in triode, which
+* still leaves the two drains within a few tens of millivolts.
+xmirror mirror vbias vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copy of diode
+xcascode vbp vcascode mirror vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; weak inversion
+xcasfeed vcascode vbp vdd vdd sg13_lv_pmos w=7.06u l=1u as=2.4p ad=2.4p ps=14.8u pd=14.8u ; 5 uA
+xcasdiode vcascode vcascode casbottom vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode / 4
+xcasbottom casbottom casbottom vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode / 4
+xpdiode vbp vbp vdd vdd sg13_lv_pmos w=27.68u l=1u ng=4 as=7.335p ad=5.259p ps=43.64u pd=29.2u ; unit / 1.156
+xpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds up sources off
+xnoff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds down sources off
+
+* CODE GATE LINES
+xp0passn vbp icp0 vbp0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xp0passp vbp icp0b vbp0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xp0off vbp0 icp0 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; gate line only
+xp1passn vbp icp1 vbp1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xp1passp vbp icp1b vbp1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xp1off vbp1 icp1 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; gate line only
+xp2passn vbp icp2 vbp2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xp2passp vbp icp2b vbp2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xp2off vbp2 icp2 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; gate line only
+
+xn0pass vbn icp0 vbn0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xn0off vbn0 icp0b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gate line only
+xn1pass vbn icp1 vbn1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xn1off vbn1 icp1b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gate line only
+xn2pass vbn icp2 vbn2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xn2off vbn2 icp2b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gate line only
+
+* UP SOURCES
+* One unit is 23.1 uA. Four units are always on and the code adds 1, 2 and 4 units. The up sources set
+* the current because their output resistance is far higher than that of the down sources.
+xpbase1 source vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit, 0.2 V headroom
+xpbase2 source vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+xpbase3 source vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+xpbase4 source vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+xpbit0 source vbp0 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+xpbit1a source vbp1 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+xpbit1b source vbp1 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+xpbit2a source vbp2 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+xpbit2b source vbp2 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+xpbit2c source vbp2 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+xpbit2d source vbp2 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+
+* DOWN SOURCES
+xnbase1 sink vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit, 0.1 V saturation
+xnbase2 sink vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xnbase3 sink vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xnbase4 sink vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xnbit0 sink vbn0 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xnbit1a sink vbn1 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xnbit1b sink vbn1 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xnbit2a sink vbn2 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xnbit2b sink vbn2 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xnbit2c sink vbn2 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xnbit2d sink vbn2 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+
+* STEERING SWITCHES
+xswup vctrl upb source vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; 8 replica fingers
+xswupdump dump up source vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; same as up switch
+xswdn vctrl dn sink vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; 8 replica fingers
+xswdndump dump dnb sink vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; same as down switch
+
+* REPLICA BRANCH
+* One unit with one finger of each switch, closed. The replica amplifier moves vbn until this branch's
+* midpoint sits at vctrl, so the down sources sink exactly the up current there.
+xrpsrc repsource vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+xrpsw rep vss repsource vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; one switch finger
+xrnsw rep vdd repsink vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one switch finger
+xrnsrc repsink vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xcomp vbn rep cap_cmim w=18u l=18u ; Miller, 0.5 pF
+
+* REPLICA AMPLIFIER
+* Complementary inputs cover vctrl 0.3 to 0.9 V at 1.14 V. Each half folds both of its branch currents
+* to the output through mirrors, because vbn must reach 0.3 V while the inputs sit at 0.9 V.
+xratail ratn vbias vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 5 uA
+xran1 ran1 rep ratn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion
+xran2 ran2 vctrl ratn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion
+xrad1 ran1 ran1 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
+xrad2 ran2 ran2 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
+xrao1 vbn ran1 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
+xrao2 rafold ran2 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
+xrafd rafold rafold vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror
+xrafo vbn rafold vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror
+
+xratailp ratp vbp vdd vdd sg13_lv_pmos w=6.92u l=1u as=2.353p ad=2.353p ps=14.52u pd=14.52u ; 5 uA
+xrap1 rap1 rep ratp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; weak inversion
+xrap2 rap2 vctrl ratp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; weak inversion
+xrapd1 rap1 rap1 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror
+xrapd2 rap2 rap2 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror
+xrapo1 vbn rap1 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror
+xrapo2 rpfold rap2 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror
+xrpfd rpfold rpfold vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
+xrpfo vbn rpfold vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror
+
+* DUMP BUFFER
+* Unity-gain follower of vctrl, so the idle sources see the same drain voltage as the active ones.
+xdbtail dbtn vbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 10 uA
+xdbn1 dbn vctrl dbtn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion
+xdbn2 dump dump dbtn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion
+xdbml1 dbn dbn vdd vdd sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; headroom at 0.9 V
+xdbml2 dump dbn vdd vdd sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; headroom at 0.9 V
+xdbtailp dbtp vbp vdd vdd sg13_lv_pmos w=13.84u l=1u ng=2 as=4.706p ad=2.63p ps=29.04u pd=14.6u ; 10 uA
+xdbp1 dbp vctrl dbtp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; weak inversion
+xdbp2 dump dump dbtp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; weak inversion
+xdbmn1 dbp dbp vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror load
+xdbmn2 dump dbp vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror load
+xdumpcap dump vss cap_cmim w=25.8u l=25.8u ; 1 pF, holds dump through the switching steps
+
+.ends charge_pump

@@ -1,0 +1,57 @@
+.subckt vco_core tankp tankn vctrl vb vcs itail vmid vdd vss
+
+* CROSS-COUPLED PAIR
+xm1 tankp gp vcs vss sg13_lv_nmos w=128u l=0.13u ng=64 as=22.1p ad=22.1p ps=152.1u pd=152.1u  ; wide, for narrow class-C pulses
+xm2 tankn gn vcs vss sg13_lv_nmos w=128u l=0.13u ng=64 as=22.1p ad=22.1p ps=152.1u pd=152.1u
+xcp tankn gp cap_cmim w=26u l=26u  ; 1 pF, about 80 % of the swing reaches the gate
+xcn tankp gn cap_cmim w=26u l=26u
+xrp vb gp vss rppd w=0.5u l=38u  ; 20 kOhm, negligible tank load
+xrn vb gn vss rppd w=0.5u l=38u
+
+* TAIL SOURCE AND FILTER
+xmd itail itail vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u  ; 100 uA reference diode
+xrf itail vtg vss rppd w=0.5u l=288u  ; 150 kOhm
+xcf vtg vss cap_cmim w=48u l=48u  ; 3.5 pF, corner near 250 kHz with the tail gate
+xmt vcs vtg vss vss sg13_lv_nmos w=192u l=0.5u ng=96 as=33p ad=33p ps=226.98u pd=226.98u  ; 24 x diode, 2.4 mA
+xct vcs vss cap_cmim w=36u l=36u  ; 2 pF tail capacitor
+
+* VARACTOR BIAS
+* The replica sits at vmid like the varactor channels at mid-range, so the C-V centre follows vmid and threshold.
+xrb vdd vgv vss rppd w=0.5u l=76u  ; 40 kOhm, about 2 uA
+xmr vgv vgv vmid vss sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; threshold replica
+
+* VARACTORS
+* Gate and channel are coupled to opposite tank sides, so each device sees the whole differential swing.
+* The wide swing spreads the C-V over the tuning range and keeps Kvco flat without offset sections.
+xcg1 tankp vg1 cap_cmim w=14u l=14u  ; 0.3 pF coupling
+xcs1 tankn vs1 cap_cmim w=14u l=14u
+xrg1 vgv vg1 vss rppd w=0.5u l=38u  ; 20 kOhm feed
+xrs1 vctrl vs1 vss rppd w=0.5u l=38u
+xv1 vs1 vg1 vs1 vss sg13_lv_nmos w=5.6u l=0.25u ng=6 rfmode=1 as=1.11p ad=1.11p ps=8.91u pd=8.91u  ; one gate contact a unit
+
+xcg2 tankn vg2 cap_cmim w=14u l=14u
+xcs2 tankp vs2 cap_cmim w=14u l=14u
+xrg2 vgv vg2 vss rppd w=0.5u l=38u
+xrs2 vctrl vs2 vss rppd w=0.5u l=38u
+xv2 vs2 vg2 vs2 vss sg13_lv_nmos w=5.6u l=0.25u ng=6 rfmode=1 as=1.11p ad=1.11p ps=8.91u pd=8.91u
+
+xcg3 tankp vg3 cap_cmim w=14u l=14u
+xcs3 tankn vs3 cap_cmim w=14u l=14u
+xrg3 vgv vg3 vss rppd w=0.5u l=38u
+xrs3 vctrl vs3 vss rppd w=0.5u l=38u
+xv3 vs3 vg3 vs3 vss sg13_lv_nmos w=5.6u l=0.25u ng=6 rfmode=1 as=1.11p ad=1.11p ps=8.91u pd=8.91u
+
+xcg4 tankn vg4 cap_cmim w=14u l=14u
+xcs4 tankp vs4 cap_cmim w=14u l=14u
+xrg4 vgv vg4 vss rppd w=0.5u l=38u
+xrs4 vctrl vs4 vss rppd w=0.5u l=38u
+xv4 vs4 vg4 vs4 vss sg13_lv_nmos w=5.6u l=0.25u ng=6 rfmode=1 as=1.11p ad=1.11p ps=8.91u pd=8.91u
+
+* FIXED TANK CAPACITANCE
+xcfp tankp vss cap_cmim w=22.15u l=22.15u  ; band 7 at 6 GHz from vmid
+xcfn tankn vss cap_cmim w=22.15u l=22.15u
+
+* WIRE LOAD
+xwp tankp vss cap_cmim w=1.6u l=1.6u  ; 4 fF, 60 um route to the divider and buffer
+xwn tankn vss cap_cmim w=1.6u l=1.6u
+.ends vco_core

@@ -1,0 +1,131 @@
+from pathlib import Path
+
+import numpy as np
+
+from krivo import measure, spice
+
+
+def kick(plus, minus, current=12e-3, name="ikick"):
+    """Current pulse that starts the tank near its settled amplitude; it is zero after 50 ps."""
+    return f"{name} {minus} {plus} pwl(0 0 10p {current:g} 40p {current:g} 50p 0)\n"
+
+
+def initial_conditions(values):
+    if not values:
+        return ""
+    return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()) + "\n"
+
+
+def transient(header, netlist, body, folder, name, ic, probes, length, step, alters=(), currents=()):
+    """One or more transients from the same .ic state; returns a table a run.
+
+    Each entry of alters is a list of ngspice commands (alter, alterparam) applied before its run.
+    currents names voltage sources whose currents are written too.
+    """
+    folder = Path(folder)
+    vectors = " ".join([f"v({node})" for node in probes] + [f"i({source})" for source in currents])
+    control = ["set wr_singlescale", "set wr_vecnames", "option method=trap"]
+    cases = list(alters) or [[]]
+    for index, commands in enumerate(cases):
+        control += list(commands)
+        control.append(f"tran {step:.6e} {length:.6e} 0 {step:.6e}")
+        control.append(f"wrdata {name}_{index}.txt {vectors}")
+        control.append("destroy all")
+    deck = (f"{name}\n{header}{netlist}{body}{initial_conditions(ic)}"
+            ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    spice.run(deck, folder, name)
+    return [spice.read_table(folder / f"{name}_{index}.txt") for index in range(len(cases))]
+
+
+def tone(table, plus, minus, t_start):
+    """Frequency from rising zero crossings of the differential swing, and the single-ended amplitude."""
+    t = table["time"]
+    swing = table[f"v({plus})"] - table[f"v({minus})"]
+    frequency = measure.frequency(t, swing, 0.0, t_start=t_start)
+    window = t >= t_start
+    amplitude = 0.25 * (np.ptp(table[f"v({plus})"][window]) + np.ptp(table[f"v({minus})"][window]))
+    return frequency, amplitude
+
+
+def drift(table, node, t_start):
+    """Slope of a node over the window, in V/s, by a straight-line fit."""
+    t = table["time"]
+    window = t >= t_start
+    return float(np.polyfit(t[window], table[f"v({node})"][window], 1)[0])
+
+
+def secant(points, low, high):
+    """Next guess from the (value, drift) points, kept within [low, high].
+
+    Once the drift has changed sign, the newest point of each sign is used (false position), because
+    the drift of a class-C core bends sharply where its amplitude collapses and a plain secant through
+    two points on one side can overshoot far past the root.
+    """
+    x1, y1 = points[-1]
+    other = [(x, y) for x, y in points[:-1] if (y > 0) != (y1 > 0)]
+    x0, y0 = other[-1] if other else points[-2]
+    value = x1 if y1 == y0 else x1 - y1 * (x1 - x0) / (y1 - y0)
+    return float(np.clip(value, low, high))
+
+
+def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"), runs=3, length=50e-9,
+           steps=50, frequency=6e9, name="settle", currents=(), kick_current=12e-3):
+    """Settled state of the slow nodes by a secant search over short runs.
+
+    search is (node, first guess, second guess) for the node driven by a slow integrator, whose drift
+    must vanish. follow maps each other slow node to (guess, source): the node starts each run at its
+    guess, and later runs start it where the mean of source (the node itself or the node that sets it)
+    over the second half of the last two runs points at the new search value. body carries no kick,
+    because each run adds its own, scaled so that the tank starts at the amplitude of the run before.
+    Returns the .ic values, the kick current, the frequency and amplitude of the last run (with its
+    table), and the search history.
+    """
+    if runs < 3:
+        raise ValueError("the secant search needs at least three runs")
+    node, first, second = search
+    ic = {key: guess for key, (guess, source) in follow.items()}
+    probes = list(tank) + [node] + sorted({source for guess, source in follow.values()})
+    step = 1.0 / (frequency * steps)
+    t_start = length / 2
+    points = []
+    means = []
+    history = []
+    value = first
+    for index in range(runs):
+        ic[node] = value
+        deck = body + kick(tank[0], tank[1], kick_current)
+        table = transient(header, netlist, deck, folder, f"{name}{index}", ic, probes, length, step,
+                          currents=currents)[0]
+        rate = drift(table, node, t_start)
+        f, amplitude = tone(table, tank[0], tank[1], t_start)
+        history.append({"value": value, "drift": rate, "frequency": f, "amplitude": amplitude,
+                        "kick": kick_current})
+        points.append((value, rate))
+        means.append({key: float(np.mean(table[f"v({source})"][table["time"] >= t_start]))
+                      for key, (guess, source) in follow.items()})
+        kick_current *= float(np.clip(amplitude / start_amplitude(table, tank), 0.3, 3.0))
+        if index == 0:
+            value = second
+        else:
+            # Keep a wild secant step inside the bracket of the guesses widened by 0.3 V.
+            value = secant(points, min(first, second) - 0.3, max(first, second) + 0.3)
+        ic.update(predict(points, means, value))
+    ic[node] = float(value)
+    return {"ic": ic, "kick": kick_current, "frequency": history[-1]["frequency"],
+            "amplitude": history[-1]["amplitude"], "history": history, "table": table, "t_start": t_start}
+
+
+def start_amplitude(table, tank, window=(0.1e-9, 0.6e-9)):
+    """Single-ended amplitude just after the kick."""
+    t = table["time"]
+    inside = (t >= window[0]) & (t <= window[1])
+    return 0.25 * float(np.ptp(table[f"v({tank[0]})"][inside] - table[f"v({tank[1]})"][inside]))
+
+
+def predict(points, means, value):
+    """Follow-node values at a new search value, by a line through the last two runs."""
+    if len(means) < 2 or points[-1][0] == points[-2][0]:
+        return dict(means[-1])
+    (x0, _), (x1, _) = points[-2], points[-1]
+    weight = (value - x1) / (x1 - x0)
+    return {key: means[-1][key] + weight * (means[-1][key] - means[-2][key]) for key in means[-1]}
