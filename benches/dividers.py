@@ -208,13 +208,8 @@ def main():
         (figures["fmin_ghz"], figures["fmax_ghz"]), (low, high) = sweep(corner, folder, supply)
         figures["fmin_cml2cmos_ghz"], figures["fmax_cml2cmos_ghz"] = low, high
     figures["cpu_s"] = spice.cpu_seconds()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "dividers")

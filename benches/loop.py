@@ -55,7 +55,7 @@ def circuit(corner, behavioural):
 
 def bench(values, ref_delay, cp_enable, stop, state, code, kick_current):
     """The PLL with its reference, static controls and loads; logic inputs held at their run values."""
-    bits = " ".join(f"v{name} {name}_src 0 {{{'vdd' if code >> index & 1 else 0}}}\nr{name} {name}_src {name} 1k\n"
+    bits = "".join(f"v{name} {name}_src 0 {{{'vdd' if code >> index & 1 else 0}}}\nr{name} {name}_src {name} 1k\n"
                     for index, name in enumerate(["b0", "b1", "b2", "b3"]))
     # Tip the ÷2 latch and the converter's keepers: noiseless, a balanced latch never starts.
     start = {"xpll.xdiv2.mp": values["vdd"], "xpll.xdiv2.mn": values["vdd"] - 0.3,

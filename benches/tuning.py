@@ -168,13 +168,8 @@ def main():
         "power_mw": power * 1e3,
         "cpu_s": spice.cpu_seconds(),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"tuning: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "tuning")

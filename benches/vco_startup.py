@@ -85,13 +85,8 @@ def main():
         "vgv_settled_v": state["ic"]["xvco.xcore.vgv"],
         "cpu_s": spice.cpu_seconds(),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"vco_startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "vco_startup")

@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -161,3 +162,18 @@ def measures(log):
     for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
         values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def print_figures(figures):
+    """Figures as `name = number` lines, the form that sign-off reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def bench_main(main, name):
+    """Run a bench's main; a failed simulation or measurement ends it with exit status 1 and the reason."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

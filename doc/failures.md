@@ -8,6 +8,15 @@ All runs are schematic simulations in ngspice at tt unless an entry names anothe
 The loop was first closed with every block replaced by a behavioural stand-in (benches/behavioural/),
 then the blocks were swapped for their transistors one at a time.
 
+The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...`:
+
+| Blocks on transistors | settle_cycles | hold_cycles | Final phase error | CPU |
+|---|---|---|---|---|
+| none (all stand-ins) | 10 | 55 | −6.5 ps | 16 s |
+| PFD | 10 | 55 | −0.9 ps | 27 min |
+| all but the oscillator | 17 | 48 | −25.6 ps | 40 min |
+| all | 14 | 51 | −30.7 ps | 49.5 min |
+
 - **Transistor PFD swapped in (loop locked).** The loop settled in 10 cycles as with the stand-in, but the
   run took 27 CPU-minutes against 15 s. About 200 PSP devices of the detector cost 2.5 ms per Newton
   iteration. No fix in this revision. The device count of every block now sets the loop's CPU time.
@@ -24,6 +33,36 @@ then the blocks were swapped for their transistors one at a time.
   since the disabled sources let them float), and the charge they shared pulled vctrl down each cycle. The
   detector is now held in reset whenever the pump is disabled, in the bench and as a rule for the
   sequencer.
+
+## Oscillator
+
+- **No start, tail collapsed.** The first 20 µm pair with vb guessed at 0.65 V pulled vcs to 0.06 V, so the
+  tail left saturation and the tank never started. vb now comes from the secant search, and a 30 ps
+  current kick across the tank starts each run.
+- **Amplitude stuck near class-B (0.19 to 0.24 V at 2 mA).** The loaded tank's Rp is 340 to 390 Ω, not
+  415 Ω, and a narrow pair keeps both sides conducting. A wider pair and 2.4 mA of tail give 0.32 V. The
+  planned 0.40 V is not reachable within about 3 mW.
+- **Weak class-C at ss (0.145 V with a 64 µm pair).** Lower mobility at 125 °C widened the conduction
+  angle. A 128 µm pair and 1 pF of gate coupling give 0.205 V.
+- **Irregular bank steps (43 to 86 MHz).** The 80 kΩ rppd bias resistors of the bank added about 7 fF each,
+  which does not scale with the bit's weight. Minimum pull devices driven by the bit itself replaced them,
+  and the steps run monotonically from 44 to 63 MHz.
+- **Varactor Q of 4 to 6.** The kit's rfmode=1 card carries a fixed 40 Ω gate resistance per instance, so
+  the varactor is split into unit instances.
+- **Kvco dome of ±20 %.** Varactors tied to one side see only about 0.23 V of swing, and offset sections
+  would have needed a gate bias above vdd. Coupling each varactor across the tank flattened Kvco to about
+  ±7 % over 0.38 to 0.82 V.
+- **Short tuning runs read 2.6 MHz high.** The varactor gate bias drifts about 5 mV with a 30 ns time
+  constant once the tank swings, so it is now one of the settled nodes.
+- **Secant overshoot at ss.** The drift of vb bends sharply where the class-C amplitude collapses, and the
+  kicked amplitude decaying during a run distorted the reading. The search now uses false position once
+  the root is bracketed, scales the kick to the previous run's amplitude and predicts the other slow nodes
+  at the new vb.
+- **Slow dynamic-bias start.** The first amplifier slewed vb at 0.13 V/µs at ss, so oscillation began only
+  at 3.4 µs. Split-tail degeneration and the wider pair moved the start to 1.7 µs.
+- **Drift runs not settled at ff after three secant runs.** vb still moved about 0.1 V/µs and vcs sat at
+  0.19 to 0.27 V instead of 0.30 V. The drift bench settles over five runs, which moved its frequencies by
+  up to 1.7 MHz. The tuning bench still uses three, so its ff figures may carry a similar error.
 
 ## Dividers and buffer
 
