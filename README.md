@@ -26,15 +26,16 @@ Open items are listed in `signoff/pending`, which CI prints.
 | Lock from a 100 ps step, at tt | 14 cycles | at most 40 | `benches/loop.py`, schematic, all blocks on transistors |
 | Held within 25 ps after settling, at tt | 51 cycles | at least 20 | `benches/loop.py`, schematic |
 | Power of every analog block in lock, tt | 12.35 mW | at most 30 mW | `benches/loop.py`, schematic |
-| Lowest frequency, tt | 5.593 GHz | at most 5.85 GHz | `benches/tuning.py`, schematic |
-| Highest frequency, tt | 6.547 GHz | at least 6.15 GHz | `benches/tuning.py`, schematic |
-| Least band overlap, tt | 61.6 % | at least 25 % | `benches/tuning.py`, schematic |
+| Lowest frequency, tt, ss, ff | 5.593, 5.392, 5.823 GHz | at most 5.85 GHz | `benches/tuning.py`, schematic |
+| Highest frequency, tt, ss, ff | 6.547, 6.371, 6.742 GHz | at least 6.15 GHz | `benches/tuning.py`, schematic |
+| Least band overlap, tt, ss, ff | 61.6, 65.2, 56.9 % | at least 25 % | `benches/tuning.py`, schematic |
 | Output duty cycle, 20 mismatch samples, tt, ss, ff | 48.04 to 51.02 % | 47 to 53 % | `benches/buffer.sp`, schematic |
 | Phase window, ±1 ns flagged, ±100 ps clear, tt | yes | | `benches/pfd.py`, schematic |
 
-The transistor loop's bench took 49.5 CPU-minutes at tt. The tuning rows at ss and ff, the loop at
-ss and ff, the model, the noise and spur benches, the logic and the layout are not built yet, as
-`signoff/pending` lists. The datasheet (doc/datasheet.md) gives every block's figures.
+The transistor loop's bench took 49.5 CPU-minutes at tt. The loop at ss and ff, the model, the noise
+and spur benches, the logic and the layout are not built yet, as `signoff/pending` lists. The tuning
+rows are met on the schematic only, and the specification holds them to the extracted core. The
+datasheet (doc/datasheet.md) gives every block's figures.
 
 The lock transient of the transistor loop at typical (`make lock`):
 

@@ -67,7 +67,19 @@ Tuning bench (`benches/tuning.py`, tt, schematic, real ÷2 and buffer as the tan
 | Single-ended amplitude | 0.317 V | plan: 0.40 V |
 | Core and dynamic-bias power | 2.85 mW | plan: 3.0 mW |
 
-Only code 15 falls short of 75 MHz of reach (73 MHz). The amplitude stays below the planned 0.40 V
+The same bench at the other corners (run by hand before CI, schematic):
+
+| Figure | ss | ff | Limit |
+|---|---|---|---|
+| Lowest frequency | 5.392 GHz | 5.823 GHz | at most 5.85 GHz |
+| Highest frequency | 6.371 GHz | 6.742 GHz | at least 6.15 GHz |
+| Least overlap | 65.2 % | 56.9 % | at least 25 % |
+| Largest step at vmid | 64.3 MHz | 60.6 MHz | plan: at most 65 MHz |
+| Least reach down and up | 57.7 and 97.3 MHz | 74.8 and 61.0 MHz | plan: at least 75 MHz |
+| Kvco at vmid, found band | 342 MHz/V (code 4) | 239 MHz/V (code 13) | plan: 250 MHz/V ± 15 % |
+| Amplitude | 0.202 V | 0.438 V | plan: 0.40 V |
+
+At tt only code 15 falls short of 75 MHz of reach (73 MHz). The amplitude stays below the planned 0.40 V
 because the loaded tank's Rp is 340 to 390 Ω, not 415 Ω, and 0.40 V would need more than 3 mW.
 
 Cold start (`benches/vco_startup.py`, schematic, supplies ramped from zero, 5.12 µs at 30 steps a
