@@ -30,9 +30,9 @@ Open items are listed in `signoff/pending`, which CI prints.
 | Highest frequency, tt, ss, ff | 6.547, 6.371, 6.742 GHz | at least 6.15 GHz | `benches/tuning.py`, schematic |
 | Least band overlap, tt, ss, ff | 61.6, 65.2, 56.9 % | at least 25 % | `benches/tuning.py`, schematic |
 | Output duty cycle, 20 mismatch samples, tt, ss, ff | 48.04 to 51.02 % | 47 to 53 % | `benches/buffer.sp`, schematic |
-| Phase window, ±1 ns flagged, ±100 ps clear, tt | yes | | `benches/pfd.py`, schematic |
+| Phase window, ±1 ns flagged, ±100 ps clear, tt, ss, ff | yes | | `benches/pfd.py`, schematic |
 
-The transistor loop's bench took 49.5 CPU-minutes at tt. The loop at ss and ff, the model, the noise
+The transistor loop's bench took 49.5 CPU-minutes at tt on an idle machine and 59 under CI's load, with the same figures. The loop at ss and ff, the model, the noise
 and spur benches, the logic and the layout are not built yet, as `signoff/pending` lists. The tuning
 rows are met on the schematic only, and the specification holds them to the extracted core. The
 datasheet (doc/datasheet.md) gives every block's figures.

@@ -43,7 +43,7 @@ starts the closed loop with the reference 100 ps ahead of the feedback edge.
 | Preset error after 3 open-loop runs | 0.002 MHz | below 1 MHz |
 | Supply power of every analog block in lock | 12.35 mW | at most 30 mW |
 | Icp at code 4, R1, Icp·R1 | 184.3 µA, 17.97 kΩ, 3.312 V | |
-| CPU time of the bench | 2,968 s (49.5 min) | aim 30 min |
+| CPU time of the bench | 2,968 s (49.5 min); 3,550 s in the CI run | aim 30 min |
 
 The static offset comes from the detector and pump (about 3.5 fC a cycle at zero phase error in the
 pump bench) and from the 490 ps up and dn pulses in lock. The CPU time is over the 30-minute aim, so
@@ -134,7 +134,7 @@ sine of 0.30 V a side through 400 Ω, 200 fF a side):
 | Reset pulse | 460 ps | `benches/pfd.py`, tt |
 | up and dn width at zero phase error | 499.5 and 489.9 ps | `benches/pfd.py`, tt |
 | Phase window threshold | between 325 and 350 ps | scratch sweeps at tt |
-| wide for ±1 ns, ±100 ps | set, clear | `benches/pfd.py`, tt |
+| wide for ±1 ns, ±100 ps | set, clear at tt, ss and ff | `benches/pfd.py` under `signoff run` |
 | Icp at code 4, vctrl 0.6 V | 184.7 µA up, 185.0 µA down | `benches/charge_pump.py`, tt |
 | Worst up/down mismatch over vctrl 0.3 to 0.9 V | 0.44 % (tt), 0.40 % (ss) | `benches/charge_pump.py` |
 | R1, C1, drawn C2 | 17.99 kΩ, 13.0 pF, 0.40 pF | `benches/bias.py`, tt |
