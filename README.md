@@ -32,10 +32,11 @@ Open items are listed in `signoff/pending`, which CI prints.
 | Output duty cycle, 20 mismatch samples, tt, ss, ff | 48.04 to 51.02 % | 47 to 53 % | `benches/buffer.sp`, schematic |
 | Phase window, ±1 ns flagged, ±100 ps clear, tt, ss, ff | yes | | `benches/pfd.py`, schematic |
 
-The transistor loop's bench took 49.5 CPU-minutes at tt on an idle machine and 59 under CI's load, with the same figures. The loop at ss and ff, the model, the noise
-and spur benches, the logic and the layout are not built yet, as `signoff/pending` lists. The tuning
-rows are met on the schematic only, and the specification holds them to the extracted core. The
-datasheet (doc/datasheet.md) gives every block's figures.
+The transistor loop's bench took 49.5 CPU-minutes at tt on an idle machine and 59 under CI's load,
+with the same figures. The loop at ss and ff, the model, the noise and spur benches, the logic and
+the layout are not built yet, as `signoff/pending` lists. The tuning rows are met on the schematic
+only, and the specification holds them to the extracted core. The datasheet (doc/datasheet.md) gives
+every block's figures.
 
 The lock transient of the transistor loop at typical (`make lock`):
 
