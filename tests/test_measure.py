@@ -98,16 +98,7 @@ def test_no_crossing_gives_no_edges():
     assert measure.edges(t, np.full(11, 0.2), 0.6).size == 0
 
 
-@pytest.mark.parametrize("t, v", [
-    ([0.0, 1.0, 2.0], [0.0, 1.0]),
-    ([0.0], [0.0]),
-    ([], []),
-    ([0.0, 1.0, 2.0], [0.0, NAN, 1.0]),
-    ([0.0, math.inf, 2.0], [0.0, 1.0, 0.0]),
-    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
-    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
-    ([[0.0, 1.0], [2.0, 3.0]], [[0.0, 1.0], [0.0, 1.0]]),
-])
+@pytest.mark.parametrize("t, v", BAD_TRACES)
 def test_edges_reject_bad_traces(t, v):
     with pytest.raises(ValueError):
         measure.edges(t, v, 0.5)
