@@ -3,7 +3,7 @@ PYTHON := python3
 VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 
-.PHONY: lock test setup tuning signoff startup drift clean
+.PHONY: lock test setup tuning signoff startup drift clean loop-full loop-signs logic-sweeps noise noise-plot
 
 # Transistor loop at one corner and its lock transient plot
 lock: $(VENV)/ready
@@ -39,3 +39,32 @@ startup:
 # Frequency drift at a fixed band over temperature and supply, every process corner
 drift:
 	$(PYTHON) benches/drift.py --jobs 2
+
+# Whole transistor loop at ss and ff, recorded outside CI
+loop-full:
+	$(PYTHON) benches/loop.py --corner ss --full --folder build/loop/ss_full
+	$(PYTHON) benches/loop.py --corner ff --full --folder build/loop/ff_full
+
+# Both step signs at every corner: the whole loop at tt, the split runs at ss and ff
+loop-signs:
+	for corner in tt ss ff; do for sign in 1 -1; do \
+		$(PYTHON) benches/loop.py --corner $$corner --sign $$sign --folder build/loop/$${corner}_sign$$sign || exit 1; \
+	done; done
+
+# Logic sweeps at typical: the reference from 170 to 240 MHz in 2 MHz steps, and the band grid
+# shifted across one step in eight increments
+logic-sweeps:
+	$(PYTHON) benches/logic.py --corner tt --folder build/logic/sweep_reference --sweep reference
+	$(PYTHON) benches/logic.py --corner tt --folder build/logic/sweep_grid --sweep grid \
+		--rows build/logic/sweep_reference/tuning/tuning.csv
+
+# Oscillator phase noise and the loop's noise sources at one corner
+noise:
+	$(PYTHON) benches/vco_noise.py --corner $(CORNER)
+	$(PYTHON) benches/loop_noise.py --corner $(CORNER)
+
+# Output phase noise by source at one corner, from a model bench run
+noise-plot: $(VENV)/ready
+	$(PYTHON) benches/model.py --corner $(CORNER)
+	$(VENV_PYTHON) scripts/plot_noise.py build/model/$(CORNER) doc/plots/phase_noise_$(CORNER).png \
+		--title "Output phase noise by source at $(CORNER), estimate (benches/model.py, schematic)"

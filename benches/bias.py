@@ -26,7 +26,7 @@ def r1_copy():
 
 
 def deck(corner):
-    text = "bias bench\n" + spice.header(corner) + spice.netlist(["bias", "charge_pump", "loop_filter"])
+    text = "bias bench\n" + spice.header(corner) + spice.netlist(["bias", "charge_pump", "loop_filter", "vco_core"])
     text += "vvdd vdd 0 {vdd}\nvbias vddb 0 {vdd}\n"
     # The DC value holds en high for the operating point; the transient starts it low.
     text += f"ven ens 0 dc {{vdd}} pwl(0 0 {EN_RISE} 0 {EN_RISE + 100e-12} {{vdd}})\nren ens en 1k\n"
@@ -36,9 +36,11 @@ def deck(corner):
     text += "vcmltail cmltail 0 0.4\nxcmlunit cmltail ib_cml 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
     text += "xcmlload 0 ib_cml 0 0 sg13_lv_nmos w=170u l=0.5u ng=20 as=34.85p ad=32.3p ps=195.2u pd=177.6u\n"
 
-    # Amplifier and oscillator diodes as drawn in their blocks, each behind an ammeter
+    # Amplifier diode as drawn in its block, and the oscillator core itself with its tank held at vdd,
+    # because the core's varactor bias returns its current into vmid. Each load sits behind an ammeter.
     text += "vamp ib_amp ampdiode 0\nxampdiode ampdiode ampdiode 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
-    text += "vtail iref_tail taildiode 0\nxtaildiode taildiode taildiode 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u\n"
+    text += "vtail iref_tail taildiode 0\nvtankp tankp 0 {vdd}\nvtankn tankn 0 {vdd}\nvvb vb 0 0.7\n"
+    text += "xcore tankp tankn vctrl vb vcs taildiode vmid vdd 0 vco_core\n"
     text += "xvrefload vref 0 cap_cmim w=3.7u l=3.7u\n"
 
     # The pump itself loads iref_cp and pumps up into vctrl held at vdd/2
@@ -53,13 +55,13 @@ def deck(corner):
     text += "vr1 r1top 0 1\n" + r1_copy()
 
     probes = ("let vmid = v(vmid)\nlet vref = v(vref)\nlet ib_cml = -i(vcmltail)\nlet ib_amp = i(vamp)\n"
-              "let iref_cp = i(vcp)\nlet iref_tail = i(vtail)\nlet icp = i(vpump)\nlet r1 = -1/i(vr1)\n"
+              "let vrmid = v(xbias.vrmid)\nlet iref_cp = i(vcp)\nlet iref_tail = i(vtail)\nlet icp = i(vpump)\nlet r1 = -1/i(vr1)\n"
               "let supply = -i(vbias)\nlet ib_cml_diode = @n.xbias.xcmldiode.nsg13_lv_nmos[ids]\n")
     text += f"""
 .options method=trap
 .control
 op
-{probes}print {" ".join(OUTPUTS)} r1 supply
+{probes}print {" ".join(OUTPUTS)} r1 supply vrmid
 print ib_cml_diode
 alter ven dc=0
 op
@@ -82,12 +84,13 @@ def main():
     folder = Path(__file__).resolve().parent.parent / "build" / "pump" / "bias" / corner
     log = spice.run(deck(corner), folder, "bias")
     values = spice.measures(log)
-    missing = [name for name in OUTPUTS + ["r1", "supply", "ib_cml_diode", "off_supply"] if name not in values]
+    missing = [name for name in OUTPUTS + ["r1", "supply", "ib_cml_diode", "off_supply", "vrmid"] if name not in values]
     if missing:
         raise spice.SimulationError(f"{folder}: no operating point for {missing}")
 
     print(f"vmid = {values['vmid']:.4f}")
     print(f"vref = {values['vref']:.4f}")
+    print(f"vr_reference = {values['vrmid']:.4f}")
     # ib_cml is the current of the reference diode; the unit tail at 0.4 V shows what a CML tail gets.
     print(f"ib_cml_ua = {values['ib_cml_diode'] * 1e6:.2f}")
     print(f"ib_cml_tail_ua = {values['ib_cml'] * 1e6:.2f}")
@@ -97,6 +100,7 @@ def main():
     print(f"r1_kohm = {values['r1'] / 1e3:.3f}")
     print(f"icp_r1_v = {values['icp'] * values['r1']:.4f}")
     print(f"icp_r1_over_vmid = {values['icp'] * values['r1'] / values['vmid']:.4f}")
+    print(f"icp_r1_over_half_vdd = {values['icp'] * values['r1'] / (spice.corner_values(corner)['vdd'] / 2):.4f}")
     print(f"supply_ua = {values['supply'] * 1e6:.1f}")
 
     # Start-up from discharged nodes: each output must settle within 1 % of its operating point

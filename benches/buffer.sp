@@ -1,8 +1,12 @@
 buffer_cml at the VCO's least amplitude into the sampler
 
-* TANK DRIVE, 0.30 V a side through 400 ohm, twice the tank's own Rp/2
-vtankp srcp 0 dc {vdd} ac 1 sin({vdd} 0.30 6e9 0 0 0)
-vtankn srcn 0 dc {vdd} ac 1 180 sin({vdd} 0.30 6e9 0 0 180)
+* TANK DRIVE, 400 ohm a side, twice the tank's own Rp/2
+* Each corner is driven just below the least single-ended amplitude that the tuning bench measured there
+* over all bands and vctrl (0.221 V at tt, 0.122 V at ss, 0.326 V at ff, band 15 at vctrl 0.3 V). The
+* three corners differ in supply, so the supply picks the drive.
+.param drive={vdd < 1.17 ? 0.12 : vdd < 1.23 ? 0.215 : 0.32}
+vtankp srcp 0 dc {vdd} ac 1 sin({vdd} {drive} 6e9 0 0 0)
+vtankn srcn 0 dc {vdd} ac 1 180 sin({vdd} {drive} 6e9 0 0 180)
 rtankp srcp tankp 400
 rtankn srcn tankn 400
 

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from krivo import measure, spice
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from krivo import measure, spice, spur  # noqa: E402
 
 IREF = 20e-6
 NOMINAL_CODE = 4
@@ -15,11 +19,23 @@ CYCLES = 8
 EDGE = 30e-12
 
 # Up and down pulses of the detector's reset width at typical, as in lock
-LOCK_PULSE = 480e-12
+LOCK_PULSE = 410e-12
 
 # Static states of up, upb, dn, dnb and en for the DC deck
 STATES = {"up": (1, 0, 0, 1, 1), "dn": (0, 1, 1, 0, 1), "idle": (0, 1, 0, 1, 1), "off": (1, 0, 0, 1, 0)}
 
+# With en low the detector runs on, with up held 1 ns each cycle as after a large phase error. The
+# bound is 0.2 mV on C1 over the whole run.
+DISABLED_CYCLES = 100
+DISABLED_UP = 1e-9
+DISABLED_BOUND = 6.4e-15
+
+# Phase errors of the feedback against the reference for the dead-zone decks, two decks side by side
+DEADZONE = [[-20e-12, -5e-12, 5e-12], [-10e-12, 0.0, 10e-12]]
+DEADZONE_CYCLES = 4
+
+
+# SOURCES
 
 def driver(net, source):
     """About the output resistance of the detector's final inverter."""
@@ -37,6 +53,20 @@ def pump(name, vctrl_node):
     text += f"vdd_{name} vdd_{name} 0 {{vdd}}\n"
     return text
 
+
+def pulse(name, high, delay, width=LOCK_PULSE):
+    low, top = ("0", "{vdd}") if high else ("{vdd}", "0")
+    return f"v{name} {name}s 0 pulse({low} {top} {delay} {EDGE} {EDGE} {width - EDGE} {PERIOD})\n"
+
+
+def clock(name, delay):
+    """Reference or feedback clock with real edges, driven by two kit inverters."""
+    return (f"v{name} {name}s 0 pulse(0 {{vdd}} {delay:.6g} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})\n"
+            f"x{name}1 {name}i {name}s vdd 0 sg13g2_inv_1\n"
+            f"x{name}2 {name} {name}i vdd 0 sg13g2_inv_1\n")
+
+
+# DECKS
 
 def dc_deck(corner):
     text = "charge pump dc bench\n" + spice.header(corner) + spice.netlist(["charge_pump"])
@@ -61,11 +91,6 @@ def dc_deck(corner):
         control += f"print code_up_{code} code_dn_{code}\n"
     text += f".control\n{control}.endc\n.end\n"
     return text
-
-
-def pulse(name, high, delay):
-    low, top = ("0", "{vdd}") if high else ("{vdd}", "0")
-    return f"v{name} {name}s 0 pulse({low} {top} {delay} {EDGE} {EDGE} {LOCK_PULSE - EDGE} {PERIOD})\n"
 
 
 def lock_deck(corner):
@@ -95,17 +120,102 @@ tran 1.9p {stop:.4g} 0 1.9p
     return text
 
 
+def disabled_deck(corner):
+    """The pump with en low under detector pulses, vctrl held at vdd/2 through an ammeter."""
+    text = "charge pump disabled bench\n" + spice.header(corner) + spice.netlist(["charge_pump"])
+    text += "vvdd vdd 0 {vdd}\nven en 0 0\n" + code_sources(NOMINAL_CODE)
+    text += pulse("up", True, 1e-9, DISABLED_UP) + pulse("upb", False, 1e-9, DISABLED_UP)
+    text += pulse("dn", True, 1e-9 + DISABLED_UP - LOCK_PULSE) + pulse("dnb", False, 1e-9 + DISABLED_UP - LOCK_PULSE)
+    text += "".join(driver(net, f"{net}s") for net in ("up", "upb", "dn", "dnb"))
+    text += f"iiref vdd iref {IREF}\nxcp up upb dn dnb vctrl icp0 icp1 icp2 iref en vdd 0 charge_pump\n"
+    text += "vm vctrl 0 {vdd/2}\n"
+    stop = 1e-9 + DISABLED_CYCLES * PERIOD
+    text += f"""
+.options method=trap
+.control
+save i(vm)
+tran 5p {stop:.4g} 0 5p
+meas tran disabled_charge integ i(vm) from=0.5n to={stop:.4g}
+.endc
+.end
+"""
+    return text
+
+
+def deadzone_deck(corner, errors, first=0, pfd="pfd"):
+    """Detector and pump in lock at small phase errors, vctrl held at vdd/2 through an ammeter each."""
+    text = "detector and pump dead-zone bench\n" + spice.header(corner) + spice.netlist(["pfd", "charge_pump"])
+    text += "vvdd vdd 0 {vdd}\nven en 0 {vdd}\nvclr clr 0 0\n" + code_sources(NOMINAL_CODE)
+    text += "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)\n"
+    measures = ""
+    start = 2e-9 + (DEADZONE_CYCLES - 1) * PERIOD - 1e-9
+    for index, error in enumerate(errors, first):
+        name = f"e{index}"
+        text += clock(f"ref_{name}", 2e-9) + clock(f"fb_{name}", 2e-9 + error)
+        text += (f"xpfd_{name} ref_{name} fb_{name} rst clr up_{name} upb_{name} dn_{name} dnb_{name} wide_{name} "
+                 f"vdd 0 {pfd}\n")
+        text += f"iiref_{name} vdd iref_{name} {IREF}\n"
+        text += (f"xcp_{name} up_{name} upb_{name} dn_{name} dnb_{name} vctrl_{name} icp0 icp1 icp2 "
+                 f"iref_{name} en vdd 0 charge_pump\n")
+        text += f"vm_{name} vctrl_{name} 0 {{vdd/2}}\n"
+        measures += f"meas tran charge_{name} integ i(vm_{name}) from={start:.4g} to={start + PERIOD:.4g}\n"
+    stop = 2e-9 + DEADZONE_CYCLES * PERIOD
+    text += f"""
+.options method=trap
+.control
+save {' '.join(f'i(vm_e{index})' for index in range(first, first + len(errors)))}
+tran 1.9p {stop:.4g} 0 1.9p
+{measures}.endc
+.end
+"""
+    return text
+
+
+# FIGURES
+
+def deadzone_figures(errors, charges, icp):
+    """Charge a cycle at each phase error, the detector's gain near zero and the zero-charge phase."""
+    figures = {}
+    for error, charge in zip(errors, charges):
+        sign = "lag" if error > 0 else "lead" if error < 0 else "zero"
+        label = f"{sign}_{abs(error) * 1e12:.0f}ps" if error else sign
+        figures[f"deadzone_charge_fc_{label}"] = charge * 1e15
+    order = np.argsort(errors)
+    errors, charges = np.asarray(errors)[order], np.asarray(charges)[order]
+    for span in (5e-12, 10e-12):
+        high, low = np.interp(span, errors, charges), np.interp(-span, errors, charges)
+        figures[f"deadzone_gain_{span * 1e12:.0f}ps"] = (high - low) / (2 * span * icp)
+    # Positive charge raises vctrl, and the loop answers a lagging feedback that way
+    figures["zero_charge_phase_ps"] = spur.zero_crossing(errors, charges) * 1e12
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
-    corner = parser.parse_args().corner
-    folder = Path(__file__).resolve().parent.parent / "build" / "pump" / "charge_pump" / corner
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        dc = pool.submit(spice.run, dc_deck(corner), folder, "dc")
-        lock = pool.submit(spice.run, lock_deck(corner), folder, "lock")
-        values = spice.measures(dc.result())
-        values.update(spice.measures(lock.result()))
+    parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
+    args = parser.parse_args()
+    corner = args.corner
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "charge_pump" / corner)
+    decks = {"dc": dc_deck(corner), "lock": lock_deck(corner), "disabled": disabled_deck(corner)}
+    first = [sum(len(group) for group in DEADZONE[:index]) for index in range(len(DEADZONE))]
+    decks.update({f"deadzone{index}": deadzone_deck(corner, errors, first[index])
+                  for index, errors in enumerate(DEADZONE)})
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        jobs = {name: pool.submit(spice.run, text, folder, name) for name, text in decks.items()}
+        logs = {name: job.result() for name, job in jobs.items()}
+    values = {}
+    for log in logs.values():
+        values.update(spice.measures(log))
+    names = ([f"{kind}_{int(round(v * 10))}" for v in VCTRL for kind in ("icp_up", "icp_dn", "idle", "off", "charge")]
+             + [f"code_{side}_{code}" for code in range(8) for side in ("up", "dn")]
+             + ["supply_6", "disabled_charge"]
+             + [f"charge_e{index}" for index in range(sum(len(group) for group in DEADZONE))])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spice.SimulationError(f"{folder}: no result for {missing}")
 
+    figures = {}
     worst = 0.0
     for vctrl in VCTRL:
         tag = f"{int(round(vctrl * 10))}"
@@ -113,21 +223,33 @@ def main():
         mismatch = measure.mismatch(up, dn)
         worst = max(worst, abs(mismatch))
         suffix = f"{vctrl:.1f}".replace(".", "p")
-        print(f"icp_up_ua_{suffix} = {up * 1e6:.2f}")
-        print(f"icp_dn_ua_{suffix} = {dn * 1e6:.2f}")
-        print(f"mismatch_pct_{suffix} = {mismatch:.2f}")
-        print(f"idle_na_{suffix} = {values[f'idle_{tag}'] * 1e9:.2f}")
-        print(f"off_na_{suffix} = {values[f'off_{tag}'] * 1e9:.3f}")
+        figures[f"icp_up_ua_{suffix}"] = up * 1e6
+        figures[f"icp_dn_ua_{suffix}"] = dn * 1e6
+        figures[f"mismatch_pct_{suffix}"] = mismatch
+        figures[f"idle_na_{suffix}"] = values[f"idle_{tag}"] * 1e9
+        figures[f"off_na_{suffix}"] = values[f"off_{tag}"] * 1e9
         # Charge into vctrl over one lock cycle, positive when it charges the filter
-        print(f"lock_charge_fc_{suffix} = {values[f'charge_{tag}'] * 1e15:.3f}")
-    print(f"mismatch_pct_worst = {worst:.2f}")
+        figures[f"lock_charge_fc_{suffix}"] = values[f"charge_{tag}"] * 1e15
+    figures["mismatch_pct_worst"] = worst
     nominal = (values["icp_up_6"] + values["icp_dn_6"]) / 2
-    print(f"lock_charge_ratio_pct = {100 * values['charge_6'] / (nominal * LOCK_PULSE):.2f}")
+    figures["lock_charge_ratio_pct"] = 100 * values["charge_6"] / (nominal * LOCK_PULSE)
+    # Headroom: the loss of current at the ends of the vctrl range against vctrl = 0.6 V
+    figures["headroom_loss_pct"] = max(100 * (1 - min(values[f"icp_{side}_{tag}"] for side in ("up", "dn")) / nominal)
+                                       for tag in ("3", "9"))
     for code in range(8):
-        print(f"icp_code{code}_ua = {(values[f'code_up_{code}'] + values[f'code_dn_{code}']) * 0.5e6:.2f}")
-    print(f"supply_ua = {values['supply_6'] * 1e6:.1f}")
-    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+        figures[f"icp_code{code}_ua"] = (values[f"code_up_{code}"] + values[f"code_dn_{code}"]) * 0.5e6
+    figures["supply_ua"] = values["supply_6"] * 1e6
+
+    figures["en_low_charge_fc"] = values["disabled_charge"] * 1e15
+    figures["en_low_bound_fc"] = DISABLED_BOUND * 1e15
+    figures["en_low_ok"] = int(abs(values["disabled_charge"]) <= DISABLED_BOUND)
+
+    errors = [error for group in DEADZONE for error in group]
+    charges = [values[f"charge_e{index}"] for index in range(len(errors))]
+    figures.update(deadzone_figures(errors, charges, nominal))
+    figures["cpu_s"] = spice.cpu_seconds()
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    main()
+    spice.bench_main(main, "charge_pump")

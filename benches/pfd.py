@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from krivo import measure, spice
 
 PERIOD = 5e-9
-START = 2e-9
+# The first feedback edge of the 1 ns lead case must come after the reset ends at 1.05 ns, or the
+# detector starts a cycle late and reads that case as a 4 ns lag.
+START = 2.5e-9
 CYCLES = 3
 EDGE = 30e-12
 CLEAR = 1e-9
@@ -21,6 +23,14 @@ CLEAR = 1e-9
 CASES = {"lag_1ns": 1e-9, "lead_1ns": -1e-9, "lag_100ps": 100e-12, "lead_100ps": -100e-12,
          "lag_20ps": 20e-12, "zero": 0.0}
 GROUPS = [["lag_1ns", "lag_100ps", "lag_20ps"], ["lead_1ns", "lead_100ps", "zero"]]
+
+# One input of the pump's NAND (up side) and NOR (down side) switch drivers
+LOADS = {
+    "up": ("w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u",
+           "w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u"),
+    "dn": ("w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u",
+           "w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u"),
+}
 
 
 def clock(name, delay):
@@ -39,13 +49,14 @@ def instance(case, error):
     text = clock(ref, START) + clock(fb, START + error)
     text += f"xpfd_{case} {ports} vdd_{case} 0 pfd\nvdd_{case} vdd_{case} 0 {{vdd}}\n"
 
-    # Pump switches as the load of each output, and the synchroniser flip-flop on wide
-    text += f"xload_up_{case} dump_{case} up_{case} source_p_{case} vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u\n"
-    text += f"xload_upb_{case} vctrl_{case} upb_{case} source_p_{case} vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u\n"
-    text += f"xload_dn_{case} vctrl_{case} dn_{case} source_n_{case} 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u\n"
-    text += f"xload_dnb_{case} dump_{case} dnb_{case} source_n_{case} 0 sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u\n"
-    text += f"vvctrl_{case} vctrl_{case} 0 {{vdd/2}}\nvdump_{case} dump_{case} 0 {{vdd/2}}\n"
-    text += f"rsource_p_{case} source_p_{case} vdd 2k\nrsource_n_{case} source_n_{case} 0 2k\n"
+    # The pump's switch drivers as the load of each output: a NAND input on up and upb, a NOR input on dn
+    # and dnb, each with about 100 um of line
+    for net in ("up", "upb", "dn", "dnb"):
+        node = f"{net}_{case}"
+        pmos, nmos = LOADS[net[:2]]
+        text += (f"xload_p_{node} load_{node} {node} vdd vdd sg13_lv_pmos {pmos}\n"
+                 f"xload_n_{node} load_{node} {node} 0 0 sg13_lv_nmos {nmos}\n"
+                 f"xwire_{node} {node} 0 cap_cmim w=2.6u l=2.6u\n")
     text += f"xsync_{case} sq_{case} sqb_{case} clk_logic wide_{case} vdd vdd 0 sg13g2_dfrbp_1\n"
     return text
 
@@ -81,10 +92,12 @@ wrdata waves.txt {vectors}
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
-    corner = parser.parse_args().corner
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
+    args = parser.parse_args()
+    corner = args.corner
     folder = Path(__file__).resolve().parent.parent / "build" / "pump" / "pfd" / corner
     folder = Path(os.environ.get("SIGNOFF_DIR") or folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = [pool.submit(spice.run, deck(corner, group), folder / f"group{index}", "pfd")
                 for index, group in enumerate(GROUPS)]
         for job in jobs:

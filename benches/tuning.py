@@ -7,12 +7,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from krivo import measure, oscillator, spice  # noqa: E402
+from krivo import measure as measure_module, oscillator, spice  # noqa: E402
 
 CODES = range(16)
 TARGET = 6.0e9
@@ -89,24 +87,32 @@ xvco tankp tankn vctrl b0 b1 b2 b3 vmid vref itail ibamp vdd 0 vco
 
 
 def sweep(header, netlist, defined, folder, code, points, steps, f_guess, state, tag=""):
+    """(code, vctrl, f_hz, steps_per_cycle, amplitude_v) for each vctrl point, all in one deck."""
     step = 1.0 / (f_guess * steps)
     alters = [[f"alter vtune dc = {v}"] for v in points]
     deck = body(code, points[0], defined) + oscillator.kick("tankp", "tankn", state["kick"])
     ic = state["ic"]
     tables = oscillator.transient(header, netlist, deck, folder,
                                   f"code{code:02d}_{steps}{tag}", ic, ["tankp", "tankn"], LENGTH, step, alters)
-    return [(code, v, oscillator.tone(t, "tankp", "tankn", T_MEASURE)[0], steps) for v, t in zip(points, tables)]
+    rows = []
+    for v, table in zip(points, tables):
+        f, amplitude = oscillator.tone(table, "tankp", "tankn", T_MEASURE)
+        rows.append((code, v, f, steps, amplitude))
+    return rows
 
 
-def main():
-    args = arguments()
-    corner = args.corner
-    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "tuning" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    header = spice.header(corner)
+def netlist_text():
     leaves = ["vco_core", "cap_bank", "dynbias_amp"] + [name for name in ("div2_cml", "buffer_cml")
                                                        if (spice.CIRCUITS / f"{name}.sp").exists()]
-    netlist = spice.netlist(leaves) + spice.parents("vco")
+    return spice.netlist(leaves) + spice.parents("vco")
+
+
+def measure(corner, folder, jobs=1):
+    """Settled state, every code at both ends and at vmid, and a dense sweep around the band nearest 6 GHz."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = spice.header(corner)
+    netlist = netlist_text()
     defined = cells(netlist)
     vdd = spice.corner_values(corner)["vdd"]
     vmid = vdd / 2
@@ -115,59 +121,67 @@ def main():
     state = oscillator.settle(header, netlist, body(SETTLE_CODE, vmid, defined), folder,
                               ("xvco.vb", *VB_GUESSES), SETTLE_NODES, currents=SUPPLIES)
     table, t_start = state["table"], state["t_start"]
-    power = sum(measure.power(table["time"], table[f"i({name})"], vdd, t_start, table["time"][-1])
+    power = sum(measure_module.power(table["time"], table[f"i({name})"], vdd, t_start, table["time"][-1])
                 for name in SUPPLIES)
     f_settle = state["frequency"]
 
     def guess(code):
         return f_settle + (SETTLE_CODE - code) * 60e6
 
+    def run_all(tasks):
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = [pool.submit(sweep, header, netlist, defined, folder, *task) for task in tasks]
+            return [row for future in futures for row in future.result()]
+
     # EVERY CODE AT BOTH ENDS AND AT VMID
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        jobs = [pool.submit(sweep, header, netlist, defined, folder, code, [ENDS[0], vmid, ENDS[1]], STEPS_BAND,
-                            guess(code), state) for code in CODES]
-        coarse = [row for job in jobs for row in job.result()]
-    at_mid = {code: f for code, v, f, s in coarse if v == vmid}
+    coarse = run_all([(code, [ENDS[0], vmid, ENDS[1]], STEPS_BAND, guess(code), state) for code in CODES])
+    at_mid = {code: f for code, v, f, s, a in coarse if v == vmid}
     found = min(CODES, key=lambda code: abs(at_mid[code] - TARGET))
 
     # DENSE SWEEP ON THE FOUND BAND AND ITS NEIGHBOURS
     dense_codes = [code for code in (found - 1, found, found + 1) if code in CODES]
     dense_points = sorted(set(DENSE) | {vmid})
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        jobs = [pool.submit(sweep, header, netlist, defined, folder, code, dense_points, STEPS_DENSE,
-                            at_mid[code], state) for code in dense_codes]
-        dense = [row for job in jobs for row in job.result()]
+    dense = run_all([(code, dense_points, STEPS_DENSE, at_mid[code], state) for code in dense_codes])
 
     # RANGE ENDS AGAIN AT THE FINE STEP
     # Trap at 50 steps a cycle reads the tank about 0.13 % slow; overlap, steps and reach are ratios of
     # neighbouring runs and keep the coarse step, but the range ends are absolute.
-    extremes = [sweep(header, netlist, defined, folder, code, [v], STEPS_DENSE, f, state, "_end")[0]
-                for code, v, f in ((CODES[-1], ENDS[0], at_mid[CODES[-1]]), (CODES[0], ENDS[1], at_mid[CODES[0]]))]
+    extremes = run_all([(CODES[-1], [ENDS[0]], STEPS_DENSE, at_mid[CODES[-1]], state, "_end"),
+                        (CODES[0], [ENDS[1]], STEPS_DENSE, at_mid[CODES[0]], state, "_end")])
 
-    rows = coarse + dense + extremes
+    everything = coarse + dense + extremes
+    rows = [row[:4] for row in everything]
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["code", "vctrl", "f_hz", "steps_per_cycle"])
-        writer.writerows(rows)
+        writer.writerow(["code", "vctrl", "f_hz", "steps_per_cycle", "amplitude_v"])
+        writer.writerows(everything)
 
     # FIGURES
-    ends = {(code, v): f for code, v, f, s in coarse}
+    ends = {(code, v): f for code, v, f, s, a in coarse}
     bands = [(min(ends[(c, ENDS[0])], ends[(c, ENDS[1])]), max(ends[(c, ENDS[0])], ends[(c, ENDS[1])])) for c in CODES]
-    f_low, f_high = extremes[0][2], extremes[1][2]
-    found_curve = [(v, f) for code, v, f, s in dense if code == found]
+    found_curve = [(v, f) for code, v, f, s, a in dense if code == found]
     figures = {
-        "f_low_ghz": f_low / 1e9,
-        "f_high_ghz": f_high / 1e9,
-        "overlap_pct": measure.band_overlap(bands),
-        "step_max_mhz": measure.step_max([at_mid[c] for c in CODES]) / 1e6,
+        "f_low_ghz": extremes[0][2] / 1e9,
+        "f_high_ghz": extremes[1][2] / 1e9,
+        "overlap_pct": measure_module.band_overlap(bands),
+        "step_max_mhz": measure_module.step_max([at_mid[c] for c in CODES]) / 1e6,
         "reach_low_mhz": min(at_mid[c] - ends[(c, ENDS[0])] for c in CODES) / 1e6,
         "reach_high_mhz": min(ends[(c, ENDS[1])] - at_mid[c] for c in CODES) / 1e6,
-        "kvco_mhz_per_v": measure.local_slope(found_curve, vmid) / 1e6,
+        "kvco_mhz_per_v": measure_module.local_slope(found_curve, vmid) / 1e6,
         "found_code": found,
         "amplitude_v": state["amplitude"],
+        "amplitude_min_v": min(a for code, v, f, s, a in coarse),
+        "settle_residual_mhz": state["residual_hz"] / 1e6,
         "power_mw": power * 1e3,
-        "cpu_s": spice.cpu_seconds(),
     }
+    return {"rows": rows, "figures": figures, "state": state}
+
+
+def main():
+    args = arguments()
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "tuning" / args.corner
+    figures = measure(args.corner, folder, args.jobs)["figures"]
+    figures["cpu_s"] = spice.cpu_seconds()
     spice.print_figures(figures)
 
 

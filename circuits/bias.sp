@@ -35,31 +35,48 @@ xcmlout5 ib_cml gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=
 xcmldiode ib_cml ib_cml vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; CML tail reference
 
 * DIVIDER
-* Four equal segments give vmid = vdd/2 and vref = vdd/4 with 6 kohm behind vmid, which presets the
-* loop filter's 13 pF well inside the bias phase.
-xdivon divtop enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 0.2 % of the string
-xdiv1 divtop div1 vss rppd w=2u l=46.14u ; 6 kohm, loop filter R1 segment
-xdiv2 div1 vmid vss rppd w=2u l=46.14u ; 6 kohm
-xdiv3 vmid vref vss rppd w=2u l=46.14u ; 6 kohm
-xdiv4 vref vss vss rppd w=2u l=46.14u ; 6 kohm
+* Four equal 2.5 kohm segments give vmid = vdd/2 and vref = vdd/4 with 2.5 kohm behind vmid, which presets
+* the loop filter's 32 pF well inside the bias phase.
+xdivon divtop enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 0.2 % of the string
+xdiv1 divtop div1 vss rppd w=2u l=19u ; 2.5 kohm
+xdiv2 div1 vmid vss rppd w=2u l=19u ; 2.5 kohm
+xdiv3 vmid vref vss rppd w=2u l=19u ; 2.5 kohm
+xdiv4 vref vss vss rppd w=2u l=19u ; 2.5 kohm
 xvmidcap vmid vss cap_cmim w=36.5u l=36.5u ; 2 pF
 xvrefcap vref vss cap_cmim w=25.8u l=25.8u ; 1 pF
 
+* The oscillator core's varactor bias returns about 20 uA into vmid and lifts it by about 40 mV, so the
+* V/R amplifier takes vdd/2 from its own divider, which nothing else loads.
+xvrdiv1 divtop vrmid vss rppd w=2u l=77u ; 10 kohm
+xvrdiv2 vrmid vss vss rppd w=2u l=77u ; 10 kohm
+xvrmidcap vrmid vss cap_cmim w=25.8u l=25.8u ; 1 pF
+
 * V/R BRANCH
-* The amplifier forces vmid across five R1 segments, so the pump and tail currents scale as vmid/R1.
+* The amplifier forces vdd/2 across sixteen R1 segments, so the pump and tail currents scale as vdd/(2 R1).
 xvrtail vrtail gn vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
 xvrin1 vrload vrx vrtail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input pair
-xvrin2 vrgate vmid vrtail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input pair
+xvrin2 vrgate vrmid vrtail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input pair
 xvrload1 vrload vrload vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror load
 xvrload2 vrgate vrload vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror load
 xvroff vrgate en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
 xvrcomp vrgate vrx cap_cmim w=25.8u l=25.8u ; Miller, 1 pF
 xvrpass vrx vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
-xvr1 vrx vr1 vss rppd w=2u l=46.14u ; R1 segment
-xvr2 vr1 vr2 vss rppd w=2u l=46.14u ; R1 segment
-xvr3 vr2 vr3 vss rppd w=2u l=46.14u ; R1 segment
-xvr4 vr3 vr4 vss rppd w=2u l=46.14u ; R1 segment
-xvr5 vr4 vss vss rppd w=2u l=46.14u ; R1 segment
+xvr1 vrx vr1 vss rppd w=2u l=14.25u ; R1 segment
+xvr2 vr1 vr2 vss rppd w=2u l=14.25u ; R1 segment
+xvr3 vr2 vr3 vss rppd w=2u l=14.25u ; R1 segment
+xvr4 vr3 vr4 vss rppd w=2u l=14.25u ; R1 segment
+xvr5 vr4 vr5 vss rppd w=2u l=14.25u ; R1 segment
+xvr6 vr5 vr6 vss rppd w=2u l=14.25u ; R1 segment
+xvr7 vr6 vr7 vss rppd w=2u l=14.25u ; R1 segment
+xvr8 vr7 vr8 vss rppd w=2u l=14.25u ; R1 segment
+xvr9 vr8 vr9 vss rppd w=2u l=14.25u ; R1 segment
+xvr10 vr9 vr10 vss rppd w=2u l=14.25u ; R1 segment
+xvr11 vr10 vr11 vss rppd w=2u l=14.25u ; R1 segment
+xvr12 vr11 vr12 vss rppd w=2u l=14.25u ; R1 segment
+xvr13 vr12 vr13 vss rppd w=2u l=14.25u ; R1 segment
+xvr14 vr13 vr14 vss rppd w=2u l=14.25u ; R1 segment
+xvr15 vr14 vr15 vss rppd w=2u l=14.25u ; R1 segment
+xvr16 vr15 vss vss rppd w=2u l=14.25u ; R1 segment
 
 xcpout iref_cp vrgate vdd vdd sg13_lv_pmos w=8.05u l=2u as=2.737p ad=2.737p ps=16.78u pd=16.78u ; 20 uA, trimmed for its drain voltage
 xtailout1 iref_tail vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA

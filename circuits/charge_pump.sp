@@ -26,7 +26,7 @@ xcascode vbp vcascode mirror vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=1
 xcasfeed vcascode vbp vdd vdd sg13_lv_pmos w=7.06u l=1u as=2.4p ad=2.4p ps=14.8u pd=14.8u ; 5 uA
 xcasdiode vcascode vcascode casbottom vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode / 4
 xcasbottom casbottom casbottom vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode / 4
-xpdiode vbp vbp vdd vdd sg13_lv_pmos w=27.68u l=1u ng=4 as=7.335p ad=5.259p ps=43.64u pd=29.2u ; unit / 1.156
+xpdiode vbp vbp vdd vdd sg13_lv_pmos w=27.68u l=1u ng=4 as=7.335p ad=5.259p ps=43.64u pd=29.2u ; unit / 2.543
 xpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds up sources off
 xnoff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds down sources off
 
@@ -49,46 +49,71 @@ xn2pass vbn icp2 vbn2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xn2off vbn2 icp2b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gate line only
 
 * UP SOURCES
-* One unit is 23.1 uA. Four units are always on and the code adds 1, 2 and 4 units. The up sources set
+* One unit is 50.8 uA. Four units are always on and the code adds 1, 2 and 4 units. The up sources set
 * the current because their output resistance is far higher than that of the down sources.
-xpbase1 source vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit, 0.2 V headroom
-xpbase2 source vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
-xpbase3 source vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
-xpbase4 source vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
-xpbit0 source vbp0 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
-xpbit1a source vbp1 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
-xpbit1b source vbp1 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
-xpbit2a source vbp2 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
-xpbit2b source vbp2 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
-xpbit2c source vbp2 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
-xpbit2d source vbp2 vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
+xpbase1 source vbp vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit, 0.2 V headroom at 50.8 uA
+xpbase2 source vbp vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xpbase3 source vbp vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xpbase4 source vbp vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xpbit0 source vbp0 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xpbit1a source vbp1 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xpbit1b source vbp1 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xpbit2a source vbp2 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xpbit2b source vbp2 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xpbit2c source vbp2 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xpbit2d source vbp2 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
 
 * DOWN SOURCES
-xnbase1 sink vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit, 0.1 V saturation
-xnbase2 sink vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
-xnbase3 sink vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
-xnbase4 sink vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
-xnbit0 sink vbn0 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
-xnbit1a sink vbn1 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
-xnbit1b sink vbn1 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
-xnbit2a sink vbn2 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
-xnbit2b sink vbn2 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
-xnbit2c sink vbn2 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
-xnbit2d sink vbn2 vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xnbase1 sink vbn vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit, 0.1 V saturation
+xnbase2 sink vbn vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+xnbase3 sink vbn vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+xnbase4 sink vbn vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+xnbit0 sink vbn0 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+xnbit1a sink vbn1 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+xnbit1b sink vbn1 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+xnbit2a sink vbn2 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+xnbit2b sink vbn2 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+xnbit2c sink vbn2 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+xnbit2d sink vbn2 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+
+* SWITCH DRIVERS
+* Each switch gate comes from a NAND or NOR with en, so that every switch is open while the pump is
+* disabled, whatever the detector does. The up pair swaps its inputs through the NAND and the down pair
+* through the NOR, and the two paths of a pair match, so their edges still cross together.
+* The NOR's series PMOS are sized against the detector's own output edges, so that up and down deliver
+* equal charge at zero phase error. Driven by ideal pulses of equal width, the pump reads a few fC a
+* cycle negative instead.
+xgupmp gupmain up vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; NAND
+xgupme gupmain en vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; NAND
+xgupmn1 gupmain up gupmainx vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; series pair
+xgupmn2 gupmainx en vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; series pair
+xgupdp gupdump upb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; NAND
+xgupde gupdump en vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; NAND
+xgupdn1 gupdump upb gupdumpx vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; series pair
+xgupdn2 gupdumpx en vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; series pair
+
+xgdnmp1 gdnmainx dnb vdd vdd sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; series pair
+xgdnmp2 gdnmain enb gdnmainx vdd sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; series pair
+xgdnmn gdnmain dnb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; NOR
+xgdnme gdnmain enb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; NOR
+xgdndp1 gdndumpx dn vdd vdd sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; series pair
+xgdndp2 gdndump enb gdndumpx vdd sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; series pair
+xgdndn gdndump dn vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; NOR
+xgdnde gdndump enb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; NOR
 
 * STEERING SWITCHES
-xswup vctrl upb source vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; 8 replica fingers
-xswupdump dump up source vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; same as up switch
-xswdn vctrl dn sink vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; 8 replica fingers
-xswdndump dump dnb sink vss sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u ; same as down switch
+xswup vctrl gupmain source vdd sg13_lv_pmos w=44u l=0.13u ng=8 as=10.01p ad=8.36p ps=58.64u pd=47.04u ; 8 replica fingers
+xswupdump dump gupdump source vdd sg13_lv_pmos w=44u l=0.13u ng=8 as=10.01p ad=8.36p ps=58.64u pd=47.04u ; same as up switch
+xswdn vctrl gdnmain sink vss sg13_lv_nmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.344p ps=25.64u pd=20.64u ; 8 replica fingers
+xswdndump dump gdndump sink vss sg13_lv_nmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.344p ps=25.64u pd=20.64u ; same as down switch
 
 * REPLICA BRANCH
 * One unit with one finger of each switch, closed. The replica amplifier moves vbn until this branch's
 * midpoint sits at vctrl, so the down sources sink exactly the up current there.
-xrpsrc repsource vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; unit
-xrpsw rep vss repsource vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; one switch finger
-xrnsw rep vdd repsink vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one switch finger
-xrnsrc repsink vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; unit
+xrpsrc repsource vbp vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xrpsw rep vss repsource vdd sg13_lv_pmos w=5.5u l=0.13u as=1.87p ad=1.87p ps=11.68u pd=11.68u ; one switch finger
+xrnsw rep vdd repsink vss sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u ; one switch finger
+xrnsrc repsink vbn vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
 xcomp vbn rep cap_cmim w=18u l=18u ; Miller, 0.5 pF
 
 * REPLICA AMPLIFIER

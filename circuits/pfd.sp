@@ -6,11 +6,10 @@ xffup qup qupb ref one resetb vdd vss sg13g2_dfrbp_1
 xffdn qdn qdnb fb one resetb vdd vss sg13g2_dfrbp_1
 
 * RESET PATH
-* The delay cell keeps both outputs high long enough for the pump switches to settle, which removes
-* the dead zone of the bare flip-flop loop.
+* No delay cell. The kit flip-flop's own reset to output already holds both outputs high for 380 to
+* 570 ps, several times what the pump switches need, so the detector has no dead zone without one.
 xboth both qupb qdnb vdd vss sg13g2_nor2_1
-xdelay bothd both vdd vss sg13g2_dlygate4sd1_1
-xreset resetb bothd rst vdd vss sg13g2_nor2_2
+xreset resetb both rst vdd vss sg13g2_nor2_2
 
 * OUTPUT DRIVERS
 * Both outputs of a pair start from Q_N. The true one passes a transmission gate and an inverter, the

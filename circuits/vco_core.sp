@@ -16,9 +16,12 @@ xmt vcs vtg vss vss sg13_lv_nmos w=192u l=0.5u ng=96 as=33p ad=33p ps=226.98u pd
 xct vcs vss cap_cmim w=36u l=36u  ; 2 pF tail capacitor
 
 * VARACTOR BIAS
-* The replica sits at vmid like the varactor channels at mid-range, so the C-V centre follows vmid and threshold.
-xrb vdd vgv vss rppd w=0.5u l=76u  ; 40 kOhm, about 2 uA
-xmr vgv vgv vmid vss sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; threshold replica
+* The balance point of the tuning curve moves with the swing, which is smallest when hot and slow and largest
+* when cold and fast. The silicided top resistor (+3100 ppm/K against 170 ppm/K for rppd) lowers vgv when hot
+* and raises it when cold, and the replica keeps part of the threshold tracking.
+xrb vdd vgv vss rsil w=0.5u l=321u  ; 4.5 kOhm, about 20 uA
+xmr vgv vgv vgr vss sg13_lv_nmos w=64u l=0.25u ng=16 as=11.05p ad=11.05p ps=76.05u pd=76.05u  ; threshold replica, weak inversion
+xrr vgr vmid vss rppd w=0.5u l=15u  ; 7.8 kOhm, vgv 0.52 V above vmid at tt
 
 * VARACTORS
 * Gate and channel are coupled to opposite tank sides, so each device sees the whole differential swing.
@@ -26,30 +29,30 @@ xmr vgv vgv vmid vss sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.
 xcg1 tankp vg1 cap_cmim w=14u l=14u  ; 0.3 pF coupling
 xcs1 tankn vs1 cap_cmim w=14u l=14u
 xrg1 vgv vg1 vss rppd w=0.5u l=38u  ; 20 kOhm feed
-xrs1 vctrl vs1 vss rppd w=0.5u l=38u
-xv1 vs1 vg1 vs1 vss sg13_lv_nmos w=5.6u l=0.25u ng=6 rfmode=1 as=1.11p ad=1.11p ps=8.91u pd=8.91u  ; one gate contact a unit
+xrs1 vctrl vs1 vss rppd w=0.5u l=9.5u  ; 5 kOhm channel feed, keeps the varactor lag near 1.6 ns
+xv1 vs1 vg1 vs1 vss sg13_lv_nmos w=8.6u l=0.25u ng=6 rfmode=1 as=1.71p ad=1.71p ps=13.3u pd=13.3u  ; one gate contact a unit, sized for the reach above vmid at ff
 
 xcg2 tankn vg2 cap_cmim w=14u l=14u
 xcs2 tankp vs2 cap_cmim w=14u l=14u
 xrg2 vgv vg2 vss rppd w=0.5u l=38u
-xrs2 vctrl vs2 vss rppd w=0.5u l=38u
-xv2 vs2 vg2 vs2 vss sg13_lv_nmos w=5.6u l=0.25u ng=6 rfmode=1 as=1.11p ad=1.11p ps=8.91u pd=8.91u
+xrs2 vctrl vs2 vss rppd w=0.5u l=9.5u
+xv2 vs2 vg2 vs2 vss sg13_lv_nmos w=8.6u l=0.25u ng=6 rfmode=1 as=1.71p ad=1.71p ps=13.3u pd=13.3u
 
 xcg3 tankp vg3 cap_cmim w=14u l=14u
 xcs3 tankn vs3 cap_cmim w=14u l=14u
 xrg3 vgv vg3 vss rppd w=0.5u l=38u
-xrs3 vctrl vs3 vss rppd w=0.5u l=38u
-xv3 vs3 vg3 vs3 vss sg13_lv_nmos w=5.6u l=0.25u ng=6 rfmode=1 as=1.11p ad=1.11p ps=8.91u pd=8.91u
+xrs3 vctrl vs3 vss rppd w=0.5u l=9.5u
+xv3 vs3 vg3 vs3 vss sg13_lv_nmos w=8.6u l=0.25u ng=6 rfmode=1 as=1.71p ad=1.71p ps=13.3u pd=13.3u
 
 xcg4 tankn vg4 cap_cmim w=14u l=14u
 xcs4 tankp vs4 cap_cmim w=14u l=14u
 xrg4 vgv vg4 vss rppd w=0.5u l=38u
-xrs4 vctrl vs4 vss rppd w=0.5u l=38u
-xv4 vs4 vg4 vs4 vss sg13_lv_nmos w=5.6u l=0.25u ng=6 rfmode=1 as=1.11p ad=1.11p ps=8.91u pd=8.91u
+xrs4 vctrl vs4 vss rppd w=0.5u l=9.5u
+xv4 vs4 vg4 vs4 vss sg13_lv_nmos w=8.6u l=0.25u ng=6 rfmode=1 as=1.71p ad=1.71p ps=13.3u pd=13.3u
 
 * FIXED TANK CAPACITANCE
-xcfp tankp vss cap_cmim w=22.15u l=22.15u  ; band 7 at 6 GHz from vmid
-xcfn tankn vss cap_cmim w=22.15u l=22.15u
+xcfp tankp vss cap_cmim w=21.75u l=21.75u  ; band 8 at 6 GHz from vmid, tt
+xcfn tankn vss cap_cmim w=21.75u l=21.75u
 
 * WIRE LOAD
 xwp tankp vss cap_cmim w=1.6u l=1.6u  ; 4 fF, 60 um route to the divider and buffer

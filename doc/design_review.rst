@@ -146,3 +146,146 @@ Second review
        and phase-noise rows on the extracted netlist, and the loop run on it.
      - The layout is not built yet.
      - no
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop was read as netlists and waveforms (L1 to L9), and the revised plan was read again
+against the specification (T1 to T5). The figures of the runs named below are in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - L1
+     - The vctrl port measured 1.26 pF through about 5 kΩ, which leaves 45 to 47° of phase margin
+       with R1 18 kΩ and C1 13 pF.
+     - blocker
+     - Icp 405 µA, C2 0.2 pF at the pump output. The model then showed a second cause: the varactors
+       see vctrl through their 20 kΩ feeds and lag it by 6.5 ns at tt and 8.3 ns at ss, so R1 7.5 kΩ
+       and C1 32 pF still gave 50° at tt and 41° at ss. The channel feeds are now 5 kΩ, R1 5.625 kΩ
+       and C1 48 pF.
+     - The model bench's bandwidth and phase_margin rows at tt, ss and ff, over the vctrl range that
+       lock can occupy, with the port and the varactor lag measured by .ac at the corner. The
+       transistor loop at tt runs on the same filter in CI.
+     - yes
+   * - L2
+     - Lock pulses of 480 ps, a −30.7 ps static offset and a 36 mV spike on vctrl every cycle.
+     - minor
+     - The delay cell left the reset path (410 ps at tt, 570 ps at ss, no dead zone at ss). The
+       switch drivers were balanced on the detector's own edges. The pump output still dips 80 to
+       90 mV each cycle because the down switch turns on about 45 ps early.
+     - benches/charge_pump.py dead-zone decks at tt, ss and ff. The spur bench at every corner
+       prints the ripple at vctrl and at the varactors, the pump output's peak and the static offset.
+       The model's jitter budget shows the pump's share. The loop bench prints final_error_ps.
+     - partly (spike open)
+   * - L3
+     - After calibration the oscillator drifts with temperature and a band can leave the vctrl range.
+     - major
+     - The drift bench splits the drift at the found band into its temperature and supply parts. The
+       supply is static after calibration, so each corner needs 56 MHz plus its temperature part plus
+       10 MHz of reach on each side of vmid.
+     - ``make drift``. Rows reach_low and reach_high of the tuning bench at each corner. The model
+       bench prints the locked vctrl after a move to the far temperature end at the corner's own
+       supply (vctrl_drift_low_v, vctrl_drift_high_v); the other supply end is not run.
+     - partly
+   * - L4
+     - With en low the pump's switches follow up and dn and share the idle nodes' charge with vctrl.
+     - major
+     - Every switch gate comes through a NAND or NOR with en.
+     - benches/charge_pump.py: charge on vctrl over 100 detector cycles with en low, within a
+       6.4 fC bound at tt, ss and ff.
+     - yes
+   * - L5
+     - The whole transistor loop took 49.5 CPU-minutes at tt, and three such runs would approach
+       CI's limit.
+     - major
+     - The whole loop runs in CI at tt only. At ss and ff the fitted oscillator settles the loop
+       around the transistor bias, detector, pump and filter, and ten cycles on the whole transistor
+       deck show the count and the sign.
+     - Rows lock, hold, loop_count and loop_sign at ss and ff. CI prints cpu_s for every bench.
+       ``make loop-full`` runs the whole loop at ss and ff and is not run yet.
+     - partly
+   * - L6
+     - The secant search stopped after three runs and could leave the figures 1.7 MHz off at ff.
+     - minor
+     - The search runs until the last run is within 0.5 MHz of the settled frequency and fails after
+       its count of runs.
+     - tests/test_oscillator.py (a slow drift fails, a linear one settles). The tuning bench prints
+       settle_residual_mhz.
+     - yes
+   * - L7
+     - The duty bench drove 0.30 V a side, above the 0.20 V that the core gives at ss.
+     - major
+     - Each corner is driven just below its least amplitude over every band and vctrl: 0.225, 0.125
+       and 0.335 V a side at tt, ss and ff.
+     - The buffer bench's 20 samples at every corner. At ss two samples fall outside 47 to 53 %, and
+       the row is open.
+     - yes (row missed at ss)
+   * - L8
+     - vctrl settled 8 mV above the open-loop preset, so the phase step hid a frequency step.
+     - major
+     - The source was the oscillator's slow varactor bias and its floating feed nodes, not the
+       detector and pump. The loop bench soaks the settled state and starts the feed nodes at their
+       mean less their jump.
+     - The loop bench prints vctrl_shift_mv and vctrl_shift_mhz.
+     - yes
+   * - L9
+     - A stopped reference freezes the logic with locked set.
+     - major
+     - A watchdog clocked by clk_fb4 sets lost when 16 feedback cycles pass without a change of a
+       square wave divided from clk_logic. locked, lost and error are pins.
+     - Unit bench case reference_stopped_after_lock (lost 361 ns after the last clk_logic edge) and
+       the logic bench's reference_stop_lost.
+     - yes
+   * - T1
+     - A band left 56 MHz off by the search plus the drift needs about 79 MHz of reach, against
+       61.0 MHz up at ff and 57.7 MHz down at ss. An error limit of 3 counts lets a band 60 to 70 MHz
+       off raise no error and never lock.
+     - blocker
+     - Varactor 5.6 to 8.6 µm, its gate bias from a silicided top resistor into a weak-inversion
+       replica. The error bit rises above 2 counts and when lock is not declared within 16 windows.
+     - Rows reach_low and reach_high at tt, ss and ff. Unit bench cases two_counts_off and
+       three_counts_off_beyond_reach, and the logic bench's two_counts_off.
+     - yes
+   * - T2
+     - MON_LO and MON_HI read across an update at 1024 counts tear by 25 %.
+     - major
+     - Reading MON_LO copies the high bits into a shadow that MON_HI returns.
+     - Unit bench case monitor_read_across_update and the logic bench's monitor_tear.
+     - yes
+   * - T3
+     - One shared preset would put a 7.4 MHz step into one record only.
+     - major
+     - Each record starts at its own lock.
+     - The loop bench prints vctrl_preset_v, model_vctrl_preset_v and model_initial_error_mhz.
+     - yes
+   * - T4
+     - With no clk_fb4 the monitor handshake stalls the sequencer.
+     - major
+     - A count not back 8 cycles after its window closes reads 0, which raises error during search
+       and lost after lock.
+     - Unit bench cases feedback_stopped_in_search and feedback_stopped_after_lock, and the logic
+       bench's fb4_stop_in_search and fb4_stop_after_lock.
+     - yes
+   * - T5
+     - Without C2 the pump output steps past the up source's headroom.
+     - major
+     - 0.2 pF of C2 at the pump output.
+     - The spur bench prints the pump output's peak in lock at every corner, and the pump bench the
+       headroom loss.
+     - yes
+   * - VCO noise
+     - Leeson's estimate of the plan leaves out FM from the varactor bias network and the tail filter
+       resistor's noise through the tail.
+     - major
+     - Larger replica and a 4.5 kΩ silicided pull-up on the varactor bias, then 5 kΩ channel feeds.
+       The gate feeds, the pull-up and the tail filter resistor remain the largest sources.
+     - The vco_noise bench at tt, ss and ff with each source group's share. The row is missed at ss.
+     - yes (row missed at ss)

@@ -68,17 +68,25 @@ def secant(points, low, high):
     return float(np.clip(value, low, high))
 
 
-def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"), runs=3, length=50e-9,
-           steps=50, frequency=6e9, name="settle", currents=(), kick_current=12e-3):
-    """Settled state of the slow nodes by a secant search over short runs.
+# The search ends once the tank is within 0.5 MHz of its settled frequency, the tuning fit's own
+# resolution at 200 steps a cycle and half of the 1 MHz that the loop preset allows.
+SETTLED_HZ = 0.5e6
+
+
+def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"), runs=6, length=50e-9,
+           steps=50, frequency=6e9, name="settle", currents=(), kick_current=12e-3, tolerance=SETTLED_HZ):
+    """Settled state of the slow nodes by a secant search over at least three and at most `runs` short runs.
 
     search is (node, first guess, second guess) for the node driven by a slow integrator, whose drift
     must vanish. follow maps each other slow node to (guess, source): the node starts each run at its
     guess, and later runs start it where the mean of source (the node itself or the node that sets it)
     over the second half of the last two runs points at the new search value. body carries no kick,
     because each run adds its own, scaled so that the tank starts at the amplitude of the run before.
-    Returns the .ic values, the kick current, the frequency and amplitude of the last run (with its
-    table), and the search history.
+
+    The residual is the last run's distance from the settled frequency, from a line through the last
+    two runs, and a search still above tolerance after `runs` runs raises SimulationError. Returns the
+    .ic values, the kick current, the frequency and amplitude of the last run (with its table), the
+    residual in Hz, the last drift in V/s, the number of runs and the search history.
     """
     if runs < 3:
         raise ValueError("the secant search needs at least three runs")
@@ -91,6 +99,7 @@ def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"
     means = []
     history = []
     value = first
+    residual = float("inf")
     for index in range(runs):
         ic[node] = value
         deck = body + kick(tank[0], tank[1], kick_current)
@@ -109,10 +118,33 @@ def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"
         else:
             # Keep a wild secant step inside the bracket of the guesses widened by 0.3 V.
             value = secant(points, min(first, second) - 0.3, max(first, second) + 0.3)
+            residual = residual_frequency(history)
         ic.update(predict(points, means, value))
+        if index >= 2 and residual <= tolerance:
+            break
+    if residual > tolerance:
+        raise spice.SimulationError(
+            f"{folder}: the settled-state search moves the tank {residual / 1e6:.3f} MHz after {len(history)} runs "
+            f"(bound {tolerance / 1e6:.3f} MHz, last {node} drift {history[-1]['drift'] * 1e-6:.4g} V/us)")
     ic[node] = float(value)
     return {"ic": ic, "kick": kick_current, "frequency": history[-1]["frequency"],
-            "amplitude": history[-1]["amplitude"], "history": history, "table": table, "t_start": t_start}
+            "amplitude": history[-1]["amplitude"], "history": history, "table": table, "t_start": t_start,
+            "residual_hz": residual, "drift_v_per_s": history[-1]["drift"], "runs": len(history)}
+
+
+def residual_frequency(history):
+    """Distance in Hz from the last run to the settled state, by a line through the last two runs.
+
+    The root of the drift gives the distance in the search value, and the slope of frequency against
+    it turns that into Hz. Two runs at one value, or with one drift, give no line and no bound.
+    """
+    (x0, y0, f0), (x1, y1, f1) = [(run["value"], run["drift"], run["frequency"]) for run in history[-2:]]
+    if y1 == 0:
+        return 0.0
+    if x1 == x0 or y1 == y0:
+        return float("inf")
+    distance = y1 * (x1 - x0) / (y1 - y0)
+    return abs((f1 - f0) / (x1 - x0) * distance)
 
 
 def start_amplitude(table, tank, window=(0.1e-9, 0.6e-9)):

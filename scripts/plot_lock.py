@@ -21,12 +21,18 @@ def main():
     final = phase["error_s"][-5:].mean()
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=False)
-    top.plot(phase["cycle"], phase["error_s"] * 1e12, "o-", markersize=3)
+    top.plot(phase["cycle"], phase["error_s"] * 1e12, "o-", markersize=3, label="transistors")
+    model_file = args.folder / "model_phase_error.csv"
+    if model_file.exists():
+        # The model is drawn about the transistors' final error, since each record settles at its own offset.
+        model = np.genfromtxt(model_file, delimiter=",", names=True)
+        shifted = model["error_s"] - model["error_s"][-5:].mean() + final
+        top.plot(model["cycle"], shifted * 1e12, "--", color="tab:orange", label="model, same final error")
     top.axhspan((final - 25e-12) * 1e12, (final + 25e-12) * 1e12, color="tab:green", alpha=0.15,
                 label="final error ± 25 ps")
     top.set_xlabel("reference cycle")
     top.set_ylabel("phase error at PFD (ps)")
-    top.legend(loc="upper right")
+    top.legend(loc="upper right", fontsize=8)
     top.grid(True, alpha=0.3)
     bottom.plot(vctrl["time_s"] * 1e9, vctrl["vctrl_v"])
     bottom.set_xlabel("time (ns)")

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from krivo import oscillator  # noqa: E402
+from krivo import oscillator, spice  # noqa: E402
 
 
 def test_secant_finds_root_of_line():
@@ -83,3 +83,61 @@ def test_start_amplitude_reads_first_cycles():
     swing = envelope * np.sin(2 * np.pi * 6e9 * t)
     table = {"time": t, "v(p)": 1.2 + swing / 2, "v(n)": 1.2 - swing / 2}
     assert oscillator.start_amplitude(table, ("p", "n")) == pytest.approx(0.15, rel=1e-3)
+
+
+# SETTLED-STATE SEARCH ON A SYNTHETIC CORE
+
+def fake_transient(drift_rate, tuning_hz_per_v):
+    """Stand-in for oscillator.transient: vb ramps at drift_rate(vb) and the tank runs at 6 GHz plus the vb term."""
+    def transient(header, netlist, body, folder, name, ic, probes, length, step, alters=(), currents=()):
+        t = np.arange(0.0, length, step)
+        vb = ic["vb"]
+        frequency = 6e9 + tuning_hz_per_v * (vb - 0.75)
+        swing = 0.3 * np.sin(2 * np.pi * frequency * t)
+        table = {"time": t, "v(tp)": 1.2 + swing / 2, "v(tn)": 1.2 - swing / 2,
+                 "v(vb)": vb + drift_rate(vb) * t, "v(vcs)": np.full_like(t, 0.3)}
+        return [table]
+    return transient
+
+
+def run_search(monkeypatch, drift_rate, runs=6, tuning_hz_per_v=100e6):
+    monkeypatch.setattr(oscillator, "transient", fake_transient(drift_rate, tuning_hz_per_v))
+    return oscillator.settle("", "", "", Path("unused"), ("vb", 0.68, 0.78), {"vcs": (0.3, "vcs")},
+                             tank=("tp", "tn"), runs=runs, length=10e-9, steps=20)
+
+
+def test_settle_converges_on_linear_drift(monkeypatch):
+    state = run_search(monkeypatch, lambda vb: -1e6 * (vb - 0.75))
+    assert state["ic"]["vb"] == pytest.approx(0.75, abs=1e-4)
+    assert state["residual_hz"] <= oscillator.SETTLED_HZ
+    assert state["runs"] == 3
+
+
+def test_settle_fails_on_slow_convergence(monkeypatch):
+    # A cubic drift has a triple root, where the secant gains only a constant factor each run.
+    with pytest.raises(spice.SimulationError, match="settled-state search"):
+        run_search(monkeypatch, lambda vb: -4e8 * (vb - 0.75) ** 3, runs=4)
+
+
+def test_settle_takes_more_runs_when_allowed(monkeypatch):
+    state = run_search(monkeypatch, lambda vb: -4e8 * (vb - 0.75) ** 3, runs=30)
+    assert 4 < state["runs"] <= 30
+    assert state["residual_hz"] <= oscillator.SETTLED_HZ
+
+
+def test_settle_rejects_flat_drift(monkeypatch):
+    with pytest.raises(spice.SimulationError):
+        run_search(monkeypatch, lambda vb: 2e5)
+
+
+def test_residual_frequency_reads_distance_in_hz():
+    history = [{"value": 0.70, "drift": 2e6, "frequency": 6.00e9},
+               {"value": 0.80, "drift": -2e6, "frequency": 6.02e9}]
+    # root at 0.75, 0.05 V from the last run at 200 MHz/V
+    assert oscillator.residual_frequency(history) == pytest.approx(10e6)
+    assert oscillator.residual_frequency(history[::-1]) == pytest.approx(10e6)
+
+
+def test_residual_frequency_without_a_line_is_unbounded():
+    same = [{"value": 0.7, "drift": 1e6, "frequency": 6e9}] * 2
+    assert oscillator.residual_frequency(same) == float("inf")

@@ -1,0 +1,528 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import tuning  # noqa: E402
+from krivo import model, oscillator, spice  # noqa: E402
+
+NOMINAL_CODE = 4         # pump code at reset
+SEARCH_RESIDUE = 56e6    # half a band step plus one count
+TEMPERATURE_ENDS = (-40.0, 125.0)
+BANDWIDTH_LIMITS = (3e6, 5.5e6)
+MARGIN_LIMIT = 55.0
+OPTION_R1 = (5e3, 6e3, 7.5e3, 9e3, 10.5e3, 12e3)
+OPTION_C1 = (24e-12, 32e-12, 40e-12, 48e-12, 64e-12)
+AC_RANGE = (100e3, 100e6)
+AC_POINTS = 10           # a decade
+FIT_BOUND = 0.1          # worst relative error of a lumped fit to its .ac measurement
+PERIOD = 1 / model.F_REF
+EDGE = 30e-12
+SKEWS = (-40e-12, 40e-12)  # outside any dead zone, well inside the phase window
+OFFSET_REPEATS = 3
+OFFSET_STEP = 2.5e-12
+JITTER_BAND = (10e3, 90e6)
+REFERENCE_FLOOR_DBC = -150.0
+LOCK_TOLERANCE = 25e-12
+LOCK_AGREE = 5.12e-6       # four lock-detector windows
+COLD_LENGTH = 60e-6
+MONITOR_READS = (56e-6, 59e-6)
+MONITOR_WINDOW = (36e-6, 56e-6)  # the monitor's 4096 reference cycles before the first read
+MONITOR_COUNT = 1024       # 6.000 GHz
+MON_LO, MON_HI = 4, 5
+
+
+def arguments():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name())
+    return parser.parse_args()
+
+
+def run_folder(corner):
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ROOT / "build" / "model" / corner
+
+
+def circuit(corner, cells):
+    return spice.header(corner) + spice.netlist(cells)
+
+
+# PUMP CURRENT, FILTER AND VCTRL PORT
+
+def blocks_deck(corner, vctrl):
+    """Pump current at the nominal code (op) and the admittance of the filter and of the vctrl port (ac).
+
+    Each pump has its own bias block, one steering up and one down into a source at vctrl. The port is
+    the core's vctrl node with its varactor network, the tank held at vdd by sources.
+    """
+    code = "".join(f"vicp{bit} icp{bit} 0 {{{'vdd' if NOMINAL_CODE >> bit & 1 else 0}}}\n" for bit in range(3))
+    pumps = ""
+    for name, levels in (("up", ("vdd", "0", "0", "vdd")), ("dn", ("0", "vdd", "vdd", "0"))):
+        pumps += f"xbias_{name} vdd ibc_{name} iba_{name} iref_{name} ita_{name} vref_{name} vmid_{name} vdd 0 bias\n"
+        pumps += (f"xamp_{name} iba_{name} iba_{name} 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
+                  f"xtail_{name} ita_{name} ita_{name} 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 as=1.7p ad=1.7p "
+                  f"ps=11.7u pd=11.7u\n")
+        for net, level in zip(("up", "upb", "dn", "dnb"), levels):
+            pumps += f"v{net}_{name} {net}_{name}s 0 {{{level}}}\nr{net}_{name} {net}_{name}s {net}_{name} 1k\n"
+        pumps += (f"xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} out_{name} icp0 icp1 icp2 iref_{name} "
+                  f"vdd vdd 0 charge_pump\nvout_{name} out_{name} 0 {vctrl:.6f}\n")
+    low, high = AC_RANGE
+    return f"""* krivo model blocks
+{circuit(corner, ["bias", "charge_pump", "loop_filter", "vco_core"])}
+vdd vdd 0 {{vdd}}
+{code}{pumps}
+* FILTER
+xbias_f vdd ibc_f iba_f iref_f ita_f vref_f vmid_f vdd 0 bias
+xamp_f iba_f iba_f 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtail_f ita_f ita_f 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xsink_f iref_f iref_f 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vhold hold 0 0
+vfilter filter 0 dc {vctrl:.6f} ac 1
+xfilter filter hold vmid_f 0 loop_filter
+
+* VCTRL PORT
+vtankp tankp 0 {{vdd}}
+vtankn tankn 0 {{vdd}}
+vport port 0 dc {vctrl:.6f} ac 1
+vvb vb 0 0.7
+vvcs vcs 0 0.3
+iitail vdd itail 100u
+xport tankp tankn port vb vcs itail vmid_f vdd 0 vco_core
+
+.control
+op
+let icp_up = i(vout_up)
+let icp_dn = -i(vout_dn)
+print icp_up icp_dn
+ac dec {AC_POINTS} {low:g} {high:g}
+let filter_re = -real(i(vfilter))
+let filter_im = -imag(i(vfilter))
+let port_re = -real(i(vport))
+let port_im = -imag(i(vport))
+let swing = v(xport.vs1) - v(xport.vg1)
+let varactor_re = real(swing)
+let varactor_im = imag(swing)
+set wr_singlescale
+set wr_vecnames
+wrdata admittance.txt filter_re filter_im port_re port_im varactor_re varactor_im
+.endc
+.end
+"""
+
+
+def varactor_lag(f, transfer):
+    """(time constant, worst relative error) of a one-pole lag fitted to the varactor's share of vctrl.
+
+    1/H = (1 + jwt)/g, so the real part of 1/H gives 1/g and the least-squares slope of its imaginary
+    part against w gives t/g.
+    """
+    f = np.asarray(f, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if f.size < 3 or transfer.shape != f.shape or not np.all(np.isfinite(transfer)) or np.any(transfer == 0):
+        raise ValueError("the varactor transfer is missing or garbled")
+    inverse = 1 / transfer
+    w = 2 * np.pi * f
+    level = float(np.mean(inverse.real))
+    tau = float(np.sum(w * inverse.imag) / np.sum(w * w)) / level
+    if level <= 0 or tau < 0:
+        raise ValueError("the varactor voltage is inverted or leads vctrl")
+    error = np.abs(1 / (level * (1 + 1j * w * tau)) - transfer) / np.abs(transfer)
+    return tau, float(np.max(error))
+
+
+def measure_blocks(corner, folder, vctrl):
+    log = spice.run(blocks_deck(corner, vctrl), Path(folder) / "blocks", "deck")
+    values = spice.measures(log)
+    for name in ("icp_up", "icp_dn"):
+        if name not in values or values[name] <= 0:
+            raise spice.SimulationError(f"pump current {name} not measured: {values.get(name)}")
+    table = spice.read_table(Path(folder) / "blocks" / "admittance.txt")
+    f = table["frequency"]
+    filter_y = table["filter_re"] + 1j * table["filter_im"]
+    port_y = table["port_re"] + 1j * table["port_im"]
+    r1, c1, c2, filter_error = model.fit_filter(f, filter_y)
+    port_r, port_c = model.fit_series_rc(f, port_y)
+    port_error = float(np.max(np.abs(port_y - model.series_rc_admittance(f, port_r, port_c)) / np.abs(port_y)))
+    tau, lag_error = varactor_lag(f, table["varactor_re"] + 1j * table["varactor_im"])
+    for name, error in (("filter", filter_error), ("vctrl port", port_error), ("varactor lag", lag_error)):
+        if error > FIT_BOUND:
+            raise spice.SimulationError(f"the {name} fit misses the .ac measurement by {100 * error:.1f} %")
+    return {"icp_up": values["icp_up"], "icp_dn": values["icp_dn"], "icp": 0.5 * (values["icp_up"] + values["icp_dn"]),
+            "r1": r1, "c1": c1, "c2": c2, "filter_fit_error": filter_error, "port_r": port_r, "port_c": port_c,
+            "port_fit_error": port_error, "varactor_tau": tau, "varactor_fit_error": lag_error}
+
+
+# STATIC OFFSET
+
+def driven(name, source):
+    """Two kit inverters after a source with real edges, as the detector's inputs see a gate."""
+    return (f"x{name}1 {name}i {source} vdd 0 sg13g2_inv_1\n"
+            f"x{name}2 {name} {name}i vdd 0 sg13g2_inv_1\n")
+
+
+def feedback_pwl(start, skews):
+    """Feedback clock whose k-th rising edge comes skews[k] after the k-th reference edge."""
+    points = [(0.0, "0")]
+    for index, skew in enumerate(skews):
+        rise = start + index * PERIOD + skew
+        points += [(rise, "0"), (rise + EDGE, "{vdd}"), (rise + PERIOD / 2 - EDGE, "{vdd}"),
+                   (rise + PERIOD / 2, "0")]
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def offset_deck(corner, vctrl):
+    """Detector and pump with vctrl held by a source, the feedback skewed by each of SKEWS in turn.
+
+    Each skew runs for OFFSET_REPEATS cycles and the last is measured, because the pump's inner nodes
+    take two or three cycles to settle to a new pulse pattern (about 1 fC a cycle at tt).
+    """
+    code = "".join(f"vicp{bit} icp{bit} 0 {{{'vdd' if NOMINAL_CODE >> bit & 1 else 0}}}\n" for bit in range(3))
+    start = 1e-9
+    skews = [skew for skew in SKEWS for _ in range(OFFSET_REPEATS)]
+    measures = ""
+    for index, skew in enumerate(SKEWS):
+        cycle = (index + 1) * OFFSET_REPEATS - 1
+        window = start + cycle * PERIOD - PERIOD / 4
+        measures += f"meas tran charge_s{index} integ i(vout) from={window:.6e} to={window + PERIOD:.6e}\n"
+    stop = start + len(skews) * PERIOD - PERIOD / 4 + 0.1e-9
+    return f"""* krivo model offset
+{circuit(corner, ['bias', 'pfd', 'charge_pump'])}vdd vdd 0 {{vdd}}
+{code}vrst rst 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.55n 0)
+vclr clr 0 0
+vref refs 0 pulse(0 {{vdd}} {start:.6e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
+{driven("ref", "refs")}vfb fbs 0 {feedback_pwl(start, skews)}
+{driven("fb", "fbs")}xpfd ref fb rst clr up upb dn dnb wide vdd 0 pfd
+xbias vdd ibc iba iref ita vref vmid vdd 0 bias
+xamp iba iba 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtail ita ita 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xpump up upb dn dnb out icp0 icp1 icp2 iref vdd vdd 0 charge_pump
+vout out 0 {vctrl:.6f}
+.options method=trap
+.control
+save i(vout)
+tran {OFFSET_STEP:.3g} {stop:.6e} 0 {OFFSET_STEP:.3g}
+{measures}.endc
+.end
+"""
+
+
+def static_offset(skews, charges):
+    """(offset, gain): the skew at which a cycle's net charge is zero, and the charge per second of skew.
+
+    A feedback that lags must charge vctrl, so the gain must be positive.
+    """
+    (e0, e1), (q0, q1) = skews, charges
+    if not all(np.isfinite([e0, e1, q0, q1])) or e0 == e1:
+        raise ValueError("the offset needs two distinct skews with finite charges")
+    gain = (q1 - q0) / (e1 - e0)
+    if gain <= 0:
+        raise ValueError(f"the net charge falls as the feedback lags more ({gain:.3g} C/s)")
+    return float(e0 - q0 / gain), float(gain)
+
+
+def measure_offset(corner, folder, vctrl):
+    log = spice.run(offset_deck(corner, vctrl), Path(folder) / "offset", "deck")
+    values = spice.measures(log)
+    names = [f"charge_s{index}" for index in range(len(SKEWS))]
+    if any(name not in values for name in names):
+        raise spice.SimulationError(f"lock charge not measured: {values}")
+    return static_offset(SKEWS, [values[name] for name in names])
+
+
+# OSCILLATOR
+
+def oscillator_netlist():
+    leaves = ["vco_core", "cap_bank", "dynbias_amp"] + [name for name in ("div2_cml", "buffer_cml")
+                                                       if (spice.CIRCUITS / f"{name}.sp").exists()]
+    return spice.netlist(leaves) + spice.parents("vco")
+
+
+def temperature_frequency(corner, folder, band, temp):
+    """Frequency of a band at vmid and 200 steps a cycle at another temperature, corner's process and supply."""
+    vdd = spice.corner_values(corner)["vdd"]
+    header = spice.header(corner, vdd=vdd, temp=temp)
+    netlist = oscillator_netlist()
+    defined = tuning.cells(netlist)
+    place = Path(folder) / f"temp{temp:+.0f}"
+    state = oscillator.settle(header, netlist, tuning.body(band, vdd / 2, defined), place,
+                              ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES, currents=tuning.SUPPLIES)
+    rows = tuning.sweep(header, netlist, defined, place, band, [vdd / 2], tuning.STEPS_DENSE, state["frequency"],
+                        state)
+    return rows[0][2]
+
+
+def temperature_drift(corner, folder, fit, band):
+    """Largest frequency move of a band at vmid between the two ends of the temperature range."""
+    values = spice.corner_values(corner)
+    vmid = values["vdd"] / 2
+    frequencies = {}
+    for temp in TEMPERATURE_ENDS:
+        if temp == values["temp"]:
+            frequencies[temp] = fit.frequency(band, vmid)
+        else:
+            frequencies[temp] = temperature_frequency(corner, folder, band, temp)
+    return abs(frequencies[TEMPERATURE_ENDS[1]] - frequencies[TEMPERATURE_ENDS[0]]), frequencies
+
+
+# LOOP PARAMETERS
+
+def loop_parameters(corner, folder, jobs=1, tuning_result=None):
+    """What phase_step needs, measured at the corner: pump current, static offset, filter, port and fit."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = tuning_result or tuning.measure(corner, folder / "tuning", jobs=jobs)
+    fit = model.OscillatorFit(result["rows"])
+    band = int(result["figures"]["found_code"])
+    vctrl_lock = fit.vctrl_for(band, model.F_VCO)
+    blocks = measure_blocks(corner, folder, vctrl_lock)
+    offset, pump_gain = measure_offset(corner, folder, vctrl_lock)
+    params = dict(blocks)
+    params.update({"offset_s": offset, "pump_gain": pump_gain, "fit": fit, "band": band,
+                   "vctrl_lock": vctrl_lock, "kvco": fit.kvco(band, vctrl_lock), "delay": 0.0,
+                   "f_initial": fit.frequency(band, vctrl_lock), "tuning": result})
+    return params
+
+
+# LOOP FIGURES
+
+def loop_of(params, **changes):
+    values = {key: params[key] for key in model.LOOP_KEYS}
+    values.update(changes)
+    return model.Loop(**values)
+
+
+def icp_for_code(params, code):
+    """Pump current at another code: four units always on and the code adds one unit a count."""
+    return params["icp"] * (4 + code) / (4 + NOMINAL_CODE)
+
+
+def range_figures(params, reach, points=25):
+    """Bandwidth and phase margin at every local Kvco that lock can occupy on the found band and its neighbours."""
+    fit, vmid = params["fit"], spice.corner_values(params["corner"])["vdd"] / 2
+    dense = [band for band in (params["band"] - 1, params["band"], params["band"] + 1) if band in fit.bands
+             and sum(1 for code, _ in fit.fine if code == band) >= 4]
+    results = []
+    for band in dense:
+        kvcos = model.kvco_range(fit, band, vmid, reach, points)
+        for kvco, (bandwidth, margin) in zip(kvcos, model.loop_over_range(loop_of(params), kvcos)):
+            results.append((band, kvco, bandwidth, margin))
+    return results
+
+
+def advice(params, reach):
+    """Bandwidth and margin at each pump code, with the worst of the lock range, for the record on stderr."""
+    for code in range(8):
+        changed = dict(params, icp=icp_for_code(params, code))
+        results = range_figures(changed, reach)
+        bandwidths = [bandwidth for _, _, bandwidth, _ in results]
+        margin = min(margin for _, _, _, margin in results)
+        print(f"model: icp code {code} ({changed['icp'] * 1e6:.0f} uA): bandwidth {min(bandwidths) / 1e6:.2f} to "
+              f"{max(bandwidths) / 1e6:.2f} MHz, phase margin {margin:.1f} deg", file=sys.stderr)
+
+
+def design_options(params, reach, shown=4):
+    """Pump codes, R1 and C1 on a coarse grid that meet the bandwidth window and margin over the lock range."""
+    meeting = []
+    for code in range(8):
+        for r1 in OPTION_R1:
+            for c1 in OPTION_C1:
+                changed = dict(params, icp=icp_for_code(params, code), r1=r1, c1=c1)
+                results = range_figures(changed, reach, points=7)
+                bandwidths = [bandwidth for _, _, bandwidth, _ in results]
+                margin = min(margin for _, _, _, margin in results)
+                if BANDWIDTH_LIMITS[0] <= min(bandwidths) and max(bandwidths) <= BANDWIDTH_LIMITS[1] and \
+                        margin >= MARGIN_LIMIT:
+                    changes = (code != NOMINAL_CODE) + (abs(r1 / params["r1"] - 1) > 0.05) + \
+                        (abs(c1 / params["c1"] - 1) > 0.05)
+                    meeting.append((changes, -margin, code, r1, c1, min(bandwidths), max(bandwidths)))
+    for changes, margin, code, r1, c1, low, high in sorted(meeting)[:shown]:
+        print(f"model: meets with icp code {code}, R1 {r1 / 1e3:.1f} kohm, C1 {c1 * 1e12:.0f} pF: bandwidth "
+              f"{low / 1e6:.2f} to {high / 1e6:.2f} MHz, phase margin {-margin:.1f} deg", file=sys.stderr)
+    if not meeting:
+        print("model: no pump code, R1 and C1 on the grid meet both", file=sys.stderr)
+
+
+# NOISE AND COLD START
+
+def noise_sources(corner, folder):
+    """The oscillator's phase noise and the loop's noise spectra from the noise benches at this corner.
+
+    The bias block's share of the tail current reaches the phase as the tail's own devices do, so it is
+    scaled from the oscillator bench's tail group by the ratio of the two current densities. The tail's
+    own devices are already in the oscillator's phase noise and are not counted again.
+    """
+    try:
+        import loop_noise
+        import vco_noise
+    except ImportError as error:
+        raise spice.SimulationError(f"the noise benches are not there ({error})") from None
+    oscillator_noise = vco_noise.measure(corner, Path(folder) / "vco_noise")
+    loop_spectra = loop_noise.measure(corner, Path(folder) / "loop_noise")
+    offsets = np.asarray(oscillator_noise["offsets_hz"], dtype=float)
+    sources = {"oscillator_dbc": (offsets, oscillator_noise["pn_dbc"])}
+    for key in ("pump_a2_per_hz", "bias_pump_a2_per_hz", "divider_rad2_per_hz", "bias_vmid_v2_per_hz"):
+        if key not in loop_spectra:
+            raise spice.SimulationError(f"the loop noise bench gave no {key}")
+        sources[key] = loop_spectra[key]
+    if "tail" not in oscillator_noise["sources"]:
+        raise spice.SimulationError("the oscillator noise bench gave no tail group")
+    ratio = (model.log_interpolate(*loop_spectra["bias_tail_a2_per_hz"], offsets)
+             / model.log_interpolate(*loop_spectra["tail_own_a2_per_hz"], offsets))
+    sources["bias_tail_dbc"] = (offsets, np.asarray(oscillator_noise["sources"]["tail"]) + 10 * np.log10(ratio))
+    return sources, oscillator_noise
+
+
+def logic_cycle_middle(time):
+    """Middle of the clk_logic cycle in which time falls; clk_logic rises with the reference edge at 1 ns."""
+    period = 4 / model.F_REF
+    return float(1e-9 + (np.floor((time - 1e-9) / period) + 0.5) * period)
+
+
+def monitor_reads(start):
+    """MON_LO then MON_HI, in two logic cycles from start."""
+    first = logic_cycle_middle(start)
+    return [(first, MON_LO), (first + 4 / model.F_REF, MON_HI)]
+
+
+def monitor_counts(reads):
+    """Counts from each MON_LO read and the MON_HI read after it."""
+    return [(time, high << 8 | low) for (time, addr, low), (_, next_addr, high) in zip(reads, reads[1:])
+            if addr == MON_LO and next_addr == MON_HI]
+
+
+def cold_start(params, folder):
+    """Cold start of the behavioural loop with the logic in d_cosim: lock time and the monitor's error.
+
+    The lock time is the first reference cycle from which the phase error stays within 25 ps of its
+    final value, and the locked pin must rise no earlier and within LOCK_AGREE after it.
+    """
+    from krivo import behavioural
+
+    folder = Path(folder)
+    vdd = spice.corner_values(params["corner"])["vdd"]
+    library = behavioural.cosim_library(folder / "logic")
+    loop = behavioural.Loop(icp=params["icp"], offset=params["offset_s"], r1=params["r1"], c1=params["c1"],
+                            c2=params["c2"], r_port=params["port_r"], c_port=params["port_c"], vdd=vdd)
+    reads = [read for start in MONITOR_READS for read in monitor_reads(start)]
+    host = behavioural.Host(period=4 / model.F_REF, reads=reads)
+    result = behavioural.run_loop(params["fit"], loop, folder, COLD_LENGTH, host=host, library=library,
+                                  f_ref_mhz=model.F_REF / 1e6)
+
+    times, errors = result["cycles"]
+    settled = behavioural.lock_time(times, errors, LOCK_TOLERANCE)
+    locked = behavioural.first_rise(result["record"], "locked")
+    figures = {"locked_pin_us": -1.0 if locked is None else locked * 1e6,
+               "cold_band": result["band"][-1][1] if result["band"] else -1}
+    if settled is None:
+        raise spice.SimulationError("the cold start did not settle within 25 ps by the end of the run")
+    if locked is None or not settled <= locked <= settled + LOCK_AGREE:
+        raise spice.SimulationError(f"the locked pin ({figures['locked_pin_us']:.2f} us) does not agree with "
+                                    f"the 25 ps rule ({settled * 1e6:.2f} us)")
+    figures["lock_time_us"] = settled * 1e6
+
+    fb = behavioural.rising_edges(result["record"], "fb_d")
+    window = fb[(fb > MONITOR_WINDOW[0]) & (fb < MONITOR_WINDOW[1])]
+    if window.size < 100:
+        raise spice.SimulationError(f"{window.size} feedback edges in the monitor's window")
+    f_model = model.DIVIDE * (window.size - 1) / (window[-1] - window[0])
+    counts = monitor_counts(result["reads"])
+    if len(counts) != len(MONITOR_READS):
+        raise spice.SimulationError(f"{len(counts)} monitor readings for {len(MONITOR_READS)} reads")
+    errors_pct = [100 * (count / MONITOR_COUNT * model.F_VCO - f_model) / f_model for _, count in counts]
+    figures["monitor_count"] = counts[-1][1]
+    figures["monitor_error_pct"] = max(abs(error) for error in errors_pct)
+    return figures
+
+
+def write_noise(path, budget):
+    """Output phase noise by source in dBc/Hz, for the plot."""
+    names = list(budget["spectra"])
+    total = sum(budget["spectra"].values())
+    columns = [budget["f"]] + [model.dbc(budget["spectra"][name]) for name in names] + [model.dbc(total)]
+    header = ",".join(["f_hz"] + [f"{name}_dbc" for name in names] + ["total_dbc"])
+    np.savetxt(path, np.column_stack(columns)[::20], delimiter=",", header=header, comments="", fmt="%.6g")
+
+
+def main():
+    args = arguments()
+    corner = args.corner
+    folder = run_folder(corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    missing = []
+
+    # BLOCKS AND FIT
+    params = loop_parameters(corner, folder)
+    params["corner"] = corner
+    fit, band = params["fit"], params["band"]
+    drift, temperatures = temperature_drift(corner, folder / "drift", fit, band)
+    reach = SEARCH_RESIDUE + drift
+    vmid = spice.corner_values(corner)["vdd"] / 2
+    lock_low, lock_high = model.lock_range(fit, band, vmid, reach, extend=True)
+
+    # BANDWIDTH AND MARGIN OVER THE LOCK RANGE
+    results = range_figures(params, reach)
+    bandwidth = model.worst_bandwidth([value for _, _, value, _ in results], *BANDWIDTH_LIMITS)
+    margin = min(value for _, _, _, value in results)
+    advice(params, reach)
+    if not (BANDWIDTH_LIMITS[0] <= bandwidth <= BANDWIDTH_LIMITS[1] and margin >= MARGIN_LIMIT):
+        design_options(params, reach)
+
+    figures = {
+        "bandwidth_mhz": bandwidth / 1e6,
+        "bandwidth_min_mhz": min(value for _, _, value, _ in results) / 1e6,
+        "bandwidth_max_mhz": max(value for _, _, value, _ in results) / 1e6,
+        "phase_margin_deg": margin,
+        "kvco_lock_mhz_per_v": params["kvco"] / 1e6,
+        "vctrl_lock_v": params["vctrl_lock"],
+        "spline_residual_mhz": fit.residual() / 1e6,
+        "icp_ua": params["icp"] * 1e6,
+        "icp_r1_v": params["icp"] * params["r1"],
+        "r1_kohm": params["r1"] / 1e3,
+        "c1_pf": params["c1"] * 1e12,
+        "c2_pf": params["c2"] * 1e12,
+        "port_kohm": params["port_r"] / 1e3,
+        "port_pf": params["port_c"] * 1e12,
+        "varactor_lag_ns": params["varactor_tau"] * 1e9,
+        "lumped_fit_error_pct": 100 * max(params[key] for key in ("filter_fit_error", "port_fit_error",
+                                                                  "varactor_fit_error")),
+        "offset_ps": params["offset_s"] * 1e12,
+        "found_code": band,
+        "drift_mhz": drift / 1e6,
+        "vctrl_drift_low_v": lock_low,
+        "vctrl_drift_high_v": lock_high,
+    }
+
+    # JITTER ESTIMATE
+    try:
+        sources, _ = noise_sources(corner, folder)
+        budget = model.jitter_budget(loop_of(params), sources, spice.corner_values(corner)["temp"], JITTER_BAND,
+                                     REFERENCE_FLOOR_DBC)
+        figures["jitter_ps"] = budget["total"] * 1e12
+        for name, value in budget["jitter"].items():
+            figures[f"jitter_{name}_ps"] = value * 1e12
+        write_noise(folder / "noise.csv", budget)
+    except spice.SimulationError as error:
+        missing.append(f"jitter_ps: {error}")
+
+    # COLD START
+    try:
+        figures.update(cold_start(params, folder / "cold_start"))
+    except spice.SimulationError as error:
+        missing.append(f"lock_time_us and monitor_error_pct: {error}")
+
+    figures["cpu_s"] = spice.cpu_seconds()
+    spice.print_figures(figures)
+    if missing:
+        raise spice.SimulationError("; ".join(missing))
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "model")

@@ -1,0 +1,395 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from krivo import model  # noqa: E402
+
+NAN = float("nan")
+DENSE = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+
+
+def curve(code, vctrl):
+    """A band grid like the tuning bench's: 55 MHz steps, 280 MHz/V at 0.6 V, flatter at the ends."""
+    return 6.4e9 - code * 55e6 + 280e6 * (vctrl - 0.6) - 150e6 * (vctrl - 0.6) ** 3
+
+
+def tuning_rows(coarse_error=-0.0013):
+    rows = [(code, v, curve(code, v) * (1 + coarse_error), 50) for code in range(16) for v in (0.3, 0.6, 0.9)]
+    rows += [(code, v, curve(code, v), 200) for code in (6, 7, 8) for v in DENSE]
+    return rows
+
+
+# OSCILLATOR FIT
+
+def test_spline_passes_through_its_points():
+    fit = model.OscillatorFit(tuning_rows())
+    for v in DENSE:
+        assert fit.frequency(7, v) == pytest.approx(curve(7, v), rel=1e-12)
+
+
+def test_coarse_rows_brought_to_the_fine_scale():
+    fit = model.OscillatorFit(tuning_rows())
+    assert fit.ratios[50] == pytest.approx(1 / (1 - 0.0013), rel=1e-9)
+    assert fit.frequency(12, 0.6) == pytest.approx(curve(12, 0.6), rel=1e-9)
+    assert max(abs(error) for _, _, error in fit.corrections) < 1.0
+
+
+def test_spline_stays_monotone_between_points():
+    rows = [(3, v, f, 200) for v, f in zip(DENSE, (5.90e9, 5.95e9, 5.951e9, 5.952e9, 5.953e9, 6.05e9, 6.10e9))]
+    fit = model.OscillatorFit(rows)
+    grid = np.linspace(0.3, 0.9, 601)
+    values = np.array([fit.frequency(3, v) for v in grid])
+    assert np.all(np.diff(values) >= 0)
+    assert all(fit.kvco(3, v) >= 0 for v in grid)
+
+
+def test_falling_band_is_monotone_and_inverts():
+    rows = [(0, v, 6.3e9 - 250e6 * v, 200) for v in DENSE]
+    fit = model.OscillatorFit(rows)
+    assert fit.kvco(0, 0.55) == pytest.approx(-250e6, rel=1e-9)
+    assert fit.vctrl_for(0, 6.3e9 - 250e6 * 0.55) == pytest.approx(0.55, abs=1e-9)
+
+
+def test_slope_and_inverse_of_the_fit():
+    fit = model.OscillatorFit(tuning_rows())
+    assert fit.kvco(7, 0.6) == pytest.approx(280e6, rel=0.02)
+    assert fit.kvco(7, 0.3) < fit.kvco(7, 0.6)
+    v = fit.vctrl_for(7, 6.0e9)
+    assert fit.frequency(7, v) == pytest.approx(6.0e9, abs=1.0)
+    with pytest.raises(ValueError):
+        fit.vctrl_for(7, 7.0e9)
+
+
+def test_segments_reproduce_the_spline():
+    fit = model.OscillatorFit(tuning_rows())
+    pieces = fit.segments(7)
+    assert len(pieces) == 6
+    assert pieces[0][0] == pytest.approx(0.3) and pieces[-1][1] == pytest.approx(0.9)
+    for v0, v1, a, b, c, d in pieces:
+        x = 0.37 * (v1 - v0)
+        assert a + b * x + c * x ** 2 + d * x ** 3 == pytest.approx(fit.frequency(7, v0 + x), rel=1e-12)
+
+
+def test_residual_bounds_the_error_between_points():
+    fit = model.OscillatorFit(tuning_rows())
+    truth = max(abs(fit.frequency(7, v) - curve(7, v)) for v in np.linspace(0.3, 0.9, 121))
+    assert 0 < fit.residual() < 5e6
+    assert truth < fit.residual()
+
+
+def test_nearest_band():
+    fit = model.OscillatorFit(tuning_rows())
+    assert fit.nearest_band(0.6) == 7
+    assert fit.nearest_band(0.6, 6.0e9 + 110e6) == 5
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    [(7, 0.6, 6e9)],
+    [(7, 0.6, NAN, 200), (7, 0.7, 6.03e9, 200)],
+    [(7, 0.6, 6e9, 200), (7, 0.7, 5.99e9, 200), (7, 0.8, 6.05e9, 200)],
+    [(7, 0.6, 6e9, 200)],
+    [(16, 0.6, 6e9, 200), (16, 0.7, 6.03e9, 200)],
+    [(7, 0.6, 6e9, 200), (7, 0.6, 6.01e9, 200)],
+    [(7, 0.6, 6e9, 200), (7, 0.7, 6.03e9, 200), (8, 0.6, 5.9e9, 50), (8, 0.9, 6.0e9, 50)],
+    [(7, 0.6, -6e9, 200), (7, 0.7, 6.03e9, 200)],
+])
+def test_garbled_tuning_rows_fail(rows):
+    with pytest.raises(ValueError):
+        model.OscillatorFit(rows)
+
+
+def test_unknown_band_fails():
+    fit = model.OscillatorFit(tuning_rows())
+    with pytest.raises(ValueError):
+        fit.frequency(16, 0.6)
+    with pytest.raises(ValueError):
+        fit.kvco(7, NAN)
+
+
+# LOOP GAIN
+
+def textbook(icp, r1, c1, kvco, divide=30):
+    """Crossover and margin of Icp (1 + s R1 C1) Kvco / (s^2 C1 N) with no C2, port or sampling."""
+    a = icp * kvco / (c1 * divide)
+    tau = r1 * c1
+    w = np.sqrt((a ** 2 * tau ** 2 + np.sqrt(a ** 4 * tau ** 4 + 4 * a ** 2)) / 2)
+    return w / (2 * np.pi), np.degrees(np.arctan(w * tau))
+
+
+def plain_loop(**changes):
+    values = dict(icp=410e-6, r1=7.5e3, c1=32e-12, c2=1e-20, port_r=1.0, port_c=1e-20, kvco=283e6,
+                  varactor_tau=0.0, delay=0.0, f_ref=1e15)
+    values.update(changes)
+    return model.Loop(**values)
+
+
+def test_type_two_loop_bandwidth_and_margin():
+    loop = plain_loop()
+    fc, margin = textbook(410e-6, 7.5e3, 32e-12, 283e6)
+    assert loop.bandwidth() == pytest.approx(fc, rel=1e-4)
+    assert loop.phase_margin() == pytest.approx(margin, abs=0.01)
+    assert 3e6 < fc < 6e6
+
+
+def test_sampling_costs_half_a_reference_period():
+    loop = plain_loop(f_ref=200e6)
+    fc = loop.bandwidth()
+    lost = plain_loop().phase_margin() - loop.phase_margin()
+    assert lost == pytest.approx(360 * fc / (2 * 200e6), rel=1e-3)
+    delayed = plain_loop(f_ref=200e6, delay=100e-12)
+    assert loop.phase_margin() - delayed.phase_margin() == pytest.approx(360 * fc * 100e-12, rel=1e-3)
+
+
+def test_second_pole_costs_margin():
+    base = plain_loop(f_ref=200e6)
+    for changed in (base.with_values(c2=2e-12), base.with_values(port_r=5e3, port_c=1.26e-12),
+                    base.with_values(varactor_tau=6e-9)):
+        assert changed.phase_margin() < base.phase_margin() - 1
+
+
+def test_doubling_icp_raises_the_bandwidth():
+    loop = plain_loop(f_ref=200e6, c2=0.2e-12, port_r=5e3, port_c=1.26e-12, varactor_tau=6e-9)
+    double = loop.with_values(icp=2 * loop.icp)
+    assert double.bandwidth() > 1.5 * loop.bandwidth()
+    half = loop.with_values(kvco=loop.kvco / 2)
+    assert half.bandwidth() < 0.75 * loop.bandwidth()
+
+
+def test_closed_loop_passes_the_reference_in_band():
+    loop = plain_loop(f_ref=200e6)
+    assert abs(loop.closed_loop(10e3)) == pytest.approx(30, rel=1e-3)
+    assert abs(loop.error_transfer(10e3)) < 1e-3
+    assert abs(loop.error_transfer(500e6)) == pytest.approx(1, abs=0.05)
+
+
+def test_worst_bandwidth_in_either_order():
+    assert model.worst_bandwidth([3.2e6, 4.0e6, 5.0e6], 3e6, 5.5e6) == 3.2e6
+    assert model.worst_bandwidth([5.0e6, 4.0e6, 3.2e6], 3e6, 5.5e6) == 3.2e6
+    assert model.worst_bandwidth([3.8e6, 5.4e6], 3e6, 5.5e6) == 5.4e6
+    assert model.worst_bandwidth([5.4e6, 3.8e6], 3e6, 5.5e6) == 5.4e6
+    with pytest.raises(ValueError):
+        model.worst_bandwidth([], 3e6, 5.5e6)
+
+
+@pytest.mark.parametrize("changes", [dict(icp=0.0), dict(r1=-1.0), dict(c1=NAN), dict(kvco=-283e6),
+                                     dict(delay=-1e-12), dict(varactor_tau=-1e-9)])
+def test_bad_loop_values_fail(changes):
+    with pytest.raises(ValueError):
+        plain_loop(**changes)
+
+
+def test_lock_range_covers_the_residue():
+    fit = model.OscillatorFit(tuning_rows())
+    low, high = model.lock_range(fit, 7, 0.6, 56e6)
+    assert fit.frequency(7, low) == pytest.approx(fit.frequency(7, 0.6) - 56e6, abs=1e3)
+    assert fit.frequency(7, high) == pytest.approx(fit.frequency(7, 0.6) + 56e6, abs=1e3)
+    assert model.lock_range(fit, 7, 0.6, 200e6) == (0.3, 0.9)
+    low, high = model.lock_range(fit, 7, 0.6, 200e6, extend=True)
+    assert low < 0.3 and high > 0.9
+
+
+# PHASE STEP
+
+PARAMS = dict(icp=410e-6, r1=7.5e3, c1=32e-12, c2=0.2e-12, port_r=5e3, port_c=1.26e-12, kvco=283e6,
+              varactor_tau=6e-9, delay=0.0, offset_s=-30e-12)
+
+
+def test_phase_step_starts_at_the_step_and_decays():
+    errors = np.array(model.phase_step(PARAMS))
+    assert len(errors) == 40
+    assert errors[0] == pytest.approx(100e-12 - 30e-12, abs=0.01e-12)
+    assert errors[1] < errors[0]
+    assert np.max(np.abs(errors[-5:] + 30e-12)) < 15e-12
+    long = np.array(model.phase_step(PARAMS, cycles=400))
+    assert abs(long[-1] + 30e-12) < 1e-12
+
+
+def test_phase_step_sign_follows_the_step():
+    up = np.array(model.phase_step(dict(PARAMS, offset_s=0.0), step_s=50e-12))
+    down = np.array(model.phase_step(dict(PARAMS, offset_s=0.0), step_s=-50e-12))
+    assert up[0] == pytest.approx(50e-12) and down[0] == pytest.approx(-50e-12)
+    assert np.allclose(up, -down, atol=0.5e-12)
+
+
+def test_phase_step_with_no_step_stays_in_lock():
+    errors = np.array(model.phase_step(PARAMS, step_s=0.0, cycles=20))
+    assert np.max(np.abs(errors + 30e-12)) < 1e-15
+
+
+def test_phase_step_settles_faster_with_more_pump_current():
+    slow = np.abs(np.array(model.phase_step(dict(PARAMS, offset_s=0.0), cycles=15)))
+    fast = np.abs(np.array(model.phase_step(dict(PARAMS, offset_s=0.0, icp=820e-6), cycles=15)))
+    assert fast[5] < 0.8 * slow[5]
+
+
+def test_phase_step_returns_the_charge_it_pumped():
+    """The loop ends at its own frequency, so the filter's net charge and the summed error less the offset vanish."""
+    errors = np.array(model.phase_step(PARAMS, cycles=400))
+    assert abs(np.sum(errors + 30e-12)) < 0.01 * 70e-12
+    assert np.sum(errors[:20] + 30e-12) > 2 * 70e-12
+
+
+@pytest.mark.parametrize("params", [{}, dict(PARAMS, icp=None), {k: v for k, v in PARAMS.items() if k != "r1"},
+                                    dict(PARAMS, offset_s=NAN)])
+def test_phase_step_with_missing_values_fails(params):
+    with pytest.raises((ValueError, TypeError)):
+        model.phase_step(params)
+
+
+def test_phase_step_rejects_a_step_of_half_a_period():
+    with pytest.raises(ValueError):
+        model.phase_step(PARAMS, step_s=2.5e-9)
+    with pytest.raises(ValueError):
+        model.phase_step(PARAMS, cycles=0)
+
+
+# ADMITTANCE FITS
+
+FREQUENCIES = np.geomspace(100e3, 100e6, 31)
+
+
+def test_filter_fit_finds_its_values():
+    y = model.filter_admittance(FREQUENCIES, 7.5e3, 32e-12, 0.2e-12)
+    r1, c1, c2, error = model.fit_filter(FREQUENCIES, y)
+    assert (r1, c1, c2) == pytest.approx((7.5e3, 32e-12, 0.2e-12), rel=1e-4)
+    assert error < 1e-6
+    r1, c1, c2, _ = model.fit_filter(FREQUENCIES, model.filter_admittance(FREQUENCIES, 18e3, 13e-12, 0.4e-12))
+    assert (r1, c1, c2) == pytest.approx((18e3, 13e-12, 0.4e-12), rel=1e-4)
+
+
+def test_series_rc_fit_finds_its_values():
+    y = model.series_rc_admittance(FREQUENCIES, 5e3, 1.26e-12)
+    assert model.fit_series_rc(FREQUENCIES, y) == pytest.approx((5e3, 1.26e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("f, y", [
+    (FREQUENCIES[:2], model.series_rc_admittance(FREQUENCIES[:2], 5e3, 1e-12)),
+    (FREQUENCIES, np.full(FREQUENCIES.size, NAN)),
+    (FREQUENCIES[::-1], model.series_rc_admittance(FREQUENCIES, 5e3, 1e-12)),
+    (FREQUENCIES, -model.series_rc_admittance(FREQUENCIES, 5e3, 1e-12)),
+    (FREQUENCIES, model.series_rc_admittance(FREQUENCIES, 5e3, 1e-12)[:-1]),
+])
+def test_garbled_admittance_fails(f, y):
+    with pytest.raises(ValueError):
+        model.fit_series_rc(f, y)
+    with pytest.raises(ValueError):
+        model.fit_filter(f, y)
+
+
+# NOISE
+
+def test_flat_spectrum_integrates_to_known_jitter():
+    f = np.geomspace(10e3, 90e6, 2001)
+    density = np.full(f.size, 1e-14)
+    expected = np.sqrt(1e-14 * (90e6 - 10e3)) / (2 * np.pi * 6e9)
+    assert model.integrated_jitter(f, density) == pytest.approx(expected, rel=1e-9)
+    assert model.integrated_jitter(f, 4 * density) == pytest.approx(2 * expected, rel=1e-9)
+
+
+def test_phase_spectrum_and_dbc_agree():
+    assert model.phase_spectrum(-100.0) == pytest.approx(2e-10)
+    assert model.dbc(model.phase_spectrum(-123.4)) == pytest.approx(-123.4)
+
+
+def test_log_interpolation_follows_a_power_law():
+    f = np.array([1e5, 1e6, 1e7])
+    values = 1e-10 * (f / 1e5) ** -2
+    assert model.log_interpolate(f, values, 3e5) == pytest.approx(1e-10 / 9, rel=1e-9)
+    assert model.log_interpolate(f, values, 1e8) == pytest.approx(1e-16, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.log_interpolate(f, -values, 3e5)
+    with pytest.raises(ValueError):
+        model.log_interpolate(f[::-1], values, 3e5)
+
+
+def test_budget_shapes_each_source_the_right_way():
+    loop = plain_loop(f_ref=200e6, c2=0.2e-12, port_r=5e3, port_c=1.26e-12, varactor_tau=6e-9)
+    offsets = [1e3, 1e9]
+    flat = {"oscillator_dbc": (offsets, [-120.0, -120.0]), "pump_a2_per_hz": (offsets, [1e-22, 1e-22]),
+            "divider_rad2_per_hz": (offsets, [1e-15, 1e-15]), "vmid_v2_per_hz": (offsets, [1e-16, 1e-16])}
+    budget = model.jitter_budget(loop, flat, 27.0)
+    f, spectra = budget["f"], budget["spectra"]
+    assert spectra["oscillator"][0] < 1e-3 * spectra["oscillator"][-1]
+    assert spectra["oscillator"][-1] == pytest.approx(2e-12, rel=0.1)
+    assert spectra["pump"][0] == pytest.approx(1e-22 * (2 * np.pi / 410e-6) ** 2 * 900, rel=1e-3)
+    assert spectra["reference"][0] == pytest.approx(2e-15 * 900, rel=1e-3)
+    assert spectra["divider"][0] == pytest.approx(1e-15 * 900, rel=1e-3)
+    lag = 1 + (2 * np.pi * 90e6 * 6e-9) ** 2
+    assert spectra["vmid"][-1] == pytest.approx(1e-16 * (283e6 / 90e6) ** 2 / lag, rel=0.15)
+    middle = np.searchsorted(f, 30e3)
+    assert spectra["vmid"][middle] > 5 * spectra["vmid"][0]
+    assert budget["total"] == pytest.approx(np.sqrt(sum(v ** 2 for v in budget["jitter"].values())))
+    louder = model.jitter_budget(loop, dict(flat, pump_a2_per_hz=(offsets, [4e-22, 4e-22])), 27.0)
+    assert louder["jitter"]["pump"] == pytest.approx(2 * budget["jitter"]["pump"], rel=1e-9)
+    assert louder["jitter"]["divider"] == pytest.approx(budget["jitter"]["divider"], rel=1e-9)
+    assert f[0] == pytest.approx(10e3) and f[-1] == pytest.approx(90e6)
+
+
+def test_budget_without_the_oscillator_or_with_an_unknown_unit_fails():
+    loop = plain_loop(f_ref=200e6)
+    with pytest.raises(ValueError):
+        model.jitter_budget(loop, {"pump_a2_per_hz": ([1e3, 1e9], [1e-22, 1e-22])}, 27.0)
+    with pytest.raises(ValueError):
+        model.jitter_budget(loop, {"oscillator_dbc": ([1e3, 1e9], [-120, -140]), "bias_v2": ([1e3, 1e9], [1, 1])},
+                            27.0)
+
+
+# BENCH MEASUREMENTS
+
+def bench_module():
+    import importlib.util
+    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_static_offset_from_two_skews():
+    bench = bench_module()
+    icp, offset = 400e-6, -30e-12
+    skews = (-40e-12, 40e-12)
+    charges = [icp * (skew - offset) for skew in skews]
+    assert bench.static_offset(skews, charges) == pytest.approx((offset, icp), rel=1e-9)
+    assert bench.static_offset(skews[::-1], charges[::-1]) == pytest.approx((offset, icp), rel=1e-9)
+    assert bench.static_offset(skews, [icp * (skew - 10e-12) for skew in skews])[0] == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("skews, charges", [((-40e-12, 40e-12), (4e-15, -4e-15)), ((40e-12, 40e-12), (1e-15, 2e-15)),
+                                            ((-40e-12, 40e-12), (NAN, 1e-15))])
+def test_static_offset_with_a_wrong_sign_or_garbled_input_fails(skews, charges):
+    with pytest.raises(ValueError):
+        bench_module().static_offset(skews, charges)
+
+
+def test_varactor_lag_finds_its_time_constant():
+    bench = bench_module()
+    tau, error = bench.varactor_lag(FREQUENCIES, 0.8 / (1 + 2j * np.pi * FREQUENCIES * 6e-9))
+    assert tau == pytest.approx(6e-9, rel=1e-6) and error < 1e-9
+    tau, _ = bench.varactor_lag(FREQUENCIES, 0.8 / (1 + 2j * np.pi * FREQUENCIES * 3e-9))
+    assert tau == pytest.approx(3e-9, rel=1e-6)
+    with pytest.raises(ValueError):
+        bench.varactor_lag(FREQUENCIES, 0.8 / (1 - 2j * np.pi * FREQUENCIES * 6e-9))
+    with pytest.raises(ValueError):
+        bench.varactor_lag(FREQUENCIES[:2], np.ones(2))
+
+
+def test_monitor_counts_pair_each_low_read_with_the_high_read_after_it():
+    bench = bench_module()
+    reads = [(1e-6, 4, 0x00), (1.02e-6, 5, 0x04), (2e-6, 4, 0xFF), (2.02e-6, 5, 0x03)]
+    assert bench.monitor_counts(reads) == [(1e-6, 1024), (2e-6, 1023)]
+    assert bench.monitor_counts(reads[1:]) == [(2e-6, 1023)]
+    assert bench.monitor_counts([(1e-6, 5, 4), (1.02e-6, 4, 0)]) == []
+
+
+def test_reads_fall_in_the_middle_of_a_logic_cycle():
+    bench = bench_module()
+    assert bench.logic_cycle_middle(1e-9) == pytest.approx(11e-9)
+    assert bench.logic_cycle_middle(20.9e-9) == pytest.approx(11e-9)
+    assert bench.logic_cycle_middle(21e-9) == pytest.approx(31e-9)
+    low, high = bench.monitor_reads(56e-6)
+    assert high[0] - low[0] == pytest.approx(20e-9) and (low[1], high[1]) == (4, 5)

@@ -34,6 +34,21 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   detector is now held in reset whenever the pump is disabled, in the bench and as a rule for the
   sequencer.
 
+- **Open-loop preset read 2 to 3 MHz fast.** The closed loop settled with vctrl 8 mV above its preset.
+  The settled state left the varactor gate bias a few mV short, and the floating gate and channel feed
+  nodes jump by 3 to 8 mV when the swing starts, then relax over about 40 ns, so the oscillator slowed by
+  3.4 MHz over the first 200 ns of every run. The detector and pump were not the source. A 160 ns soak run
+  now gives the slow nodes' settled means and each feed node's jump, and runs start each feed node at its
+  mean less its jump (0.2 MHz drift over 27 ns at tt, against 3.3 MHz).
+- **First soak fix did not hold at ss.** The jump was read over a 0.7 ns window, not a whole number of tank
+  cycles, and the feed nodes carry the swing, so the mean was several mV off. Means are now taken between
+  rising zero crossings of the tank.
+- **Fitted-oscillator run stopped on its waveform.** wrdata prints time to seven digits, and steps cut
+  short at the model's edges late in a 320 ns run shared a stamp, which the edge finder refused. The bench
+  drops repeated stamps and still refuses a time that goes back.
+- **Ten-cycle check ended early.** It ended half a period after its last reference edge, before the sample
+  of vctrl that closes the second half. It now ends a period after it.
+
 ## Oscillator
 
 - **No start, tail collapsed.** The first 20 µm pair with vb guessed at 0.65 V pulled vcs to 0.06 V, so the
@@ -64,6 +79,40 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   0.19 to 0.27 V instead of 0.30 V. The drift bench settles over five runs, which moved its frequencies by
   up to 1.7 MHz. The tuning bench still uses three, so its ff figures may carry a similar error.
 
+- **Reach short on one side at ss and ff.** Band 15 reached 57.7 MHz below vmid at ss and every band about
+  61 MHz above it at ff, against about 80 MHz needed after band search and a temperature move. The vctrl
+  window is fixed at 0.3 to 0.9 V while vmid is vdd/2, so only 0.27 V lies below vmid at ss and above it at
+  ff, and the threshold replica held vgv − vmid at 0.52 to 0.53 V at every paired corner while the balance
+  point of the tuning curve moves with the swing. The varactor was widened from 5.6 to 8.6 µm and its gate
+  bias now comes from a silicided top resistor into a weak-inversion replica, which lowers vgv when hot and
+  raises it when cold. Kvco rose by about 31 % at every corner.
+- **Moving vgv did not widen the reach at ff.** Raising vgv by 10 mV at ff added 0.2 MHz of up reach,
+  because the 0.44 V swing there makes the tuning curve nearly straight over the window. Only a wider
+  varactor helped (8.0 to 8.6 µm added 3.5 MHz).
+- **Temperature drift doubled with the tracking varactor bias.** The resistor that centres the tuning curve
+  also moves vgv with temperature, so the drift at a fixed band and vctrl grew from 7.8 to 14.5 MHz at tt
+  (16.0 MHz at ss). The reach requirement grew with it, and the wider varactor covers it.
+- **Settled state accepted after a fixed three runs.** The secant search stopped after three runs whatever
+  the residual, and at ff this left the figures up to 1.7 MHz off. The search now ends only when the last
+  run is within 0.5 MHz of the settled frequency and fails after six runs otherwise (eight in the drift
+  bench).
+- **Phase noise over the limit, first attempt (committed core).** The first vco_noise runs gave
+  −102.5 dBc/Hz at 1 MHz at tt and −99.6 at ss, 10 to 13 dB above Leeson's estimate for the same tank. The
+  varactor gate bias node had no capacitor, so the flicker of the minimum-size threshold replica
+  (−104.8 dBc/Hz alone at tt) and the noise of its 40 kΩ pull-up reached all four varactor gates.
+- **Phase noise, second attempt (64 µm replica, 4.5 kΩ silicided pull-up).** tt reached −105.7 and ss
+  −102.75 dBc/Hz. The eight 20 kΩ varactor feeds then gave −105.7 dBc/Hz together at ss, where Kvco is
+  479 MHz/V, and the 150 kΩ tail filter resistor −111.8 at tt through the tail current.
+- **Phase noise, third attempt (5 kΩ channel feeds).** The four channel-side feeds were cut from 20 to 5 kΩ,
+  which also removes most of the varactors' lag in the loop. ss reached −103.2 dBc/Hz, still 2.8 dB over the
+  limit, with the gate-side feeds, the varactor pull-up and the tail filter resistor left as the largest
+  sources. The row stays open with this figure.
+- **First ISF kick read wrong.** The first kick came 2 ns after the run's starting kick, while the amplitude
+  was still settling by 0.1 %, and its phase step was 25 % off the Fourier fit through the others. The first
+  kick now comes 4 ns in, and the bench prints the fit's largest residual.
+- **Noise raw files read short.** ngspice's ASCII raw format puts a blank line between points, which the
+  first reader refused. It skips blank lines now, and a test case has one.
+
 ## Dividers and buffer
 
 - **÷2 first cut, tail source under three stacked pairs.** The tail node sat at 47 mV and nothing toggled,
@@ -93,6 +142,11 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   gate-bias nodes and recovered by gmin stepping. The deck sets `.options rshunt=1e12`, which left the
   results unchanged.
 
+- **Duty cycle at the oscillator's least amplitude at ss.** Driven at 0.125 V a side (band 15 at vctrl
+  0.3 V, ss, with vb held at the band 7 value), the buffer gave 45.93 to 52.56 % over 20 mismatch samples,
+  2 outside 47 to 53 %. At this drive the output stage no longer limits, so the second stage's offset moves
+  the crossing. Not fixed in this revision. tt and ff hold at their own least amplitudes.
+
 ## Detector, pump, filter and bias
 
 - **Phase window too short.** A first window delay of about 0.46 ns flagged 150 ps errors, because it
@@ -116,3 +170,62 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
 - **Bench slips.** A maximum step of exactly 2 ps hit "timestep too small" at a source breakpoint (1.9 ps
   is used), the bias operating point first ran with en low, and the pump bench printed the lock charge with
   its sign flipped. All three were fixed in the benches.
+
+- **Switch drivers gated by en, first sizing (10 ps of offset).** NAND and NOR drivers in front of the
+  switches shifted the charge at zero phase error to +4.3 fC a cycle at tt, because the two gates switch
+  the up and down switches at different points of their edges. The NOR's series PMOS was widened from 6 to
+  11 µm and the NAND's series NMOS narrowed to 2 µm, tuned with the detector's own edges. The held
+  dead-zone deck then reads −0.1 ps at tt and −2.1 ps at ss.
+- **Delay cell in the reset path not needed.** With the delay cell removed, the kit flip-flop's own
+  reset-to-output time still holds the lock pulses at 410 ps at tt and 570 ps at ss (480 ps before). The
+  charge stays linear through zero at ss, with 0.91 of Icp at ±5 ps as at ±10 ps, so the detector has no
+  dead zone without it.
+- **vmid lifted by the oscillator core.** The core's new varactor bias returns about 20 µA into vmid, which
+  raised vmid by 42 mV at tt and with it Icp and the tail reference by 7 %. The V/R amplifier now reads
+  vdd/2 from its own divider, which nothing else loads, and the bias bench loads vmid with the core itself.
+- **Pump output spike in lock (not fixed).** In lock the down switch turns on about 45 ps before the up
+  switch, so the pump output dips 80 to 90 mV and recovers, 112 mV peak to peak at tt with the 0.2 pF C2.
+  The charge shared during the dip makes the net charge a cycle follow the phase at 235 µA instead of
+  380 µA with the output held, and moves the zero-charge phase from −0.1 to −14 ps.
+- **Phase margin, first attempt (Icp 405 µA, R1 7.5 kΩ, C1 32 pF).** The model gave 50.0° at tt and 41.2° at
+  ss with 5.67 MHz of bandwidth, against 55° and 5.5 MHz. The varactors see vctrl through their 20 kΩ feeds,
+  so their own voltage lags vctrl by 6.5 ns at tt and 8.3 ns at ss, a pole near 20 MHz that the plan's hand
+  model left out, and the wider varactor raised Kvco to 474 MHz/V at ss.
+- **Phase margin, second attempt (5 kΩ channel feeds, R1 5.625 kΩ, C1 48 pF).** The channel feeds were cut
+  to a quarter, which moves the lag to about 1.6 ns, and R1 is three segments of 1.875 kΩ, with the V/R
+  branch sixteen of the same segment. Icp stays at 405 µA. The figures are in the datasheet.
+- **Offset deck with one skew a deck read 10 ps more negative.** Two detector-and-pump copies, each with a
+  fixed skew, gave −19 ps at tt where one copy with the skew changed every three cycles gives −9.5 to
+  −9.8 ps. The cause of the difference was not found, and the bench uses the single copy.
+- **vctrl port fit failed at ff.** With the 5 kΩ channel feeds the port grows a second pole near 100 MHz,
+  and the series RC taken from the mean of Re(1/Y) missed the .ac points by 13 %. The fit is now refined by
+  least squares on the admittance, which meets every point within 0.8 %.
+- **Pump bench slips.** The two dead-zone decks first named their measures from zero each, so the second
+  deck's values overwrote the first. At 4 ps of maximum step the spur bench's charge a cycle scattered by
+  about 2 fC at ss and the phase search did not converge. It runs at 2 ps.
+
+## Logic and behavioural loop
+
+- **Monitor count stuck at one value.** With the feedback at 1023.5 counts a window, every window read
+  1023. Each window opened as soon as the previous count came back, and the return time depends on the
+  clk_fb4 phase, so the window phase locked to clk_fb4. The monitor now runs at a fixed cadence of 1040
+  cycles.
+- **locked and lost high together.** When the sequencer declared a loss, the locked pin fell one cycle
+  after lost rose, because it was registered from the phase. The locked pin is now gated by lost.
+- **Railed loop passed with the lock rule broken.** With the wide test removed from the lock rule, the unit
+  bench still passed, because the railed case declared lock, lost it a window later, and the bench read the
+  pin only at the end. The case now fails if locked is ever high.
+- **Watchdog tripped by aligned clocks.** With clk_fb4 and clk_logic aligned and their capture order turning
+  every cycle, the reference watchdog raised lost in lock. It sampled a toggle of every clk_logic cycle, and
+  such a capture reads the same value every time. It now samples the top bit of a 2-bit counter, which
+  changes at least every second capture whatever the order.
+- **Logic power near its limit.** The first RTL had 310 flip-flops, and an OpenSTA estimate on its Yosys
+  netlist gave 0.96 mW against the 1 mW row before any clock tree. One counter now serves both the search
+  and the monitor, and the search keeps saturated 3-bit distances. The RTL has 183 flip-flops and 0.55 mW
+  by the same estimate.
+- **Detector saw feedback edges 12 ps late.** The bridges see an edge only at an accepted time point, and
+  with a free step the oscillator's tanh edges were crossed in 50 ps steps. The Verilog-A model now bounds
+  the step to a fifth of the edge time near every rising edge and leaves it free between.
+- **Behavioural loop at 2.2 CPU-s a simulated microsecond.** XSPICE forces trtol to 1 when the deck holds
+  A devices, and the frequency was one B-source over six voltages. `set xtrtol=7` and a separate band-code
+  node brought it to about 1.1 CPU-s.
