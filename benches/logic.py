@@ -22,6 +22,7 @@ AGREE = 5.12e-6             # locked may follow the 25 ps rule by at most four d
 RESIDUE = 56e6              # half a band step plus one count
 VCTRL_RANGE = (0.38, 0.82)
 STOP_TO_LOST = 1e-6
+TUNING_JOBS = 3             # tuning sweeps at once: in a fault run this bench runs alone
 
 # REGISTERS
 CTRL, BAND, ICP, STATUS, MON_LO, MON_HI, STATE = range(7)
@@ -443,7 +444,7 @@ def main():
     if args.rows:
         rows = tuning_rows(args.rows)
     else:
-        rows = tuning.measure(corner, folder / "tuning")["rows"]
+        rows = tuning.measure(corner, folder / "tuning", jobs=TUNING_JOBS)["rows"]
     fit = model.OscillatorFit(rows)
 
     # LOGIC

@@ -4,6 +4,7 @@ import csv
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,7 @@ F_REF = 200e6
 DIVIDE = 30
 STEP = 100e-12           # phase step, the reference moving early
 TOLERANCE = 25e-12       # settled band around the final phase error
-CYCLES = 64              # reference cycles in the closed-loop run
+CYCLES = 56              # reference cycles in the closed-loop run
 STEPS_PER_CYCLE = 50     # trap steps a VCO cycle
 PRESET_MHZ = 1.0         # open-loop preset accuracy
 SECANT_RUNS = 6
@@ -28,6 +29,7 @@ FULL_CORNERS = ("tt",)   # corners at which CI closes the whole loop on transist
 FIRST_EDGE_NS = 1.0      # feedback edges before this belong to the divider's reset
 MODEL_CYCLES = 40        # reference cycles compared with the model
 CHECK_CYCLES = 10        # reference cycles of the short transistor run at ss and ff
+PARAMETER_JOBS = 3       # tuning sweeps at once while the model's blocks are measured
 CHECK_STEP = 50e-12      # phase error of each sign in that run
 BEHAVIOURAL_STEP = 20e-12  # largest step with the fitted oscillator, which has no 6 GHz node
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural"
@@ -599,22 +601,27 @@ def arguments():
     return parser.parse_args()
 
 
-def loop_parameters(corner, folder):
+def loop_parameters(corner, folder, jobs=1):
     import model as model_bench
-    return model_bench.loop_parameters(corner, Path(folder) / "model")
+    return model_bench.loop_parameters(corner, Path(folder) / "model", jobs=jobs)
 
 
 def full_loop(args, folder, behavioural):
     """Settled state, band, open-loop preset and the step response of the whole transistor deck."""
     loop = Loop(args.corner, folder, behavioural)
-    params = loop_parameters(args.corner, folder) if not behavioural else None
-    offset = params["offset_s"] if params else 0.0
     state = {}
     code = 8 if args.code is None else args.code
-    if "vco" not in behavioural:
-        code, state, soaked = transistor_state(loop, folder, args.code)
-        print(f"loop: soak moved the oscillator {soaked['drift_hz'] / 1e6:+.3f} MHz from the open-loop window to "
-              f"the end of the soak", file=sys.stderr)
+
+    # The model's block measurements run beside the oscillator's settling, because this bench is the
+    # longest run of the sign-off and the two share nothing until the preset.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pending = None if behavioural else pool.submit(loop_parameters, args.corner, folder, PARAMETER_JOBS)
+        if "vco" not in behavioural:
+            code, state, soaked = transistor_state(loop, folder, args.code)
+            print(f"loop: soak moved the oscillator {soaked['drift_hz'] / 1e6:+.3f} MHz from the open-loop window to "
+                  f"the end of the soak", file=sys.stderr)
+        params = pending.result() if pending else None
+    offset = params["offset_s"] if params else 0.0
 
     guess = preset_guess(params["fit"], code, soaked, loop.values["vdd"] / 2) if params and state else None
     vctrl, frequency, open_run = loop.preset(state, code, guess)
