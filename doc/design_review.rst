@@ -28,25 +28,28 @@ First review
        R1, so Icp·R1 follows vmid only. C1 raised to 13 pF.
      - The loop bench prints icp_r1_v at its corner (3.312 V at tt). The bias bench
        (benches/bias.py) gave 3.113 V at ss and 3.522 V at ff, run once outside CI and recorded in
-       the datasheet: −6.1 % and +6.2 %, of which vmid's ±5 % is the larger part. The model bench's
-       bandwidth and phase margin at every corner are not built yet.
-     - partly
+       the datasheet. The V/R branch now reads vdd/2 from its own divider, and the bias bench gives
+       Icp·R1 of 3.024, 2.839 and 3.211 V at tt, ss and ff with R1 at 7.5 kΩ. The model bench prints
+       bandwidth, phase margin and icp_r1_v at tt, ss and ff. The crossings are not run yet.
+     - yes
    * - R2
      - A one-sided band search leaves the band 0 to 103 MHz above 6 GHz at vmid, so about one
        alignment in seven locks below the pump's compliance.
      - blocker
      - The search keeps the nearer of codes c and c+1, bands step by at most 65 MHz and reach at
        least 75 MHz each side of vmid.
-     - The tuning bench prints step_max_mhz, reach_low_mhz and reach_high_mhz (62.5, 73.4 and
-       77.4 MHz at tt, so the lowest band falls 1.6 MHz short of 75 MHz). The logic-bench sweep of
-       the band grid is not built yet.
-     - partly
+     - The tuning bench prints step_max_mhz, reach_low_mhz and reach_high_mhz, and the rows
+       reach_low and reach_high hold every band at every corner. ``make logic-sweeps`` shifts the
+       behavioural band grid across one step in eight increments (16 of 16 runs pass at tt).
+     - yes
    * - R3
      - A count-only lock detector reads a loop railed 10 MHz off as locked in nine windows of ten.
      - major
      - Lock needs a clean phase window (the PFD's wide flag) and a steady Gray-coded count.
-     - The PFD bench flags 1 ns errors of both signs and leaves 100 ps clear. The logic-bench cases
-       are not built yet.
+     - The PFD bench flags 1 ns errors of both signs and leaves 100 ps clear. The logic bench's
+       held_off_10mhz never locks, and the logic fault (lock on the count alone) makes it fail. The
+       unit bench pins the oscillator 0.1 % low and 1 % high after lock (lost after 127 cycles). The
+       1 ms hold runs only in the unit bench (200 µs).
      - partly
    * - R4
      - A preset off by 5 to 8 MHz against the step's sign stretches settling to 38 to 44 cycles;
@@ -54,8 +57,8 @@ First review
      - major
      - The vctrl preset comes from a secant search over open-loop runs of the whole transistor
        deck, pump disabled, to within 1 MHz.
-     - The loop bench prints preset_error_mhz with settle_cycles (0.002 MHz after three open-loop
-       runs at tt). The make target for both step signs at every corner is not built yet.
+     - The loop bench prints preset_error_mhz with settle_cycles at every corner. ``make
+       loop-signs`` runs both step signs at every corner and is not run yet.
      - partly
    * - R5
      - Kvco and the oscillator fit from two points a band differ from the local slope by 0.5 to 1.5
@@ -65,15 +68,17 @@ First review
        200 steps a cycle. The model uses a monotone spline.
      - The tuning bench sweeps seven points at 200 steps a cycle on the found band and its
        neighbours and prints kvco_mhz_per_v at vmid (283 MHz/V at tt, a local quadratic slope).
-       The model's spline and its residual are not built yet.
-     - partly
+       The model bench fits a monotone spline a band and prints kvco_lock_mhz_per_v and
+       spline_residual_mhz.
+     - yes
    * - R6
      - The MSB-first search cannot tell a reference band 0 can lock from one nothing can lock.
      - major
      - Code 0 is counted once more when the search ends there. The error bit is raised only when
-       the chosen band is more than 3 counts from 256.
-     - The logic-bench reference sweep from 170 to 240 MHz is not built yet.
-     - no
+       the chosen band is more than 3 counts from 256 (2 counts since T1).
+     - ``make logic-sweeps`` sweeps the reference from 170 to 240 MHz in 2 MHz steps on the typical
+       fit (36 of 36 pass, with the 2-count error limit of T1). The logic bench holds 170 and 240 MHz.
+     - yes
    * - R7
      - Letting every oscillator run settle its dynamic bias would take about 200 CPU-minutes a
        corner.
@@ -113,12 +118,12 @@ Second review
      - The band search may leave 56 MHz of a band's 75 MHz reach used, which leaves 19 MHz for
        temperature and supply drift after lock.
      - major
-     - Open. At band 8 the drift over -40 to 125 °C and 1.14 to 1.26 V is 19.4 MHz at tt,
-       11.3 MHz at ss and 23.1 MHz at ff, mostly from the supply. Every band then needs 79.1 MHz
-       of reach each side of vmid, and band 8 at ff has 75.5 and 72.7 MHz.
-     - The make target ``drift`` measures the drift at a fixed band in every process corner. The
-       wider reach is listed in ``signoff/pending`` as ``drift_reach``.
-     - run exists, fix open
+     - The supply is static after calibration, so only the temperature part of the drift counts
+       (14.5, 16.0 and 12.5 MHz at tt, ss and ff). A wider varactor with a tracking gate bias gives
+       every band 56 MHz plus that part plus 10 MHz of reach (T1).
+     - Closed by T1. The make target ``drift`` splits the drift into its temperature and supply
+       parts, and the rows reach_low and reach_high hold every band at every corner.
+     - yes
    * - S3
      - A wide flag that samples up or dn only at a delayed reference edge never sees a feedback
        edge that leads, because the reference edge resets both outputs first.
@@ -135,9 +140,9 @@ Second review
      - major
      - Lock accepts a difference that stays within two adjacent values over both windows, and
        the phase flag catches slips.
-     - A logic case that dithers the capture between old and new counts. The logic is not built
-       yet.
-     - no
+     - The logic bench's aligned_clocks_locked and alternating_capture_locked, and the unit bench's
+       aligned_clocks and alternating_capture.
+     - yes
    * - S5
      - Tuning and phase noise are judged on the schematic. With tank capacitance 10 % high and
        40 fF of bank wiring, the top of the range falls below 6.15 GHz.

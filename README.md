@@ -18,25 +18,30 @@ sg13_lv_nmos varactors. Every other block is plain.
 
 ## Results
 
-Every figure is from the schematic in ngspice (no layout is drawn yet) and names the run that made it.
-Open items are listed in `signoff/pending`, which CI prints.
-
-| Row | Figure | Limit | Run, source |
-|---|---|---|---|
-| Lock from a 100 ps step, at tt | 14 cycles | at most 40 | `benches/loop.py`, schematic, all blocks on transistors |
-| Held within 25 ps after settling, at tt | 51 cycles | at least 20 | `benches/loop.py`, schematic |
-| Power of every analog block in lock, tt | 12.35 mW | at most 30 mW | `benches/loop.py`, schematic |
-| Lowest frequency, tt, ss, ff | 5.593, 5.392, 5.823 GHz | at most 5.85 GHz | `benches/tuning.py`, schematic |
-| Highest frequency, tt, ss, ff | 6.547, 6.371, 6.742 GHz | at least 6.15 GHz | `benches/tuning.py`, schematic |
-| Least band overlap, tt, ss, ff | 61.6, 65.2, 56.9 % | at least 25 % | `benches/tuning.py`, schematic |
-| Output duty cycle, 20 mismatch samples, tt, ss, ff | 48.04 to 51.02 % | 47 to 53 % | `benches/buffer.sp`, schematic |
-| Phase window, ±1 ns flagged, ±100 ps clear, tt, ss, ff | yes | | `benches/pfd.py`, schematic |
-
-The transistor loop's bench took 49.5 CPU-minutes at tt on an idle machine and 59 under CI's load,
-with the same figures. The loop at ss and ff, the model, the noise and spur benches, the logic and
-the layout are not built yet, as `signoff/pending` lists. The tuning rows are met on the schematic
-only, and the specification holds them to the extracted core. The datasheet (doc/datasheet.md) gives
+Figures come from the schematic in ngspice, from the Python model on schematic measurements, or from
+RTL simulation (no layout is drawn yet), and each names the run that made it. Phase noise and jitter
+are estimates. Open items are listed in `signoff/pending`, which CI prints. doc/datasheet.md gives
 every block's figures.
+
+| Row | Figure (tt, ss, ff) | Limit | Run, source |
+|---|---|---|---|
+| Tuning range | 5.555 to 6.555, 5.367 to 6.405, 5.766 to 6.722 GHz | 5.85 to 6.15 GHz covered | tuning, schematic |
+| Least band overlap | 72.2, 74.4, 69.2 % | at least 25 % | tuning, schematic |
+| Least reach from vmid | 94.3, 89.9, 84.9 MHz | 80.5, 82.1, 78.6 MHz | tuning, schematic |
+| VCO phase noise at 1 MHz | −105.9, −103.2, −107.1 dBc/Hz | at most −106 dBc/Hz | vco_noise, schematic, estimate (missed at ss) |
+| Loop bandwidth | 3.95 to 4.60, 4.20 to 5.18, 3.56 to 4.17 MHz | 3 to 5.5 MHz | model |
+| Phase margin | 62.3, 58.2, 63.9° | at least 55° | model |
+| Integrated jitter | 0.52, 0.68, 0.45 ps | at most 1.5 ps | model, estimate |
+| Lock time from cold start | 27.9, 28.1, 27.9 µs | at most 40 µs | model, behavioural loop with the RTL |
+| Monitor error | 0.000 % at every corner | at most 0.2 % | model |
+| Reference spur | −60.2, −58.3 dBc | at most −42 dBc | spur, schematic |
+| Duty cycle, 20 samples | 47.84 to 51.20, 45.78 to 52.67, 48.50 to 50.89 % | 47 to 53 % | buffer, schematic (missed at ss) |
+| Logic bench, reset test | 0 failures in 19 cases, 0 unknown outputs | | logic, reset |
+
+The figures above come from the CI run of commit ff1197d (tuning, vco_noise, model, spur at tt and
+ss) and from `signoff sim` runs (buffer, logic). The whole transistor loop at tt on the final filter,
+the split runs at ss and ff and the spur at ff are judged by the sign-off run, and the datasheet gives
+the loop's earlier runs.
 
 The lock transient of the transistor loop at typical (`make lock`):
 
@@ -49,15 +54,17 @@ Tuning curves at typical (`make tuning`):
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine with ngspice, the IHP SG13G2 kit under
-`$PDK_ROOT` and Python 3 with NumPy:
+`$PDK_ROOT`, Icarus Verilog, Verilator, OpenVAF, Yosys and Python 3 with NumPy:
 
 ```
 make lock     # the whole transistor loop at typical, writes doc/plots/lock_tt.png
 make test     # the measurement and runner tests
 ```
 
-Both create `.venv` (pytest and matplotlib) on first use. `make tuning`, `make startup` and
-`make drift` run the oscillator's benches. `make signoff` runs the sign-off below.
+Both create `.venv` (pytest and matplotlib) on first use. `make tuning`, `make startup`, `make drift`
+and `make noise` run the oscillator's benches, `make loop-full` and `make loop-signs` the whole
+transistor loop at ss and ff and both step signs, `make logic-sweeps` the logic's reference and band
+grid sweeps, and `make noise-plot` the phase noise by source. `make signoff` runs the sign-off below.
 
 ## Sign-off
 
@@ -67,18 +74,26 @@ last line of `SIGNOFF OPEN` means that every failing item is in `signoff/pending
 
 | Bench | Form | Figures |
 |---|---|---|
-| tuning | `benches/tuning.py` | f_low_ghz, f_high_ghz, overlap_pct, step and reach |
-| loop | `benches/loop.py` | settle_cycles, hold_cycles, power_mw, preset error, icp_r1_v |
+| loop | `benches/loop.py` | whole transistor loop at tt, split runs at ss and ff: settle_cycles, hold_cycles, model_error_pct, power_mw, count_ok, sign_ok |
+| model | `benches/model.py` | bandwidth_mhz, phase_margin_deg, jitter_ps, lock_time_us, monitor_error_pct |
+| tuning | `benches/tuning.py` | f_low_ghz, f_high_ghz, overlap_pct, reach from vmid |
+| vco_noise | `benches/vco_noise.py` | pn_1mhz_dbc (estimate) |
+| spur | `benches/spur.py` | ref_spur_dbc, 10 mismatch samples at tt |
 | buffer | `benches/buffer.sp` | duty_pct, 20 mismatch samples a corner |
 | pfd | `benches/pfd.py` | phase-window flags for ±1 ns and ±100 ps |
+| logic | `benches/logic.py` | failures, cases (behavioural loop with the RTL in d_cosim, tt) |
+| reset | `benches/reset.py` | unknown_outputs (Icarus) |
+
+The logic fault (tests/faults/logic_lock_ignores_wide.patch) must make the logic bench fail.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; vco.sp and pll.sp only instantiate leaves |
-| benches/ | sign-off and block benches; behavioural/ holds the stand-ins used to close the loop first |
-| krivo/ | the kit runner, the measurements and the oscillator's settled-state search |
-| tests/ | pytest for the measurements and the search |
+| benches/ | sign-off and block benches; behavioural/ holds the OpenVAF oscillator and the stand-ins used to close the loop first |
+| rtl/ | the logic in SystemVerilog; rtl/cosim/ holds the d_cosim wrapper |
+| krivo/ | the kit runner, the measurements, the oscillator's settled-state search, the loop model's equations (model.py) and the behavioural loop |
+| tests/ | pytest for the measurements, the model and the RTL; cases/ holds test inputs and faults/ the planted bugs |
 | doc/ | datasheet, design review, design failures and plots |
 | signoff/ | configuration, the locked limits' copy and the pending list |
