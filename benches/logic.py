@@ -3,6 +3,7 @@ import argparse
 import csv
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,7 @@ RESIDUE = 56e6              # half a band step plus one count
 VCTRL_RANGE = (0.38, 0.82)
 STOP_TO_LOST = 1e-6
 TUNING_JOBS = 3             # tuning sweeps at once: in a fault run this bench runs alone
+CASE_JOBS = 3               # cases at once, for the same reason
 
 # REGISTERS
 CTRL, BAND, ICP, STATUS, MON_LO, MON_HI, STATE = range(7)
@@ -468,16 +470,22 @@ def main():
 
 
 def run_cases(cases, fit, loop, folder, library, vdd):
-    cold_start(cases, fit, loop, folder, library, vdd)
-    aligned_then_stopped(cases, fit, loop, folder, library, vdd)
-    alternating_capture(cases, fit, loop, folder, library, vdd)
-    feedback_stopped_locked(cases, fit, loop, folder, library, vdd)
-    feedback_stopped_search(cases, fit, loop, folder, library)
-    held_off(cases, fit, loop, folder, library, vdd)
-    band_edge(cases, fit, loop, folder, library, vdd)
-    two_counts_off(cases, fit, loop, folder, library, vdd)
-    out_of_range(cases, fit, loop, folder, library, 170e6, 36e-6)
-    out_of_range(cases, fit, loop, folder, library, 240e6, 30e-6)
+    # Each case runs in its own folder, so CASE_JOBS of them run at once.
+    runs = [
+        lambda: cold_start(cases, fit, loop, folder, library, vdd),
+        lambda: aligned_then_stopped(cases, fit, loop, folder, library, vdd),
+        lambda: alternating_capture(cases, fit, loop, folder, library, vdd),
+        lambda: feedback_stopped_locked(cases, fit, loop, folder, library, vdd),
+        lambda: feedback_stopped_search(cases, fit, loop, folder, library),
+        lambda: held_off(cases, fit, loop, folder, library, vdd),
+        lambda: band_edge(cases, fit, loop, folder, library, vdd),
+        lambda: two_counts_off(cases, fit, loop, folder, library, vdd),
+        lambda: out_of_range(cases, fit, loop, folder, library, 170e6, 36e-6),
+        lambda: out_of_range(cases, fit, loop, folder, library, 240e6, 30e-6),
+    ]
+    with ThreadPoolExecutor(max_workers=CASE_JOBS) as pool:
+        for job in [pool.submit(run) for run in runs]:
+            job.result()
 
 
 if __name__ == "__main__":
