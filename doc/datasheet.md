@@ -38,14 +38,15 @@ schematic unless the source says model:
 | Integrated jitter, 10 kHz to 90 MHz (estimate) | 0.52 ps | 0.68 ps | 0.45 ps | at most 1.5 ps (stretch 1.2 ps) | model | model |
 | Lock time from cold start | 27.9 µs | 28.1 µs | 27.9 µs | at most 40 µs | model | model |
 | Monitor error | 0.000 % | 0.000 % | 0.000 % | at most 0.2 % | model | model |
-| Reference spur | −60.2 dBc | −58.3 dBc | see CI | at most −42 dBc (stretch −45) | schematic | spur |
+| Reference spur | −60.2 dBc | −58.3 dBc | −63.8 dBc | at most −42 dBc (stretch −45) | schematic | spur |
+| Reference spur, 10 mismatch samples at tt | −55.1 to −67.7 dBc (first four samples) | | | at most −42 dBc | schematic | spur |
 | Duty cycle, 20 mismatch samples | 47.84 to 51.20 % | 45.78 to 52.67 % | 48.50 to 50.89 % | 47 to 53 % | schematic | buffer |
 | Lock from a 100 ps step | see CI | see CI | see CI | at most 40 cycles | schematic | loop |
 | Power of every analog block in lock | see CI | | | at most 30 mW | schematic | loop |
 | Logic bench | 0 failures, 19 cases | | | 0 failures, at least 6 cases | model and RTL | logic |
 | Unknown outputs after reset | 0 | | | 0 | RTL | reset |
 
-The tuning, vco_noise, model and spur figures at tt and ss are from the CI run of commit ff1197d,
+The tuning, vco_noise, model and spur figures are from the CI run of commit ff1197d,
 whose circuits are the final ones. The duty cycle is the buffer bench's `signoff sim` run at each
 corner's drive (the buffer and its bench are unchanged since). The logic bench's figure is its
 `signoff sim` run at tt. "see CI" marks a figure that this revision's sign-off run makes and that
@@ -331,12 +332,15 @@ from the runs named above otherwise:
 | tuning | 547 | 568 | 691 |
 | vco_noise | 342 | 287 | 378 |
 | model | 1,790 | 1,609 | 1,790 |
-| spur | 1,038 | 813 | 858 (hand run) |
+| spur | 1,038 (samples 1,129 to 1,383) | 813 | 1,176 |
 | loop | 3,983 (circuits with R1 7.5 kΩ, 64 cycles) | 2,065 (split runs) | not run |
 | logic | 933 | | |
 | buffer | about 30 a sample | | |
 | reset | 1 | | |
 
 signoff runs the benches one a core in the order of the specification's rows, so the whole loop at
-tt starts after the spur's mismatch samples and the buffer's samples. Its measured place in the CI
-run is given in the README.
+tt starts after the spur's mismatch samples and the buffer's samples. In the CI run of commit
+ff1197d it started 44.5 minutes after the run began. The loop bench therefore runs the model's
+block measurements beside the oscillator's settling and closes the loop for 48 reference cycles, and
+the logic bench runs three tuning sweeps and three cases at once, so that the fault run that follows
+the sign-off is short.
