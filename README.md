@@ -39,7 +39,7 @@ every block's figures.
 | Logic bench, reset test | 0 failures in 19 cases, 0 unknown outputs | | logic, reset |
 
 The figures above come from the CI run of commit ff1197d (tuning, vco_noise, model and spur at every
-corner) and from `signoff sim` runs (buffer, logic). The whole transistor loop at tt on the final filter,
+corner) and from `signoff sim` runs (buffer, logic). The whole transistor loop at tt on the final filter
 and the split runs at ss and ff are judged by the sign-off run, and the datasheet gives
 the loop's earlier runs.
 
