@@ -77,7 +77,7 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.fixture
 def record():
-    return behavioural.read_vcd(CASES / "behavioural_events.vcd")
+    return behavioural.read_vcd(CASES / "behavioural_events_vcd.txt")
 
 
 def test_vcd_levels_and_times(record):
@@ -110,7 +110,7 @@ def test_missing_signal_fails(record):
     (("$enddefinitions $end", ""), "end of definitions"),
 ])
 def test_garbled_vcd_fails(tmp_path, change, message):
-    text = (CASES / "behavioural_events.vcd").read_text().replace(*change, 1)
+    text = (CASES / "behavioural_events_vcd.txt").read_text().replace(*change, 1)
     path = tmp_path / "events.vcd"
     path.write_text(text)
     with pytest.raises(ValueError, match=message):

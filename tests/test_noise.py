@@ -163,7 +163,7 @@ def test_interpolate_outside_the_spectrum_fails():
 # RAW FILES
 
 def test_raw_densities_keep_device_totals():
-    plot = noise.read_raw(CASES / "noise_density.raw")[0]
+    plot = noise.read_raw(CASES / "noise_density_raw.txt")[0]
     assert plot["frequency"] == pytest.approx([1e4, 1e5])
     densities = noise.device_densities(plot)
     assert sorted(densities) == ["n.xvco.xcore.xm1.nsg13_lv_nmos", "n.xvco.xcore.xrp.nr1"]
@@ -171,7 +171,7 @@ def test_raw_densities_keep_device_totals():
 
 
 def test_raw_complex_transfer():
-    plot = noise.read_raw(CASES / "noise_transfer.raw")[0]
+    plot = noise.read_raw(CASES / "noise_transfer_raw.txt")[0]
     assert plot["v(out)"][0] == pytest.approx(-0.25 + 0.001j)
     assert plot["v(out)"][1].real == pytest.approx(-0.24)
 
@@ -182,14 +182,14 @@ def test_missing_raw_file_fails(tmp_path):
 
 
 def test_garbled_raw_file_fails(tmp_path):
-    text = (CASES / "noise_density.raw").read_text().replace("2.000000000000000e-11", "2.0e-1x")
+    text = (CASES / "noise_density_raw.txt").read_text().replace("2.000000000000000e-11", "2.0e-1x")
     (tmp_path / "bad.raw").write_text(text)
     with pytest.raises(ValueError):
         noise.read_raw(tmp_path / "bad.raw")
 
 
 def test_truncated_raw_file_fails(tmp_path):
-    lines = (CASES / "noise_density.raw").read_text().splitlines()
+    lines = (CASES / "noise_density_raw.txt").read_text().splitlines()
     (tmp_path / "short.raw").write_text("\n".join(lines[:-3]) + "\n")
     with pytest.raises(ValueError):
         noise.read_raw(tmp_path / "short.raw")
