@@ -39,7 +39,7 @@ schematic unless the source says model:
 | Lock time from cold start | 27.9 µs | 28.1 µs | 27.9 µs | at most 40 µs | model | model |
 | Monitor error | 0.000 % | 0.000 % | 0.000 % | at most 0.2 % | model | model |
 | Reference spur | −60.2 dBc | −58.3 dBc | −63.8 dBc | at most −42 dBc (stretch −45) | schematic | spur |
-| Reference spur, 10 mismatch samples at tt | −55.1 to −67.7 dBc (first four samples) | | | at most −42 dBc | schematic | spur |
+| Reference spur, 10 mismatch samples at tt | −55.1 to −67.7 dBc (the first nine samples) | | | at most −42 dBc | schematic | spur |
 | Duty cycle, 20 mismatch samples | 47.84 to 51.20 % | 45.78 to 52.67 % | 48.50 to 50.89 % | 47 to 53 % | schematic | buffer |
 | Lock from a 100 ps step | see CI | see CI | see CI | at most 40 cycles | schematic | loop |
 | Power of every analog block in lock | see CI | | | at most 30 mW | schematic | loop |
