@@ -23,8 +23,7 @@ AGREE = 5.12e-6             # locked may follow the 25 ps rule by at most four d
 RESIDUE = 56e6              # half a band step plus one count
 VCTRL_RANGE = (0.38, 0.82)
 STOP_TO_LOST = 1e-6
-TUNING_JOBS = 3             # tuning sweeps at once: in a fault run this bench runs alone
-CASE_JOBS = 3               # cases at once, for the same reason
+MOST_JOBS = 6               # sweeps or cases at once on an idle machine, as in a fault run
 
 # REGISTERS
 CTRL, BAND, ICP, STATUS, MON_LO, MON_HI, STATE = range(7)
@@ -446,7 +445,7 @@ def main():
     if args.rows:
         rows = tuning_rows(args.rows)
     else:
-        rows = tuning.measure(corner, folder / "tuning", jobs=TUNING_JOBS)["rows"]
+        rows = tuning.measure(corner, folder / "tuning", jobs=workers())["rows"]
     fit = model.OscillatorFit(rows)
 
     # LOGIC
@@ -469,8 +468,15 @@ def main():
     })
 
 
+def workers(most=MOST_JOBS):
+    """Runs at once: a fault run has the machine to itself, while in the sign-off's main batch other
+    benches share it. The results do not depend on the number."""
+    idle = (os.cpu_count() or 1) - os.getloadavg()[0]
+    return max(2, min(most, int(idle)))
+
+
 def run_cases(cases, fit, loop, folder, library, vdd):
-    # Each case runs in its own folder, so CASE_JOBS of them run at once.
+    # Each case runs in its own folder, so several run at once.
     runs = [
         lambda: cold_start(cases, fit, loop, folder, library, vdd),
         lambda: aligned_then_stopped(cases, fit, loop, folder, library, vdd),
@@ -483,7 +489,7 @@ def run_cases(cases, fit, loop, folder, library, vdd):
         lambda: out_of_range(cases, fit, loop, folder, library, 170e6, 36e-6),
         lambda: out_of_range(cases, fit, loop, folder, library, 240e6, 30e-6),
     ]
-    with ThreadPoolExecutor(max_workers=CASE_JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         for job in [pool.submit(run) for run in runs]:
             job.result()
 

@@ -287,6 +287,7 @@ JUMP_START = 0.3e-9      # the feed nodes' jump as the swing starts, read over J
 JUMP_CYCLES = 6
 CODE_RUN = 3.5e-9        # each band's run from the settled state
 CODE_WINDOW = 1.5e-9     # frequency counted from here
+FIRST_BANDS = (7, 8)     # settled before the band search, which starts from the last
 
 
 def oscillator_body(code):
@@ -367,13 +368,17 @@ def band_search(corner, folder, circuit_text, state, vdd):
 def transistor_state(loop, folder, code):
     """Settled and soaked oscillator state, at the given band or at the one the band search finds."""
     vdd = loop.values["vdd"]
-    first = 8 if code is None else code
-    settled = oscillator_state(loop.corner, folder, loop.circuit, first)
     if code is None:
-        code, frequencies = band_search(loop.corner, folder, loop.circuit, settled, vdd)
+        # Bands 7 and 8 settle at once, because the search at tt ends on one of them and each settling
+        # takes several minutes; another band found is settled after the search.
+        with ThreadPoolExecutor(max_workers=len(FIRST_BANDS)) as pool:
+            states = dict(zip(FIRST_BANDS, pool.map(
+                lambda band: oscillator_state(loop.corner, folder, loop.circuit, band), FIRST_BANDS)))
+        code, frequencies = band_search(loop.corner, folder, loop.circuit, states[FIRST_BANDS[-1]], vdd)
         print(f"band_frequencies_ghz = {' '.join(f'{f / 1e9:.4f}' for f in frequencies)}", file=sys.stderr)
-        if code != first:
-            settled = oscillator_state(loop.corner, folder, loop.circuit, code)
+        settled = states.get(code) or oscillator_state(loop.corner, folder, loop.circuit, code)
+    else:
+        settled = oscillator_state(loop.corner, folder, loop.circuit, code)
     soaked = soak(folder, loop.circuit, settled, code, vdd)
     loop.kick = soaked["kick"]
     loop.channels = soaked["channels"]
