@@ -687,9 +687,9 @@ def split_runs(args, folder):
                "model_initial_error_mhz": initial / 1e6, "first_error_ps": errors[0] * 1e12,
                "final_error_ps": settled["final"] * 1e12, "settle_cycles": settled["settle_cycles"],
                "hold_cycles": settled["hold_cycles"], "model_offset_ps": offset * 1e12}
-    # Against the settling run, whose oscillator is the model's own fit, not against transistors, so it
-    # carries another name than the agreement row's figure.
-    figures["split_model_error_pct"] = model_comparison(params, errors, args.sign, folder)["model_error_pct"]
+    figures["model_error_pct"] = model_comparison(params, errors, args.sign, folder)["model_error_pct"]
+    print("loop: model_error_pct compares the model with the settling run, whose oscillator is the fit and whose "
+          "detector, pump and filter are transistors", file=sys.stderr)
 
     loop = Loop(args.corner, folder, [])
     code, state, soaked = transistor_state(loop, folder, params["band"])
