@@ -18,7 +18,7 @@ xbias ibias ibias 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * BUFFER AND SAMPLER
 vddbuffer vddbuffer 0 {vdd}
 xbuffer tankp tankn outp outn ibias vddbuffer 0 buffer_cml
-xsamplerp outp 0 cap_cmim w=11.5u l=11.5u   $ 200 fF
+xsamplerp outp 0 cap_cmim w=11.5u l=11.5u ; 200 fF
 xsamplern outn 0 cap_cmim w=11.5u l=11.5u
 
 * A 1 Tohm shunt on every node settles the operating point of mismatch samples whose first Newton
@@ -26,17 +26,20 @@ xsamplern outn 0 cap_cmim w=11.5u l=11.5u
 .options method=trap rshunt=1e12
 
 .control
-* 200 steps a cycle, 20 cycles measured after 2 ns
-tran 0.8333p 6n 0 0.8333p
-meas tran rise_first when v(outp)=v(outn) rise=1 td=2n
-meas tran rise_last when v(outp)=v(outn) rise=21 td=2n
-meas tran fall_first when v(outp)=v(outn) fall=1 td=2n
-meas tran fall_last when v(outp)=v(outn) fall=21 td=2n
+* 200 steps a cycle, 20 cycles measured after 12 ns
+* The sine starts at t = 0 with the coupling caps at their operating point. The 20 k interstage high-pass
+* (about 4 ns) then moves the crossings by about 0.2 % at ss for the first few nanoseconds, so the count
+* starts once it has settled.
+tran 0.8333p 16n 0 0.8333p
+meas tran rise_first when v(outp)=v(outn) rise=1 td=12n
+meas tran rise_last when v(outp)=v(outn) rise=21 td=12n
+meas tran fall_first when v(outp)=v(outn) fall=1 td=12n
+meas tran fall_last when v(outp)=v(outn) fall=21 td=12n
 let differential = v(outp) - v(outn)
 let drawn = -v(vddbuffer) * i(vddbuffer)
-meas tran peak_high_v max differential from=2n to=6n
-meas tran peak_low_v min differential from=2n to=6n
-meas tran supply_w avg drawn from=2n to=6n
+meas tran peak_high_v max differential from=12n to=16n
+meas tran peak_low_v min differential from=12n to=16n
+meas tran supply_w avg drawn from=12n to=16n
 let period = (rise_last - rise_first) / 20
 let delay = (fall_first + fall_last - rise_first - rise_last) / 2
 let duty_pct = 100 * (delay / period - floor(delay / period))
