@@ -2,7 +2,6 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,20 +19,39 @@ EDGE = 30e-12
 NOMINAL_CODE = 4
 
 # OSCILLATOR GAIN
-# Every code at vmid at the coarse step finds the band, then the found band is swept at the fine step.
+# The band nearest 6 GHz at vmid is found at the coarse step among a window of codes around the one that
+# the settled frequency points at. Every code is swept when the window does not bracket 6 GHz with a
+# frequency that falls code by code. The found band is then swept at the fine step only at the grid
+# points that the slope fit takes around the lock, placed first from a guessed gain and completed once
+# the lock vctrl is known.
 CODES = range(16)
+WINDOW = 4
+CODE_STEP_GUESS = 50e6
 DENSE = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+NEAREST = 5
+KVCO_GUESS = 400e6
+COARSE_LOW = 1.3e-3     # trap at the coarse step reads the tank this much low
 
 # LOCK
 # The first reference edge comes 2 ns after the detector leaves reset. The port and C2 settle within
 # a few cycles, so the charge is read over the last two cycles and the ripple over the last four.
+# The search starts at zero phase error. The second run goes where a line of the guessed gain puts
+# zero charge, which reaches a mismatch sample tens of picoseconds off in one step, but at least SPREAD
+# away, so that the pair also gives the detector's gain. The step is left to ngspice below MAX_STEP,
+# with the clock edges as breakpoints, and the tolerances hold the charge a cycle within 0.02 fC and
+# the ripple within 0.02 dB of 2 ps fixed-step runs. The charge is integrated here from the written
+# points, because meas integ did not match their trapezoid on an uneven time grid.
 START = 2e-9
 CYCLES = 7
 CHARGE_CYCLES = 2
 RIPPLE_CYCLES = 4
 STEP = 2e-12
+MAX_STEP = 50e-12
+TOLERANCES = "trtol=1 reltol=1e-4"
 SEARCH_RUNS = 5
-FIRST_ERRORS = (0.0, -10e-12)
+FIRST_ERROR = 0.0
+GAIN_GUESS = 270e-6     # net charge a cycle against phase, near lock
+SPREAD = 10e-12
 CHARGE_TOLERANCE = 0.2e-15     # about 0.5 ps of phase at 410 uA
 VARACTORS = 4
 
@@ -41,13 +59,12 @@ VARACTORS = 4
 def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
-    parser.add_argument("--jobs", type=int, default=1, help="simulations at once")
     return parser.parse_args()
 
 
 # OSCILLATOR GAIN
 
-def oscillator_gain(corner, folder, jobs=1):
+def oscillator_gain(corner, folder):
     """Found band, lock vctrl and local Kvco there, from a settled state and a fine sweep of that band."""
     header = spice.header(corner)
     netlist = tuning.netlist_text()
@@ -58,16 +75,37 @@ def oscillator_gain(corner, folder, jobs=1):
     state = oscillator.settle(header, netlist, tuning.body(tuning.SETTLE_CODE, vmid, defined), folder,
                               ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES)
 
-    # Band: every code at vmid in one deck
+    # Band at vmid, first in a window of codes around the expected one
     step = 1.0 / (state["frequency"] * tuning.STEPS_BAND)
-    alters = [[f"alter vb{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(4)] for code in CODES]
     deck = tuning.body(0, vmid, defined) + oscillator.kick("tankp", "tankn", state["kick"])
-    tables = oscillator.transient(header, netlist, deck, folder, "codes", state["ic"], ["tankp", "tankn"],
-                                  tuning.LENGTH, step, alters)
-    at_mid = [oscillator.tone(table, "tankp", "tankn", tuning.T_MEASURE)[0] for table in tables]
-    found = min(CODES, key=lambda code: abs(at_mid[code] - TARGET))
 
-    rows = tuning.sweep(header, netlist, defined, folder, found, list(DENSE), tuning.STEPS_DENSE, at_mid[found], state)
+    def band(codes, name):
+        alters = [[f"alter vb{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(4)] for code in codes]
+        tables = oscillator.transient(header, netlist, deck, folder, name, state["ic"], ["tankp", "tankn"],
+                                      tuning.LENGTH, step, alters)
+        return {code: oscillator.tone(table, "tankp", "tankn", tuning.T_MEASURE)[0]
+                for code, table in zip(codes, tables)}
+
+    window = spur.code_window(state["frequency"], tuning.SETTLE_CODE, TARGET, CODE_STEP_GUESS, WINDOW, CODES)
+    at_mid = band(window, "codes")
+    found = spur.band_choice(at_mid, TARGET, CODES)
+    if found is None:
+        at_mid.update(band([code for code in CODES if code not in at_mid], "codes_rest"))
+        found = min(CODES, key=lambda code: abs(at_mid[code] - TARGET))
+
+    # Fine points around the lock
+    points = spur.nearest(DENSE, vmid + (TARGET - at_mid[found] * (1 + COARSE_LOW)) / KVCO_GUESS, NEAREST)
+    rows = tuning.sweep(header, netlist, defined, folder, found, points, tuning.STEPS_DENSE, at_mid[found], state)
+    for attempt in range(2):
+        curve = sorted((v, f) for code, v, f, steps, amplitude in rows)
+        vctrl, frequency = np.array(curve).T
+        covered = frequency.min() <= TARGET <= frequency.max() and np.all(np.diff(frequency) > 0)
+        wanted = spur.nearest(DENSE, float(np.interp(TARGET, frequency, vctrl)), NEAREST) if covered else DENSE
+        missing = sorted(set(wanted) - set(vctrl))
+        if not missing:
+            break
+        rows += tuning.sweep(header, netlist, defined, folder, found, missing, tuning.STEPS_DENSE, at_mid[found],
+                             state, f"_more{attempt}")
     curve = sorted((v, f) for code, v, f, steps, amplitude in rows)
     vctrl, frequency = np.array(curve).T
     if not (frequency.min() <= TARGET <= frequency.max()):
@@ -94,7 +132,6 @@ def lock_deck(corner, error, vctrl, vb, name):
     nodes = ["vctrl", "xlf.zero", "vmid"] + [f"xcore.{side}{unit}" for unit in range(1, VARACTORS + 1)
                                               for side in ("vs", "vg")]
     stop = START + CYCLES * PERIOD
-    charge_from = START + (CYCLES - CHARGE_CYCLES) * PERIOD - 1e-9
     text = f"""{name}
 {spice.header(corner)}{spice.netlist()}
 vvdd vdd 0 {{vdd}}
@@ -125,14 +162,13 @@ vhold hold 0 0
 xlf vctrl hold vmid 0 loop_filter
 .ic v(vctrl)={vctrl:.6f} v(xlf.zero)={vctrl:.6f}
 
-.options method=trap
+.options method=trap {TOLERANCES}
 .control
 save {" ".join(f"v({node})" for node in nodes)} i(vm)
-tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}
-meas tran charge integ i(vm) from={charge_from:.6g} to={charge_from + CHARGE_CYCLES * PERIOD:.6g}
+tran {STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt {" ".join(f"v({node})" for node in nodes)}
+wrdata {name}.txt {" ".join(f"v({node})" for node in nodes)} i(vm)
 .endc
 .end
 """
@@ -141,25 +177,26 @@ wrdata {name}.txt {" ".join(f"v({node})" for node in nodes)}
 
 def lock_run(corner, folder, error, vctrl, vb, index):
     name = f"lock{index}"
-    values = spice.measures(spice.run(lock_deck(corner, error, vctrl, vb, name), folder, name))
-    if "charge" not in values:
-        raise spice.SimulationError(f"{folder / name}: no charge measure")
-    return {"error": error, "charge": values["charge"] / CHARGE_CYCLES,
-            "table": spur.distinct_times(spice.read_table(folder / f"{name}.txt"))}
+    spice.run(lock_deck(corner, error, vctrl, vb, name), folder, name)
+    table = spur.distinct_times(spice.read_table(folder / f"{name}.txt"))
+    if "i(vm)" not in table:
+        raise spice.SimulationError(f"{folder / name}.txt: no pump current")
+    charge_from = START + (CYCLES - CHARGE_CYCLES) * PERIOD - 1e-9
+    charge = spur.charge(table["time"], table["i(vm)"], charge_from, charge_from + CHARGE_CYCLES * PERIOD)
+    return {"error": error, "charge": charge / CHARGE_CYCLES, "table": table}
 
 
-def find_lock(corner, folder, vctrl, vb, jobs=1):
+def find_lock(corner, folder, vctrl, vb):
     """Runs at phase errors that home in on zero net charge a cycle, until one is within tolerance."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = list(pool.map(lambda item: lock_run(corner, folder, item[1], vctrl, vb, item[0]),
-                             enumerate(FIRST_ERRORS)))
-    while min(abs(run["charge"]) for run in runs) > CHARGE_TOLERANCE:
-        if len(runs) >= SEARCH_RUNS:
-            raise spice.SimulationError(f"{folder}: {runs[-1]['charge'] * 1e15:.3f} fC a cycle left after "
-                                        f"{len(runs)} runs (bound {CHARGE_TOLERANCE * 1e15:.3f} fC)")
-        error = spur.next_phase([run["error"] for run in runs], [run["charge"] for run in runs])
-        runs.append(lock_run(corner, folder, error, vctrl, vb, len(runs)))
-    return runs
+    def run(error, index):
+        return lock_run(corner, folder, error, vctrl, vb, index)
+
+    first = run(FIRST_ERROR, 0)
+    runs = [first, run(spur.second_phase(first["error"], first["charge"], GAIN_GUESS, SPREAD), 1)]
+    try:
+        return spur.refine(runs, run, CHARGE_TOLERANCE, SEARCH_RUNS)
+    except ValueError as error:
+        raise spice.SimulationError(f"{folder}: {error}") from None
 
 
 def ripple(table):
@@ -179,8 +216,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "spur" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
 
-    gain = oscillator_gain(args.corner, folder, args.jobs)
-    runs = find_lock(args.corner, folder, gain["vctrl"], gain["state"]["ic"]["xvco.vb"], args.jobs)
+    gain = oscillator_gain(args.corner, folder)
+    runs = find_lock(args.corner, folder, gain["vctrl"], gain["state"]["ic"]["xvco.vb"])
     lock = min(runs, key=lambda run: abs(run["charge"]))
     levels = ripple(lock["table"])
     slope = np.polyfit([run["error"] for run in runs], [run["charge"] for run in runs], 1)[0]

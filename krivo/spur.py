@@ -63,6 +63,41 @@ def next_phase(errors, charges):
     return float(errors[-1] - charges[-1] / slope)
 
 
+def second_phase(error, charge, gain, spread):
+    """Phase error of the search's second run.
+
+    A line of slope gain (A) through the first run gives the zero-charge phase, and the run goes there
+    when that is at least spread (s) away. A nearer zero sends the run spread below the first, so that
+    the two runs also give the detector's gain.
+    """
+    error = measure._finite(error, "error")
+    charge = measure._finite(charge, "charge")
+    gain = measure._finite(gain, "gain")
+    spread = measure._finite(spread, "spread")
+    if gain <= 0 or spread <= 0:
+        raise ValueError("the gain and spread must be positive")
+    step = -charge / gain
+    return error + (step if abs(step) >= spread else -spread)
+
+
+def refine(runs, run, tolerance, bound):
+    """Runs at further phase errors until one leaves at most tolerance of net charge a cycle.
+
+    runs holds the first runs as dicts with "error" and "charge"; run(error, index) makes the next one.
+    More than bound runs in all is an error.
+    """
+    runs = list(runs)
+    if len(runs) < 2:
+        raise ValueError("the search needs at least 2 first runs")
+    while min(abs(item["charge"]) for item in runs) > tolerance:
+        if len(runs) >= bound:
+            raise ValueError(f"{runs[-1]['charge'] * 1e15:.3f} fC a cycle left after {len(runs)} runs "
+                             f"(bound {tolerance * 1e15:.3f} fC)")
+        error = next_phase([item["error"] for item in runs], [item["charge"] for item in runs])
+        runs.append(run(error, len(runs)))
+    return runs
+
+
 def distinct_times(table):
     """A waveform table without the repeated time points that ngspice writes at breakpoints.
 
@@ -83,27 +118,121 @@ def distinct_times(table):
 def tone(t, v, frequency, t_start, cycles, harmonics=4):
     """Amplitude (V) of v's component at frequency over a whole number of its cycles from t_start.
 
-    The fit takes a straight line and the first harmonics together with the tone, because the net
-    charge left in a cycle makes vctrl ramp, and a ramp leaks into the fundamental of a finite window.
+    v is linear between its time points, which may be unevenly spaced, and the fit is the least-squares fit
+    to that record over the window, integrated exactly segment by segment. The fit takes a straight line and
+    the first harmonics together with the tone, because the net charge left in a cycle makes vctrl ramp,
+    and a ramp leaks into the fundamental of a finite window.
     """
     t, v = measure._trace(t, v)
     frequency = measure._finite(frequency, "frequency")
     if frequency <= 0:
         raise ValueError("frequency must be positive")
     cycles = measure._count(cycles, "cycles")
+    harmonics = measure._count(harmonics, "harmonics")
     t_start = measure._finite(t_start, "t_start")
     t_stop = t_start + cycles / frequency
     if t_start < t[0] or t_stop > t[-1]:
         raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} s is outside the record {t[0]:.6e} to {t[-1]:.6e} s")
 
-    grid = np.linspace(t_start, t_stop, cycles * 400, endpoint=False)
-    sampled = np.interp(grid, t, v)
-    phase = 2 * np.pi * frequency * (grid - t_start)
-    columns = [np.ones_like(grid), (grid - t_start) * frequency]
+    # WINDOW IN CYCLES
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    u = (times - t_start) * frequency
+    values = np.interp(times, t, v)
+    u0, u1, a, b = u[:-1], u[1:], values[:-1], values[1:]
+    width = u1 - u0
+
+    # PROJECTIONS
+    projections = [np.sum(width * (a + b)) / 2, np.sum(width * (2 * a * u0 + a * u1 + b * u0 + 2 * b * u1)) / 6]
     for order in range(1, harmonics + 1):
-        columns += [np.cos(order * phase), np.sin(order * phase)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
+        omega = 2 * np.pi * order
+        start, stop = np.exp(1j * omega * u0), np.exp(1j * omega * u1)
+        # The slope term is written with sinc so that a very short segment loses no precision.
+        part = ((b * stop - a * start) / (1j * omega)
+                + (b - a) * start * 1j * np.sinc(order * width) * np.exp(1j * np.pi * order * width) / omega)
+        total = np.sum(part)
+        projections += [total.real, total.imag]
+
+    # GRAM MATRIX OVER WHOLE CYCLES
+    size = 2 + 2 * harmonics
+    gram = np.zeros((size, size))
+    gram[0, 0], gram[1, 1] = cycles, cycles ** 3 / 3
+    gram[0, 1] = gram[1, 0] = cycles ** 2 / 2
+    for order in range(1, harmonics + 1):
+        cosine, sine = 2 * order, 2 * order + 1
+        gram[cosine, cosine] = gram[sine, sine] = cycles / 2
+        gram[1, sine] = gram[sine, 1] = -cycles / (2 * np.pi * order)
+    solution = np.linalg.solve(gram, np.array(projections))
     return float(np.hypot(solution[2], solution[3]))
+
+
+def charge(t, current, t_start, t_stop):
+    """Integral (C) of a current that is linear between its time points, from t_start to t_stop."""
+    t, current = measure._trace(t, current, "current")
+    t_start = measure._finite(t_start, "t_start")
+    t_stop = measure._finite(t_stop, "t_stop")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} s is not inside the record "
+                         f"{t[0]:.6e} to {t[-1]:.6e} s")
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.interp(times, t, current)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2)
+
+
+def nearest(grid, at, count):
+    """The count points of grid nearest at, in rising order; of two at one distance the earlier in grid wins."""
+    grid = np.asarray(grid, dtype=float)
+    if grid.ndim != 1 or not np.all(np.isfinite(grid)):
+        raise ValueError("the grid must be a list of finite points")
+    at = measure._finite(at, "at")
+    count = measure._count(count, "count")
+    if count > grid.size:
+        raise ValueError(f"{count} points asked of a grid of {grid.size}")
+    chosen = grid[np.argsort(np.abs(grid - at), kind="stable")[:count]]
+    return [float(value) for value in np.sort(chosen)]
+
+
+def code_window(frequency, code, target, step, count, codes):
+    """count neighbouring codes around the one expected to cross target, from one code's frequency.
+
+    The frequency falls by about step (Hz) a code. The window is kept inside codes.
+    """
+    codes = sorted(int(value) for value in codes)
+    frequency = measure._finite(frequency, "frequency")
+    target = measure._finite(target, "target")
+    step = measure._finite(step, "step")
+    count = measure._count(count, "count")
+    if step <= 0:
+        raise ValueError("the step a code must be positive")
+    if count > len(codes) or codes != list(range(codes[0], codes[-1] + 1)):
+        raise ValueError(f"{count} neighbouring codes asked of {codes}")
+    first = int(np.floor(code + (frequency - target) / step)) - (count - 1) // 2
+    first = min(max(first, codes[0]), codes[-1] - count + 1)
+    return list(range(first, first + count))
+
+
+def band_choice(at_mid, target, codes):
+    """Code nearest target among the swept ones, or None when that may not hold over all codes.
+
+    The swept codes must be neighbours whose frequency falls with the code, and target must lie between
+    the ends of the window or beyond an end that is the first or last of all codes.
+    """
+    codes = sorted(int(value) for value in codes)
+    swept = sorted(at_mid)
+    if not swept or swept != list(range(swept[0], swept[-1] + 1)):
+        return None
+    frequencies = np.array([at_mid[code] for code in swept], dtype=float)
+    target = measure._finite(target, "target")
+    if not np.all(np.isfinite(frequencies)):
+        raise ValueError("a band frequency is not finite")
+    if np.any(np.diff(frequencies) >= 0):
+        return None
+    if not (frequencies[0] >= target or swept[0] == codes[0]):
+        return None
+    if not (frequencies[-1] <= target or swept[-1] == codes[-1]):
+        return None
+    return swept[int(np.argmin(np.abs(frequencies - target)))]
 
 
 def spur_dbc(kvco_hz_per_v, ripple_v, reference_hz):

@@ -70,6 +70,147 @@ def test_tone_refuses_short_or_garbled_record():
         spur.tone(t, v[:-1], FREF, 0, 1)
 
 
+def uneven_grid(stop, points, seed=1):
+    rng = np.random.default_rng(seed)
+    return np.unique(np.concatenate(([0.0, stop], rng.uniform(0, stop, points))))
+
+
+def pulse_train(centres, half_width, height, base_step, stop):
+    """Triangular pulses given only at their corners, on a coarse grid between them."""
+    corners = np.concatenate([[c - half_width, c, c + half_width] for c in centres])
+    t = np.unique(np.concatenate((corners, np.arange(0, stop, base_step), [stop])))
+    v = sum(height * np.clip(1 - np.abs(t - c) / half_width, 0, None) for c in centres)
+    return t, v
+
+
+def test_tone_on_an_uneven_grid():
+    t = uneven_grid(20e-9, 3000)
+    v = 0.6 + 1e5 * t + 2e-3 * np.sin(2 * np.pi * FREF * t + 0.3) + 5e-3 * np.cos(2 * np.pi * 2 * FREF * t)
+    assert spur.tone(t, v, FREF, 5e-9, 2) == pytest.approx(2e-3, rel=1e-3)
+    assert spur.tone(t, v, 2 * FREF, 5e-9, 4) == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_tone_of_narrow_pulses_between_sparse_points():
+    # Pulses of 3 ps half width, centred half a cycle from the window start, on a 20 ps grid with their
+    # corners added: a triangle of half width w and height H has the fundamental 2 H w f sinc(f w)^2.
+    period = 1 / FREF
+    centres = 5e-9 + (np.arange(-2, 6) + 0.5) * period
+    t, v = pulse_train(centres, 3e-12, 0.1, 20e-12, 30e-9)
+    expected = 2 * 0.1 * 3e-12 * FREF * np.sinc(FREF * 3e-12) ** 2
+    assert expected == pytest.approx(1.2e-4, rel=1e-3)
+    assert spur.tone(t, v, FREF, 5e-9, 2) == pytest.approx(expected, rel=1e-6)
+    assert spur.tone(t, v + 0.6 - 2e5 * t, FREF, 5e-9, 2) == pytest.approx(expected, rel=1e-6)
+    wider_t, wider_v = pulse_train(centres, 6e-12, 0.1, 20e-12, 30e-9)
+    assert spur.tone(wider_t, wider_v, FREF, 5e-9, 2) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_tone_of_a_triangle_wave_given_at_its_corners():
+    period = 1 / FREF
+    t = np.unique(np.concatenate((np.arange(0, 20e-9 + 1e-15, period / 2), uneven_grid(20e-9, 37))))
+    phase = (t * FREF) % 1
+    v = 0.1 * (4 * np.abs(phase - 0.5) - 1)
+    assert spur.tone(t, v, FREF, 5e-9, 2) == pytest.approx(8 * 0.1 / np.pi ** 2, rel=1e-9)
+
+
+# CHARGE
+
+def test_charge_of_known_pulses_on_an_uneven_grid():
+    # 400 uA up, then 420 uA down, each 400 ps wide at half height with 20 ps edges
+    t = np.array([0, 1e-9, 1.02e-9, 1.4e-9, 1.42e-9, 2e-9, 2.02e-9, 2.4e-9, 2.42e-9, 5e-9])
+    i = np.array([0, 0, 400e-6, 400e-6, 0, 0, -420e-6, -420e-6, 0, 0])
+    up = 400e-6 * 400e-12
+    down = 420e-6 * 400e-12
+    assert spur.charge(t, i, 0, 5e-9) == pytest.approx(up - down, rel=1e-9)
+    assert spur.charge(t, i, 0.5e-9, 1.9e-9) == pytest.approx(up, rel=1e-9)
+    assert spur.charge(t, -i, 0.5e-9, 1.9e-9) == pytest.approx(-up, rel=1e-9)
+    # a window that ends halfway up the first edge
+    assert spur.charge(t, i, 0, 1.01e-9) == pytest.approx(0.5 * 200e-6 * 10e-12, rel=1e-9)
+
+
+def test_charge_refuses_a_bad_window_or_record():
+    t = np.linspace(0, 5e-9, 11)
+    i = np.ones_like(t)
+    for start, stop in ((-1e-9, 2e-9), (1e-9, 6e-9), (2e-9, 1e-9), (1e-9, float("nan"))):
+        with pytest.raises(ValueError):
+            spur.charge(t, i, start, stop)
+    with pytest.raises(ValueError):
+        spur.charge(t[::-1], i, 1e-9, 2e-9)
+    with pytest.raises(ValueError):
+        spur.charge(t, i[:-1], 1e-9, 2e-9)
+    with pytest.raises(ValueError):
+        spur.charge(t, np.where(t > 2e-9, np.nan, i), 1e-9, 3e-9)
+
+
+# FINE POINTS
+
+def test_nearest_points_in_either_order():
+    grid = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+    assert spur.nearest(grid, 0.64, 5) == pytest.approx([0.4, 0.5, 0.6, 0.7, 0.8])
+    assert spur.nearest(grid, 0.66, 5) == pytest.approx([0.5, 0.6, 0.7, 0.8, 0.9])
+    assert spur.nearest(grid[::-1], 0.64, 5) == pytest.approx([0.4, 0.5, 0.6, 0.7, 0.8])
+    assert spur.nearest(grid, 0.2, 3) == pytest.approx([0.3, 0.4, 0.5])
+    assert spur.nearest(grid, 0.66, 2) == pytest.approx([0.6, 0.7])
+
+
+def test_nearest_refuses_bad_input():
+    grid = (0.3, 0.4, 0.5)
+    for at, count in ((0.4, 4), (0.4, 0), (float("nan"), 2), (0.4, 1.5)):
+        with pytest.raises(ValueError):
+            spur.nearest(grid, at, count)
+    with pytest.raises(ValueError):
+        spur.nearest((0.3, float("nan")), 0.4, 1)
+
+
+# BAND WINDOW
+
+def band(codes, top=6.46e9, step=55e6):
+    return {code: top - step * code for code in codes}
+
+
+def test_code_window_around_the_expected_crossing():
+    codes = range(16)
+    # 6.033 GHz at code 7 and 50 MHz a code put 6 GHz between codes 7 and 8
+    assert spur.code_window(6.033e9, 7, 6e9, 50e6, 4, codes) == [6, 7, 8, 9]
+    assert spur.code_window(5.851e9, 7, 6e9, 50e6, 4, codes) == [3, 4, 5, 6]
+    assert spur.code_window(6.234e9, 7, 6e9, 50e6, 4, codes) == [10, 11, 12, 13]
+    assert spur.code_window(7.5e9, 7, 6e9, 50e6, 4, codes) == [12, 13, 14, 15]
+    assert spur.code_window(4.5e9, 7, 6e9, 50e6, 4, reversed(codes)) == [0, 1, 2, 3]
+
+
+def test_code_window_refuses_bad_input():
+    for step, count, codes in ((0, 4, range(16)), (50e6, 17, range(16)), (50e6, 4, [0, 1, 3, 4, 5])):
+        with pytest.raises(ValueError):
+            spur.code_window(6e9, 7, 6e9, step, count, codes)
+    with pytest.raises(ValueError):
+        spur.code_window(float("nan"), 7, 6e9, 50e6, 4, range(16))
+
+
+def test_band_choice_inside_a_bracketing_window():
+    # 55 MHz a code down from 6.46 GHz puts code 8 at 6.02 GHz and code 9 at 5.965 GHz
+    full = band(range(16))
+    nearest = min(full, key=lambda code: abs(full[code] - 6e9))
+    assert spur.band_choice(band([6, 7, 8, 9]), 6e9, range(16)) == nearest == 8
+    assert spur.band_choice(band([7, 8]), 6.06e9, range(16)) == 7
+    assert spur.band_choice(band([7, 8]), 6.03e9, range(16)) == 8
+    assert spur.band_choice(band([8, 7]), 6.06e9, range(16)) == 7
+
+
+def test_band_choice_declines_when_the_window_may_miss():
+    codes = range(16)
+    assert spur.band_choice(band([2, 3, 4, 5]), 6e9, codes) is None         # every code above 6 GHz
+    assert spur.band_choice(band([9, 10, 11]), 6e9, codes) is None          # every code below
+    assert spur.band_choice(band([6, 7, 9, 10]), 6e9, codes) is None        # a gap
+    rising = band([6, 7, 8, 9])
+    rising[9] = rising[7] + 1e6
+    assert spur.band_choice(rising, 6e9, codes) is None
+    assert spur.band_choice({}, 6e9, codes) is None
+    # beyond the first or last code of all, the end code is the nearest
+    assert spur.band_choice(band([0, 1, 2]), 6.6e9, codes) == 0
+    assert spur.band_choice(band([13, 14, 15]), 5e9, codes) == 15
+    with pytest.raises(ValueError):
+        spur.band_choice({7: 6.1e9, 8: float("nan")}, 6e9, codes)
+
+
 def test_distinct_times_keeps_the_last_of_a_repeated_point():
     table = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v(a)": np.array([5.0, 6.0, 7.0, 8.0])}
     clean = spur.distinct_times(table)
@@ -137,6 +278,69 @@ def test_next_phase_refuses_flat_or_missing_charge():
         spur.next_phase([0.0], [1e-15])
     with pytest.raises(ValueError):
         spur.next_phase([0.0, 1e-12], [1e-15, float("nan")])
+
+
+def test_second_phase_goes_to_the_line_zero_or_a_spread_below():
+    # 9 fC a cycle short at 0 ps with 270 uA puts the zero at +33.3 ps
+    assert spur.second_phase(0.0, -9e-15, 270e-6, 10e-12) == pytest.approx(33.33e-12, rel=1e-3)
+    assert spur.second_phase(0.0, 9e-15, 270e-6, 10e-12) == pytest.approx(-33.33e-12, rel=1e-3)
+    assert spur.second_phase(5e-12, 9e-15, 270e-6, 10e-12) == pytest.approx(-28.33e-12, rel=1e-3)
+    for charge in (1.2e-15, -1.2e-15, 0.0):
+        assert spur.second_phase(0.0, charge, 270e-6, 10e-12) == pytest.approx(-10e-12, rel=1e-9)
+
+
+def test_second_phase_refuses_bad_input():
+    for gain, spread in ((0.0, 10e-12), (-270e-6, 10e-12), (270e-6, 0.0), (float("nan"), 10e-12)):
+        with pytest.raises(ValueError):
+            spur.second_phase(0.0, 1e-15, gain, spread)
+    with pytest.raises(ValueError):
+        spur.second_phase(0.0, float("nan"), 270e-6, 10e-12)
+
+
+def run_search(offset, gain, bend=0.0, bound=5, tolerance=0.2e-15, guess=270e-6, spread=10e-12):
+    """The lock search on a charge curve with a zero at offset, in the bench's own order."""
+    def run(error, index):
+        return {"error": error, "charge": gain * (error - offset) + bend * (error - offset) ** 2}
+
+    first = run(0.0, 0)
+    runs = [first, run(spur.second_phase(0.0, first["charge"], guess, spread), 1)]
+    return spur.refine(runs, run, tolerance, bound)
+
+
+# A bend of 1.5e5 changes the gain by a tenth over 90 ps, as the mismatch samples' runs do.
+@pytest.mark.parametrize("bend", [-1.5e5, 1.5e5])
+@pytest.mark.parametrize("offset", [-56e-12, -28e-12, -4.4e-12, 0.0, 2e-12, 35e-12, 70e-12])
+def test_search_finds_the_offset_within_the_bound(offset, bend):
+    for gain in (230e-6, 300e-6):
+        runs = run_search(offset, gain, bend=bend)
+        lock = min(runs, key=lambda run: abs(run["charge"]))
+        assert abs(lock["charge"]) <= 0.2e-15
+        assert lock["error"] == pytest.approx(offset, abs=1e-12)
+        assert len(runs) <= 3
+
+
+def test_search_at_the_corners_offsets():
+    # tt and ff lie between the first two runs; at ss the first run is already at the zero
+    for offset in (-4.4e-12, -2.3e-12):
+        runs = run_search(offset, 276e-6, bend=1.5e5)
+        assert [run["error"] for run in runs[:2]] == [0.0, -10e-12]
+        assert len(runs) == 3
+    assert len(run_search(0.0, 252e-6)) == 2
+
+
+def test_search_stops_at_its_bound():
+    # a gain that rises by half beyond 20 ps takes a fourth run
+    def run(error, index):
+        excess = max(error - 20e-12, 0.0)
+        return {"error": error, "charge": 270e-6 * (error - 70e-12) + 135e-6 * excess}
+
+    first = run(0.0, 0)
+    runs = [first, run(spur.second_phase(0.0, first["charge"], 270e-6, 10e-12), 1)]
+    assert len(spur.refine(runs, run, 0.2e-15, 5)) == 4
+    with pytest.raises(ValueError):
+        spur.refine(runs, run, 0.2e-15, 3)
+    with pytest.raises(ValueError):
+        spur.refine([{"error": 0.0, "charge": 1e-15}], run, 0.2e-15, 5)
 
 
 # DEAD ZONE
