@@ -228,11 +228,12 @@ against the specification (T1 to T5). The figures of the runs named below are in
    * - L7
      - The duty bench drove 0.30 V a side, above the 0.20 V that the core gives at ss.
      - major
-     - Each corner is driven just below its least amplitude over every band and vctrl: 0.225, 0.125
-       and 0.335 V a side at tt, ss and ff.
-     - The buffer bench's 20 samples at every corner. At ss two samples fall outside 47 to 53 %, and
-       the row is open.
-     - yes (row missed at ss)
+     - Each corner is driven just below its least amplitude over every band and vctrl: 0.215, 0.12
+       and 0.32 V a side at tt, ss and ff. The buffer's output stage takes its gate bias from a
+       two-stage offset loop (loop gain 12 at ss), so its own offset no longer moves the crossing.
+     - The buffer bench's 20 samples at every corner (``signoff sim``, schematic): 49.82 to 50.11 % at
+       tt, 49.52 to 50.25 % at ss, 49.72 to 50.13 % at ff.
+     - yes
    * - L8
      - vctrl settled 8 mV above the open-loop preset, so the phase step hid a frequency step.
      - major

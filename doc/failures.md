@@ -142,10 +142,23 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   gate-bias nodes and recovered by gmin stepping. The deck sets `.options rshunt=1e12`, which left the
   results unchanged.
 
-- **Duty cycle at the oscillator's least amplitude at ss.** Driven at 0.125 V a side (band 15 at vctrl
-  0.3 V, ss, with vb held at the band 7 value), the buffer gave 45.93 to 52.56 % over 20 mismatch samples,
-  2 outside 47 to 53 %. At this drive the output stage no longer limits, so the second stage's offset moves
-  the crossing. Not fixed in this revision. tt and ff hold at their own least amplitudes.
+- **Duty cycle at the oscillator's least amplitude at ss.** Driven at 0.12 V a side, the buffer gave
+  45.78 to 52.67 % over 20 mismatch samples, 2 outside 47 to 53 %. At this drive the gain from the first
+  gate to the output is about 0.6 at 6 GHz and the output stage stays linear, so the output pair's own
+  offset (σ 6.5 mV, mostly the kit's 2 nm length mismatch on 0.13 µm gates) moved the crossing by 0.31 %
+  a millivolt. A two-stage offset amplifier with a 40u/2u input pair now senses the mean output difference
+  through 200 kΩ and 1.4 pF and sets the output stage's gate bias, with a loop gain of 12 at ss, which gives
+  49.52 to 50.25 %.
+- **Faster output stage (first try).** 100 Ω loads, a 5.6 mA tail and a 48 µm pair gave 46.95 to 51.86 %
+  at ss for 2.9 mW more, because an offset set by length mismatch hardly falls with width.
+- **Output stage biased from its own drain (second try).** A divider from vdd to each output drain gave
+  48.53 to 50.58 % at best. A passive loop's gain is at most the stage's own DC gain (1.6 at ss).
+- **One-stage offset amplifier (third try).** A single 40u/2u pair with resistor loads gave 48.76 to
+  50.47 %, with a loop gain of only 3.7 because its loads can drop about 0.19 V. A second stage raised it
+  to 12.
+- **Duty counted while the coupling settled.** The sine starts at t = 0 with the coupling capacitors at
+  their operating point, and the 20 kΩ interstage high-pass (about 4 ns) moved the crossings by about
+  −0.2 % at ss between 2 and 6 ns. The bench counts 20 cycles from 12 ns.
 
 ## Detector, pump, filter and bias
 
@@ -202,7 +215,13 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   least squares on the admittance, which meets every point within 0.8 %.
 - **Pump bench slips.** The two dead-zone decks first named their measures from zero each, so the second
   deck's values overwrote the first. At 4 ps of maximum step the spur bench's charge a cycle scattered by
-  about 2 fC at ss and the phase search did not converge. It runs at 2 ps.
+  about 2 fC at ss and the phase search did not converge, so the lock runs went to a fixed 2 ps step.
+- **Lock charge misread on a free step.** With the step left to ngspice, `meas integ i(vm)` gave
+  −0.028 fC over two cycles where the trapezoid of the written points and ngspice's own integ() vector
+  both gave −0.086 fC. On the 2 ps grid the three agree. Default truncation tolerances also left the charge
+  0.1 fC or more off the 2 ps runs. The spur bench now integrates i(vm) itself and runs its lock decks with
+  trtol=1 and reltol=1e-4, which hold the charge within 0.02 fC and the ripple within 0.02 dB of the 2 ps
+  runs at a third of their time steps.
 
 ## Logic and behavioural loop
 
