@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from krivo import measure, spice, spur  # noqa: E402
+from krivo import measure, skew, spice, spur  # noqa: E402
 
 IREF = 20e-6
 NOMINAL_CODE = 4
@@ -30,9 +30,21 @@ DISABLED_CYCLES = 100
 DISABLED_UP = 1e-9
 DISABLED_BOUND = 6.4e-15
 
-# Phase errors of the feedback against the reference for the dead-zone decks, two decks side by side
-DEADZONE = [[-20e-12, -5e-12, 5e-12], [-10e-12, 0.0, 10e-12]]
+# Phase errors of the feedback against the reference for the dead-zone decks, two decks side by side. The
+# lead of 40 ps brackets the zero-charge phase, near -20 ps at tt and -26 ps at ss.
+DEADZONE = [[-40e-12, -20e-12, -5e-12, 5e-12], [-10e-12, 0.0, 10e-12]]
 DEADZONE_CYCLES = 4
+
+# Phase errors of the free-output decks, one deck each, with the pump driving the loop filter alone.
+# The switch edges are read in the last cycle at zero error, the charge over the last two. The gain is
+# taken at +-10 ps, and the lead of 60 ps brackets the zero-charge phase.
+FREE = [-60e-12, -10e-12, 0.0, 10e-12]
+FREE_GAIN = (-10e-12, 10e-12)
+FREE_CYCLES = 6
+FREE_CHARGE_CYCLES = 2
+
+# Steering switch gates: (node, edge that closes the switch); the up pair are PMOS, the down pair NMOS
+GATES = {"gupmain": False, "gupdump": False, "gdnmain": True, "gdndump": True}
 
 
 # SOURCES
@@ -171,7 +183,68 @@ tran 1.9p {stop:.4g} 0 1.9p
     return text
 
 
+def free_deck(corner, error, name):
+    """Detector and pump at one phase error, the pump output free on the loop filter."""
+    vmid = spice.corner_values(corner)["vdd"] / 2
+    text = f"{name}\n" + spice.header(corner) + spice.netlist(["pfd", "charge_pump", "loop_filter"])
+    text += "vvdd vdd 0 {vdd}\nven en 0 {vdd}\nvclr clr 0 0\n" + code_sources(NOMINAL_CODE)
+    text += "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)\n"
+    text += clock("ref", 2e-9) + clock("fb", 2e-9 + error)
+    text += "xpfd ref fb rst clr up upb dn dnb wide vdd 0 pfd\n"
+    text += f"iiref vdd iref {IREF}\nxcp up upb dn dnb out icp0 icp1 icp2 iref en vdd 0 charge_pump\n"
+    text += "vm out vctrl 0\nvhold hold 0 0\nvvmid vmid 0 {vdd/2}\nxlf vctrl hold vmid 0 loop_filter\n"
+    text += f".ic v(vctrl)={vmid:.6g} v(xlf.zero)={vmid:.6g}\n"
+    nodes = ["up", "upb", "dn", "dnb", "vctrl"] + [f"xcp.{gate}" for gate in GATES]
+    start = 2e-9 + (FREE_CYCLES - FREE_CHARGE_CYCLES) * PERIOD - 1e-9
+    stop = 2e-9 + FREE_CYCLES * PERIOD
+    text += f"""
+.options method=trap
+.control
+save {' '.join(f'v({node})' for node in nodes)} i(vm)
+tran 1.9p {stop:.4g} 0 1.9p
+meas tran charge integ i(vm) from={start:.4g} to={start + FREE_CHARGE_CYCLES * PERIOD:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {' '.join(f'v({node})' for node in nodes)}
+.endc
+.end
+"""
+    return text
+
+
 # FIGURES
+
+def switch_figures(table, vdd):
+    """Gate edges of the four steering switches against the detector's, and the pump output's dip.
+
+    Every edge is read at vdd/2 in the last cycle. A positive skew means the up switch is late.
+    """
+    t = table["time"]
+    level = vdd / 2
+    start = 2e-9 + (FREE_CYCLES - 1) * PERIOD
+    gate = {name: table[f"v(xcp.{name})"] for name in GATES}
+    figures = {
+        "detector_skew_on_ps": skew.edge_skew(t, table["v(up)"], True, table["v(dn)"], True, level, start),
+        "detector_skew_off_ps": skew.edge_skew(t, table["v(up)"], False, table["v(dn)"], False, level, start),
+    }
+    # A main switch closes on its detector output's rising edge, and its dump switch opens on it
+    for name, closes in GATES.items():
+        source = table[f"v({name[1:3]})"]
+        main = name.endswith("main")
+        figures[f"{name}_{'on' if main else 'off'}_delay_ps"] = skew.edge_skew(
+            t, gate[name], closes == main, source, True, level, start)
+        figures[f"{name}_{'off' if main else 'on'}_delay_ps"] = skew.edge_skew(
+            t, gate[name], closes != main, source, False, level, start)
+    figures["switch_skew_on_ps"] = skew.edge_skew(t, gate["gupmain"], False, gate["gdnmain"], True, level, start)
+    figures["switch_skew_off_ps"] = skew.edge_skew(t, gate["gupmain"], True, gate["gdnmain"], False, level, start)
+    figures = {name: value * 1e12 for name, value in figures.items()}
+
+    vctrl = table["v(vctrl)"]
+    window = (t >= start) & (t <= start + PERIOD)
+    figures["free_dip_mv"] = skew.dip(t, vctrl, start, start + PERIOD) * 1e3
+    figures["free_step_mv"] = float(vctrl[window].max() - vctrl[window].min()) * 1e3
+    return figures
+
 
 def deadzone_figures(errors, charges, icp):
     """Charge a cycle at each phase error, the detector's gain near zero and the zero-charge phase."""
@@ -201,6 +274,7 @@ def main():
     first = [sum(len(group) for group in DEADZONE[:index]) for index in range(len(DEADZONE))]
     decks.update({f"deadzone{index}": deadzone_deck(corner, errors, first[index])
                   for index, errors in enumerate(DEADZONE)})
+    decks.update({f"free{index}": free_deck(corner, error, f"free{index}") for index, error in enumerate(FREE)})
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = {name: pool.submit(spice.run, text, folder, name) for name, text in decks.items()}
         logs = {name: job.result() for name, job in jobs.items()}
@@ -211,6 +285,9 @@ def main():
              + [f"code_{side}_{code}" for code in range(8) for side in ("up", "dn")]
              + ["supply_6", "disabled_charge"]
              + [f"charge_e{index}" for index in range(sum(len(group) for group in DEADZONE))])
+    free = [spice.measures(logs[f"free{index}"]).get("charge") for index in range(len(FREE))]
+    if None in free:
+        raise spice.SimulationError(f"{folder}: no charge in free deck {free.index(None)}")
     missing = [name for name in names if name not in values]
     if missing:
         raise spice.SimulationError(f"{folder}: no result for {missing}")
@@ -247,6 +324,17 @@ def main():
     errors = [error for group in DEADZONE for error in group]
     charges = [values[f"charge_e{index}"] for index in range(len(errors))]
     figures.update(deadzone_figures(errors, charges, nominal))
+
+    free = [charge / FREE_CHARGE_CYCLES for charge in free]
+    for error, charge in zip(FREE, free):
+        sign = "lag" if error > 0 else "lead" if error < 0 else "zero"
+        label = f"{sign}_{abs(error) * 1e12:.0f}ps" if error else sign
+        figures[f"free_charge_fc_{label}"] = charge * 1e15
+    low, high = (free[FREE.index(error)] for error in FREE_GAIN)
+    figures["free_gain"] = (high - low) / ((FREE_GAIN[1] - FREE_GAIN[0]) * nominal)
+    figures["free_zero_charge_phase_ps"] = spur.zero_crossing(FREE, free) * 1e12
+    table = spur.distinct_times(spice.read_table(folder / f"free{FREE.index(0.0)}.txt"))
+    figures.update(switch_figures(table, spice.corner_values(corner)["vdd"]))
     figures["cpu_s"] = spice.cpu_seconds()
     spice.print_figures(figures)
 

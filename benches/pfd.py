@@ -26,10 +26,10 @@ GROUPS = [["lag_1ns", "lag_100ps", "lag_20ps"], ["lead_1ns", "lead_100ps", "zero
 
 # One input of the pump's NAND (up side) and NOR (down side) switch drivers
 LOADS = {
-    "up": ("w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u",
-           "w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u"),
-    "dn": ("w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u",
-           "w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u"),
+    "up": ("w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+           "w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u"),
+    "dn": ("w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u",
+           "w=1.08u l=0.13u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u"),
 }
 
 

@@ -80,32 +80,42 @@ xnbit2d sink vbn2 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35
 * Each switch gate comes from a NAND or NOR with en, so that every switch is open while the pump is
 * disabled, whatever the detector does. The up pair swaps its inputs through the NAND and the down pair
 * through the NOR, and the two paths of a pair match, so their edges still cross together.
-* The NOR's series PMOS are sized against the detector's own output edges, so that up and down deliver
-* equal charge at zero phase error. Driven by ideal pulses of equal width, the pump reads a few fC a
-* cycle negative instead.
-xgupmp gupmain up vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; NAND
-xgupme gupmain en vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; NAND
-xgupmn1 gupmain up gupmainx vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; series pair
-xgupmn2 gupmainx en vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; series pair
-xgupdp gupdump upb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; NAND
-xgupde gupdump en vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; NAND
-xgupdn1 gupdump upb gupdumpx vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; series pair
-xgupdn2 gupdumpx en vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; series pair
+* The up and down switches close together and open together, within 5 ps at every corner with the
+* detector driving them at zero phase error. Each detector output sees about 9 um of gate, so the
+* detector's own edges stay matched, and the en device of the NAND stack, which loads no detector
+* output, trims the closing edge.
+xgupmp gupmain up vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; opening edge
+xgupme gupmain en vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; NAND
+xgupmn1 gupmain up gupmainx vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; series pair
+xgupmn2 gupmainx en vss vss sg13_lv_nmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; closing edge
+xgupdp gupdump upb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as main
+xgupde gupdump en vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as main
+xgupdn1 gupdump upb gupdumpx vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; same as main
+xgupdn2 gupdumpx en vss vss sg13_lv_nmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; same as main
 
-xgdnmp1 gdnmainx dnb vdd vdd sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; series pair
-xgdnmp2 gdnmain enb gdnmainx vdd sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; series pair
-xgdnmn gdnmain dnb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; NOR
-xgdnme gdnmain enb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; NOR
-xgdndp1 gdndumpx dn vdd vdd sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; series pair
-xgdndp2 gdndump enb gdndumpx vdd sg13_lv_pmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; series pair
-xgdndn gdndump dn vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; NOR
-xgdnde gdndump enb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; NOR
+xgdnmp1 gdnmainx dnb vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u ; series pair, closing edge
+xgdnmp2 gdnmain enb gdnmainx vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u ; series pair
+xgdnmn gdnmain dnb vss vss sg13_lv_nmos w=1.08u l=0.13u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u ; opening edge, slowed to the NAND's
+xgdnme gdnmain enb vss vss sg13_lv_nmos w=1.08u l=0.13u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u ; NOR
+xgdndp1 gdndumpx dn vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u ; same as main
+xgdndp2 gdndump enb gdndumpx vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u ; same as main
+xgdndn gdndump dn vss vss sg13_lv_nmos w=1.08u l=0.13u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u ; same as main
+xgdnde gdndump enb vss vss sg13_lv_nmos w=1.08u l=0.13u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u ; same as main
 
 * STEERING SWITCHES
 xswup vctrl gupmain source vdd sg13_lv_pmos w=44u l=0.13u ng=8 as=10.01p ad=8.36p ps=58.64u pd=47.04u ; 8 replica fingers
 xswupdump dump gupdump source vdd sg13_lv_pmos w=44u l=0.13u ng=8 as=10.01p ad=8.36p ps=58.64u pd=47.04u ; same as up switch
 xswdn vctrl gdnmain sink vss sg13_lv_nmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.344p ps=25.64u pd=20.64u ; 8 replica fingers
 xswdndump dump gdndump sink vss sg13_lv_nmos w=17.6u l=0.13u ng=8 as=4.004p ad=3.344p ps=25.64u pd=20.64u ; same as down switch
+
+* DUMMY SWITCHES
+* Half-size devices with drain and source tied, each gated opposite to the switch beside it, take back
+* the gate charge that a switch puts on vctrl or dump as it turns. Without them the wide up switch
+* pulls vctrl down by about 35 mV at every closing edge, even with the edges aligned.
+xdmupv vctrl gupdump vctrl vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; half of up switch
+xdmdnv vctrl gdndump vctrl vss sg13_lv_nmos w=8.8u l=0.13u ng=4 as=2.332p ad=1.672p ps=14.32u pd=10.32u ; half of down switch
+xdmupd dump gupmain dump vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; half of up switch
+xdmdnd dump gdnmain dump vss sg13_lv_nmos w=8.8u l=0.13u ng=4 as=2.332p ad=1.672p ps=14.32u pd=10.32u ; half of down switch
 
 * REPLICA BRANCH
 * One unit with one finger of each switch, closed. The replica amplifier moves vbn until this branch's
