@@ -184,12 +184,16 @@ against the specification (T1 to T5). The figures of the runs named below are in
      - Lock pulses of 480 ps, a −30.7 ps static offset and a 36 mV spike on vctrl every cycle.
      - minor
      - The delay cell left the reset path (410 ps at tt, 570 ps at ss, no dead zone at ss). The
-       switch drivers were balanced on the detector's own edges. The pump output still dips 80 to
-       90 mV each cycle because the down switch turns on about 45 ps early.
-     - benches/charge_pump.py dead-zone decks at tt, ss and ff. The spur bench at every corner
-       prints the ripple at vctrl and at the varactors, the pump output's peak and the static offset.
-       The model's jitter budget shows the pump's share. The loop bench prints final_error_ps.
-     - partly (spike open)
+       switch drivers load the detector outputs equally and close and open the up and down switches
+       within 4 ps at every corner, and half-size dummy switches take up their gate charge, so the
+       pump output dips 6 to 10 mV at zero phase error. The switches still leave about 7 fC a cycle
+       at zero error, so the loop locks with the feedback 18 to 27 ps ahead and the pump output steps
+       43 to 48 mV in lock (101 to 105 mV before).
+     - benches/charge_pump.py dead-zone and output-free decks at tt, ss and ff (switch skew, dip,
+       output-free gain). The spur bench at every corner prints the ripple at vctrl and at the
+       varactors, the pump output's peak and step and the static offset. The model's jitter budget
+       shows the pump's share. The loop bench prints final_error_ps.
+     - partly (static offset and output-free gain open)
    * - L3
      - After calibration the oscillator drifts with temperature and a band can leave the vctrl range.
      - major

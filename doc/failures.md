@@ -49,6 +49,19 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
 - **Ten-cycle check ended early.** It ended half a period after its last reference edge, before the sample
   of vctrl that closes the second half. It now ends a period after it.
 
+- **Model faster than the transistor loop (model_agreement, not met).** The transistor record of the 100 ps
+  step decays with no undershoot, while the model crosses zero near cycle 10, because the model takes the
+  detector-and-pump gain with vctrl held (about 0.91 Icp) and the pump gives about 0.6 to 0.67 Icp with its
+  output free (see the free-output gain under the pump). Three runs of the whole transistor loop at tt, each
+  compared with the model by the bench:
+  1. R1 7.5 kΩ, C1 32 pF, 64 cycles: 55.7 % (settle 15, hold 50).
+  2. R1 5.625 kΩ, C1 48 pF, 5 kΩ channel feeds, 48 cycles: 54.4 % (settle 15, hold 34).
+  3. The same with the pump's switch edges aligned and dummy switches, 48 cycles: 31.1 % (settle 17,
+     hold 32). About its own final value the transistor record keeps 55 % of the step at cycle 9 and the
+     model 25 %.
+  The next step is a pump whose gain does not depend on C2, or a model that takes the output-free gain,
+  which would put the bandwidth near 3 MHz at tt and below it at ff.
+
 ## Oscillator
 
 - **No start, tail collapsed.** The first 20 µm pair with vb guessed at 0.65 V pulled vcs to 0.06 V, so the
@@ -196,10 +209,26 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
 - **vmid lifted by the oscillator core.** The core's new varactor bias returns about 20 µA into vmid, which
   raised vmid by 42 mV at tt and with it Icp and the tail reference by 7 %. The V/R amplifier now reads
   vdd/2 from its own divider, which nothing else loads, and the bias bench loads vmid with the core itself.
-- **Pump output spike in lock (not fixed).** In lock the down switch turns on about 45 ps before the up
-  switch, so the pump output dips 80 to 90 mV and recovers, 112 mV peak to peak at tt with the 0.2 pF C2.
-  The charge shared during the dip makes the net charge a cycle follow the phase at 235 µA instead of
-  380 µA with the output held, and moves the zero-charge phase from −0.1 to −14 ps.
+- **Pump output spike in lock.** In lock the down switch turned on about 45 ps before the up switch, so the
+  pump output dipped 80 to 90 mV and recovered, 101 mV peak to peak at tt in the spur bench with the 0.2 pF
+  C2. The NOR drivers of the down switches put 12.5 µm of gate on dn and dnb against 5 µm on up, so dn rose
+  21 ps late, and the old driver sizing had been tuned to cancel the switches' own charge with vctrl held.
+  The drivers now load each detector output with about 9 µm, the en device of the NAND stack trims the
+  closing edge, and both edges agree within 4 ps at every corner.
+- **Aligned switches still dipped vctrl by 35 to 46 mV.** The 44 µm PMOS switch moves far more gate charge
+  onto vctrl than the 17.6 µm NMOS switch. Half-size dummy switches, gated opposite to each steering switch,
+  cut the dip at zero phase error to 6 to 10 mV. The spur fell from −60.2, −58.3 and −63.8 dBc to −66.1,
+  −65.6 and −72.5 dBc at tt, ss and ff.
+- **Static offset after the alignment (not fixed).** With the edges aligned the switches leave +7.4 fC a
+  cycle at zero phase error (tt), so the loop locks with the feedback 27 ps ahead at tt and ss and 18 ps at
+  ff, and the pump output still steps 43 to 48 mV in lock. The cause of that charge is not found.
+- **Free-output gain (not fixed).** The net charge follows the phase at about 0.6 Icp at tt with the output
+  free, against 0.91 Icp held, before and after the alignment. With C2 raised to 1 pF (a diagnostic run
+  only) it is 0.87 Icp, so the loss is charge sharing between the pump's internal nodes and the small C2,
+  not the skew. The model still takes the held gain, so its loop is faster than the transistors'.
+- **Pump bench slip.** The held dead-zone decks spanned −20 to +10 ps, and after the alignment the
+  zero-charge phase fell outside that span at tt and ss, so the bench stopped. A −40 ps point was added, and
+  the free decks have a −60 ps point.
 - **Phase margin, first attempt (Icp 405 µA, R1 7.5 kΩ, C1 32 pF).** The model gave 50.0° at tt and 41.2° at
   ss with 5.67 MHz of bandwidth, against 55° and 5.5 MHz. The varactors see vctrl through their 20 kΩ feeds,
   so their own voltage lags vctrl by 6.5 ns at tt and 8.3 ns at ss, a pole near 20 MHz that the plan's hand
