@@ -218,8 +218,11 @@ against the specification (T1 to T5). The figures of the runs named below are in
      - The whole loop runs in CI at tt only. At ss and ff the fitted oscillator settles the loop
        around the transistor bias, detector, pump and filter, and ten cycles on the whole transistor
        deck show the count and the sign.
-     - Rows lock, hold, loop_count and loop_sign at ss and ff. CI prints cpu_s for every bench.
-       ``make loop-full`` runs the whole loop at ss and ff and is not run yet.
+     - Rows lock, hold, loop_count and loop_sign at ss and ff. CI prints cpu_s for every bench. The
+       CI run of commit b183418 took 92.7 minutes wall, over the 90-minute aim: the loop bench starts
+       34 minutes into the batch, and the whole loop at tt and the split runs at ss and ff each take
+       about 50 minutes. ``make loop-signs`` was run (datasheet); ``make loop-full`` was started and
+       had not finished.
      - partly
    * - L6
      - The secant search stopped after three runs and could leave the figures 1.7 MHz off at ff.

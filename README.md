@@ -27,21 +27,23 @@ every block's figures.
 |---|---|---|---|
 | Tuning range | 5.555 to 6.555, 5.367 to 6.405, 5.766 to 6.722 GHz | 5.85 to 6.15 GHz covered | tuning, schematic |
 | Least band overlap | 72.2, 74.4, 69.2 % | at least 25 % | tuning, schematic |
-| Least reach from vmid | 94.3, 89.9, 84.9 MHz | 80.5, 82.1, 78.6 MHz | tuning, schematic |
-| VCO phase noise at 1 MHz | −105.9, −103.2, −107.1 dBc/Hz | at most −106 dBc/Hz | vco_noise, schematic, estimate (missed at ss) |
-| Loop bandwidth | 3.95 to 4.60, 4.20 to 5.18, 3.56 to 4.17 MHz | 3 to 5.5 MHz | model |
+| Least reach from vmid | 94.3, 89.9, 84.7 MHz | 80.5, 82.1, 78.6 MHz | tuning, schematic |
+| VCO phase noise at 1 MHz | −105.9, −103.2, −107.1 dBc/Hz | at most −106 dBc/Hz | vco_noise, schematic, estimate (missed at tt and ss) |
+| Loop bandwidth | 3.99 to 4.61, 4.20 to 5.18, 3.56 to 4.17 MHz | 3 to 5.5 MHz | model |
 | Phase margin | 62.3, 58.2, 63.9° | at least 55° | model |
 | Integrated jitter | 0.52, 0.68, 0.45 ps | at most 1.5 ps | model, estimate |
 | Lock time from cold start | 27.9, 28.1, 27.9 µs | at most 40 µs | model, behavioural loop with the RTL |
-| Monitor error | 0.000 % at every corner | at most 0.2 % | model |
-| Reference spur | −60.2, −58.3, −63.8 dBc | at most −42 dBc | spur, schematic |
-| Duty cycle, 20 samples | 47.84 to 51.20, 45.78 to 52.67, 48.50 to 50.89 % | 47 to 53 % | buffer, schematic (missed at ss) |
+| Monitor error | 0, 0, 0.098 % | at most 0.2 % | model |
+| Reference spur | −66.0, −65.6, −72.5 dBc; 10 samples at tt −57.7 to −83.5 dBc | at most −42 dBc | spur, schematic |
+| Duty cycle, 20 samples | 49.81 to 50.11, 49.52 to 50.25, 49.72 to 50.13 % | 47 to 53 % | buffer, schematic |
+| Lock from a 100 ps step, settle and hold | 17 and 24, 11 and 30, 18 and 23 cycles | at most 40, at least 20 | loop: whole transistor loop at tt, split runs at ss and ff |
+| Model agreement | 27.8, 14.2, 21.9 % | at most 20 % | loop (missed at tt and ff) |
+| Power of the analog blocks in lock | 12.92 mW at tt | at most 30 mW | loop, schematic |
 | Logic bench, reset test | 0 failures in 19 cases, 0 unknown outputs | | logic, reset |
 
-The figures above come from the CI run of commit ff1197d (tuning, vco_noise, model and spur at every
-corner) and from `signoff sim` runs (buffer, logic). The whole transistor loop at tt on the final filter
-and the split runs at ss and ff are judged by the sign-off run, and the datasheet gives
-the loop's earlier runs.
+The figures above come from the CI run of commit b183418 (a clean clone, empty HOME, 92.7 minutes
+wall on 8 cores, over the 90-minute aim). The datasheet gives the step of the other sign at every
+corner and each bench's CPU time.
 
 The lock transient of the transistor loop at typical (`make lock`):
 

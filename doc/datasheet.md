@@ -31,28 +31,25 @@ schematic unless the source says model:
 | Highest frequency | 6.555 GHz | 6.405 GHz | 6.722 GHz | at least 6.15 GHz | schematic | tuning |
 | Least band overlap | 72.2 % | 74.4 % | 69.2 % | at least 25 % | schematic | tuning |
 | Least reach below vmid | 94.3 MHz | 89.9 MHz | 93.9 MHz | 80.5, 82.1, 78.6 MHz | schematic | tuning |
-| Least reach above vmid | 105.6 MHz | 117.0 MHz | 84.9 MHz | 80.5, 82.1, 78.6 MHz | schematic | tuning |
+| Least reach above vmid | 105.6 MHz | 117.0 MHz | 84.7 MHz | 80.5, 82.1, 78.6 MHz | schematic | tuning |
 | VCO phase noise at 1 MHz (estimate) | −105.9 dBc/Hz | −103.2 dBc/Hz | −107.1 dBc/Hz | at most −106 dBc/Hz | schematic | vco_noise |
-| Loop bandwidth, over the lock range | 3.95 to 4.60 MHz | 4.20 to 5.18 MHz | 3.56 to 4.17 MHz | 3 to 5.5 MHz | model | model |
+| Loop bandwidth, over the lock range | 3.99 to 4.61 MHz | 4.20 to 5.18 MHz | 3.56 to 4.17 MHz | 3 to 5.5 MHz | model | model |
 | Phase margin, worst over the lock range | 62.3° | 58.2° | 63.9° | at least 55° | model | model |
 | Integrated jitter, 10 kHz to 90 MHz (estimate) | 0.52 ps | 0.68 ps | 0.45 ps | at most 1.5 ps (stretch 1.2 ps) | model | model |
 | Lock time from cold start | 27.9 µs | 28.1 µs | 27.9 µs | at most 40 µs | model | model |
-| Monitor error | 0.000 % | 0.000 % | 0.000 % | at most 0.2 % | model | model |
-| Reference spur | −60.2 dBc | −58.3 dBc | −63.8 dBc | at most −42 dBc (stretch −45) | schematic | spur |
-| Reference spur, 10 mismatch samples at tt | −55.1 to −67.7 dBc (the first nine samples) | | | at most −42 dBc | schematic | spur |
-| Duty cycle, 20 mismatch samples | 47.84 to 51.20 % | 45.78 to 52.67 % | 48.50 to 50.89 % | 47 to 53 % | schematic | buffer |
-| Lock from a 100 ps step | see CI | see CI | see CI | at most 40 cycles | schematic | loop |
-| Power of every analog block in lock | see CI | | | at most 30 mW | schematic | loop |
+| Monitor error | 0.000 % | 0.000 % | 0.098 % | at most 0.2 % | model | model |
+| Reference spur | −66.0 dBc | −65.6 dBc | −72.5 dBc | at most −42 dBc (stretch −45) | schematic | spur |
+| Reference spur, 10 mismatch samples at tt | −57.7 to −83.5 dBc | | | at most −42 dBc | schematic | spur |
+| Duty cycle, 20 mismatch samples | 49.81 to 50.11 % | 49.52 to 50.25 % | 49.72 to 50.13 % | 47 to 53 % | schematic | buffer |
+| Lock from a 100 ps step, settle and hold cycles | 17, 24 | 11, 30 | 18, 23 | at most 40, at least 20 | schematic (ss, ff: fitted oscillator around transistors) | loop |
+| Model agreement | 27.8 % | 14.2 % | 21.9 % | at most 20 % | schematic and model | loop |
+| Power of every analog block in lock | 12.92 mW | | | at most 30 mW | schematic | loop |
 | Logic bench | 0 failures, 19 cases | | | 0 failures, at least 6 cases | model and RTL | logic |
 | Unknown outputs after reset | 0 | | | 0 | RTL | reset |
 
-The tuning, vco_noise, model and spur figures are from the CI run of commit ff1197d,
-whose circuits are the final ones. The duty cycle is the buffer bench's `signoff sim` run at each
-corner's drive (the buffer and its bench are unchanged since). The logic bench's figure is its
-`signoff sim` run at tt. "see CI" marks a figure that this revision's sign-off run makes and that
-is not copied here; the loop's figures on the circuits before the last filter change are in the
-Whole loop section. The ss phase noise misses the limit, and the ss duty cycle misses it on two of
-20 samples (both in `signoff/pending`).
+Every figure in the table is from the CI run of commit b183418 (a clean clone with an empty HOME,
+92.7 minutes wall on 8 cores). The phase noise misses the limit at tt and ss, and the model agreement
+at tt and ff (both in `signoff/pending`).
 
 ## Ports
 
@@ -149,32 +146,42 @@ correction.
 
 | Figure | tt, whole loop | ss, split runs | ff, split runs | Limit |
 |---|---|---|---|---|
-| Cycles until the error stays within 25 ps of its final value | 15 | 11 | not run | at most 40 |
-| Cycles held within 25 ps, to the end of the run | 50 | 54 | not run | at least 20 |
-| Final phase error at the detector | +9.8 ps | −11.9 ps | | |
-| vctrl at the end less its open-loop preset | −1.75 mV (−0.68 MHz) | | | |
-| Open-loop preset error | 0.22 MHz | 0.49 MHz | | below 1 MHz |
-| Model against the transistor record (model_error_pct) | 55.7 % | 28.7 % against the fitted-oscillator run | | at most 20 % |
-| Model's initial frequency error | 0 | 0 | | 0 |
-| Ten cycles on transistors: edges, sign of the correction | | 10 for 10, right sign | | |
-| Supply power of every analog block in lock | 12.83 mW | | | at most 30 mW at tt |
-| Icp·R1 | 3.023 V | | | |
-| CPU of the bench | 3,983 s | 2,065 s | | |
+| Cycles until the error stays within 25 ps of its final value | 17 | 11 | 18 | at most 40 |
+| Cycles held within 25 ps, to the end of the 40-cycle run | 24 | 30 | 23 | at least 20 |
+| First and final phase error at the detector | +63.9, −22.3 ps | +76.4, −32.4 ps | +86.5, −28.1 ps | |
+| Model against the record (model_error_pct) | 27.8 % | 14.2 % | 21.9 % | at most 20 % |
+| Ten cycles on transistors: count and sign of the correction | | right, right | right, right | |
+| Supply power of every analog block in lock | 12.92 mW | | | at most 30 mW at tt |
+| CPU of the bench | 3,795 s | 2,326 s | 2,813 s | |
 
-These runs (`signoff sim` of the loop bench, schematic) used the circuits before the 5 kΩ channel
-feeds and the 5.625 kΩ, 48 pF filter, with R1 7.5 kΩ and C1 32 pF. The ff split run was stopped
-before its end. The CI run of the final circuits gives the rows lock_tt, hold_tt, lock, hold,
-loop_count and loop_sign. The transistor record at tt decays from 84 ps to 8 ps over 40 cycles with
-no undershoot, while the model crosses zero at cycle 10, so the model is faster than the transistor
-loop (see model_gain in `signoff/pending`).
+All from the CI run of commit b183418 (`benches/loop.py`, schematic). At ss and ff the model is
+compared with the settling run, whose oscillator is the fit and whose detector, pump and filter are
+transistors. At tt the transistor record keeps more of the step than the model over the first ten
+cycles, because the model takes the detector-and-pump gain with vctrl held (about 0.91 Icp) while
+the pump gives about 0.6 to 0.7 Icp with its output free (model_agreement and model_gain in
+`signoff/pending`). The same whole loop run for 48 cycles (`signoff sim` before the buffer's offset
+loop) gave settle 17, hold 32 and 31.1 %, and before the pump's switch alignment settle 15, hold 34
+and 54.4 %.
 
-The whole transistor loop at ss and ff (`make loop-full`) and both step signs at every corner
-(`make loop-signs`) are built and have not been run yet.
+The step of the other sign (`make loop-signs`, the reference 100 ps late, run outside CI on the same
+commit):
+
+| Figure | tt, whole loop | ss, split runs | ff, split runs |
+|---|---|---|---|
+| Settle and hold cycles | 20, 20 | 12, 28 | 20, 20 |
+| First and final phase error | −136.1, +5.7 ps | −123.6, −13.5 ps | −113.5, +2.5 ps |
+| model_error_pct | 31.4 % | 18.2 % | 27.8 % |
+| Count and sign of the correction | | right, right | right, right |
+
+With this sign the hold meets its limit exactly at tt and ff, and the final errors differ from those
+of the other sign by 20 to 45 ps, because the transistor record is still moving slowly at the end of
+40 cycles. The whole transistor loop at ss and ff (`make loop-full`) was started on the same commit
+and had not finished when this revision was written.
 
 ![Lock transient](plots/lock_tt.png)
 
-The plot is the tt run of the loop bench on the circuits before the 5 kΩ channel feeds and the
-5.625 kΩ, 48 pF filter, with the model's record over it.
+The plot is the tt run of the loop bench in the CI run of commit b183418, with the model's record
+drawn about the transistors' final error.
 
 ## Loop model
 
@@ -189,28 +196,30 @@ locked pin agreeing.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bandwidth, least and greatest over the lock range | 3.95, 4.60 MHz | 4.20, 5.18 MHz | 3.56, 4.17 MHz |
+| Bandwidth, least and greatest over the lock range | 3.99, 4.61 MHz | 4.20, 5.18 MHz | 3.56, 4.17 MHz |
 | Phase margin, worst over the lock range | 62.3° | 58.2° | 63.9° |
-| Kvco at the model's lock | 397 MHz/V | 494 MHz/V | 335 MHz/V |
-| Spline residual (leave one out) | 2.5 MHz | 4.2 MHz | 1.4 MHz |
+| Kvco at the model's lock | 396 MHz/V | 494 MHz/V | 336 MHz/V |
+| Spline residual (leave one out) | 2.5 MHz | 4.2 MHz | 1.5 MHz |
 | Icp at code 4, Icp·R1 | 402 µA, 2.26 V | 339 µA, 2.13 V | 478 µA, 2.41 V |
 | Varactor lag behind vctrl | 1.75 ns | 2.12 ns | 1.53 ns |
-| Static offset, vctrl held | −0.65 ps | +0.20 ps | +4.67 ps |
+| Static offset, vctrl held | −21.1 ps | −23.6 ps | −13.5 ps |
 | Drift to the far temperature end, found band | 14.0 MHz | 14.1 MHz | 11.2 MHz |
 | Locked vctrl after that move, low and high | 0.423, 0.784 V | 0.428, 0.727 V | 0.422, 0.837 V |
-| Jitter, total (estimate) | 0.524 ps | 0.678 ps | 0.451 ps |
-| of which pump, oscillator, dividers, reference, R1 | 0.479, 0.106, 0.126, 0.108, 0.061 ps | 0.602, 0.154, 0.209, 0.116, 0.087 ps | 0.418, 0.082, 0.085, 0.104, 0.046 ps |
-| Lock time (25 ps rule), locked pin | 27.85, 30.84 µs | 28.08, 30.84 µs | 27.86, 30.84 µs |
-| Monitor error | 0 % | 0.000 % | 0.00001 % |
+| Jitter, total (estimate) | 0.525 ps | 0.680 ps | 0.453 ps |
+| of which pump, oscillator, dividers, reference, R1 | 0.480, 0.106, 0.126, 0.108, 0.061 ps | 0.604, 0.154, 0.209, 0.116, 0.087 ps | 0.420, 0.082, 0.085, 0.105, 0.046 ps |
+| Lock time (25 ps rule), locked pin | 27.87, 30.84 µs | 28.08, 30.84 µs | 27.87, 30.84 µs |
+| Monitor error | 0 % | 0 % | 0.098 % (one count in 1024) |
 
-All from the CI run of commit ff1197d (`benches/model.py`, model on schematic measurements). The
+All from the CI run of commit b183418 (`benches/model.py`, model on schematic measurements). The
 shares add as squares.
 
 The jitter budget assumes a reference floor of −150 dBc/Hz at the detector input. The pump is most of
 it, with its noise averaged over the lock pulse. Note that the model takes the detector-and-pump gain
-with vctrl held. With the pump output free the spur bench measures 0.58 to 0.69 of Icp in lock,
-because the pump output dips each cycle, and the transistor loop at tt settles more slowly than the
-model (model_gain and pump_spike in `signoff/pending`).
+with vctrl held. With the pump output free the spur bench measures 0.61 to 0.80 of Icp in lock
+(274, 270 and 293 µA at tt, ss and ff), because the pump's internal nodes share charge with the 0.2 pF
+C2, and the transistor loop at tt settles more slowly than the model (model_gain in `signoff/pending`).
+The model bench prints the bandwidth at every pump code: at tt the free-output gain lies between codes
+1 and 2, which would put the bandwidth near 2.8 to 3.3 MHz.
 
 ![Phase noise by source](plots/phase_noise_ss.png)
 
@@ -218,20 +227,20 @@ The plot is the ss run of the model bench on the circuits before the 5 kΩ chann
 
 ## Oscillator
 
-Tuning bench (`benches/tuning.py` under `signoff sim`, final core, schematic, divider and buffer as
-the tank's load):
+Tuning bench (`benches/tuning.py`, CI run of commit b183418, final core, schematic, divider and buffer
+as the tank's load):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lowest frequency (code 15, vctrl 0.3 V) | 5.555 GHz | 5.367 GHz | 5.766 GHz | at most 5.85 GHz |
 | Highest frequency (code 0, vctrl 0.9 V) | 6.555 GHz | 6.406 GHz | 6.722 GHz | at least 6.15 GHz |
 | Least overlap of adjacent bands | 72.2 % | 74.4 % | 69.2 % | at least 25 % |
-| Largest step between bands at vmid | 61.7 MHz | 64.1 MHz | 59.8 MHz | at most 65 MHz |
-| Least reach from vmid, down and up | 94.3 and 105.6 MHz | 89.9 and 117.0 MHz | 93.9 and 84.9 MHz | 80.5, 82.1, 78.6 MHz |
+| Largest step between bands at vmid | 62.1 MHz | 64.1 MHz | 59.8 MHz | at most 65 MHz |
+| Least reach from vmid, down and up | 94.3 and 105.6 MHz | 89.9 and 117.0 MHz | 93.9 and 84.7 MHz | 80.5, 82.1, 78.6 MHz |
 | Kvco at vmid, found band | 387 MHz/V | 470 MHz/V | 330 MHz/V | |
 | Single-ended amplitude, settled band | 0.294 V | 0.188 V | 0.416 V | |
 | Least amplitude over every band and vctrl | 0.221 V | 0.122 V | 0.326 V | |
-| CPU | 492 s | 497 s | 556 s | |
+| CPU | 662 s | 675 s | 877 s | |
 
 Each side of vmid must reach the band search's residue (56 MHz), the corner's temperature drift and
 10 MHz of margin, because the loop must hold lock from the calibration temperature to either end of
@@ -254,13 +263,15 @@ points of the cycle):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Phase noise at 1 MHz | −105.7 dBc/Hz | −103.2 dBc/Hz | −107.4 dBc/Hz | at most −106 dBc/Hz |
-| At 100 kHz and 10 MHz | −77.7, −128.1 | −78.1, −124.9 | −78.3, −131.1 | |
-| Leeson's estimate at 1 MHz | −114.8 | −109.3 | −118.7 | |
+| Phase noise at 1 MHz | −105.9 dBc/Hz | −103.2 dBc/Hz | −107.1 dBc/Hz | at most −106 dBc/Hz |
+| At 100 kHz and 10 MHz | −76.9, −128.6 | −78.1, −124.9 | −77.3, −131.7 | |
+| Leeson's estimate at 1 MHz | −114.2 | −109.3 | −118.0 | |
+| CPU | 385 s | 361 s | 468 s | |
 
-The ss figure is from the final core, the tt and ff figures from the core before the 5 kΩ channel
-feeds. FM from the varactor feeds and bias pull-up and the tail filter resistor's noise make the gap
-to Leeson's estimate. The row misses at ss after three recorded attempts.
+All three are from the CI run of commit b183418 on the final core. FM from the varactor feeds and bias
+pull-up and the tail filter resistor's noise make the gap to Leeson's estimate (at tt the resistors
+carry 53 % of the noise at 1 MHz and the tail 33 %). The row misses at tt by 0.1 dB and at ss by
+2.8 dB after three recorded attempts.
 
 Cold start (`make startup`, ss, before the 5 kΩ channel feeds): the core starts at about 1.7 µs and at
 5.12 µs is 2 % short in amplitude and 0.17 MHz from the settled state.
@@ -278,69 +289,84 @@ Divider chain (`benches/dividers.py`, schematic):
 | ÷2 input capacitance a side | 14.5 fF | 14.6 fF | 14.4 fF |
 | Power ÷2 / CML→CMOS / ÷15 / ÷4 | 1.96 / 1.57 / 0.32 / 0.005 mW | 1.56 / 1.17 / 0.28 / 0.005 mW | 2.31 / 2.01 / 0.36 / 0.006 mW |
 
-Output buffer (`benches/buffer.sp`, 20 fixed-seed mismatch samples a corner, each corner driven just
-below the oscillator's least amplitude over every band and vctrl, through 400 Ω, 200 fF a side):
+Output buffer (`benches/buffer.sp` under `signoff sim`, 20 fixed-seed mismatch samples a corner, each
+corner driven just below the oscillator's least amplitude over every band and vctrl, through 400 Ω,
+200 fF a side, 20 cycles counted from 12 ns):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Drive a side | 0.215 V | 0.12 V | 0.32 V | |
-| Duty cycle, range of 20 samples | 47.84 to 51.20 % | 45.78 to 52.67 % | 48.50 to 50.89 % | 47 to 53 % |
+| Duty cycle, range of 20 samples | 49.82 to 50.11 % | 49.52 to 50.25 % | 49.72 to 50.13 % | 47 to 53 % |
+| Power, range of 20 samples | 5.08 to 5.29 mW | 4.19 to 4.29 mW | 5.68 to 5.98 mW | |
+| Input capacitance a side at the tank | 12.40 to 12.72 fF | 11.97 to 12.29 fF | 12.46 to 12.76 fF | |
 
-At ss the output stage no longer limits at 0.12 V, so the second stage's offset moves the crossing.
-That drive belongs to band 15 at vctrl 0.3 V, which never locks 6 GHz at ss.
+At the least drive the output stage does not limit (about 100 mV differential at ss), so its own
+offset would move the crossing by about 0.3 % a millivolt. A slow two-stage amplifier senses the mean
+output difference through 200 kΩ and 1.4 pF and sets the output stage's gate bias, with a loop gain of
+12 at ss, 21 at tt and 28 at ff. The drive at ss belongs to band 15 at vctrl 0.3 V, which never locks
+6 GHz there.
 
 ## Detector, pump, filter and bias
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Lock pulse (up and dn at zero phase error) | 410 ps | 570 ps | 294 ps | `benches/pfd.py` |
-| Icp at code 4 | 405 µA | 341 µA | 481 µA | `benches/bias.py`, `benches/model.py` |
+| Icp at code 4, from the bias block | 405 µA | 341 µA | 481 µA | `benches/bias.py`, `benches/model.py` |
+| Icp at code 4, 20 µA reference | 405 µA | 399 µA | 410 µA | `benches/charge_pump.py` |
 | Worst up/down mismatch, vctrl 0.3 to 0.9 V | 0.45 % | 0.41 % | 0.55 % | `benches/charge_pump.py` |
-| Current lost at vctrl 0.3 or 0.9 V | 3.0 % | 4.0 % | 3.1 % | `benches/charge_pump.py` |
-| Charge on vctrl with en low, 100 detector cycles | −0.46 fC | 2.76 fC | −0.78 fC | `benches/charge_pump.py`, bound 6.4 fC |
-| Detector-and-pump gain at ±5 ps, vctrl held | 0.94 Icp | 0.91 Icp | 0.98 Icp | `benches/charge_pump.py` |
-| Zero-charge phase, vctrl held | −0.1 ps | −2.1 ps | +6.7 ps | `benches/charge_pump.py` |
+| Current lost at vctrl 0.3 or 0.9 V | 3.05 % | 3.96 % | 3.11 % | `benches/charge_pump.py` |
+| Charge on vctrl with en low, 100 detector cycles | −0.93 fC | 3.62 fC | −1.40 fC | `benches/charge_pump.py`, bound 6.4 fC |
+| Switch skew, up less down, closing and opening | +1.0, +3.1 ps | +1.8, −1.2 ps | +4.1, −1.5 ps | `benches/charge_pump.py`, detector driving |
+| Pump output dip at zero phase error, output free | 6.3 mV | 7.1 mV | 9.9 mV | `benches/charge_pump.py` |
+| Detector-and-pump gain at ±5 ps, vctrl held | 0.913 Icp | 0.896 Icp | 0.917 Icp | `benches/charge_pump.py` |
+| Detector-and-pump gain, output free | 0.60 Icp | 0.77 Icp | 0.48 Icp | `benches/charge_pump.py` |
+| Zero-charge phase, vctrl held | −20.5 ps | −26.3 ps | −11.5 ps | `benches/charge_pump.py` (tt and ss extrapolated from −10 to +10 ps) |
 
 R1 is three rppd segments of 1.875 kΩ and the V/R branch sixteen of the same segment, so Icp·R1
 follows vdd/2. C1 is 48 pF and C2 0.2 pF at the pump output. The varactor channel feeds are 5 kΩ, so
-the varactors lag vctrl by about 1.6 ns. The figures of the pump above were taken with R1 7.5 kΩ
-(twelve segments of 2.5 kΩ in the V/R branch) and do not depend on R1. The detector has no delay
-cell in its reset path, and its charge stays linear through zero at ss.
+the varactors lag vctrl by about 1.6 ns. The detector has no delay cell in its reset path, and its
+charge stays linear through zero at ss.
 
-In lock the down switch turns on about 45 ps before the up switch, so the pump output dips 80 to
-90 mV each cycle, and the net charge follows the phase at 0.58 to 0.69 of Icp with the output free.
+The switch drivers load each detector output with about 9 µm of gate and close and open the up and
+down switches together within 4 ps, and half-size dummy switches take up the switches' gate charge.
+The switches still leave about 7 fC a cycle at zero phase error, so the loop locks with the feedback
+18 to 27 ps ahead and the pump output steps 43 to 48 mV in lock. With the output free the net charge
+follows the phase at about 0.6 Icp at tt, because the pump's internal nodes share charge with the
+0.2 pF C2 (0.87 Icp with 1 pF, a diagnostic run). The tt column is the bench's run on the committed
+circuits; the ss and ff columns were read from runs of the same circuits whose held decks stopped
+short of the −40 ps point that the bench now has.
 
 ## Power
 
 | Part | Power | Run, source |
 |---|---|---|
-| Every analog block in lock, tt | 12.83 mW | loop bench at tt, schematic, circuits with R1 7.5 kΩ |
+| Every analog block in lock, tt | 12.92 mW | loop bench at tt, CI run of commit b183418, schematic |
 | Core and dynamic-bias amplifier, tt | 2.87 mW | tuning bench, schematic |
 | ÷2, CML→CMOS, ÷15 and ÷4, tt | 3.86 mW | `benches/dividers.py`, schematic |
-| Output buffer, tt | 5.11 mW | `benches/buffer.sp`, schematic |
+| Output buffer, tt | 5.08 to 5.29 mW | `benches/buffer.sp`, 20 samples, schematic |
 | Logic | 0.55 mW | OpenSTA estimate on the Yosys netlist, no wires or clock tree (not the flow) |
 
 The whole IP's power row (analog in lock plus the routed logic) waits for the flow.
 
 ## CPU
 
-CPU of each bench a corner, in seconds, from the CI run of commit ff1197d where it had finished and
-from the runs named above otherwise:
+CPU of each bench a corner, in seconds, from the CI run of commit b183418:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 547 | 568 | 691 |
-| vco_noise | 342 | 287 | 378 |
-| model | 1,790 | 1,609 | 1,790 |
-| spur | 1,038 (samples 1,129 to 1,383) | 813 | 1,176 |
-| loop | 3,983 (circuits with R1 7.5 kΩ, 64 cycles) | 2,065 (split runs) | not run |
-| logic | 933 | | |
-| buffer | about 30 a sample | | |
+| tuning | 662 | 675 | 877 |
+| vco_noise | 385 | 361 | 468 |
+| model | 1,938 | 1,801 | 1,951 |
+| spur | 441 (samples 327 to 653) | 400 | 683 |
+| loop | 3,795 (whole loop) | 2,326 (split runs) | 2,813 (split runs) |
+| pfd | 634 | 632 | 641 |
+| logic | 1,279 | | |
+| buffer | about 10 a sample | | |
 | reset | 1 | | |
 
-signoff runs the benches one a core in the order of the specification's rows, so the whole loop at
-tt starts after the spur's mismatch samples and the buffer's samples. In the CI run of commit
-ff1197d it started 44.5 minutes after the run began. The loop bench therefore runs the model's
-block measurements beside the oscillator's settling and closes the loop for 48 reference cycles, and
-the logic bench runs three tuning sweeps and three cases at once, so that the fault run that follows
-the sign-off is short.
+The CI run took 92.7 minutes wall: the sign-off's bench batch 85.1 minutes and the logic fault run
+6.4 minutes. signoff runs the benches one a core in the order of the specification's rows, so the loop
+bench starts after the spur's mismatch samples and the buffer's samples, 34 minutes into the batch.
+The whole loop at tt then takes about 50 minutes and the split runs at ss and ff about 50 minutes as
+well, because each measures the model's blocks and settles the oscillator before its transistor
+cycles. That is over the 90-minute aim.
