@@ -168,16 +168,7 @@ def tone(t, v, frequency, t_start, cycles, harmonics=4):
 
 def charge(t, current, t_start, t_stop):
     """Integral (C) of a current that is linear between its time points, from t_start to t_stop."""
-    t, current = measure._trace(t, current, "current")
-    t_start = measure._finite(t_start, "t_start")
-    t_stop = measure._finite(t_stop, "t_stop")
-    if not t[0] <= t_start < t_stop <= t[-1]:
-        raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} s is not inside the record "
-                         f"{t[0]:.6e} to {t[-1]:.6e} s")
-    inside = (t > t_start) & (t < t_stop)
-    times = np.concatenate(([t_start], t[inside], [t_stop]))
-    values = np.interp(times, t, current)
-    return float(np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2)
+    return measure.average(t, current, t_start, t_stop) * (t_stop - t_start)
 
 
 def nearest(grid, at, count):
