@@ -3,7 +3,7 @@ PYTHON := python3
 VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 
-.PHONY: lock test setup tuning signoff startup drift clean loop-full loop-signs logic-sweeps noise noise-plot
+.PHONY: lock test setup tuning signoff startup drift clean loop-full loop-signs logic-sweeps noise noise-plot gds layout layout-plot
 
 # Transistor loop at one corner and its lock transient plot
 lock: $(VENV)/ready
@@ -25,8 +25,30 @@ tuning: $(VENV)/ready
 	$(PYTHON) benches/tuning.py --corner $(CORNER)
 	$(VENV_PYTHON) scripts/plot_tuning.py --corner $(CORNER)
 
-signoff:
+signoff: layout
+	signoff run signoff/krivo_vco.toml
 	signoff run signoff/krivo.toml
+
+# Drawn core and bank, written as GDS under build/gds; the klayout module comes with the EDA Python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+gds:
+	mkdir -p build/gds
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/vco_core.py build/gds/vco_core.gds
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/cap_bank.py build/gds/cap_bank.gds
+
+# Extracted netlists with each device's fingers merged again and named as in the schematic, which the
+# benches simulate
+layout: gds
+	signoff extract layout/magic.toml vco_core cap_bank --to build/extracted
+	for cell in vco_core cap_bank; do \
+		$(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice \
+			--names circuits/$$cell.sp $$cell || exit 1; \
+	done
+
+# The drawn core and bank in the kit's layer colours
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/vco_core.gds build/gds/cap_bank.gds --out doc/plots/layout.png
 
 clean:
 	rm -rf build

@@ -41,9 +41,11 @@ def tail_copy(netlist):
     match = re.search(r"^\.subckt\s+vco_core\b.*?^\.ends", netlist, re.S | re.M | re.I)
     if not match:
         raise spice.SimulationError("no vco_core in the netlist")
-    lines = [line for line in match.group(0).splitlines() if re.match(r"\s*(xmd|xrf|xcf|xmt)\s", line, re.I)]
-    if len(lines) != 4:
-        raise spice.SimulationError(f"found {len(lines)} of the 4 tail devices in vco_core")
+    # A drawn resistor comes as segments NAME, NAME_2 and so on, joined by nets of its own.
+    lines = [line for line in match.group(0).splitlines() if re.match(r"\s*(xmd|xrf|xcf|xmt)(_\d+)?\s", line, re.I)]
+    found = {re.match(r"\s*(x[a-z]+)", line, re.I).group(1).lower() for line in lines}
+    if found != {"xmd", "xrf", "xcf", "xmt"}:
+        raise spice.SimulationError(f"found {len(found)} of the 4 tail devices in vco_core")
     return ".subckt tail_copy itail vcs vss\n" + "\n".join(lines) + "\n.ends tail_copy\n"
 
 

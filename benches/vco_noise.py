@@ -39,10 +39,10 @@ KVCO_STEP = 0.025          # vctrl either side of vmid for the varactor nodes' g
 KVCO_LENGTH = 2.5e-9
 KVCO_START = 1.0e-9
 
-# Device groups, first match wins. The vctrl feed (xrc) stands in for the loop filter, whose noise the
+# Device groups, first match wins. A drawn resistor's segments carry _2, _3 and so on after its name. The vctrl feed (xrc) stands in for the loop filter, whose noise the
 # loop budget carries, so it is printed but left out of the oscillator's own phase noise.
 GROUPS = [
-    ("tail", r"\bxvco\.xcore\.(xmt|xmd|xrf)\.|^n\.xrt\."),
+    ("tail", r"\bxvco\.xcore\.(xmt|xmd|xrf)(_\d+)?\.|^n\.xrt\."),
     ("pair", r"\bxvco\.xcore\.xm[12]\."),
     ("varactors", r"\bxvco\.xcore\.(xv\d|xmr)\."),
     ("bank", r"\bxvco\.xbank\."),
@@ -56,9 +56,9 @@ EXCLUDED = {"feed"}
 # A slow source that reaches the tank through one device keeps that device's sign over the cycle.
 # Test currents give the sign: across the tail device, across each pair device, into vb.
 SHAPES = [
-    ("tail", r"\bxvco\.xcore\.(xmt|xmd|xrf)\.|^n\.xrt\.", "xvco.vcs 0"),
-    ("m1", r"\bxvco\.xcore\.(xm1|xrp)\.", "tankp xvco.vcs"),
-    ("m2", r"\bxvco\.xcore\.(xm2|xrn)\.", "tankn xvco.vcs"),
+    ("tail", r"\bxvco\.xcore\.(xmt|xmd|xrf)(_\d+)?\.|^n\.xrt\.", "xvco.vcs 0"),
+    ("m1", r"\bxvco\.xcore\.(xm1|xrp)(_\d+)?\.", "tankp xvco.vcs"),
+    ("m2", r"\bxvco\.xcore\.(xm2|xrn)(_\d+)?\.", "tankn xvco.vcs"),
     ("amp", r"\bxvco\.xamp\.|^n\.(xra|xrv\d)\.", "0 xvco.vb"),
 ]
 

@@ -30,31 +30,27 @@ xcg1 tankp vg1 cap_cmim w=14u l=14u  ; 0.3 pF coupling
 xcs1 tankn vs1 cap_cmim w=14u l=14u
 xrg1 vgv vg1 vss rppd w=0.5u l=38u  ; 20 kOhm feed
 xrs1 vctrl vs1 vss rppd w=0.5u l=9.5u  ; 5 kOhm channel feed, keeps the varactor lag near 1.6 ns
-xv1 vs1 vg1 vs1 vss sg13_lv_nmos w=8.6u l=0.25u ng=6 rfmode=1 as=1.71p ad=1.71p ps=13.3u pd=13.3u  ; one gate contact a unit, sized for the reach above vmid at ff
+xv1 vs1 vg1 vs1 vss sg13_lv_nmos w=11.58u l=0.25u ng=6 rfmode=1 as=2.3p ad=2.3p ps=17.9u pd=17.9u  ; sized for the reach above vmid at ff on the drawn core
 
 xcg2 tankn vg2 cap_cmim w=14u l=14u
 xcs2 tankp vs2 cap_cmim w=14u l=14u
 xrg2 vgv vg2 vss rppd w=0.5u l=38u
 xrs2 vctrl vs2 vss rppd w=0.5u l=9.5u
-xv2 vs2 vg2 vs2 vss sg13_lv_nmos w=8.6u l=0.25u ng=6 rfmode=1 as=1.71p ad=1.71p ps=13.3u pd=13.3u
+xv2 vs2 vg2 vs2 vss sg13_lv_nmos w=11.58u l=0.25u ng=6 rfmode=1 as=2.3p ad=2.3p ps=17.9u pd=17.9u
 
 xcg3 tankp vg3 cap_cmim w=14u l=14u
 xcs3 tankn vs3 cap_cmim w=14u l=14u
 xrg3 vgv vg3 vss rppd w=0.5u l=38u
 xrs3 vctrl vs3 vss rppd w=0.5u l=9.5u
-xv3 vs3 vg3 vs3 vss sg13_lv_nmos w=8.6u l=0.25u ng=6 rfmode=1 as=1.71p ad=1.71p ps=13.3u pd=13.3u
+xv3 vs3 vg3 vs3 vss sg13_lv_nmos w=11.58u l=0.25u ng=6 rfmode=1 as=2.3p ad=2.3p ps=17.9u pd=17.9u
 
 xcg4 tankn vg4 cap_cmim w=14u l=14u
 xcs4 tankp vs4 cap_cmim w=14u l=14u
 xrg4 vgv vg4 vss rppd w=0.5u l=38u
 xrs4 vctrl vs4 vss rppd w=0.5u l=9.5u
-xv4 vs4 vg4 vs4 vss sg13_lv_nmos w=8.6u l=0.25u ng=6 rfmode=1 as=1.71p ad=1.71p ps=13.3u pd=13.3u
+xv4 vs4 vg4 vs4 vss sg13_lv_nmos w=11.58u l=0.25u ng=6 rfmode=1 as=2.3p ad=2.3p ps=17.9u pd=17.9u
 
 * FIXED TANK CAPACITANCE
-xcfp tankp vss cap_cmim w=21.75u l=21.75u  ; band 8 at 6 GHz from vmid, tt
-xcfn tankn vss cap_cmim w=21.75u l=21.75u
-
-* WIRE LOAD
-xwp tankp vss cap_cmim w=1.6u l=1.6u  ; 4 fF, 60 um route to the divider and buffer
-xwn tankn vss cap_cmim w=1.6u l=1.6u
+xcfp tankp vss cap_cmim w=20.7u l=20.7u  ; centres the range of the drawn core between its two limits
+xcfn tankn vss cap_cmim w=20.7u l=20.7u
 .ends vco_core

@@ -147,10 +147,13 @@ Second review
      - Tuning and phase noise are judged on the schematic. With tank capacitance 10 % high and
        40 fF of bank wiring, the top of the range falls below 6.15 GHz.
      - major
-     - A configuration of kind analog for the core and bank with DRC, LVS and the tuning, overlap
-       and phase-noise rows on the extracted netlist, and the loop run on it.
-     - The layout is not built yet.
-     - no
+     - The core and bank are drawn (layout/vco_core.py, layout/cap_bank.py). Each tank node gains
+       about 82 fF in the core and 48 fF in the bank at code 0, so the fixed tank capacitors went
+       from 21.75 to 20.7 um and the varactors from 8.6 to 11.58 um to hold the range and the reach.
+     - signoff/krivo_vco.toml (DRC, LVS, extraction, core_top at tt, ss and ff on the extracted
+       netlist); the tuning, vco_noise, model, spur and loop benches of signoff/krivo.toml run on
+       the same extracted netlists.
+     - yes
 
 Review of the first transistor loop
 -----------------------------------

@@ -175,8 +175,25 @@ commit):
 
 With this sign the hold meets its limit exactly at tt and ff, and the final errors differ from those
 of the other sign by 20 to 45 ps, because the transistor record is still moving slowly at the end of
-40 cycles. The whole transistor loop at ss and ff (`make loop-full`) was started on the same commit
-and had not finished when this revision was written.
+40 cycles.
+
+The whole transistor loop at ss and ff (`make loop-full`, the reference 100 ps early, run outside CI
+on commits b183418 at ff and 86c117b at ss, whose circuits and loop bench are the same):
+
+| Figure | ss, whole loop | ff, whole loop | Limit |
+|---|---|---|---|
+| Band and vctrl preset | 4, 0.545 V | 11, 0.575 V | |
+| Settle and hold cycles | 10, 31 | 14, 27 | at most 40, at least 20 |
+| First and final phase error | +61.4, −28.6 ps | +71.4, −17.4 ps | |
+| vctrl at the end less its preset | −0.72 mV (−0.36 MHz) | +0.58 mV (+0.19 MHz) | |
+| model_error_pct | 17.8 % | 24.9 % | at most 20 % |
+| Supply power of every analog block in lock | 10.73 mW | 15.23 mW | |
+| CPU of the run | 3,457 s | 4,642 s | |
+
+The whole loop settles and holds at both corners, as the split runs found. At ff the model picks
+band 12 at 0.653 V where the transistors pick band 11 at 0.575 V. In the transistor deck's band scan 6 GHz lies 22 MHz below
+band 11 and 27 MHz above band 12 at vmid, so the fit's own small error tips the choice; each record
+starts at its own lock.
 
 ![Lock transient](plots/lock_tt.png)
 

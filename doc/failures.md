@@ -277,3 +277,37 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
 - **Behavioural loop at 2.2 CPU-s a simulated microsecond.** XSPICE forces trtol to 1 when the deck holds
   A devices, and the frequency was one B-source over six voltages. `set xtrtol=7` and a separate band-code
   node brought it to about 1.1 CPU-s.
+
+## Layout
+
+- **Drawn core and bank lowered the range and Kvco.** On the first extracted core and bank at ss the
+  top fell from 6.405 to 6.157 GHz and the reach below vmid from 89.9 to 73.9 MHz (tuning bench), against
+  6.15 GHz and 82.1 MHz. Each tank node gained about 82 fF in the core (34 fF to vss, 18 fF to vcs,
+  17 fF to the other node) and 48 fF in the bank at code 0, which also lowered Kvco by about 20 %.
+  Three sizings were run on the extracted netlist with the sizes edited: fixed capacitors of 21.0 um and
+  varactors 1.2 times wider left the reach above vmid at ff at 78.5 MHz against 78.6; 1.35 times wider
+  met every reach by about 6 MHz; fixed capacitors of 20.7 um with 11.58 um varactors were drawn.
+- **Varactor units lost their RF model in extraction.** The four units are alike, so netgen matched them
+  with unresolved symmetries and their inner nets came out unnamed, and signoff gives rfmode=1 only to a
+  MOS whose gate net carries the schematic's name. Text labels vg1 to vg4 and vs1 to vs4 on the Metal5
+  plates name them, and every varactor finger extracts with rfmode=1.
+- **Extracted fingers simulated ten times slower and 190 to 280 MHz lower.** Magic gives each finger as a
+  device of its own, 268 in the core against 9 drawn devices. A 50 ns settling run took more than four
+  minutes against about one. The kit's model cards divide the outer fringe capacitance by ng, so 64
+  single fingers of a pair device carry 47 % more gate capacitance than one device of 64 fingers (156 and
+  106 fF at 0.6 V, tt). The benches now simulate the extracted netlist with each device's fingers merged
+  again into one device of ng fingers and named as in the schematic (make layout), which is the form
+  that the schematic and the model cards use.
+- **Resistor segments at 1 um pitch broke four front-end rules.** The rppd and rsil PCells take
+  SegmentSpacing as the pitch, not the gap, so 1 um left 0.1 um between salicide blocks, extension blocks
+  and pSD. A 1.4 um pitch clears them. A resistor in segments simulates higher than one device of the
+  same length (2.2 % for the 38 um rppd in four segments, 2.9 % for the 321 um rsil in eight, tt),
+  because each segment carries its own end resistance.
+- **Tank-line fingers coupled tankp and tankn.** TopMetal2 fingers that crossed the plates of the other
+  line gave 26 fF between the tank nodes. Routed through the gaps between the capacitor rows they give
+  17 fF, and each tank node's wiring fell from 92 to 82 fF.
+- **Bank capacitance at code 0 doubled.** The drawn bank gives 46.5 fF differential at code 0 (a 6 GHz
+  AC run on its extracted netlist, tt) against 22.4 fF on the schematic, and its steps are about 11 %
+  smaller. Most of it is the switches' own finger metal (6.3 fF from sp3 to sn3), the bottom plates and
+  bars to the substrate (7.1 fF on sp3) and the TopMetal2 line to the substrate (6.5 fF a side). Shorter
+  via stacks, substrate rails 1 um from the bars and control lines at minimum pitch took it from 49.1 fF.
