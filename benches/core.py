@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from krivo import oscillator, spice  # noqa: E402
 import tuning  # noqa: E402
 
+CELLS = {"vco_core", "cap_bank", "dynbias_amp", "div2_cml", "buffer_cml"}
 CODE = 0
 VCTRL = 0.9
 F_GUESS = 6.5e9
@@ -21,13 +23,24 @@ def arguments():
     return parser.parse_args()
 
 
+def defined_cells(header, netlist):
+    """Subcircuits of the netlist and of the files that the header includes."""
+    text = header + netlist
+    for path in re.findall(r"^\s*\.include\s+(\S+)", header, re.M | re.I):
+        text += Path(path.strip("'\"")).read_text()
+    return tuning.cells(text)
+
+
 def measure(corner, folder):
     """Top of the range: bank code 0 at vctrl 0.9 V, settled there, then read at 200 steps a cycle."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header(corner)
     netlist = tuning.netlist_text()
-    defined = tuning.cells(netlist)
+    defined = defined_cells(header, netlist)
+    missing = CELLS - defined
+    if missing:
+        raise spice.SimulationError(f"no subcircuit for {', '.join(sorted(missing))}")
 
     state = oscillator.settle(header, netlist, tuning.body(CODE, VCTRL, defined), folder,
                               ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES, frequency=F_GUESS)
