@@ -6,10 +6,10 @@ VENV_PYTHON := $(VENV)/bin/python
 .PHONY: lock test setup tuning signoff startup drift clean loop-full loop-signs logic-sweeps noise noise-plot gds layout layout-plot
 
 # Transistor loop at one corner and its lock transient plot
-lock: $(VENV)/ready
-	$(PYTHON) benches/loop.py --corner $(CORNER) --folder build/loop/$(CORNER)
-	$(VENV_PYTHON) scripts/plot_lock.py build/loop/$(CORNER) doc/plots/lock_$(CORNER).png \
-		--title "Transistor loop at $(CORNER), schematic (benches/loop.py)"
+lock: $(VENV)/ready layout
+	signoff sim signoff/krivo.toml loop --corner $(CORNER) --samples 0 --out build/loop/$(CORNER)
+	$(VENV_PYTHON) scripts/plot_lock.py build/loop/$(CORNER)/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png \
+		--title "Transistor loop at $(CORNER), extracted core and bank (benches/loop.py)"
 
 test: $(VENV)/ready
 	$(VENV_PYTHON) -m pytest -q tests
@@ -21,9 +21,9 @@ $(VENV)/ready: requirements.txt
 	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-tuning: $(VENV)/ready
-	$(PYTHON) benches/tuning.py --corner $(CORNER)
-	$(VENV_PYTHON) scripts/plot_tuning.py --corner $(CORNER)
+tuning: $(VENV)/ready layout
+	signoff sim signoff/krivo.toml tuning --corner $(CORNER) --samples 0 --out build/tuning/$(CORNER)
+	$(VENV_PYTHON) scripts/plot_tuning.py --corner $(CORNER) --csv build/tuning/$(CORNER)/spec/tuning/$(CORNER)/tuning.csv
 
 signoff: layout
 	signoff run signoff/krivo_vco.toml

@@ -287,7 +287,7 @@ JUMP_START = 0.3e-9      # the feed nodes' jump as the swing starts, read over J
 JUMP_CYCLES = 6
 CODE_RUN = 3.5e-9        # each band's run from the settled state
 CODE_WINDOW = 1.5e-9     # frequency counted from here
-FIRST_BANDS = (7, 8)     # settled before the band search, which starts from the last
+FIRST_BANDS = (5, 6)     # settled before the band search, which starts from the last
 
 
 def oscillator_body(code):
@@ -369,7 +369,7 @@ def transistor_state(loop, folder, code):
     """Settled and soaked oscillator state, at the given band or at the one the band search finds."""
     vdd = loop.values["vdd"]
     if code is None:
-        # Bands 7 and 8 settle at once, because the search at tt ends on one of them and each settling
+        # Bands 5 and 6 settle at once, because the search at tt ends on one of them and each settling
         # takes several minutes; another band found is settled after the search.
         with ThreadPoolExecutor(max_workers=len(FIRST_BANDS)) as pool:
             states = dict(zip(FIRST_BANDS, pool.map(
@@ -672,7 +672,7 @@ def model_comparison(params, errors, sign, folder):
 
 def split_runs(args, folder):
     """The fitted oscillator around the transistor loop for settling, and ten cycles on the whole deck."""
-    params = loop_parameters(args.corner, folder)
+    params = loop_parameters(args.corner, folder, PARAMETER_JOBS)
     offset = params["offset_s"]
     cells = None if os.environ.get("SIGNOFF_NETLIST") else ["bias", "pfd", "charge_pump", "loop_filter", "div4_tspc"]
     circuit_text = spice.header(args.corner) + spice.netlist(cells)

@@ -17,6 +17,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--csv", type=Path)
     parser.add_argument("--out", type=Path)
+    parser.add_argument("--label", default="extracted core and bank", help="what was simulated")
     args = parser.parse_args()
     source = args.csv or ROOT / "build" / "tuning" / args.corner / "tuning.csv"
     target = args.out or ROOT / "doc" / "plots" / f"tuning_{args.corner}.png"
@@ -42,7 +43,7 @@ def main():
     axes.axhline(6.0, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"VCO tuning, schematic, {args.corner}")
+    axes.set_title(f"VCO tuning, {args.label}, {args.corner}")
     axes.legend(title="code", fontsize=6, title_fontsize=7, ncol=2, loc="center left", bbox_to_anchor=(1.0, 0.5))
     axes.grid(linewidth=0.3)
     figure.tight_layout()

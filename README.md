@@ -18,23 +18,26 @@ sg13_lv_nmos varactors. Every other block is plain.
 
 ## Results
 
-Figures come from the schematic in ngspice, from the Python model on schematic measurements, or from
-RTL simulation (no layout is drawn yet), and each names the run that made it. Phase noise and jitter
-are estimates. Open items are listed in `signoff/pending`, which CI prints. doc/datasheet.md gives
-every block's figures.
+The oscillator's core and bank are drawn, and the tuning, phase-noise, model, spur and loop benches
+simulate their extracted netlists (capacitance only) with every other block's schematic. Figures come
+from those simulations in ngspice, from the Python model on their measurements, or from RTL
+simulation, and each names the run that made it. Phase noise and jitter are estimates. Open items are
+listed in `signoff/pending`, which CI prints. doc/datasheet.md gives every block's figures and the
+layout.
 
 | Row | Figure (tt, ss, ff) | Limit | Run, source |
 |---|---|---|---|
-| Tuning range | 5.555 to 6.555, 5.367 to 6.405, 5.766 to 6.722 GHz | 5.85 to 6.15 GHz covered | tuning, schematic |
-| Least band overlap | 72.2, 74.4, 69.2 % | at least 25 % | tuning, schematic |
-| Least reach from vmid | 94.3, 89.9, 84.7 MHz | 80.5, 82.1, 78.6 MHz | tuning, schematic |
-| VCO phase noise at 1 MHz | −105.9, −103.2, −107.1 dBc/Hz | at most −106 dBc/Hz | vco_noise, schematic, estimate (missed at tt and ss) |
-| Loop bandwidth | 3.99 to 4.61, 4.20 to 5.18, 3.56 to 4.17 MHz | 3 to 5.5 MHz | model |
-| Phase margin | 62.3, 58.2, 63.9° | at least 55° | model |
-| Integrated jitter | 0.52, 0.68, 0.45 ps | at most 1.5 ps | model, estimate |
-| Lock time from cold start | 27.9, 28.1, 27.9 µs | at most 40 µs | model, behavioural loop with the RTL |
-| Monitor error | 0, 0, 0.098 % | at most 0.2 % | model |
-| Reference spur | −66.0, −65.6, −72.5 dBc; 10 samples at tt −57.7 to −83.5 dBc | at most −42 dBc | spur, schematic |
+| Tuning range | 5.510 to 6.421, 5.332 to 6.287, 5.710 to 6.568 GHz | 5.85 to 6.15 GHz covered | tuning, extracted core and bank |
+| Top of the drawn core and bank | 6.425, 6.291, 6.572 GHz | at least 6.15 GHz | core (krivo_vco), extracted |
+| Least band overlap | 75.3, 76.9, 72.3 % | at least 25 % | tuning, extracted |
+| Least reach from vmid | 94.2, 89.8, 85.3 MHz | 80.5, 82.1, 78.6 MHz | tuning, extracted |
+| VCO phase noise at 1 MHz | −106.1, −103.1, −107.6 dBc/Hz | at most −106 dBc/Hz | vco_noise, extracted, estimate (missed at ss) |
+| Loop bandwidth | 4.07 to 4.67, 4.33 to 5.23, 3.79 to 4.20 MHz | 3 to 5.5 MHz | model |
+| Phase margin | 61.3, 57.4, 63.2° | at least 55° | model |
+| Integrated jitter | 0.53, 0.68, 0.46 ps | at most 1.5 ps | model, estimate |
+| Lock time from cold start | 27.9, 27.9, 27.8 µs | at most 40 µs | model, behavioural loop with the RTL |
+| Monitor error | 0.098, 0, 0 % | at most 0.2 % | model |
+| Reference spur | −66.8, −64.3, −73.3 dBc; 10 samples at tt −59.5 to −84.3 dBc | at most −42 dBc | spur, extracted core |
 | Duty cycle, 20 samples | 49.81 to 50.11, 49.52 to 50.25, 49.72 to 50.13 % | 47 to 53 % | buffer, schematic |
 | Lock from a 100 ps step, settle and hold | 17 and 24, 11 and 30, 18 and 23 cycles | at most 40, at least 20 | loop: whole transistor loop at tt, split runs at ss and ff |
 | Model agreement | 27.8, 14.2, 21.9 % | at most 20 % | loop (missed at tt and ff) |
@@ -56,14 +59,17 @@ Tuning curves at typical (`make tuning`):
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine with ngspice, the IHP SG13G2 kit under
-`$PDK_ROOT`, Icarus Verilog, Verilator, OpenVAF, Yosys and Python 3 with NumPy:
+`$PDK_ROOT`, Icarus Verilog, Verilator, OpenVAF, Yosys, Magic and netgen (which `signoff` runs) and
+Python 3 with NumPy and the klayout module (`$PYTHON_EXE`, or python3 when that is unset):
 
 ```
-make lock     # the whole transistor loop at typical, writes doc/plots/lock_tt.png
+make lock     # draws and extracts the core and bank, then runs the whole transistor loop at typical
 make test     # the measurement and runner tests
 ```
 
-Both create `.venv` (pytest and matplotlib) on first use. `make tuning`, `make startup`, `make drift`
+Both create `.venv` (pytest and matplotlib) on first use. `make layout` draws the oscillator's core
+and bank (build/gds) and writes their extracted netlists, with each device's fingers merged again
+(build/extracted), and `make layout-plot` writes doc/plots/layout.png. `make tuning`, `make startup`, `make drift`
 and `make noise` run the oscillator's benches, `make loop-full` and `make loop-signs` the whole
 transistor loop at ss and ff and both step signs, `make logic-sweeps` the logic's reference and band
 grid sweeps, and `make noise-plot` the phase noise by source. `make signoff` runs the sign-off below.
@@ -71,7 +77,8 @@ grid sweeps, and `make noise-plot` the phase noise by source. `make signoff` run
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). CI runs
-`signoff run signoff/krivo.toml` after the tests. Only a last line of `SIGNOFF PASS` is signed off. A
+`make layout` and then `signoff run` on signoff/krivo.toml (the whole IP) and signoff/krivo_vco.toml
+(the drawn core and bank: DRC, LVS, extraction and core_top) after the tests. Only a last line of `SIGNOFF PASS` is signed off. A
 last line of `SIGNOFF OPEN` means that every failing item is in `signoff/pending` with its reason.
 
 | Bench | Form | Figures |
@@ -85,14 +92,18 @@ last line of `SIGNOFF OPEN` means that every failing item is in `signoff/pending
 | pfd | `benches/pfd.py` | phase-window flags for ±1 ns and ±100 ps |
 | logic | `benches/logic.py` | failures, cases (behavioural loop with the RTL in d_cosim, tt) |
 | reset | `benches/reset.py` | unknown_outputs (Icarus) |
+| core | `benches/core.py` (krivo_vco) | f_high_ghz of the drawn core and bank at code 0 and vctrl 0.9 V |
 
-The logic fault (tests/faults/logic_lock_ignores_wide.patch) must make the logic bench fail.
+The tuning, vco_noise, model, spur and loop benches simulate the extracted core and bank. The logic
+fault (tests/faults/logic_lock_ignores_wide.patch) must make the logic bench fail, and the layout
+fault (tests/faults/bank_switch_via.patch, one missing Via1 on a bank switch) the bank's LVS.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; vco.sp and pll.sp only instantiate leaves |
+| layout/ | klayout.db scripts of the core and bank, and the configuration that `signoff extract` reads for Magic's netlists |
 | benches/ | sign-off and block benches; behavioural/ holds the OpenVAF oscillator and the stand-ins used to close the loop first |
 | rtl/ | the logic in SystemVerilog; rtl/cosim/ holds the d_cosim wrapper |
 | krivo/ | the kit runner, the measurements, the oscillator's settled-state search, the loop model's equations (model.py) and the behavioural loop |

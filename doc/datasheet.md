@@ -15,31 +15,34 @@ band at start-up, closes the loop and watches lock.
        V/R branch (vdd/2 across rppd segments drawn like R1) ─► pump current, VCO tail reference
 ```
 
-No layout is drawn yet, so every figure comes from the schematic (ngspice, junction areas and
-estimated wire loads), from the Python model on schematic measurements, or from RTL simulation. Each
-figure names its run. Phase noise and jitter are estimates from simulated sensitivities and device
-noise, because ngspice's devices are silent in transient. What is open stands in `signoff/pending`.
+The oscillator's core and switched bank are drawn. The tuning, phase-noise, model, spur and loop
+benches simulate their extracted netlists (capacitance only) with every other block's schematic
+(ngspice, junction areas and estimated wire loads for the routes between blocks). Other figures come
+from schematics, from the Python model on these measurements, or from RTL simulation. Each figure
+names its run. Phase noise and jitter are estimates from simulated sensitivities and device noise,
+because ngspice's devices are silent in transient. What is open stands in `signoff/pending`.
 
 ## Results
 
-The sign-off run (`signoff run signoff/krivo.toml`, the CI run of the commit named in the README),
-schematic unless the source says model:
+The sign-off runs (`signoff run signoff/krivo.toml` and `signoff/krivo_vco.toml`, the CI run of the
+commit named in the README):
 
 | Row | tt | ss | ff | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency | 5.555 GHz | 5.367 GHz | 5.766 GHz | at most 5.85 GHz | schematic | tuning |
-| Highest frequency | 6.555 GHz | 6.405 GHz | 6.722 GHz | at least 6.15 GHz | schematic | tuning |
-| Least band overlap | 72.2 % | 74.4 % | 69.2 % | at least 25 % | schematic | tuning |
-| Least reach below vmid | 94.3 MHz | 89.9 MHz | 93.9 MHz | 80.5, 82.1, 78.6 MHz | schematic | tuning |
-| Least reach above vmid | 105.6 MHz | 117.0 MHz | 84.7 MHz | 80.5, 82.1, 78.6 MHz | schematic | tuning |
-| VCO phase noise at 1 MHz (estimate) | −105.9 dBc/Hz | −103.2 dBc/Hz | −107.1 dBc/Hz | at most −106 dBc/Hz | schematic | vco_noise |
-| Loop bandwidth, over the lock range | 3.99 to 4.61 MHz | 4.20 to 5.18 MHz | 3.56 to 4.17 MHz | 3 to 5.5 MHz | model | model |
-| Phase margin, worst over the lock range | 62.3° | 58.2° | 63.9° | at least 55° | model | model |
-| Integrated jitter, 10 kHz to 90 MHz (estimate) | 0.52 ps | 0.68 ps | 0.45 ps | at most 1.5 ps (stretch 1.2 ps) | model | model |
-| Lock time from cold start | 27.9 µs | 28.1 µs | 27.9 µs | at most 40 µs | model | model |
-| Monitor error | 0.000 % | 0.000 % | 0.098 % | at most 0.2 % | model | model |
-| Reference spur | −66.0 dBc | −65.6 dBc | −72.5 dBc | at most −42 dBc (stretch −45) | schematic | spur |
-| Reference spur, 10 mismatch samples at tt | −57.7 to −83.5 dBc | | | at most −42 dBc | schematic | spur |
+| Lowest frequency | 5.510 GHz | 5.332 GHz | 5.710 GHz | at most 5.85 GHz | extracted core and bank | tuning |
+| Highest frequency | 6.421 GHz | 6.287 GHz | 6.568 GHz | at least 6.15 GHz | extracted core and bank | tuning |
+| Top of the drawn core and bank (core_top) | 6.425 GHz | 6.291 GHz | 6.572 GHz | at least 6.15 GHz | extracted core and bank | core |
+| Least band overlap | 75.3 % | 76.9 % | 72.3 % | at least 25 % | extracted core and bank | tuning |
+| Least reach below vmid | 94.2 MHz | 89.8 MHz | 93.8 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | tuning |
+| Least reach above vmid | 107.7 MHz | 119.6 MHz | 85.3 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | tuning |
+| VCO phase noise at 1 MHz (estimate) | −106.1 dBc/Hz | −103.1 dBc/Hz | −107.6 dBc/Hz | at most −106 dBc/Hz | extracted core and bank | vco_noise |
+| Loop bandwidth, over the lock range | 4.07 to 4.67 MHz | 4.33 to 5.23 MHz | 3.79 to 4.20 MHz | 3 to 5.5 MHz | model | model |
+| Phase margin, worst over the lock range | 61.3° | 57.4° | 63.2° | at least 55° | model | model |
+| Integrated jitter, 10 kHz to 90 MHz (estimate) | 0.53 ps | 0.68 ps | 0.46 ps | at most 1.5 ps (stretch 1.2 ps) | model | model |
+| Lock time from cold start | 27.9 µs | 27.9 µs | 27.8 µs | at most 40 µs | model | model |
+| Monitor error | 0.098 % | 0.000 % | 0.000 % | at most 0.2 % | model | model |
+| Reference spur | −66.8 dBc | −64.3 dBc | −73.3 dBc | at most −42 dBc (stretch −45) | extracted core, schematic pump and filter | spur |
+| Reference spur, 10 mismatch samples at tt | −59.5 to −84.3 dBc | | | at most −42 dBc | extracted core, schematic pump and filter | spur |
 | Duty cycle, 20 mismatch samples | 49.81 to 50.11 % | 49.52 to 50.25 % | 49.72 to 50.13 % | 47 to 53 % | schematic | buffer |
 | Lock from a 100 ps step, settle and hold cycles | 17, 24 | 11, 30 | 18, 23 | at most 40, at least 20 | schematic (ss, ff: fitted oscillator around transistors) | loop |
 | Model agreement | 27.8 % | 14.2 % | 21.9 % | at most 20 % | schematic and model | loop |
@@ -202,8 +205,8 @@ drawn about the transistors' final error.
 
 ## Loop model
 
-The model (krivo/model.py, run by `benches/model.py` at each corner) takes its inputs from schematic
-runs at that corner: the tuning points fitted by a monotone spline, the pump current at code 4, the
+The model (krivo/model.py, run by `benches/model.py` at each corner) takes its inputs from runs at
+that corner on the extracted core and bank and the other blocks' schematics: the tuning points fitted by a monotone spline, the pump current at code 4, the
 filter and the vctrl port's admittance by .ac, the lag of the varactors' own voltage behind vctrl,
 the detector-and-pump static offset, and the drift to the far temperature end. Bandwidth and phase
 margin are taken at every local Kvco of the vctrl range that lock can occupy on the found band and
@@ -213,27 +216,28 @@ locked pin agreeing.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bandwidth, least and greatest over the lock range | 3.99, 4.61 MHz | 4.20, 5.18 MHz | 3.56, 4.17 MHz |
-| Phase margin, worst over the lock range | 62.3° | 58.2° | 63.9° |
-| Kvco at the model's lock | 396 MHz/V | 494 MHz/V | 336 MHz/V |
-| Spline residual (leave one out) | 2.5 MHz | 4.2 MHz | 1.5 MHz |
-| Icp at code 4, Icp·R1 | 402 µA, 2.26 V | 339 µA, 2.13 V | 478 µA, 2.41 V |
-| Varactor lag behind vctrl | 1.75 ns | 2.12 ns | 1.53 ns |
-| Static offset, vctrl held | −21.1 ps | −23.6 ps | −13.5 ps |
-| Drift to the far temperature end, found band | 14.0 MHz | 14.1 MHz | 11.2 MHz |
-| Locked vctrl after that move, low and high | 0.423, 0.784 V | 0.428, 0.727 V | 0.422, 0.837 V |
-| Jitter, total (estimate) | 0.525 ps | 0.680 ps | 0.453 ps |
-| of which pump, oscillator, dividers, reference, R1 | 0.480, 0.106, 0.126, 0.108, 0.061 ps | 0.604, 0.154, 0.209, 0.116, 0.087 ps | 0.420, 0.082, 0.085, 0.105, 0.046 ps |
-| Lock time (25 ps rule), locked pin | 27.87, 30.84 µs | 28.08, 30.84 µs | 27.87, 30.84 µs |
-| Monitor error | 0 % | 0 % | 0.098 % (one count in 1024) |
+| Bandwidth, least and greatest over the lock range | 4.07, 4.67 MHz | 4.33, 5.23 MHz | 3.79, 4.20 MHz |
+| Phase margin, worst over the lock range | 61.3° | 57.4° | 63.2° |
+| Kvco at the model's lock | 406 MHz/V | 493 MHz/V | 343 MHz/V |
+| Spline residual (leave one out) | 2.4 MHz | 4.4 MHz | 1.5 MHz |
+| Icp at code 4, Icp·R1 | 403 µA, 2.27 V | 338 µA, 2.13 V | 479 µA, 2.41 V |
+| Varactor lag behind vctrl | 1.86 ns | 2.15 ns | 1.61 ns |
+| Static offset, vctrl held | −20.4 ps | −25.8 ps | −12.4 ps |
+| Drift to the far temperature end, found band | 7.7 MHz | 6.1 MHz | 6.8 MHz |
+| Locked vctrl after that move, low and high | 0.443, 0.764 V | 0.446, 0.705 V | 0.440, 0.821 V |
+| Jitter, total (estimate) | 0.531 ps | 0.680 ps | 0.456 ps |
+| of which pump, oscillator, dividers, reference, R1 | 0.485, 0.105, 0.127, 0.110, 0.062 ps | 0.604, 0.156, 0.209, 0.116, 0.087 ps | 0.424, 0.080, 0.086, 0.106, 0.046 ps |
+| Lock time (25 ps rule), locked pin | 27.92, 30.84 µs | 27.91, 30.84 µs | 27.82, 30.84 µs |
+| Monitor error | 0.098 % (one count in 1024) | 0 % | 0 % |
+| CPU | 2,577 s | 2,377 s | 2,826 s |
 
-All from the CI run of commit b183418 (`benches/model.py`, model on schematic measurements). The
-shares add as squares.
+All from the CI run of commit 0126c18 (`benches/model.py`, model on measurements of the extracted core
+and bank and the other blocks' schematics). The shares add as squares.
 
 The jitter budget assumes a reference floor of −150 dBc/Hz at the detector input. The pump is most of
 it, with its noise averaged over the lock pulse. Note that the model takes the detector-and-pump gain
-with vctrl held. With the pump output free the spur bench measures 0.61 to 0.80 of Icp in lock
-(274, 270 and 293 µA at tt, ss and ff), because the pump's internal nodes share charge with the 0.2 pF
+with vctrl held. With the pump output free the spur bench measures 0.62 to 0.81 of Icp in lock
+(282, 274 and 296 µA at tt, ss and ff), because the pump's internal nodes share charge with the 0.2 pF
 C2, and the transistor loop at tt settles more slowly than the model (model_gain in `signoff/pending`).
 The model bench prints the bandwidth at every pump code: at tt the free-output gain lies between codes
 1 and 2, which would put the bandwidth near 2.8 to 3.3 MHz.
@@ -244,20 +248,26 @@ The plot is the ss run of the model bench on the circuits before the 5 kΩ chann
 
 ## Oscillator
 
-Tuning bench (`benches/tuning.py`, CI run of commit b183418, final core, schematic, divider and buffer
-as the tank's load):
+Tuning bench (`benches/tuning.py`, CI run of commit 0126c18, extracted core and bank, divider and
+buffer as the tank's load):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest frequency (code 15, vctrl 0.3 V) | 5.555 GHz | 5.367 GHz | 5.766 GHz | at most 5.85 GHz |
-| Highest frequency (code 0, vctrl 0.9 V) | 6.555 GHz | 6.406 GHz | 6.722 GHz | at least 6.15 GHz |
-| Least overlap of adjacent bands | 72.2 % | 74.4 % | 69.2 % | at least 25 % |
-| Largest step between bands at vmid | 62.1 MHz | 64.1 MHz | 59.8 MHz | at most 65 MHz |
-| Least reach from vmid, down and up | 94.3 and 105.6 MHz | 89.9 and 117.0 MHz | 93.9 and 84.7 MHz | 80.5, 82.1, 78.6 MHz |
-| Kvco at vmid, found band | 387 MHz/V | 470 MHz/V | 330 MHz/V | |
-| Single-ended amplitude, settled band | 0.294 V | 0.188 V | 0.416 V | |
-| Least amplitude over every band and vctrl | 0.221 V | 0.122 V | 0.326 V | |
-| CPU | 662 s | 675 s | 877 s | |
+| Lowest frequency (code 15, vctrl 0.3 V) | 5.510 GHz | 5.332 GHz | 5.710 GHz | at most 5.85 GHz |
+| Highest frequency (code 0, vctrl 0.9 V) | 6.421 GHz | 6.287 GHz | 6.568 GHz | at least 6.15 GHz |
+| Least overlap of adjacent bands | 75.3 % | 76.9 % | 72.3 % | at least 25 % |
+| Largest step between bands at vmid | 55.9 MHz | 58.3 MHz | 53.8 MHz | at most 65 MHz |
+| Least reach from vmid, down and up | 94.2 and 107.7 MHz | 89.8 and 119.6 MHz | 93.8 and 85.3 MHz | 80.5, 82.1, 78.6 MHz |
+| Kvco at vmid, found band | 392 MHz/V | 476 MHz/V | 334 MHz/V | |
+| Band nearest 6 GHz at vmid | 6 | 3 | 10 | |
+| Single-ended amplitude, settled band | 0.290 V | 0.186 V | 0.411 V | |
+| Least amplitude over every band and vctrl | 0.222 V | 0.123 V | 0.327 V | |
+| CPU | 1,101 s | 1,055 s | 1,359 s | |
+
+The top of the drawn core and bank alone (core bench of signoff/krivo_vco.toml, code 0 at vctrl 0.9 V,
+settled there, extracted) is 6.425, 6.291 and 6.572 GHz at tt, ss and ff against at least 6.15 GHz.
+On the schematic before the resizing the same figures were 5.555 to 6.555, 5.367 to 6.405 and 5.766
+to 6.722 GHz.
 
 Each side of vmid must reach the band search's residue (56 MHz), the corner's temperature drift and
 10 MHz of margin, because the loop must hold lock from the calibration temperature to either end of
@@ -276,24 +286,61 @@ centres the curve on vmid at every corner and doubles the temperature drift. The
 at the ss process at 27 °C, where the settled-state search is still 0.78 MHz off after 8 runs.
 
 Phase noise (`benches/vco_noise.py`, estimate from 20 charge kicks for the ISF and .noise at 16 bias
-points of the cycle):
+points of the cycle, extracted core and bank):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Phase noise at 1 MHz | −105.9 dBc/Hz | −103.2 dBc/Hz | −107.1 dBc/Hz | at most −106 dBc/Hz |
-| At 100 kHz and 10 MHz | −76.9, −128.6 | −78.1, −124.9 | −77.3, −131.7 | |
-| Leeson's estimate at 1 MHz | −114.2 | −109.3 | −118.0 | |
-| CPU | 385 s | 361 s | 468 s | |
+| Phase noise at 1 MHz | −106.1 dBc/Hz | −103.1 dBc/Hz | −107.6 dBc/Hz | at most −106 dBc/Hz |
+| At 100 kHz and 10 MHz | −77.9, −128.6 | −78.7, −124.8 | −78.1, −131.7 | |
+| Leeson's estimate at 1 MHz | −114.3 | −109.3 | −118.1 | |
+| Shares at 1 MHz: resistors, tail, pair | 59, 28, 9 % | 76, 6, 14 % | 37, 52, 5 % | |
+| CPU | 596 s | 555 s | 780 s | |
 
-All three are from the CI run of commit b183418 on the final core. FM from the varactor feeds and bias
-pull-up and the tail filter resistor's noise make the gap to Leeson's estimate (at tt the resistors
-carry 53 % of the noise at 1 MHz and the tail 33 %). The row misses at tt by 0.1 dB and at ss by
-2.8 dB after three recorded attempts.
+All three are from the CI run of commit 0126c18. FM from the varactor feeds and bias pull-up and the
+tail filter resistor's noise make the gap to Leeson's estimate. The row now holds at tt by 0.1 dB and
+misses at ss by 2.9 dB, after three recorded attempts on the schematic.
 
 Cold start (`make startup`, ss, before the 5 kΩ channel feeds): the core starts at about 1.7 µs and at
 5.12 µs is 2 % short in amplitude and 0.17 MHz from the settled state.
 
 ![Tuning curves](plots/tuning_tt.png)
+
+## Layout
+
+The oscillator's core and switched bank are drawn with the kit's PCells by two short klayout.db scripts
+(layout/vco_core.py, layout/cap_bank.py, `make layout`), and signed off by signoff/krivo_vco.toml: the
+kit's KLayout DRC deck, LVS by Magic and netgen, and a capacitance-only extraction. The coil stays a pi
+model outside the core, so tankp and tankn are TopMetal2 pins at the core's top edge where it lands.
+
+| Cell | Size | Area | Wiring capacitance | Added to each tank node |
+|---|---|---|---|---|
+| vco_core | 147 × 146 µm | 21,462 µm² | 551.5 fF | 81.7 fF (34 fF to vss, 18 fF to vcs, 17 fF to the other node) |
+| cap_bank | 59.7 × 35.1 µm | 2,097 µm² | 127.0 fF | 10.0 fF directly, about 48 fF at code 0 through the switch nodes |
+
+Area and wiring capacitance are signoff's CELL.area_um2 and CELL.wiring_fF (extracted layout). The core
+is mirrored about its vertical centre line: the pair and the tail below the tank lines, the coupling,
+fixed and varactor capacitors in two columns on each side, the four varactor units mirrored two a side,
+and the bias resistors and the tail filter along the bottom inside a substrate ring. The bank's bits
+sit in binary order along its tank lines, each mirrored about the line between them with its switch
+between its two capacitors. vss is the only net that taps the substrate.
+
+Magic gives every finger of a transistor as a device of its own, and the kit's model cards divide the
+outer fringe capacitance by ng, so 64 single fingers carry 47 % more gate capacitance than one device
+of 64 fingers. `make layout` merges each device's fingers again into one device of ng fingers, named
+as in the schematic (krivo/extraction.py), and every bench simulates that netlist, which keeps all of
+Magic's wiring capacitance. On Magic's per-finger netlist the core alone reached 6.120 GHz at tt
+against 6.399 GHz merged, before the final sizing (extracted_fingers in `signoff/pending`). The kit's
+Magic deck counts a MIM top plate as facing the substrate although its bottom plate lies under it,
+which puts about 5.4 fF of each bank tank node's 6.5 fF to vss; the drawing is not changed for it.
+
+The drawn tank lowered the range and Kvco, so the fixed tank capacitors went from 21.75 to 20.7 µm
+and the varactors from 8.6 to 11.58 µm (doc/failures.md). The long resistors are drawn as series
+segments, which simulate 2.2 % (38 µm rppd) and 2.9 % (321 µm rsil) above one device of their length.
+
+![Layout](plots/layout.png)
+
+The plot is `make layout-plot` (scripts/plot_layout.py), the core on the left and the bank on the right
+to the same scale, in the kit's layer colours.
 
 ## Dividers and buffer
 
@@ -347,7 +394,7 @@ charge stays linear through zero at ss.
 The switch drivers load each detector output with about 9 µm of gate and close and open the up and
 down switches together within 4 ps, and half-size dummy switches take up the switches' gate charge.
 The switches still leave about 7 fC a cycle at zero phase error, so the loop locks with the feedback
-18 to 27 ps ahead and the pump output steps 43 to 48 mV in lock. With the output free the net charge
+16 to 30 ps ahead and the pump output steps 41 to 45 mV in lock (spur bench, extracted core). With the output free the net charge
 follows the phase at about 0.6 Icp at tt, because the pump's internal nodes share charge with the
 0.2 pF C2 (0.87 Icp with 1 pF, a diagnostic run). The tt column is the bench's run on the committed
 circuits; the ss and ff columns were read from runs of the same circuits whose held decks stopped
@@ -358,7 +405,7 @@ short of the −40 ps point that the bench now has.
 | Part | Power | Run, source |
 |---|---|---|
 | Every analog block in lock, tt | 12.92 mW | loop bench at tt, CI run of commit b183418, schematic |
-| Core and dynamic-bias amplifier, tt | 2.87 mW | tuning bench, schematic |
+| Core and dynamic-bias amplifier, tt | 2.87 mW | tuning bench, extracted core and bank |
 | ÷2, CML→CMOS, ÷15 and ÷4, tt | 3.86 mW | `benches/dividers.py`, schematic |
 | Output buffer, tt | 5.08 to 5.29 mW | `benches/buffer.sp`, 20 samples, schematic |
 | Logic | 0.55 mW | OpenSTA estimate on the Yosys netlist, no wires or clock tree (not the flow) |
