@@ -39,14 +39,14 @@ layout.
 | Monitor error | 0.098, 0, 0 % | at most 0.2 % | model |
 | Reference spur | −66.8, −64.3, −73.3 dBc; 10 samples at tt −59.5 to −84.3 dBc | at most −42 dBc | spur, extracted core |
 | Duty cycle, 20 samples | 49.81 to 50.11, 49.52 to 50.25, 49.72 to 50.13 % | 47 to 53 % | buffer, schematic |
-| Lock from a 100 ps step, settle and hold | 17 and 24, 11 and 30, 18 and 23 cycles | at most 40, at least 20 | loop: whole transistor loop at tt, split runs at ss and ff |
-| Model agreement | 27.8, 14.2, 21.9 % | at most 20 % | loop (missed at tt and ff) |
-| Power of the analog blocks in lock | 12.92 mW at tt | at most 30 mW | loop, schematic |
-| Logic bench, reset test | 0 failures in 19 cases, 0 unknown outputs | | logic, reset |
+| Lock from a 100 ps step, settle and hold | 17 and 24, 12 and 29, 17 and 24 cycles | at most 40, at least 20 | loop: whole transistor loop at tt, split runs at ss and ff |
+| Model agreement | 29.6, 16.6, 21.9 % | at most 20 % | loop (missed at tt and ff) |
+| Power of the analog blocks in lock | 12.94 mW at tt | at most 30 mW | loop, extracted core and bank |
+| Logic bench, reset test | 1 failure in 19 cases (monitor_tear, pending), 0 unknown outputs | | logic, reset |
 
-The figures above come from the CI run of commit b183418 (a clean clone, empty HOME, 92.7 minutes
-wall on 8 cores, over the 90-minute aim). The datasheet gives the step of the other sign at every
-corner and each bench's CPU time.
+The figures above come from the CI run of commit 0126c18 (a clean clone, empty HOME, 8 cores; see
+the datasheet's CPU section for its time, which is over the 90-minute aim). The datasheet gives the
+step of the other sign and each bench's CPU time.
 
 The lock transient of the transistor loop at typical (`make lock`):
 

@@ -44,15 +44,15 @@ commit named in the README):
 | Reference spur | −66.8 dBc | −64.3 dBc | −73.3 dBc | at most −42 dBc (stretch −45) | extracted core, schematic pump and filter | spur |
 | Reference spur, 10 mismatch samples at tt | −59.5 to −84.3 dBc | | | at most −42 dBc | extracted core, schematic pump and filter | spur |
 | Duty cycle, 20 mismatch samples | 49.81 to 50.11 % | 49.52 to 50.25 % | 49.72 to 50.13 % | 47 to 53 % | schematic | buffer |
-| Lock from a 100 ps step, settle and hold cycles | 17, 24 | 11, 30 | 18, 23 | at most 40, at least 20 | schematic (ss, ff: fitted oscillator around transistors) | loop |
-| Model agreement | 27.8 % | 14.2 % | 21.9 % | at most 20 % | schematic and model | loop |
-| Power of every analog block in lock | 12.92 mW | | | at most 30 mW | schematic | loop |
-| Logic bench | 0 failures, 19 cases | | | 0 failures, at least 6 cases | model and RTL | logic |
+| Lock from a 100 ps step, settle and hold cycles | 17, 24 | 12, 29 | 17, 24 | at most 40, at least 20 | extracted core and bank (ss, ff: fitted oscillator around transistors) | loop |
+| Model agreement | 29.6 % | 16.6 % | 21.9 % | at most 20 % | extracted core and bank, and model | loop |
+| Power of every analog block in lock | 12.94 mW | | | at most 30 mW | extracted core and bank | loop |
+| Logic bench | 1 failure (monitor_tear), 19 cases | | | 0 failures, at least 6 cases | model and RTL | logic |
 | Unknown outputs after reset | 0 | | | 0 | RTL | reset |
 
-Every figure in the table is from the CI run of commit b183418 (a clean clone with an empty HOME,
-92.7 minutes wall on 8 cores). The phase noise misses the limit at tt and ss, and the model agreement
-at tt and ff (both in `signoff/pending`).
+Every figure in the table is from the CI run of commit 0126c18 (a clean clone with an empty HOME, 8
+cores; its time is in the CPU section). The phase noise misses the limit at ss, the model agreement at
+tt and ff, and the logic bench has one miss in 19 cases (all in `signoff/pending`).
 
 ## Ports
 
@@ -149,25 +149,26 @@ correction.
 
 | Figure | tt, whole loop | ss, split runs | ff, split runs | Limit |
 |---|---|---|---|---|
-| Cycles until the error stays within 25 ps of its final value | 17 | 11 | 18 | at most 40 |
-| Cycles held within 25 ps, to the end of the 40-cycle run | 24 | 30 | 23 | at least 20 |
-| First and final phase error at the detector | +63.9, −22.3 ps | +76.4, −32.4 ps | +86.5, −28.1 ps | |
-| Model against the record (model_error_pct) | 27.8 % | 14.2 % | 21.9 % | at most 20 % |
+| Cycles until the error stays within 25 ps of its final value | 17 | 12 | 17 | at most 40 |
+| Cycles held within 25 ps, to the end of the 40-cycle run | 24 | 29 | 24 | at least 20 |
+| First and final phase error at the detector | +64.6, −26.7 ps | +74.2, −36.1 ps | +87.6, −26.1 ps | |
+| Band and vctrl preset | 6, 0.637 V | 3, 0.614 V | 10, 0.681 V | |
+| vctrl at the end less its preset | +1.52 mV (+0.62 MHz) | | | |
+| Model against the record (model_error_pct) | 29.6 % | 16.6 % | 21.9 % | at most 20 % |
 | Ten cycles on transistors: count and sign of the correction | | right, right | right, right | |
-| Supply power of every analog block in lock | 12.92 mW | | | at most 30 mW at tt |
-| CPU of the bench | 3,795 s | 2,326 s | 2,813 s | |
+| Supply power of every analog block in lock | 12.94 mW | | | at most 30 mW at tt |
+| CPU of the bench | 4,622 s | 2,375 s | 2,872 s | |
 
-All from the CI run of commit b183418 (`benches/loop.py`, schematic). At ss and ff the model is
-compared with the settling run, whose oscillator is the fit and whose detector, pump and filter are
-transistors. At tt the transistor record keeps more of the step than the model over the first ten
-cycles, because the model takes the detector-and-pump gain with vctrl held (about 0.91 Icp) while
-the pump gives about 0.6 to 0.7 Icp with its output free (model_agreement and model_gain in
-`signoff/pending`). The same whole loop run for 48 cycles (`signoff sim` before the buffer's offset
-loop) gave settle 17, hold 32 and 31.1 %, and before the pump's switch alignment settle 15, hold 34
-and 54.4 %.
+All from the CI run of commit 0126c18 (`benches/loop.py`, the extracted core and bank with the other
+blocks' schematics). At ss and ff the model is compared with the settling run, whose oscillator is the
+fit and whose detector, pump and filter are transistors. At tt the transistor record keeps more of the
+step than the model over the first ten cycles, because the model takes the detector-and-pump gain with
+vctrl held (about 0.91 Icp) while the pump gives about 0.6 to 0.8 Icp with its output free
+(model_agreement and model_gain in `signoff/pending`). On the schematic before the layout the same
+runs gave settle and hold 17 and 24, 11 and 30, 18 and 23 cycles and 27.8, 14.2 and 21.9 %.
 
-The step of the other sign (`make loop-signs`, the reference 100 ps late, run outside CI on the same
-commit):
+The step of the other sign (`make loop-signs`, the reference 100 ps late, run outside CI on commit
+b183418, schematic, before the layout):
 
 | Figure | tt, whole loop | ss, split runs | ff, split runs |
 |---|---|---|---|
@@ -200,7 +201,7 @@ starts at its own lock.
 
 ![Lock transient](plots/lock_tt.png)
 
-The plot is the tt run of the loop bench in the CI run of commit b183418, with the model's record
+The plot is the tt run of the loop bench in the CI run of commit 0126c18, with the model's record
 drawn about the transistors' final error.
 
 ## Loop model
@@ -404,7 +405,7 @@ short of the −40 ps point that the bench now has.
 
 | Part | Power | Run, source |
 |---|---|---|
-| Every analog block in lock, tt | 12.92 mW | loop bench at tt, CI run of commit b183418, schematic |
+| Every analog block in lock, tt | 12.94 mW | loop bench at tt, CI run of commit 0126c18, extracted core and bank |
 | Core and dynamic-bias amplifier, tt | 2.87 mW | tuning bench, extracted core and bank |
 | ÷2, CML→CMOS, ÷15 and ÷4, tt | 3.86 mW | `benches/dividers.py`, schematic |
 | Output buffer, tt | 5.08 to 5.29 mW | `benches/buffer.sp`, 20 samples, schematic |
@@ -414,23 +415,19 @@ The whole IP's power row (analog in lock plus the routed logic) waits for the fl
 
 ## CPU
 
-CPU of each bench a corner, in seconds, from the CI run of commit b183418:
+CPU of each bench a corner, in seconds, from the CI run of commit 0126c18 (extracted core and bank):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 662 | 675 | 877 |
-| vco_noise | 385 | 361 | 468 |
-| model | 1,938 | 1,801 | 1,951 |
-| spur | 441 (samples 327 to 653) | 400 | 683 |
-| loop | 3,795 (whole loop) | 2,326 (split runs) | 2,813 (split runs) |
-| pfd | 634 | 632 | 641 |
-| logic | 1,279 | | |
+| tuning | 1,101 | 1,055 | 1,359 |
+| vco_noise | 596 | 555 | 780 |
+| model | 2,577 | 2,377 | 2,826 |
+| spur | 801 (samples 542 to 666) | 538 | 805 |
+| loop | 4,622 (whole loop) | 2,375 (split runs) | 2,872 (split runs) |
+| pfd | 676 | 664 | 549 |
+| logic | 1,493 | | |
+| core (krivo_vco) | 366 | 318 | 485 |
 | buffer | about 10 a sample | | |
 | reset | 1 | | |
 
-The CI run took 92.7 minutes wall: the sign-off's bench batch 85.1 minutes and the logic fault run
-6.4 minutes. signoff runs the benches one a core in the order of the specification's rows, so the loop
-bench starts after the spur's mismatch samples and the buffer's samples, 34 minutes into the batch.
-The whole loop at tt then takes about 50 minutes and the split runs at ss and ff about 50 minutes as
-well, because each measures the model's blocks and settles the oscillator before its transistor
-cycles. That is over the 90-minute aim.
+CI_TIME_TEXT
