@@ -430,4 +430,13 @@ CPU of each bench a corner, in seconds, from the CI run of commit 0126c18 (extra
 | buffer | about 10 a sample | | |
 | reset | 1 | | |
 
-CI_TIME_TEXT
+The CI run of commit 0126c18 took 110.8 minutes wall, over the 90-minute aim: signoff/krivo_vco.toml
+ran beside the whole IP's configuration and passed in about 13 minutes, and the whole IP's bench batch
+took about 102 minutes and its logic fault run 7.5 minutes. signoff runs the benches one a core in the
+order of the specification's rows, so the loop bench starts after the spur's mismatch samples and the
+buffer's samples, which on the extracted core came 47 minutes into the batch (34 on the schematic).
+The whole loop at tt then took 56 minutes. It settled bands 7 and 8 before its band search and band 6
+after it; the loop bench now settles bands 5 and 6 first, and its split runs measure the model's
+blocks three sweeps at once, which that run does not cover. The run ended SIGNOFF FAIL for the
+whole IP, because the logic bench's monitor_tear case missed on the extracted core's fit and the
+logic fault could then catch nothing; both are now in `signoff/pending`.
