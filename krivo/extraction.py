@@ -59,10 +59,10 @@ def merge_parallel(text):
             raise ValueError(f"MOS without {', '.join(missing or ['l'])}: {line!r}")
         if "ng" in params and value(params["ng"]) != 1:
             raise ValueError(f"MOS already has fingers: {line!r}")
-        drain, gate, source, bulk = nets
+        drain, source = nets[0], nets[2]
         others = tuple((key, value(text) if _NUMBER.match(text) else text)
                        for key, text in params.items() if key not in SUMMED + ("ng",))
-        key = (model.lower(), gate, bulk, tuple(sorted((drain, source))), others)
+        key = (_key(model, nets), others)
         if key not in groups:
             groups[key] = {"name": name, "nets": nets, "model": model, "params": params, "sums": dict.fromkeys(SUMMED, 0.0),
                            "count": 0}
