@@ -25,9 +25,10 @@ tuning: $(VENV)/ready layout
 	signoff sim signoff/krivo.toml tuning --corner $(CORNER) --samples 0 --out build/tuning/$(CORNER)
 	$(VENV_PYTHON) scripts/plot_tuning.py --corner $(CORNER) --csv build/tuning/$(CORNER)/spec/tuning/$(CORNER)/tuning.csv
 
+# Every bench of the whole IP at once, as CI runs it (signoff/krivo.toml, SCHEDULE)
 signoff: layout
 	signoff run signoff/krivo_vco.toml
-	signoff run signoff/krivo.toml
+	signoff run -j 32 signoff/krivo.toml
 
 # Drawn core and bank, written as GDS under build/gds; the klayout module comes with the EDA Python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

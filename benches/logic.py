@@ -23,6 +23,7 @@ AGREE = 5.12e-6             # locked may follow the 25 ps rule by at most four d
 RESIDUE = 56e6              # half a band step plus one count
 VCTRL_RANGE = (0.38, 0.82)
 STOP_TO_LOST = 1e-6
+TEAR_SHORTFALL = 0.03       # band 15's top below 6 GHz in the monitor_tear case
 MOST_JOBS = 6               # sweeps or cases at once on an idle machine, as in a fault run
 
 # REGISTERS
@@ -238,29 +239,37 @@ def two_counts_off(cases, fit, loop, folder, library, vdd):
 
 
 def held_off(cases, fit, loop, folder, library, vdd):
-    """Band 15 forced with 6 GHz 10 MHz above what it reaches where the pump's up current ends: never locked.
-
-    The monitor's first result arrives near 21 us, so MON_LO and MON_HI are read in turn across it.
-    Its count differs from the zero before it in both bytes, so a pair split by the update would
-    read a third value.
-    """
+    """Band 15 forced with 6 GHz 10 MHz above what it reaches where the pump's up current ends: never locked."""
     f_ref = (fit.frequency(15, vdd - behavioural.HEADROOM) + 10e6) / 30
     length = 24e-6
-    reads = monitor_reads(19e-6, 23.5e-6, f_ref)
     result = behavioural.run_loop(fit, loop, folder / "held_off", length,
-                                  host=host(f_ref, writes=manual_writes(15), reads=reads), library=library,
+                                  host=host(f_ref, writes=manual_writes(15)), library=library,
                                   f_ref_mhz=f_ref / 1e6, start_band=15)
     t_locked = rise_time(result, "locked")
     cases.check("held_off_10mhz", t_locked is None and result["band"][-1][1] == 15,
                 f"reference {f_ref / 1e6:.3f} MHz, band {result['band'][-1][1]}, locked {_us(t_locked)}")
 
+
+def monitor_tear(cases, fit, loop, folder, library, vdd):
+    """Band 15 forced with 6 GHz 3 % (TEAR_SHORTFALL) above what it reaches where the pump's up current ends.
+
+    The monitor's first result arrives near 21 us, so MON_LO and MON_HI are read in turn across it. The
+    oscillator stays short of 6 GHz even with vctrl at vdd, so the count sits some 20 to 30 below 1024
+    (0x400): it differs from the zero before it in both bytes, and a pair split by the update would read
+    a third value. With 10 MHz short the loop reached the count of 1024 itself, whose low byte is zero.
+    """
+    f_ref = fit.frequency(15, vdd - behavioural.HEADROOM) * (1 + TEAR_SHORTFALL) / 30
+    reads = monitor_reads(19e-6, 23.5e-6, f_ref)
+    result = behavioural.run_loop(fit, loop, folder / "monitor_tear", 24e-6,
+                                  host=host(f_ref, writes=manual_writes(15), reads=reads), library=library,
+                                  f_ref_mhz=f_ref / 1e6, start_band=15)
     pairs = monitor_pairs(result)
     values = [value for _, value in pairs]
     runs = [value for k, value in enumerate(values) if k == 0 or value != values[k - 1]]
     final = values[-1] if values else 0
     both_bytes = final & 0xFF != 0 and final >> 8 != 0
     cases.check("monitor_tear", runs == [0, final] and both_bytes,
-                f"{len(pairs)} pairs from 19 to 23.5 us read {runs}")
+                f"reference {f_ref / 1e6:.3f} MHz, {len(pairs)} pairs from 19 to 23.5 us read {runs}")
 
 
 def aligned_run(fit, loop, folder, library, vdd, name, divider, length, stop=None, writes=(), reads=()):
@@ -484,6 +493,7 @@ def run_cases(cases, fit, loop, folder, library, vdd):
         lambda: feedback_stopped_locked(cases, fit, loop, folder, library, vdd),
         lambda: feedback_stopped_search(cases, fit, loop, folder, library),
         lambda: held_off(cases, fit, loop, folder, library, vdd),
+        lambda: monitor_tear(cases, fit, loop, folder, library, vdd),
         lambda: band_edge(cases, fit, loop, folder, library, vdd),
         lambda: two_counts_off(cases, fit, loop, folder, library, vdd),
         lambda: out_of_range(cases, fit, loop, folder, library, 170e6, 36e-6),

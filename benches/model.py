@@ -2,6 +2,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -239,17 +240,11 @@ def measure_offset(corner, folder, vctrl):
 
 # OSCILLATOR
 
-def oscillator_netlist():
-    leaves = ["vco_core", "cap_bank", "dynbias_amp"] + [name for name in ("div2_cml", "buffer_cml")
-                                                       if (spice.CIRCUITS / f"{name}.sp").exists()]
-    return spice.netlist(leaves) + spice.parents("vco")
-
-
 def temperature_frequency(corner, folder, band, temp):
     """Frequency of a band at vmid and 200 steps a cycle at another temperature, corner's process and supply."""
     vdd = spice.corner_values(corner)["vdd"]
     header = spice.header(corner, vdd=vdd, temp=temp)
-    netlist = oscillator_netlist()
+    netlist = tuning.netlist_text()
     defined = tuning.cells(netlist)
     place = Path(folder) / f"temp{temp:+.0f}"
     state = oscillator.settle(header, netlist, tuning.body(band, vdd / 2, defined), place,
@@ -274,7 +269,7 @@ def temperature_drift(corner, folder, fit, band):
 
 # LOOP PARAMETERS
 
-def loop_parameters(corner, folder, jobs=1, tuning_result=None):
+def loop_parameters(corner, folder, jobs=tuning.JOBS, tuning_result=None):
     """What phase_step needs, measured at the corner: pump current, static offset, filter, port and fit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -352,7 +347,7 @@ def design_options(params, reach, shown=4):
 
 # NOISE AND COLD START
 
-def noise_sources(corner, folder):
+def noise_sources(corner, folder, loop_spectra=None):
     """The oscillator's phase noise and the loop's noise spectra from the noise benches at this corner.
 
     The bias block's share of the tail current reaches the phase as the tail's own devices do, so it is
@@ -365,7 +360,8 @@ def noise_sources(corner, folder):
     except ImportError as error:
         raise spice.SimulationError(f"the noise benches are not there ({error})") from None
     oscillator_noise = vco_noise.measure(corner, Path(folder) / "vco_noise")
-    loop_spectra = loop_noise.measure(corner, Path(folder) / "loop_noise")
+    if loop_spectra is None:
+        loop_spectra = loop_noise.measure(corner, Path(folder) / "loop_noise")
     offsets = np.asarray(oscillator_noise["offsets_hz"], dtype=float)
     sources = {"oscillator_dbc": (offsets, oscillator_noise["pn_dbc"])}
     for key in ("pump_a2_per_hz", "bias_pump_a2_per_hz", "divider_rad2_per_hz", "bias_vmid_v2_per_hz"):
@@ -378,6 +374,18 @@ def noise_sources(corner, folder):
              / model.log_interpolate(*loop_spectra["tail_own_a2_per_hz"], offsets))
     sources["bias_tail_dbc"] = (offsets, np.asarray(oscillator_noise["sources"]["tail"]) + 10 * np.log10(ratio))
     return sources, oscillator_noise
+
+
+def loop_noise_spectra(corner, folder):
+    """The loop noise bench's spectra, or the SimulationError that stopped it, for the jitter estimate."""
+    try:
+        import loop_noise
+    except ImportError as error:
+        return spice.SimulationError(f"the loop noise bench is not there ({error})")
+    try:
+        return loop_noise.measure(corner, Path(folder) / "loop_noise")
+    except spice.SimulationError as error:
+        return error
 
 
 def logic_cycle_middle(time):
@@ -459,7 +467,12 @@ def main():
     missing = []
 
     # BLOCKS AND FIT
-    params = loop_parameters(corner, folder)
+    # The loop's noise spectra need nothing from the fit, so they are simulated while the tuning sweeps,
+    # which other benches may be simulating, are awaited.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        spectra = pool.submit(loop_noise_spectra, corner, folder)
+        params = loop_parameters(corner, folder)
+        loop_spectra = spectra.result()
     params["corner"] = corner
     fit, band = params["fit"], params["band"]
     drift, temperatures = temperature_drift(corner, folder / "drift", fit, band)
@@ -502,7 +515,9 @@ def main():
 
     # JITTER ESTIMATE
     try:
-        sources, _ = noise_sources(corner, folder)
+        if isinstance(loop_spectra, spice.SimulationError):
+            raise loop_spectra
+        sources, _ = noise_sources(corner, folder, loop_spectra)
         budget = model.jitter_budget(loop_of(params), sources, spice.corner_values(corner)["temp"], JITTER_BAND,
                                      REFERENCE_FLOOR_DBC)
         figures["jitter_ps"] = budget["total"] * 1e12

@@ -72,8 +72,7 @@ def oscillator_gain(corner, folder):
     vmid = spice.corner_values(corner)["vdd"] / 2
     vdd = spice.corner_values(corner)["vdd"]
 
-    state = oscillator.settle(header, netlist, tuning.body(tuning.SETTLE_CODE, vmid, defined), folder,
-                              ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES)
+    state = tuning.settled_state(corner, folder, header, netlist)
 
     # Band at vmid, first in a window of codes around the expected one
     step = 1.0 / (state["frequency"] * tuning.STEPS_BAND)

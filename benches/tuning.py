@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from krivo import measure as measure_module, oscillator, spice  # noqa: E402
+from krivo import measure as measure_module, oscillator, spice, store  # noqa: E402
 
 CODES = range(16)
 TARGET = 6.0e9
@@ -31,12 +31,13 @@ SETTLE_NODES = {
     "xvco.xcore.vgv": (1.12, "xvco.xcore.vgv"),
 }
 SUPPLIES = ("vsup", "vsit", "vsib")
+JOBS = 3              # sweeps at once; the stored result does not depend on it
 
 
 def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--jobs", type=int, default=1, help="simulations at once")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="simulations at once")
     return parser.parse_args()
 
 
@@ -102,24 +103,43 @@ def sweep(header, netlist, defined, folder, code, points, steps, f_guess, state,
 
 
 def netlist_text():
+    """The oscillator's leaf cells alone, whichever bench's netlist holds them, and vco.sp above them."""
     leaves = ["vco_core", "cap_bank", "dynbias_amp"] + [name for name in ("div2_cml", "buffer_cml")
                                                        if (spice.CIRCUITS / f"{name}.sp").exists()]
-    return spice.netlist(leaves) + spice.parents("vco")
+    return spice.subcircuits(spice.netlist(leaves), leaves) + spice.parents("vco")
 
 
-def measure(corner, folder, jobs=1):
-    """Settled state, every code at both ends and at vmid, and a dense sweep around the band nearest 6 GHz."""
+def settled_state(corner, folder, header, netlist):
+    """Settled state at SETTLE_CODE and vmid, with the supplies' currents; the spur bench starts from it too."""
+    vmid = spice.corner_values(corner)["vdd"] / 2
+    return store.shared("settle", [corner, SETTLE_CODE], [header, netlist], lambda: oscillator.settle(
+        header, netlist, body(SETTLE_CODE, vmid, cells(netlist)), folder, ("xvco.vb", *VB_GUESSES), SETTLE_NODES,
+        currents=SUPPLIES))
+
+
+def measure(corner, folder, jobs=JOBS):
+    """The tuning sweeps of this corner, simulated once for every bench that asks (krivo/store.py)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header(corner)
     netlist = netlist_text()
+    result = store.shared("tuning", [corner], [header, netlist],
+                          lambda: sweeps(corner, folder, header, netlist, jobs))
+    with open(folder / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vctrl", "f_hz", "steps_per_cycle", "amplitude_v"])
+        writer.writerows(result["table"])
+    return result
+
+
+def sweeps(corner, folder, header, netlist, jobs):
+    """Settled state, every code at both ends and at vmid, and a dense sweep around the band nearest 6 GHz."""
     defined = cells(netlist)
     vdd = spice.corner_values(corner)["vdd"]
     vmid = vdd / 2
 
     # SETTLED STATE
-    state = oscillator.settle(header, netlist, body(SETTLE_CODE, vmid, defined), folder,
-                              ("xvco.vb", *VB_GUESSES), SETTLE_NODES, currents=SUPPLIES)
+    state = settled_state(corner, folder, header, netlist)
     table, t_start = state["table"], state["t_start"]
     power = sum(measure_module.power(table["time"], table[f"i({name})"], vdd, t_start, table["time"][-1])
                 for name in SUPPLIES)
@@ -151,10 +171,6 @@ def measure(corner, folder, jobs=1):
 
     everything = coarse + dense + extremes
     rows = [row[:4] for row in everything]
-    with open(folder / "tuning.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["code", "vctrl", "f_hz", "steps_per_cycle", "amplitude_v"])
-        writer.writerows(everything)
 
     # FIGURES
     ends = {(code, v): f for code, v, f, s, a in coarse}
@@ -174,7 +190,7 @@ def measure(corner, folder, jobs=1):
         "settle_residual_mhz": state["residual_hz"] / 1e6,
         "power_mw": power * 1e3,
     }
-    return {"rows": rows, "figures": figures, "state": state}
+    return {"rows": rows, "table": everything, "figures": figures, "state": state}
 
 
 def main():

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import tuning  # noqa: E402
-from krivo import measure as metrics, noise, oscillator, spice  # noqa: E402
+from krivo import measure as metrics, noise, oscillator, spice, store  # noqa: E402
 
 CODE = tuning.SETTLE_CODE  # band 7, the tuning bench's settling code
 STEPS = 200                # trap steps a cycle in every run here
@@ -169,21 +169,24 @@ def shape_of(device):
 
 # MEASUREMENT
 
-def measure(corner, folder, jobs=1):
+def measure(corner, folder):
+    """The oscillator's phase noise at this corner, simulated once for every bench that asks (krivo/store.py)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header(corner)
-    leaves = ["vco_core", "cap_bank", "dynbias_amp"] + [name for name in ("div2_cml", "buffer_cml")
-                                                       if (spice.CIRCUITS / f"{name}.sp").exists()]
-    netlist = spice.netlist(leaves) + spice.parents("vco")
+    netlist = tuning.netlist_text()
+    return store.shared("vco_noise", [corner, CODE], [header, netlist],
+                        lambda: noise_of(corner, folder, header, netlist))
+
+
+def noise_of(corner, folder, header, netlist):
     defined = tuning.cells(netlist)
     values = spice.corner_values(corner)
     vmid = values["vdd"] / 2
     base = tuning.body(CODE, vmid, defined)
 
-    # SETTLED STATE
-    state = oscillator.settle(header, netlist, base, folder, ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES,
-                              currents=tuning.SUPPLIES)
+    # SETTLED STATE (the tuning bench's, at the same code)
+    state = tuning.settled_state(corner, folder, header, netlist)
     period = 1 / state["frequency"]
 
     # KICKED RUN

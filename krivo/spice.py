@@ -86,6 +86,21 @@ def netlist(cells=None):
     return "\n".join(text)
 
 
+def subcircuits(text, names):
+    """Only the named .subckt blocks of a netlist, in the order given, so that benches whose netlists hold
+    different sets of cells write the same deck for the same measurement."""
+    blocks = {}
+    for match in re.finditer(r"^\s*\.subckt\s+(\w+)\b.*?^\s*\.ends\b[^\n]*\n?", text, re.M | re.I | re.S):
+        name = match.group(1).lower()
+        if name in blocks:
+            raise SimulationError(f"the netlist defines {name} twice")
+        blocks[name] = match.group(0).rstrip("\n") + "\n"
+    missing = [name for name in names if name.lower() not in blocks]
+    if missing:
+        raise SimulationError(f"the netlist has no subcircuit {', '.join(missing)}")
+    return "".join(blocks[name.lower()] for name in names)
+
+
 def parents(*names):
     return "\n".join(f".include {CIRCUITS / (name + '.sp')}" for name in names) + "\n"
 

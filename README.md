@@ -94,7 +94,12 @@ last line of `SIGNOFF OPEN` means that every failing item is in `signoff/pending
 | reset | `benches/reset.py` | unknown_outputs (Icarus) |
 | core | `benches/core.py` (krivo_vco) | f_high_ghz of the drawn core and bank at code 0 and vctrl 0.9 V |
 
-The tuning, vco_noise, model, spur and loop benches simulate the extracted core and bank. The logic
+The tuning, vco_noise, model, spur and loop benches simulate the extracted core and bank. The tuning
+sweep, the oscillator's settled state and its noise are simulated once a corner and read by every bench
+that needs them (krivo/store.py keeps them in build/store, or in $KRIVO_STORE, under a key of the
+header, the oscillator's subcircuits and the measuring code). `make signoff` and CI run the whole IP's
+benches all at once (`signoff run -j 32`), with every bench but the loop at nice 5, because signoff
+starts benches in the order of the locked rows and the whole loop at tt, the longest, comes sixth. The logic
 fault (tests/faults/logic_lock_ignores_wide.patch) must make the logic bench fail, and the layout
 fault (tests/faults/bank_switch_via.patch, one missing Via1 on a bank switch) the bank's LVS.
 
@@ -106,7 +111,7 @@ fault (tests/faults/bank_switch_via.patch, one missing Via1 on a bank switch) th
 | layout/ | klayout.db scripts of the core and bank, and the configuration that `signoff extract` reads for Magic's netlists |
 | benches/ | sign-off and block benches; behavioural/ holds the OpenVAF oscillator and the stand-ins used to close the loop first |
 | rtl/ | the logic in SystemVerilog; rtl/cosim/ holds the d_cosim wrapper |
-| krivo/ | the kit runner, the measurements, the oscillator's settled-state search, the loop model's equations (model.py) and the behavioural loop |
+| krivo/ | the kit runner, the store of shared measurements, the measurements, the oscillator's settled-state search, the loop model's equations (model.py) and the behavioural loop |
 | tests/ | pytest for the measurements, the model and the RTL; cases/ holds test inputs and faults/ the planted bugs |
 | doc/ | datasheet, design review, design failures and plots |
 | signoff/ | configuration, the locked limits' copy and the pending list |

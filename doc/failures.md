@@ -311,3 +311,21 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   smaller. Most of it is the switches' own finger metal (6.3 fF from sp3 to sn3), the bottom plates and
   bars to the substrate (7.1 fF on sp3) and the TopMetal2 line to the substrate (6.5 fF a side). Shorter
   via stacks, substrate rails 1 um from the bars and control lines at minimum pitch took it from 49.1 fF.
+
+## Sign-off runs
+
+- **CI over its two-hour limit.** On the extracted core and bank, CI took 110.8 minutes on a clean clone
+  here (commit 0126c18) and did not end within 120 minutes on the project's CI machine. signoff starts the
+  benches one a core in the order of the locked rows, so the loop bench, sixth, started 47 minutes into
+  the batch behind the spur's and buffer's mismatch samples, and the whole loop at tt then took 56
+  minutes. The same tuning sweep ran in four benches a corner (tuning, model, loop, logic), the
+  oscillator's settled state in three more, and the noise runs in two, about 9,000 CPU-seconds of
+  repeats. Those measurements are now simulated once a corner and read by every bench that asks
+  (krivo/store.py, keyed by the header, the oscillator's own subcircuits and the measuring code); CI
+  starts every bench at once (signoff run -j 32), and every bench but the loop runs at nice 5, so that
+  the whole loop keeps a core from the start.
+- **monitor_tear read 1024 on the extracted core's fit.** The case shared the held_off_10mhz run, whose
+  reference is 10 MHz beyond band 15's top at the pump's headroom. On the extracted core's fit the loop
+  pulled vctrl past the headroom to the 6 GHz count itself, and 1024 (0x400) has a zero low byte, so the
+  case could not tell a torn pair from a whole one. It now has its own run with the reference 3 % beyond
+  band 15's top, whose count, 996 (0x3E4) at tt, differs from zero in both bytes.
