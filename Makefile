@@ -3,7 +3,7 @@ PYTHON := python3
 VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 
-.PHONY: lock test setup tuning signoff startup drift clean loop-full loop-signs logic-sweeps noise noise-plot gds layout layout-plot
+.PHONY: lock test setup tuning signoff startup drift clean loop-full loop-signs logic-sweeps noise noise-plot gds layout layout-plot crossings flow
 
 # Transistor loop at one corner and its lock transient plot
 lock: $(VENV)/ready layout
@@ -80,6 +80,15 @@ logic-sweeps:
 	$(PYTHON) benches/logic.py --corner tt --folder build/logic/sweep_reference --sweep reference
 	$(PYTHON) benches/logic.py --corner tt --folder build/logic/sweep_grid --sweep grid \
 		--rows build/logic/sweep_reference/tuning/tuning.csv
+
+# The logic through the kit's stock OpenROAD flow, outside signoff (build/flow)
+flow:
+	$(PYTHON) benches/flow.py --folder build/flow
+
+# Each block's shortest bench on the schematic at slow and cold, fast and hot at the low supply, and
+# passives against devices; the table goes to build/crossings/crossings.csv
+crossings:
+	$(PYTHON) scripts/crossings.py --jobs 6
 
 # Oscillator phase noise and the loop's noise sources at one corner
 noise:

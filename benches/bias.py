@@ -79,7 +79,7 @@ wrdata startup.txt {" ".join(OUTPUTS)} v(vctrl)
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.KNOWN))
     corner = parser.parse_args().corner
     folder = Path(__file__).resolve().parent.parent / "build" / "pump" / "bias" / corner
     log = spice.run(deck(corner), folder, "bias")

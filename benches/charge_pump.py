@@ -265,7 +265,7 @@ def deadzone_figures(errors, charges, icp):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.KNOWN))
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
     args = parser.parse_args()
     corner = args.corner

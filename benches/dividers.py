@@ -195,7 +195,7 @@ def chain(corner, folder, supply):
 
 def main():
     parser = argparse.ArgumentParser(description="div2_cml, cml2cmos, div15_tspc and div4_tspc at one corner")
-    parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.KNOWN))
     parser.add_argument("--skip-sweep", action="store_true", help="chain only")
     arguments = parser.parse_args()
     corner = arguments.corner

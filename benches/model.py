@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import tuning  # noqa: E402
-from krivo import model, oscillator, spice  # noqa: E402
+from krivo import model, oscillator, spice, store  # noqa: E402
 
 NOMINAL_CODE = 4         # pump code at reset
 SEARCH_RESIDUE = 56e6    # half a band step plus one count
@@ -247,23 +247,25 @@ def temperature_frequency(corner, folder, band, temp):
     netlist = tuning.netlist_text()
     defined = tuning.cells(netlist)
     place = Path(folder) / f"temp{temp:+.0f}"
-    state = oscillator.settle(header, netlist, tuning.body(band, vdd / 2, defined), place,
-                              ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES, currents=tuning.SUPPLIES)
-    rows = tuning.sweep(header, netlist, defined, place, band, [vdd / 2], tuning.STEPS_DENSE, state["frequency"],
-                        state)
-    return rows[0][2]
+
+    def frequency():
+        state = oscillator.settle(header, netlist, tuning.body(band, vdd / 2, defined), place,
+                                  ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES, currents=tuning.SUPPLIES)
+        rows = tuning.sweep(header, netlist, defined, place, band, [vdd / 2], tuning.STEPS_DENSE,
+                            state["frequency"], state)
+        return rows[0][2]
+
+    return store.shared("temperature", [corner, band, temp], [header, netlist], frequency)
 
 
 def temperature_drift(corner, folder, fit, band):
     """Largest frequency move of a band at vmid between the two ends of the temperature range."""
     values = spice.corner_values(corner)
     vmid = values["vdd"] / 2
-    frequencies = {}
-    for temp in TEMPERATURE_ENDS:
-        if temp == values["temp"]:
-            frequencies[temp] = fit.frequency(band, vmid)
-        else:
-            frequencies[temp] = temperature_frequency(corner, folder, band, temp)
+    others = [temp for temp in TEMPERATURE_ENDS if temp != values["temp"]]
+    with ThreadPoolExecutor(max_workers=len(others) or 1) as pool:
+        found = dict(zip(others, pool.map(lambda temp: temperature_frequency(corner, folder, band, temp), others)))
+    frequencies = {temp: found.get(temp, fit.frequency(band, vmid)) for temp in TEMPERATURE_ENDS}
     return abs(frequencies[TEMPERATURE_ENDS[1]] - frequencies[TEMPERATURE_ENDS[0]]), frequencies
 
 
@@ -467,12 +469,10 @@ def main():
     missing = []
 
     # BLOCKS AND FIT
-    # The loop's noise spectra need nothing from the fit, so they are simulated while the tuning sweeps,
-    # which other benches may be simulating, are awaited.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        spectra = pool.submit(loop_noise_spectra, corner, folder)
-        params = loop_parameters(corner, folder)
-        loop_spectra = spectra.result()
+    # The loop's noise spectra need nothing from the fit, so they come first and the tuning bench, which
+    # starts beside this one at a higher priority, simulates the sweeps that both read.
+    loop_spectra = loop_noise_spectra(corner, folder)
+    params = loop_parameters(corner, folder)
     params["corner"] = corner
     fit, band = params["fit"], params["band"]
     drift, temperatures = temperature_drift(corner, folder / "drift", fit, band)

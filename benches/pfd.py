@@ -91,7 +91,7 @@ wrdata waves.txt {vectors}
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.KNOWN))
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
     args = parser.parse_args()
     corner = args.corner

@@ -72,7 +72,8 @@ def oscillator_gain(corner, folder):
     vmid = spice.corner_values(corner)["vdd"] / 2
     vdd = spice.corner_values(corner)["vdd"]
 
-    state = tuning.settled_state(corner, folder, header, netlist)
+    state = oscillator.settle(header, netlist, tuning.body(tuning.SETTLE_CODE, vmid, defined), folder,
+                              ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES)
 
     # Band at vmid, first in a window of codes around the expected one
     step = 1.0 / (state["frequency"] * tuning.STEPS_BAND)

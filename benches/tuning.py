@@ -103,14 +103,19 @@ def sweep(header, netlist, defined, folder, code, points, steps, f_guess, state,
 
 
 def netlist_text():
-    """The oscillator's leaf cells alone, whichever bench's netlist holds them, and vco.sp above them."""
+    """The oscillator's leaf cells alone, whichever bench's netlist holds them, and vco.sp above them.
+
+    A leaf that the netlist lacks may come in through the header's includes (signoff's [spice] include).
+    """
     leaves = ["vco_core", "cap_bank", "dynbias_amp"] + [name for name in ("div2_cml", "buffer_cml")
                                                        if (spice.CIRCUITS / f"{name}.sp").exists()]
-    return spice.subcircuits(spice.netlist(leaves), leaves) + spice.parents("vco")
+    text = spice.netlist(leaves)
+    held = {name.lower() for name in cells(text)}
+    return spice.subcircuits(text, [name for name in leaves if name in held]) + spice.parents("vco")
 
 
 def settled_state(corner, folder, header, netlist):
-    """Settled state at SETTLE_CODE and vmid, with the supplies' currents; the spur bench starts from it too."""
+    """Settled state at SETTLE_CODE and vmid, with the supplies' currents; the noise bench starts from it too."""
     vmid = spice.corner_values(corner)["vdd"] / 2
     return store.shared("settle", [corner, SETTLE_CODE], [header, netlist], lambda: oscillator.settle(
         header, netlist, body(SETTLE_CODE, vmid, cells(netlist)), folder, ("xvco.vb", *VB_GUESSES), SETTLE_NODES,

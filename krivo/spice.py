@@ -24,6 +24,18 @@ CORNERS = {
     "ff": {"mos": "ff", "res": "bcs", "cap": "bcs", "hbt": "bcs", "dio": "ff", "vdd": 1.26, "temp": -40},
 }
 
+# CROSSINGS
+# Outside CI: slow and cold, fast and hot at the low supply, and passives against the devices.
+CROSSINGS = {
+    "ss_cold": {"mos": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs", "dio": "ss", "vdd": 1.14, "temp": -40},
+    "ff_hot_low": {"mos": "ff", "res": "bcs", "cap": "bcs", "hbt": "bcs", "dio": "ff", "vdd": 1.14, "temp": 125},
+    "tt_wcs": {"mos": "tt", "res": "wcs", "cap": "wcs", "hbt": "wcs", "dio": "tt", "vdd": 1.2, "temp": 27},
+    "tt_bcs": {"mos": "tt", "res": "bcs", "cap": "bcs", "hbt": "bcs", "dio": "tt", "vdd": 1.2, "temp": 27},
+    "ss_bcs": {"mos": "ss", "res": "bcs", "cap": "bcs", "hbt": "bcs", "dio": "ss", "vdd": 1.14, "temp": 125},
+    "ff_wcs": {"mos": "ff", "res": "wcs", "cap": "wcs", "hbt": "wcs", "dio": "ff", "vdd": 1.26, "temp": -40},
+}
+KNOWN = {**CORNERS, **CROSSINGS}
+
 
 class SimulationError(RuntimeError):
     pass
@@ -45,9 +57,9 @@ def corner_name():
 
 def corner_values(corner):
     """Supply and temperature of a corner, from signoff's environment when it set them."""
-    if corner not in CORNERS:
+    if corner not in KNOWN:
         raise SimulationError(f"unknown corner {corner!r}")
-    values = dict(CORNERS[corner])
+    values = dict(KNOWN[corner])
     if os.environ.get("SIGNOFF_CORNER") == corner:
         values["vdd"] = float(os.environ["SIGNOFF_VDD"])
         values["temp"] = float(os.environ["SIGNOFF_TEMP"])

@@ -92,6 +92,7 @@ last line of `SIGNOFF OPEN` means that every failing item is in `signoff/pending
 | pfd | `benches/pfd.py` | phase-window flags for ±1 ns and ±100 ps |
 | logic | `benches/logic.py` | failures, cases (behavioural loop with the RTL in d_cosim, tt) |
 | reset | `benches/reset.py` | unknown_outputs (Icarus) |
+| flow | `benches/flow.py` (flow/) | setup_slack_ns, hold_slack_ns, route_violations, logic_power_mw of the logic through the kit's stock OpenROAD flow |
 | core | `benches/core.py` (krivo_vco) | f_high_ghz of the drawn core and bank at code 0 and vctrl 0.9 V |
 
 The tuning, vco_noise, model, spur and loop benches simulate the extracted core and bank. The tuning
@@ -100,8 +101,13 @@ that needs them (krivo/store.py keeps them in build/store, or in $KRIVO_STORE, u
 header, the oscillator's subcircuits and the measuring code). `make signoff` and CI run the whole IP's
 benches all at once (`signoff run -j 32`), with every bench but the loop at nice 5, because signoff
 starts benches in the order of the locked rows and the whole loop at tt, the longest, comes sixth. The logic
-fault (tests/faults/logic_lock_ignores_wide.patch) must make the logic bench fail, and the layout
-fault (tests/faults/bank_switch_via.patch, one missing Via1 on a bank switch) the bank's LVS.
+fault (tests/faults/logic_lock_ignores_wide.patch) must make the logic bench fail, the layout
+fault (tests/faults/bank_switch_via.patch, one missing Via1 on a bank switch) the bank's LVS, the
+filter fault (tests/faults/filter_c1_quarter.patch, C1's units drawn at the size of 1 pF) the model's
+phase margin, and the detector fault (tests/faults/pfd_window_one_cell.patch, each phase-window delay
+line one cell long) the wide_lag row. `make crossings` runs each block's shortest bench on the
+schematic at slow and cold, fast and hot at the low supply, and with the passives of the opposite
+corner (scripts/crossings.py, outside CI).
 
 ## Layout of the repository
 
@@ -111,6 +117,7 @@ fault (tests/faults/bank_switch_via.patch, one missing Via1 on a bank switch) th
 | layout/ | klayout.db scripts of the core and bank, and the configuration that `signoff extract` reads for Magic's netlists |
 | benches/ | sign-off and block benches; behavioural/ holds the OpenVAF oscillator and the stand-ins used to close the loop first |
 | rtl/ | the logic in SystemVerilog; rtl/cosim/ holds the d_cosim wrapper |
+| flow/ | the logic's configuration, constraints and run script for the kit's stock OpenROAD flow |
 | krivo/ | the kit runner, the store of shared measurements, the measurements, the oscillator's settled-state search, the loop model's equations (model.py) and the behavioural loop |
 | tests/ | pytest for the measurements, the model and the RTL; cases/ holds test inputs and faults/ the planted bugs |
 | doc/ | datasheet, design review, design failures and plots |

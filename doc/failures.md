@@ -278,6 +278,20 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   A devices, and the frequency was one B-source over six voltages. `set xtrtol=7` and a separate band-code
   node brought it to about 1.1 CPU-s.
 
+## Logic flow
+
+- **OpenSTA here rejects report_worst_slack -corner.** The first corner report stopped the final
+  step with STA-0562, and the flow bench failed on it. This OpenSTA has moved to scenes, and
+  report_worst_slack takes only -min, -max and -digits. The report now takes its figures from
+  `worst_slack -max|-min -corner NAME`, which does take a corner.
+- **The stock clock tree took a quarter of the logic's power.** Left to itself the tree builder chose
+  sg13g2_buf_16 for the leaves and sg13g2_buf_8 at the root and added dummy loads, and the clock took
+  0.33 mW of 1.21 mW at typical after CTS. With CTS held to sg13g2_buf_1 and buf_2 and no dummy loads,
+  the routed clock takes 0.13 mW and the logic 0.98 mW. At 50 MHz the slack did not move.
+- **The flow starves under a sign-off load.** Beside a CI run (load 25 to 31 on 8 cores) at the
+  lowest priority the flow took about 45 minutes wall instead of 7, so its time-out is set by wall
+  time beside the transistor benches, not by its CPU time.
+
 ## Layout
 
 - **Drawn core and bank lowered the range and Kvco.** On the first extracted core and bank at ss the
