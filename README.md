@@ -99,7 +99,7 @@ The tuning, vco_noise, model, spur and loop benches simulate the extracted core 
 sweep, the oscillator's settled state and its noise are simulated once a corner and read by every bench
 that needs them (krivo/store.py keeps them in build/store, or in $KRIVO_STORE, under a key of the
 header, the oscillator's subcircuits and the measuring code). `make signoff` and CI run the whole IP's
-benches all at once (`signoff run -j 32`), with every bench but the loop at nice 5, because signoff
+benches all at once (`signoff run -j 32`), with every bench but the loop, tuning and vco_noise at nice 19, because signoff
 starts benches in the order of the locked rows and the whole loop at tt, the longest, comes sixth. The logic
 fault (tests/faults/logic_lock_ignores_wide.patch) must make the logic bench fail, the layout
 fault (tests/faults/bank_switch_via.patch, one missing Via1 on a bank switch) the bank's LVS, the

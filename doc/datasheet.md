@@ -136,6 +136,28 @@ MON_HI returns, so a pair read across an update does not tear.
 | make logic-sweeps (behavioural loop at tt) | reference 170 to 240 MHz in 2 MHz steps, band grid in eighths of a step | 36 of 36 and 16 of 16 pass |
 | OpenSTA on the Yosys netlist, typical library, no wires or clock tree, activity 0.1 | logic power, estimate before any flow | 0.55 mW |
 
+### Place and route
+
+The logic goes through the kit's stock OpenROAD flow (flow/, `benches/flow.py`), with both clocks at
+20 ns as asynchronous groups, a 5 % early and late derate on every delay, the slow and fast Liberty
+corners for repair and timing and the typical one for power. The clock tree is held to sg13g2_buf_1
+and buf_2, because the tree builder's own choice of sg13g2_buf_16 leaves and dummy loads took a
+quarter of the logic's power. Figures from the routed layout with OpenRCX parasitics
+(`signoff sim ... flow`, commit 5d18c97's configuration):
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow and fast | 7.140 ns and 8.850 ns |
+| Worst hold slack, slow and fast | 0.236 ns and 0.100 ns (the flow's hold margin is 0.1 ns) |
+| Detailed-route violations | 0 |
+| Power at the typical corner, OpenSTA's default activity (0.1 a cycle on the inputs) | 0.983 mW (flip-flops 0.594, logic 0.265, clock tree 0.127) |
+| Core area, die | 30,464 µm², 210.6 × 210.6 µm |
+| Cell area, cells, flip-flops (filler left out) | 19,374 µm², 1,266, 183 |
+| Run time on an idle machine, two threads | 426 s wall, 665 CPU-s |
+
+The power is within the specification's 1 mW by under 2 %. Nearly all of it is the flip-flops' clock
+pins and the tree, so clock gating of the enable registers is where margin would come from.
+
 ## Whole loop
 
 At tt the whole loop runs on transistors (`benches/loop.py`). The bench measures the blocks for the

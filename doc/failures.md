@@ -338,6 +338,16 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   (krivo/store.py, keyed by the header, the oscillator's own subcircuits and the measuring code); CI
   starts every bench at once (signoff run -j 32), and every bench but the loop runs at nice 5, so that
   the whole loop keeps a core from the start.
+- **The whole loop waited for the tuning sweeps at low priority.** In the first CI run on that schedule
+  (commit ce917e8, 95.8 minutes) the whole loop at tt had its oscillator soaked 20 minutes in, and then
+  waited until 46 minutes for the tuning sweeps that its model part reads, because the tuning bench
+  ran at nice 5 among about 30 other runs. The tuning and vco_noise benches now run at normal priority
+  with the loop, and every other bench at nice 19; a bench that waits for a stored result holds no core.
+- **The oscillator's netlist lost the cells that came in through the header.** Benches take only the
+  oscillator's own subcircuits from their netlist, so that every bench writes the same deck; in
+  signoff/krivo_vco.toml the amplifier, divider and buffer come in through [spice] include, and the
+  core bench stopped on cells it could not find (same CI run). The oscillator's netlist now keeps the
+  leaves that the netlist holds and leaves the rest to the header.
 - **monitor_tear read 1024 on the extracted core's fit.** The case shared the held_off_10mhz run, whose
   reference is 10 MHz beyond band 15's top at the pump's headroom. On the extracted core's fit the loop
   pulled vctrl past the headroom to the 6 GHz count itself, and 1024 (0x400) has a zero low byte, so the
