@@ -42,10 +42,11 @@ layout.
 | Lock from a 100 ps step, settle and hold | 17 and 24, 12 and 29, 17 and 24 cycles | at most 40, at least 20 | loop: whole transistor loop at tt, split runs at ss and ff |
 | Model agreement | 29.6, 16.6, 21.9 % | at most 20 % | loop (missed at tt and ff) |
 | Power of the analog blocks in lock | 12.94 mW at tt | at most 30 mW | loop, extracted core and bank |
-| Logic bench, reset test | 1 failure in 19 cases (monitor_tear, pending), 0 unknown outputs | | logic, reset |
+| Logic bench, reset test | 0 failures in 19 cases, 0 unknown outputs | | logic, reset |
+| Logic through the OpenROAD flow | setup 7.140 ns, hold 0.100 ns, 0 route violations, 0.983 mW | slack at least 0, 0 violations, at most 1 mW | flow, routed logic |
 
-The figures above come from the CI run of commit 0126c18 (a clean clone, empty HOME, 8 cores; see
-the datasheet's CPU section for its time, which is over the 90-minute aim). The datasheet gives the
+The figures above come from the CI run of commit 5c17f1b (a clean clone, empty HOME, 8 cores; see
+the datasheet's CPU section for its time). The datasheet gives the
 step of the other sign and each bench's CPU time.
 
 The lock transient of the transistor loop at typical (`make lock`):

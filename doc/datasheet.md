@@ -47,12 +47,23 @@ commit named in the README):
 | Lock from a 100 ps step, settle and hold cycles | 17, 24 | 12, 29 | 17, 24 | at most 40, at least 20 | extracted core and bank (ss, ff: fitted oscillator around transistors) | loop |
 | Model agreement | 29.6 % | 16.6 % | 21.9 % | at most 20 % | extracted core and bank, and model | loop |
 | Power of every analog block in lock | 12.94 mW | | | at most 30 mW | extracted core and bank | loop |
-| Logic bench | 1 failure (monitor_tear), 19 cases | | | 0 failures, at least 6 cases | model and RTL | logic |
+| Logic bench | 0 failures, 19 cases | | | 0 failures, at least 6 cases | model and RTL | logic |
 | Unknown outputs after reset | 0 | | | 0 | RTL | reset |
+| Logic setup slack, slow and fast Liberty, 5 % derate | 7.140 ns (worst, slow) | | | at least 0 | routed logic | flow |
+| Logic hold slack, slow and fast Liberty, 5 % derate | 0.100 ns (worst, fast) | | | at least 0 | routed logic | flow |
+| Detailed-route violations | 0 | | | 0 | routed logic | flow |
+| Logic power at 50 MHz, typical Liberty | 0.983 mW | | | at most 1 mW | routed logic | flow |
+| IP power (analog in lock and logic), goal | 13.93 mW | | | at most 30 mW | loop and flow | goal |
 
-Every figure in the table is from the CI run of commit 0126c18 (a clean clone with an empty HOME, 8
-cores; its time is in the CPU section). The phase noise misses the limit at ss, the model agreement at
-tt and ff, and the logic bench has one miss in 19 cases (all in `signoff/pending`).
+Every figure in the table is from the CI run of commit 5c17f1b (a clean clone with an empty HOME, 8
+cores; its time is in the CPU section). The phase noise misses the limit at ss and the model agreement
+at tt and ff (both in `signoff/pending` after three recorded attempts each).
+
+The four planted faults are each caught by the row they aim at: the logic's lock on the count alone
+(tests/faults/logic_lock_ignores_wide.patch) by the logic bench's held_off_10mhz case, one missing
+Via1 on a bank switch (tests/faults/bank_switch_via.patch) by the bank's LVS, C1's units drawn at the
+size of 1 pF (tests/faults/filter_c1_quarter.patch) by the model's phase margin, and phase-window
+delay lines of one cell (tests/faults/pfd_window_one_cell.patch) by wide_lag.
 
 ## Ports
 
@@ -143,7 +154,7 @@ The logic goes through the kit's stock OpenROAD flow (flow/, `benches/flow.py`),
 corners for repair and timing and the typical one for power. The clock tree is held to sg13g2_buf_1
 and buf_2, because the tree builder's own choice of sg13g2_buf_16 leaves and dummy loads took a
 quarter of the logic's power. Figures from the routed layout with OpenRCX parasitics
-(`signoff sim ... flow`, commit 5d18c97's configuration):
+(flow bench in the CI run of commit 5c17f1b):
 
 | Figure | Value |
 |---|---|
@@ -153,7 +164,7 @@ quarter of the logic's power. Figures from the routed layout with OpenRCX parasi
 | Power at the typical corner, OpenSTA's default activity (0.1 a cycle on the inputs) | 0.983 mW (flip-flops 0.594, logic 0.265, clock tree 0.127) |
 | Core area, die | 30,464 µm², 210.6 × 210.6 µm |
 | Cell area, cells, flip-flops (filler left out) | 19,374 µm², 1,266, 183 |
-| Run time on an idle machine, two threads | 426 s wall, 665 CPU-s |
+| Run time, two threads | 410 s wall and 635 CPU-s alone (`signoff sim`), 672 CPU-s in the CI run |
 
 The power is within the specification's 1 mW by under 2 %. Nearly all of it is the flip-flops' clock
 pins and the tree, so clock gating of the enable registers is where margin would come from.
@@ -181,7 +192,7 @@ correction.
 | Supply power of every analog block in lock | 12.94 mW | | | at most 30 mW at tt |
 | CPU of the bench | 4,622 s | 2,375 s | 2,872 s | |
 
-All from the CI run of commit 0126c18 (`benches/loop.py`, the extracted core and bank with the other
+All from the CI run of commit 5c17f1b (`benches/loop.py`, the extracted core and bank with the other
 blocks' schematics). At ss and ff the model is compared with the settling run, whose oscillator is the
 fit and whose detector, pump and filter are transistors. At tt the transistor record keeps more of the
 step than the model over the first ten cycles, because the model takes the detector-and-pump gain with
@@ -254,7 +265,7 @@ locked pin agreeing.
 | Monitor error | 0.098 % (one count in 1024) | 0 % | 0 % |
 | CPU | 2,577 s | 2,377 s | 2,826 s |
 
-All from the CI run of commit 0126c18 (`benches/model.py`, model on measurements of the extracted core
+All from the CI run of commit 5c17f1b (`benches/model.py`, model on measurements of the extracted core
 and bank and the other blocks' schematics). The shares add as squares.
 
 The jitter budget assumes a reference floor of −150 dBc/Hz at the detector input. The pump is most of
@@ -271,7 +282,7 @@ The plot is the ss run of the model bench on the circuits before the 5 kΩ chann
 
 ## Oscillator
 
-Tuning bench (`benches/tuning.py`, CI run of commit 0126c18, extracted core and bank, divider and
+Tuning bench (`benches/tuning.py`, CI run of commit 5c17f1b, extracted core and bank, divider and
 buffer as the tank's load):
 
 | Figure | tt | ss | ff | Limit |
@@ -319,7 +330,7 @@ points of the cycle, extracted core and bank):
 | Shares at 1 MHz: resistors, tail, pair | 59, 28, 9 % | 76, 6, 14 % | 37, 52, 5 % | |
 | CPU | 596 s | 555 s | 780 s | |
 
-All three are from the CI run of commit 0126c18. FM from the varactor feeds and bias pull-up and the
+All three are from the CI run of commit 5c17f1b. FM from the varactor feeds and bias pull-up and the
 tail filter resistor's noise make the gap to Leeson's estimate. The row now holds at tt by 0.1 dB and
 misses at ss by 2.9 dB, after three recorded attempts on the schematic.
 
@@ -423,42 +434,73 @@ follows the phase at about 0.6 Icp at tt, because the pump's internal nodes shar
 circuits; the ss and ff columns were read from runs of the same circuits whose held decks stopped
 short of the −40 ps point that the bench now has.
 
+## Crossings
+
+`make crossings` (scripts/crossings.py, outside CI) runs each block's shortest bench on the schematic
+at slow and cold (ss, −40 °C, 1.14 V), fast and hot at the low supply (ff, 125 °C, 1.14 V), typical
+devices with the worst-case and best-case passives (tt, 27 °C, 1.2 V), and slow and fast devices with
+the opposite passives at their own supply and temperature. The bounds are the specification's rows
+where a row names the figure (core f_high_ghz at least 6.15 GHz, duty 47 to 53 %, the detector's
+window flags) and the block's own working check elsewhere (bias start-up, pump off with en low,
+division by 30 and 4). This session's run did not finish: "not run" marks what it had not reached.
+
+| Bench | Figure | ss_cold | ff_hot_low | tt_wcs | tt_bcs | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|
+| bias | startup_ok | 1 | 1 | 1 | 1 | not run | not run |
+| bias | icp_ua | 343 | 418.9 | 368 | 445.2 | not run | not run |
+| pfd | wide_lead_1ns | 1 | 1 | 1 | not run | not run | not run |
+| pfd | wide_lag_1ns | 1 | 1 | 1 | not run | not run | not run |
+| pfd | wide_lead_100ps | 0 | 0 | 0 | not run | not run | not run |
+| pfd | wide_lag_100ps | 0 | 0 | 0 | not run | not run | not run |
+| charge_pump | en_low_ok | not run | not run | not run | not run | not run | not run |
+| charge_pump | mismatch_pct_worst | not run | not run | not run | not run | not run | not run |
+| charge_pump | headroom_loss_pct | not run | not run | not run | not run | not run | not run |
+| dividers | ratio | 30 | 30 | 30 | not run | not run | not run |
+| dividers | ratio4 | 4 | 4 | 4 | not run | not run | not run |
+| core | f_high_ghz | 6.532 | 6.882 | not run | not run | not run | not run |
+| buffer | duty_pct | 50.01 | 50 | 50 | not run | not run | not run |
+
+No figure that was reached misses its bound.
+
 ## Power
 
 | Part | Power | Run, source |
 |---|---|---|
-| Every analog block in lock, tt | 12.94 mW | loop bench at tt, CI run of commit 0126c18, extracted core and bank |
+| Every analog block in lock, tt | 12.94 mW | loop bench at tt, CI run of commit 5c17f1b, extracted core and bank |
 | Core and dynamic-bias amplifier, tt | 2.87 mW | tuning bench, extracted core and bank |
 | ÷2, CML→CMOS, ÷15 and ÷4, tt | 3.86 mW | `benches/dividers.py`, schematic |
 | Output buffer, tt | 5.08 to 5.29 mW | `benches/buffer.sp`, 20 samples, schematic |
-| Logic | 0.55 mW | OpenSTA estimate on the Yosys netlist, no wires or clock tree (not the flow) |
+| Logic at 50 MHz, typical Liberty | 0.983 mW | flow bench, routed logic, OpenSTA's default activity |
 
-The whole IP's power row (analog in lock plus the routed logic) waits for the flow.
+The whole IP takes 13.93 mW (the analog blocks in lock and the routed logic), against 30 mW.
 
 ## CPU
 
-CPU of each bench a corner, in seconds, from the CI run of commit 0126c18 (extracted core and bank):
+CPU of each bench a corner, in seconds, from the CI run of commit 5c17f1b (extracted core and bank).
+A bench counts only the simulations it ran itself: the tuning sweeps, the oscillator's settled state
+and noise, and the drift runs are simulated once a corner (krivo/store.py) and counted in the bench
+that simulated them, mostly tuning and vco_noise.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 1,101 | 1,055 | 1,359 |
-| vco_noise | 596 | 555 | 780 |
-| model | 2,577 | 2,377 | 2,826 |
-| spur | 801 (samples 542 to 666) | 538 | 805 |
-| loop | 4,622 (whole loop) | 2,375 (split runs) | 2,872 (split runs) |
-| pfd | 676 | 664 | 549 |
-| logic | 1,493 | | |
-| core (krivo_vco) | 366 | 318 | 485 |
+| tuning | 752 | 780 | 1,250 |
+| vco_noise | 592 | 567 | 288 |
+| model | 1,181 | 927 | 940 |
+| spur | 884 (samples 661 to 790) | 608 | 971 |
+| loop | 3,775 (whole loop) | 1,866 (split runs) | 2,260 (split runs) |
+| pfd | 666 | 666 | 638 |
+| logic | 589 | | |
+| flow | 672 (no corners) | | |
+| core (krivo_vco) | 377 | 340 | 530 |
 | buffer | about 10 a sample | | |
 | reset | 1 | | |
 
-The CI run of commit 0126c18 took 110.8 minutes wall, over the 90-minute aim: signoff/krivo_vco.toml
-ran beside the whole IP's configuration and passed in about 13 minutes, and the whole IP's bench batch
-took about 102 minutes and its logic fault run 7.5 minutes. signoff runs the benches one a core in the
-order of the specification's rows, so the loop bench starts after the spur's mismatch samples and the
-buffer's samples, which on the extracted core came 47 minutes into the batch (34 on the schematic).
-The whole loop at tt then took 56 minutes. It settled bands 7 and 8 before its band search and band 6
-after it; the loop bench now settles bands 5 and 6 first, and its split runs measure the model's
-blocks three sweeps at once, which that run does not cover. The run ended SIGNOFF FAIL for the
-whole IP, because the logic bench's monitor_tear case missed on the extracted core's fit and the
-logic fault could then catch nothing; both are now in `signoff/pending`.
+The CI run of commit 5c17f1b took 79.7 minutes wall on a clean clone with an empty HOME: tests and
+layout about 3 minutes, the whole IP's benches 66 minutes and its three fault runs 12 minutes, with
+signoff/krivo_vco.toml beside them. CI starts every bench of the whole IP at once
+(`signoff run -j 32`). The loop, tuning and vco_noise benches run at normal priority and the rest at
+nice 19, because the whole loop at tt is the longest chain (its closed run alone takes about 35
+minutes) and waits for the tuning sweeps. The whole loop's closed run started 25 minutes in. Both
+configurations ended as expected: SIGNOFF OPEN for the whole IP (vco_phase_noise at ss and
+model_agreement, both pending) and SIGNOFF PASS for the drawn core and bank, with all four faults
+caught.
