@@ -349,21 +349,18 @@ def design_options(params, reach, shown=4):
 
 # NOISE AND COLD START
 
-def noise_sources(corner, folder, loop_spectra=None):
-    """The oscillator's phase noise and the loop's noise spectra from the noise benches at this corner.
+def noise_sources(corner, folder, loop_spectra):
+    """The oscillator's phase noise from its bench at this corner, with the loop's noise spectra.
 
     The bias block's share of the tail current reaches the phase as the tail's own devices do, so it is
     scaled from the oscillator bench's tail group by the ratio of the two current densities. The tail's
     own devices are already in the oscillator's phase noise and are not counted again.
     """
     try:
-        import loop_noise
         import vco_noise
     except ImportError as error:
-        raise spice.SimulationError(f"the noise benches are not there ({error})") from None
+        raise spice.SimulationError(f"the oscillator noise bench is not there ({error})") from None
     oscillator_noise = vco_noise.measure(corner, Path(folder) / "vco_noise")
-    if loop_spectra is None:
-        loop_spectra = loop_noise.measure(corner, Path(folder) / "loop_noise")
     offsets = np.asarray(oscillator_noise["offsets_hz"], dtype=float)
     sources = {"oscillator_dbc": (offsets, oscillator_noise["pn_dbc"])}
     for key in ("pump_a2_per_hz", "bias_pump_a2_per_hz", "divider_rad2_per_hz", "bias_vmid_v2_per_hz"):
