@@ -1,13 +1,20 @@
 CORNER ?= tt
+# Small matrices in the loop model run slower on many BLAS threads, and every core already has a run
+export OPENBLAS_NUM_THREADS := 1
 PYTHON := python3
 VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 
 .PHONY: lock test setup tuning signoff startup drift clean loop-full loop-signs logic-sweeps noise noise-plot gds layout layout-plot crossings flow
 
-# Transistor loop at one corner and its lock transient plot
+# Transistor loop at one corner and its lock transient plot. The bench's stage lines are followed from
+# its log while signoff runs it.
+LOOP_LOG = build/loop/$(CORNER)/spec/loop/$(CORNER)/command.log
 lock: $(VENV)/ready layout
-	signoff sim signoff/krivo.toml loop --corner $(CORNER) --samples 0 --out build/loop/$(CORNER)
+	signoff sim signoff/krivo.toml loop --corner $(CORNER) --samples 0 --out build/loop/$(CORNER) \
+		> build/loop-$(CORNER).log 2>&1 & run=$$!; \
+	tail --pid=$$run -n +1 -F $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^loop: ' & \
+	wait $$run; status=$$?; cat build/loop-$(CORNER).log; exit $$status
 	$(VENV_PYTHON) scripts/plot_lock.py build/loop/$(CORNER)/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png \
 		--title "Transistor loop at $(CORNER), extracted core and bank (benches/loop.py)"
 
@@ -16,7 +23,10 @@ test: $(VENV)/ready
 
 setup: $(VENV)/ready
 
+# The benches run under $(PYTHON) itself, so SciPy goes there as well as into the venv.
 $(VENV)/ready: requirements.txt
+	$(PYTHON) -c "import scipy" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check \
+		"$$(grep '^scipy' requirements.txt)"
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@

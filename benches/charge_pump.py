@@ -18,6 +18,15 @@ PERIOD = 5e-9
 CYCLES = 8
 EDGE = 30e-12
 
+# Against 1.9 ps, a 3.9 ps step moves the free charge by under 0.02 fC a cycle and the switch skews by
+# 0.02 ps, at half the CPU time. A step that divides the clock period lands on the clock breakpoints and
+# can stop a run with a too-small step.
+STEP = 3.9e-12
+
+# A run that ends on a clock edge can stop with a too-small time step, so each ends this long after its
+# charge window
+TAIL = 0.25e-9
+
 # Up and down pulses of the detector's reset width at typical, as in lock
 LOCK_PULSE = 410e-12
 
@@ -30,16 +39,23 @@ DISABLED_CYCLES = 100
 DISABLED_UP = 1e-9
 DISABLED_BOUND = 6.4e-15
 
-# Phase errors of the feedback against the reference for the dead-zone decks, two decks side by side. The
-# lead of 40 ps brackets the zero-charge phase, near -20 ps at tt and -26 ps at ss.
-DEADZONE = [[-40e-12, -20e-12, -5e-12, 5e-12], [-10e-12, 0.0, 10e-12]]
+# Phase errors of the feedback against the reference for the dead-zone decks. The lead of 40 ps keeps the
+# zero-charge phase bracketed if it moves far from zero. Each pump has its own deck, because pumps
+# switching at different phases in one deck cut each other's time steps and cost more than separate runs.
+DEADZONE = [-40e-12, -20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12]
 DEADZONE_CYCLES = 4
 
-# Phase errors of the free-output decks, one deck each, with the pump driving the loop filter alone.
-# The switch edges are read in the last cycle at zero error, the charge over the last two. The gain is
-# taken at +-10 ps, and the lead of 60 ps brackets the zero-charge phase.
-FREE = [-60e-12, -10e-12, 0.0, 10e-12]
-FREE_GAIN = (-10e-12, 10e-12)
+# Gains are taken at +-10 ps, held and free, at vctrl 0.3 V, vdd/2 and 0.9 V.
+GAIN_ERRORS = (-10e-12, 10e-12)
+LEVELS = {"0p3": "0.3", "vmid": "{vdd/2}", "0p9": "0.9"}
+
+# Held gain at 0.3 and 0.9 V, one deck each; at vdd/2 it comes from the dead-zone decks
+HELD = [(tag, error) for tag in ("0p3", "0p9") for error in GAIN_ERRORS]
+
+# Phase errors of the free-output decks, one deck each, with the pump driving the loop filter and the
+# oscillator's vctrl port. At vdd/2 the lead of 60 ps brackets the zero-charge phase, and the switch
+# edges are read in the last cycle at zero error. The charge is taken over the last two cycles.
+FREE = {"0p3": list(GAIN_ERRORS), "vmid": [-60e-12, -10e-12, 0.0, 10e-12], "0p9": list(GAIN_ERRORS)}
 FREE_CYCLES = 6
 FREE_CHARGE_CYCLES = 2
 
@@ -120,12 +136,12 @@ def lock_deck(corner):
         text += f"vm_{name} vctrl_{name} 0 {vctrl}\n"
         start = 1e-9 + (CYCLES - 1) * PERIOD - 0.5e-9
         measures += f"meas tran charge_{name} integ i(vm_{name}) from={start:.4g} to={start + PERIOD:.4g}\n"
-    stop = 1e-9 + CYCLES * PERIOD
+    stop = start + PERIOD + TAIL
     text += f"""
 .options method=trap
 .control
 save {' '.join(f'i(vm_{int(round(v * 10))})' for v in VCTRL)}
-tran 1.9p {stop:.4g} 0 1.9p
+tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}
 {measures}.endc
 .end
 """
@@ -154,59 +170,68 @@ meas tran disabled_charge integ i(vm) from=0.5n to={stop:.4g}
     return text
 
 
-def deadzone_deck(corner, errors, first=0, pfd="pfd"):
-    """Detector and pump in lock at small phase errors, vctrl held at vdd/2 through an ammeter each."""
+def deadzone_deck(corner, errors, first=0, pfd="pfd", levels=None, prefix="e"):
+    """Detector and pump in lock at small phase errors, vctrl held through an ammeter each.
+
+    levels gives each pump's vctrl as a netlist value, vdd/2 when left out.
+    """
+    levels = levels or ["{vdd/2}"] * len(errors)
+    if len(levels) != len(errors):
+        raise ValueError(f"{len(levels)} vctrl levels for {len(errors)} phase errors")
     text = "detector and pump dead-zone bench\n" + spice.header(corner) + spice.netlist(["pfd", "charge_pump"])
     text += "vvdd vdd 0 {vdd}\nven en 0 {vdd}\nvclr clr 0 0\n" + code_sources(NOMINAL_CODE)
     text += "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)\n"
     measures = ""
     start = 2e-9 + (DEADZONE_CYCLES - 1) * PERIOD - 1e-9
-    for index, error in enumerate(errors, first):
-        name = f"e{index}"
+    names = [f"{prefix}{index}" for index in range(first, first + len(errors))]
+    for name, error, level in zip(names, errors, levels):
         text += clock(f"ref_{name}", 2e-9) + clock(f"fb_{name}", 2e-9 + error)
         text += (f"xpfd_{name} ref_{name} fb_{name} rst clr up_{name} upb_{name} dn_{name} dnb_{name} wide_{name} "
                  f"vdd 0 {pfd}\n")
         text += f"iiref_{name} vdd iref_{name} {IREF}\n"
         text += (f"xcp_{name} up_{name} upb_{name} dn_{name} dnb_{name} vctrl_{name} icp0 icp1 icp2 "
                  f"iref_{name} en vdd 0 charge_pump\n")
-        text += f"vm_{name} vctrl_{name} 0 {{vdd/2}}\n"
+        text += f"vm_{name} vctrl_{name} 0 {level}\n"
         measures += f"meas tran charge_{name} integ i(vm_{name}) from={start:.4g} to={start + PERIOD:.4g}\n"
-    stop = 2e-9 + DEADZONE_CYCLES * PERIOD
+    stop = start + PERIOD + TAIL
     text += f"""
 .options method=trap
 .control
-save {' '.join(f'i(vm_e{index})' for index in range(first, first + len(errors)))}
-tran 1.9p {stop:.4g} 0 1.9p
+save {' '.join(f'i(vm_{name})' for name in names)}
+tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}
 {measures}.endc
 .end
 """
     return text
 
 
-def free_deck(corner, error, name):
-    """Detector and pump at one phase error, the pump output free on the loop filter."""
-    vmid = spice.corner_values(corner)["vdd"] / 2
-    text = f"{name}\n" + spice.header(corner) + spice.netlist(["pfd", "charge_pump", "loop_filter"])
+def free_deck(corner, error, level, name, waves=False):
+    """Detector and pump at one phase error, the pump output free on the loop filter and the oscillator's
+    vctrl port, both preset to vctrl = level."""
+    vctrl = spice.corner_values(corner)["vdd"] / 2 if level == "vmid" else float(LEVELS[level])
+    text = f"{name}\n" + spice.header(corner) + spice.netlist(["vco_core", "pfd", "charge_pump", "loop_filter"])
     text += "vvdd vdd 0 {vdd}\nven en 0 {vdd}\nvclr clr 0 0\n" + code_sources(NOMINAL_CODE)
     text += "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)\n"
     text += clock("ref", 2e-9) + clock("fb", 2e-9 + error)
     text += "xpfd ref fb rst clr up upb dn dnb wide vdd 0 pfd\n"
     text += f"iiref vdd iref {IREF}\nxcp up upb dn dnb out icp0 icp1 icp2 iref en vdd 0 charge_pump\n"
     text += "vm out vctrl 0\nvhold hold 0 0\nvvmid vmid 0 {vdd/2}\nxlf vctrl hold vmid 0 loop_filter\n"
-    text += f".ic v(vctrl)={vmid:.6g} v(xlf.zero)={vmid:.6g}\n"
+    text += ("vtankp tankp 0 {vdd}\nvtankn tankn 0 {vdd}\nvvb vb 0 0.7\nvvcs vcs 0 0.3\niitail vdd itail 100u\n"
+             "xcore tankp tankn vctrl vb vcs itail vmid vdd 0 vco_core\n")
+    text += f".ic v(vctrl)={vctrl:.6g} v(xlf.zero)={vctrl:.6g}\n"
     nodes = ["up", "upb", "dn", "dnb", "vctrl"] + [f"xcp.{gate}" for gate in GATES]
     start = 2e-9 + (FREE_CYCLES - FREE_CHARGE_CYCLES) * PERIOD - 1e-9
-    stop = 2e-9 + FREE_CYCLES * PERIOD
+    stop = start + FREE_CHARGE_CYCLES * PERIOD + TAIL
+    waveforms = f"wrdata {name}.txt {' '.join(f'v({node})' for node in nodes)}\n" if waves else ""
     text += f"""
 .options method=trap
 .control
 save {' '.join(f'v({node})' for node in nodes)} i(vm)
-tran 1.9p {stop:.4g} 0 1.9p
+tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}
 meas tran charge integ i(vm) from={start:.4g} to={start + FREE_CHARGE_CYCLES * PERIOD:.4g}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt {' '.join(f'v({node})' for node in nodes)}
-.endc
+{waveforms}.endc
 .end
 """
     return text
@@ -240,8 +265,10 @@ def switch_figures(table, vdd):
     figures = {name: value * 1e12 for name, value in figures.items()}
 
     vctrl = table["v(vctrl)"]
-    window = (t >= start) & (t <= start + PERIOD)
-    figures["free_dip_mv"] = skew.dip(t, vctrl, start, start + PERIOD) * 1e3
+    # The record ends before the next reference edge
+    stop = start + PERIOD - 1e-9
+    window = (t >= start) & (t <= stop)
+    figures["free_dip_mv"] = skew.dip(t, vctrl, start, stop) * 1e3
     figures["free_step_mv"] = float(vctrl[window].max() - vctrl[window].min()) * 1e3
     return figures
 
@@ -263,6 +290,37 @@ def deadzone_figures(errors, charges, icp):
     return figures
 
 
+def gain(errors, charges, icp):
+    """Charge a cycle per second of phase error, over icp: the least-squares slope through the points."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise ValueError(f"gain: {errors.shape} phase errors against {charges.shape} charges, at least 2 needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges)) and np.isfinite(icp) and icp > 0):
+        raise ValueError("gain: a phase error, charge or current is not finite, or the current is not positive")
+    if np.unique(errors).size != errors.size:
+        raise ValueError("gain: two charges at one phase error")
+    return float(np.polyfit(errors, charges, 1)[0] / icp)
+
+
+def gain_figures(free, held, icp):
+    """Free and held gains at each vctrl level and their ratio, the smallest ratio as free_over_held_min.
+
+    free and held map a level's tag to its (phase errors, charges a cycle); both need the same tags.
+    """
+    if not free or set(free) != set(held):
+        raise ValueError(f"gain levels differ: free {sorted(free)}, held {sorted(held)}")
+    figures = {}
+    for tag in free:
+        free_gain, held_gain = gain(*free[tag], icp), gain(*held[tag], icp)
+        if held_gain <= 0:
+            raise ValueError(f"held gain {held_gain:.3g} at {tag} is not positive")
+        figures[f"free_gain_{tag}"] = free_gain
+        figures[f"held_gain_{tag}"] = held_gain
+        figures[f"free_over_held_{tag}"] = free_gain / held_gain
+    figures["free_over_held_min"] = min(figures[f"free_over_held_{tag}"] for tag in free)
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.KNOWN))
@@ -270,24 +328,36 @@ def main():
     args = parser.parse_args()
     corner = args.corner
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "charge_pump" / corner)
-    decks = {"dc": dc_deck(corner), "lock": lock_deck(corner), "disabled": disabled_deck(corner)}
-    first = [sum(len(group) for group in DEADZONE[:index]) for index in range(len(DEADZONE))]
-    decks.update({f"deadzone{index}": deadzone_deck(corner, errors, first[index])
-                  for index, errors in enumerate(DEADZONE)})
-    decks.update({f"free{index}": free_deck(corner, error, f"free{index}") for index, error in enumerate(FREE)})
+    # Longest decks first
+    free_runs = [(tag, error, f"free_{tag}_{index}") for tag, errors in FREE.items()
+                 for index, error in enumerate(errors)]
+    waves = f"free_vmid_{FREE['vmid'].index(0.0)}"
+    decks = {"disabled": disabled_deck(corner), "lock": lock_deck(corner)}
+    decks.update({name: free_deck(corner, error, tag, name, name == waves) for tag, error, name in free_runs})
+    decks.update({f"deadzone{index}": deadzone_deck(corner, [error], index) for index, error in enumerate(DEADZONE)})
+    decks.update({f"held{index}": deadzone_deck(corner, [error], index, levels=[LEVELS[tag]], prefix="h")
+                  for index, (tag, error) in enumerate(HELD)})
+    decks["dc"] = dc_deck(corner)
+    # One start-up file before the runs, because a run that reads it while the next one rewrites it loads no
+    # device models
+    folder.mkdir(parents=True, exist_ok=True)
+    os.environ.update(spice.spiceinit(folder))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = {name: pool.submit(spice.run, text, folder, name) for name, text in decks.items()}
         logs = {name: job.result() for name, job in jobs.items()}
     values = {}
-    for log in logs.values():
-        values.update(spice.measures(log))
+    for name, log in logs.items():
+        if not name.startswith("free"):
+            values.update(spice.measures(log))
     names = ([f"{kind}_{int(round(v * 10))}" for v in VCTRL for kind in ("icp_up", "icp_dn", "idle", "off", "charge")]
              + [f"code_{side}_{code}" for code in range(8) for side in ("up", "dn")]
              + ["supply_6", "disabled_charge"]
-             + [f"charge_e{index}" for index in range(sum(len(group) for group in DEADZONE))])
-    free = [spice.measures(logs[f"free{index}"]).get("charge") for index in range(len(FREE))]
-    if None in free:
-        raise spice.SimulationError(f"{folder}: no charge in free deck {free.index(None)}")
+             + [f"charge_e{index}" for index in range(len(DEADZONE))]
+             + [f"charge_h{index}" for index in range(len(HELD))])
+    free = {name: spice.measures(logs[name]).get("charge") for _, _, name in free_runs}
+    if None in free.values():
+        failed = [name for name, charge in free.items() if charge is None]
+        raise spice.SimulationError(f"{folder}: no charge in {failed}")
     missing = [name for name in names if name not in values]
     if missing:
         raise spice.SimulationError(f"{folder}: no result for {missing}")
@@ -321,19 +391,27 @@ def main():
     figures["en_low_bound_fc"] = DISABLED_BOUND * 1e15
     figures["en_low_ok"] = int(abs(values["disabled_charge"]) <= DISABLED_BOUND)
 
-    errors = [error for group in DEADZONE for error in group]
+    errors = list(DEADZONE)
     charges = [values[f"charge_e{index}"] for index in range(len(errors))]
     figures.update(deadzone_figures(errors, charges, nominal))
 
-    free = [charge / FREE_CHARGE_CYCLES for charge in free]
-    for error, charge in zip(FREE, free):
+    free_charges = {tag: [] for tag in FREE}
+    for tag, error, name in free_runs:
+        charge = free[name] / FREE_CHARGE_CYCLES
+        free_charges[tag].append(charge)
         sign = "lag" if error > 0 else "lead" if error < 0 else "zero"
         label = f"{sign}_{abs(error) * 1e12:.0f}ps" if error else sign
-        figures[f"free_charge_fc_{label}"] = charge * 1e15
-    low, high = (free[FREE.index(error)] for error in FREE_GAIN)
-    figures["free_gain"] = (high - low) / ((FREE_GAIN[1] - FREE_GAIN[0]) * nominal)
-    figures["free_zero_charge_phase_ps"] = spur.zero_crossing(FREE, free) * 1e12
-    table = spur.distinct_times(spice.read_table(folder / f"free{FREE.index(0.0)}.txt"))
+        figures[f"free_charge_fc_{label}_{tag}"] = charge * 1e15
+    gains_free = {tag: ([error for error in FREE[tag] if error in GAIN_ERRORS],
+                        [charge for error, charge in zip(FREE[tag], free_charges[tag]) if error in GAIN_ERRORS])
+                  for tag in FREE}
+    gains_held = {tag: ([error for level, error in HELD if level == tag],
+                        [values[f"charge_h{index}"] for index, (level, _) in enumerate(HELD) if level == tag])
+                  for tag in ("0p3", "0p9")}
+    gains_held["vmid"] = (list(GAIN_ERRORS), [charges[errors.index(error)] for error in GAIN_ERRORS])
+    figures.update(gain_figures(gains_free, gains_held, nominal))
+    figures["free_zero_charge_phase_ps"] = spur.zero_crossing(FREE["vmid"], free_charges["vmid"]) * 1e12
+    table = spur.distinct_times(spice.read_table(folder / f"{waves}.txt"))
     figures.update(switch_figures(table, spice.corner_values(corner)["vdd"]))
     figures["cpu_s"] = spice.cpu_seconds()
     spice.print_figures(figures)

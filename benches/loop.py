@@ -29,7 +29,6 @@ FULL_CORNERS = ("tt",)   # corners at which CI closes the whole loop on transist
 FIRST_EDGE_NS = 1.0      # feedback edges before this belong to the divider's reset
 MODEL_CYCLES = 40        # reference cycles compared with the model
 CHECK_CYCLES = 10        # reference cycles of the short transistor run at ss and ff
-PARAMETER_JOBS = 3       # tuning sweeps at once while the model's blocks are measured
 CHECK_STEP = 50e-12      # phase error of each sign in that run
 BEHAVIOURAL_STEP = 20e-12  # largest step with the fitted oscillator, which has no 6 GHz node
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural"
@@ -582,8 +581,8 @@ def behavioural_settling(corner, folder, circuit_text, params, sign):
     library = behavioural.osdi(folder / "osdi")
     first_fb = 2e-9
     stop = first_fb + CYCLES / F_REF
-    deck = behavioural_deck(circuit_text, behavioural.oscillator_subckt(fit), library, values, band, vctrl, port,
-                            stop, first_fb, params["offset_s"] + sign * STEP)
+    deck = behavioural_deck(circuit_text, behavioural.oscillator_subckt(fit, bands=[band]), library, values, band,
+                            vctrl, port, stop, first_fb, params["offset_s"] + sign * STEP)
     spice.run(deck, folder / "behavioural", "deck")
     wave = read_wave(folder / "behavioural" / "wave.dat")
     half = values["vdd"] / 2
@@ -606,9 +605,14 @@ def arguments():
     return parser.parse_args()
 
 
-def loop_parameters(corner, folder, jobs=1):
+def loop_parameters(corner, folder):
+    """The model's parameters from its block measurements, on the band nearest 6 GHz alone."""
     import model as model_bench
-    return model_bench.loop_parameters(corner, Path(folder) / "model", jobs=jobs)
+    return model_bench.loop_parameters(corner, Path(folder) / "model", sweep="lock")
+
+
+def stage(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
 def full_loop(args, folder, behavioural):
@@ -619,20 +623,28 @@ def full_loop(args, folder, behavioural):
 
     # The model's block measurements run beside the oscillator's settling, because this bench is the
     # longest run of the sign-off and the two share nothing until the preset.
+    stage(f"settling the oscillator and measuring the model's blocks at {args.corner}")
     with ThreadPoolExecutor(max_workers=1) as pool:
-        pending = None if behavioural else pool.submit(loop_parameters, args.corner, folder, PARAMETER_JOBS)
+        pending = None if behavioural else pool.submit(loop_parameters, args.corner, folder)
         if "vco" not in behavioural:
             code, state, soaked = transistor_state(loop, folder, args.code)
-            print(f"loop: soak moved the oscillator {soaked['drift_hz'] / 1e6:+.3f} MHz from the open-loop window to "
-                  f"the end of the soak", file=sys.stderr)
+            stage(f"settled state on band {code}, {soaked['frequency'] / 1e9:.4f} GHz at vmid; the soak moved it "
+                  f"{soaked['drift_hz'] / 1e6:+.3f} MHz from the open-loop window to its end")
         params = pending.result() if pending else None
     offset = params["offset_s"] if params else 0.0
+    if params:
+        stage(f"model blocks: band {params['band']}, free pump gain {params['icp'] * 1e6:.0f} uA, "
+              f"static offset {offset * 1e12:+.1f} ps")
 
     guess = preset_guess(params["fit"], code, soaked, loop.values["vdd"] / 2) if params and state else None
     vctrl, frequency, open_run = loop.preset(state, code, guess)
+    stage(f"open-loop preset at vctrl {vctrl:.4f} V, {abs(frequency - F_VCO) / 1e6:.3f} MHz from 6 GHz "
+          f"after {loop.runs} runs")
     run = loop.closed_loop(vctrl, state, code, open_run, offset, args.sign)
     times, errors = phase_record(run)
     settled = measure.settling(errors, TOLERANCE, tail=5)
+    stage(f"closed loop: {len(errors)} cycles, settled after {settled['settle_cycles']} and held "
+          f"{settled['hold_cycles']}, final error {settled['final'] * 1e12:+.1f} ps")
     window = (run["time"][-1] - 10 / F_REF, run["time"][-1])
     power = measure.power(run["time"], run["supply"], loop.values["vdd"], *window)
     final_vctrl = measure.average(run["time"], run["vctrl"], *window)
@@ -648,13 +660,36 @@ def full_loop(args, folder, behavioural):
                "first_error_ps": errors[0] * 1e12, "final_error_ps": settled["final"] * 1e12,
                "settle_cycles": settled["settle_cycles"], "hold_cycles": settled["hold_cycles"],
                "vctrl_final_v": final_vctrl, "vctrl_shift_mv": (final_vctrl - vctrl) * 1e3}
+    figures.update(step_checks(run, errors, offset, args.sign))
     if params:
         kvco = params["fit"].kvco(code, vctrl)
         figures["vctrl_shift_mhz"] = (final_vctrl - vctrl) * kvco / 1e6
         figures.update(model_comparison(params, errors, args.sign, folder))
+        stage(f"model against transistors: {figures['model_error_pct']:.1f} % of the excursion over "
+              f"{MODEL_CYCLES} cycles")
     figures.update({"power_mw": power * 1e3, "icp_ua": icp * 1e6, "r1_kohm": r1 / 1e3, "icp_r1_v": icp * r1,
                     "runs": loop.runs})
     return figures
+
+
+def step_checks(run, errors, offset, sign, cycles=3):
+    """Count and sign of the whole loop's answer to the step, as the ten-cycle check shows them elsewhere.
+
+    Every reference edge but the last, whose feedback may fall after the run's end, must have its
+    feedback edge within half a period, and over the first cycles the feedback must sit
+    on the step's side of the static offset while vctrl moves to correct it: up for a reference that
+    stepped early (the feedback lags), down for one that stepped late.
+    """
+    ref, fb = np.asarray(run["ref"]), np.asarray(run["fb"])
+    period = 1 / F_REF
+    if len(errors) < cycles + 1 or ref.size < cycles + 2:
+        raise ValueError(f"{len(errors)} phase errors, at least {cycles + 1} are needed")
+    levels = values_before(run["time"], run["vctrl"], ref[:cycles + 1])
+    lag = sign * (np.mean(errors[:cycles]) - offset)
+    move = sign * (levels[-1] - levels[0])
+    inside = int(np.count_nonzero((fb > ref[0] - period / 2) & (fb < ref[-2] + period / 2)))
+    return {"count_ok": int(inside == ref.size - 1), "sign_ok": int(lag > 0 and move > 0),
+            "step_error_ps": (np.mean(errors[:cycles]) - offset) * 1e12, "step_vctrl_mv": (levels[-1] - levels[0]) * 1e3}
 
 
 def model_comparison(params, errors, sign, folder):
@@ -672,7 +707,7 @@ def model_comparison(params, errors, sign, folder):
 
 def split_runs(args, folder):
     """The fitted oscillator around the transistor loop for settling, and ten cycles on the whole deck."""
-    params = loop_parameters(args.corner, folder, PARAMETER_JOBS)
+    params = loop_parameters(args.corner, folder)
     offset = params["offset_s"]
     cells = None if os.environ.get("SIGNOFF_NETLIST") else ["bias", "pfd", "charge_pump", "loop_filter", "div4_tspc"]
     circuit_text = spice.header(args.corner) + spice.netlist(cells)

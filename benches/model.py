@@ -11,19 +11,21 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import spur as spur_bench  # noqa: E402
 import tuning  # noqa: E402
-from krivo import model, oscillator, spice, store  # noqa: E402
+from krivo import model, oscillator, spice  # noqa: E402
 
 NOMINAL_CODE = 4         # pump code at reset
 SEARCH_RESIDUE = 56e6    # half a band step plus one count
 TEMPERATURE_ENDS = (-40.0, 125.0)
 BANDWIDTH_LIMITS = (3e6, 5.5e6)
 MARGIN_LIMIT = 55.0
-OPTION_R1 = (5e3, 6e3, 7.5e3, 9e3, 10.5e3, 12e3)
-OPTION_C1 = (24e-12, 32e-12, 40e-12, 48e-12, 64e-12)
+OPTION_R1 = (2.5e3, 3e3, 3.4e3, 3.75e3, 4.5e3, 5.6e3)
+OPTION_C1 = (64e-12, 80e-12, 96e-12, 112e-12, 128e-12)
 AC_RANGE = (100e3, 100e6)
 AC_POINTS = 10           # a decade
 FIT_BOUND = 0.1          # worst relative error of a lumped fit to its .ac measurement
+PUMP_C_BAND = 10e6       # the idle pump's output is read as a capacitor up to here
 PERIOD = 1 / model.F_REF
 EDGE = 30e-12
 SKEWS = (-40e-12, 40e-12)  # outside any dead zone, well inside the phase window
@@ -43,6 +45,8 @@ MON_LO, MON_HI = 4, 5
 def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--gain", action="store_true",
+                        help="bandwidth and phase margin alone, on the band nearest 6 GHz over the search residue")
     return parser.parse_args()
 
 
@@ -75,6 +79,14 @@ def blocks_deck(corner, vctrl):
             pumps += f"v{net}_{name} {net}_{name}s 0 {{{level}}}\nr{net}_{name} {net}_{name}s {net}_{name} 1k\n"
         pumps += (f"xpump_{name} up_{name} upb_{name} dn_{name} dnb_{name} out_{name} icp0 icp1 icp2 iref_{name} "
                   f"vdd vdd 0 charge_pump\nvout_{name} out_{name} 0 {vctrl:.6f}\n")
+    # Idle pump, switches open, for its own output capacitance
+    pumps += ("xbias_idle vdd ibc_idle iba_idle iref_idle ita_idle vref_idle vmid_idle vdd 0 bias\n"
+              "xamp_idle iba_idle iba_idle 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
+              "xtail_idle ita_idle ita_idle 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u\n")
+    for net, level in zip(("up", "upb", "dn", "dnb"), ("0", "vdd", "0", "vdd")):
+        pumps += f"v{net}_idle {net}_idles 0 {{{level}}}\nr{net}_idle {net}_idles {net}_idle 1k\n"
+    pumps += (f"xpump_idle up_idle upb_idle dn_idle dnb_idle out_idle icp0 icp1 icp2 iref_idle vdd vdd 0 charge_pump\n"
+              f"vout_idle out_idle 0 dc {vctrl:.6f} ac 1\n")
     low, high = AC_RANGE
     return f"""* krivo model blocks
 {circuit(corner, ["bias", "charge_pump", "loop_filter", "vco_core"])}
@@ -108,12 +120,13 @@ let filter_re = -real(i(vfilter))
 let filter_im = -imag(i(vfilter))
 let port_re = -real(i(vport))
 let port_im = -imag(i(vport))
+let pump_im = -imag(i(vout_idle))
 let swing = v(xport.vs1) - v(xport.vg1)
 let varactor_re = real(swing)
 let varactor_im = imag(swing)
 set wr_singlescale
 set wr_vecnames
-wrdata admittance.txt filter_re filter_im port_re port_im varactor_re varactor_im
+wrdata admittance.txt filter_re filter_im port_re port_im varactor_re varactor_im pump_im
 .endc
 .end
 """
@@ -153,12 +166,18 @@ def measure_blocks(corner, folder, vctrl):
     port_r, port_c = model.fit_series_rc(f, port_y)
     port_error = float(np.max(np.abs(port_y - model.series_rc_admittance(f, port_r, port_c)) / np.abs(port_y)))
     tau, lag_error = varactor_lag(f, table["varactor_re"] + 1j * table["varactor_im"])
+    # The replica amplifier's own loop moves the idle output above some 15 MHz, beyond the loop's band
+    band = f <= PUMP_C_BAND
+    pump_c = table["pump_im"][band] / (2 * np.pi * f[band])
+    if pump_c.size < 3 or not np.all(pump_c > 0) or np.ptp(pump_c) > FIT_BOUND * np.mean(pump_c):
+        raise spice.SimulationError(f"the idle pump's output is not a capacitor: {np.round(pump_c * 1e15, 1)} fF")
     for name, error in (("filter", filter_error), ("vctrl port", port_error), ("varactor lag", lag_error)):
         if error > FIT_BOUND:
             raise spice.SimulationError(f"the {name} fit misses the .ac measurement by {100 * error:.1f} %")
     return {"icp_up": values["icp_up"], "icp_dn": values["icp_dn"], "icp": 0.5 * (values["icp_up"] + values["icp_dn"]),
             "r1": r1, "c1": c1, "c2": c2, "filter_fit_error": filter_error, "port_r": port_r, "port_c": port_c,
-            "port_fit_error": port_error, "varactor_tau": tau, "varactor_fit_error": lag_error}
+            "port_fit_error": port_error, "varactor_tau": tau, "varactor_fit_error": lag_error,
+            "pump_c": float(np.mean(pump_c))}
 
 
 # STATIC OFFSET
@@ -248,14 +267,10 @@ def temperature_frequency(corner, folder, band, temp):
     defined = tuning.cells(netlist)
     place = Path(folder) / f"temp{temp:+.0f}"
 
-    def frequency():
-        state = oscillator.settle(header, netlist, tuning.body(band, vdd / 2, defined), place,
-                                  ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES, currents=tuning.SUPPLIES)
-        rows = tuning.sweep(header, netlist, defined, place, band, [vdd / 2], tuning.STEPS_DENSE,
-                            state["frequency"], state)
-        return rows[0][2]
-
-    return store.shared("temperature", [corner, band, temp], [header, netlist], frequency)
+    state = oscillator.settle(header, netlist, tuning.body(band, vdd / 2, defined), place,
+                              ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES, currents=tuning.SUPPLIES)
+    rows = tuning.sweep(header, netlist, defined, place, band, [vdd / 2], tuning.STEPS_DENSE, state["frequency"], state)
+    return rows[0][2]
 
 
 def temperature_drift(corner, folder, fit, band):
@@ -271,21 +286,104 @@ def temperature_drift(corner, folder, fit, band):
 
 # LOOP PARAMETERS
 
-def loop_parameters(corner, folder, jobs=tuning.JOBS, tuning_result=None):
-    """What phase_step needs, measured at the corner: pump current, static offset, filter, port and fit."""
+def free_lock(corner, folder, vctrl, vb):
+    """(offset, gain) of the detector and pump with the output free on the filter and the vctrl port.
+
+    These are the spur bench's lock runs at the model's lock vctrl: the phase of zero net charge a
+    cycle, and the slope of the charge against phase over the runs that home in on it.
+    """
+    runs = spur_bench.find_lock(corner, Path(folder), vctrl, vb)
+    try:
+        return charge_line([run["error"] for run in runs], [run["charge"] for run in runs])
+    except ValueError as error:
+        raise spice.SimulationError(f"free lock runs: {error}") from None
+
+
+def charge_line(errors, charges):
+    """(offset, gain) of the net charge a cycle against phase error, from runs near zero charge.
+
+    The gain is the least-squares slope over every run, and the offset moves the run of least charge
+    to zero along it. A feedback that lags must charge vctrl, so the gain must be positive.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or not np.all(np.isfinite(errors)) \
+            or not np.all(np.isfinite(charges)):
+        raise ValueError("the runs' phase errors and charges are missing or garbled")
+    if np.unique(errors).size < 2:
+        raise ValueError("the runs need two distinct phase errors")
+    gain = float(np.polyfit(errors, charges, 1)[0])
+    if gain <= 0:
+        raise ValueError(f"the net charge falls as the feedback lags more ({gain:.3g} A)")
+    nearest = int(np.argmin(np.abs(charges)))
+    return float(errors[nearest] - charges[nearest] / gain), gain
+
+
+def loop_parameters(corner, folder, jobs=tuning.JOBS, sweep="full"):
+    """What phase_step needs, measured at the corner: pump gain and offset, filter, port and fit.
+
+    sweep "full" takes the tuning bench's sweeps, which the cold start needs for every band; "lock"
+    takes only the band nearest 6 GHz and fine points around its lock (the spur bench's runs).
+    The loop's current is the charge a cycle per second of phase error with the pump output free on the
+    filter and the vctrl port at the lock vctrl, and C2 holds the idle pump's own output capacitance.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    result = tuning_result or tuning.measure(corner, folder / "tuning", jobs=jobs)
-    fit = model.OscillatorFit(result["rows"])
-    band = int(result["figures"]["found_code"])
+    vmid = spice.corner_values(corner)["vdd"] / 2
+    if sweep == "full":
+        result = tuning.measure(corner, folder / "tuning", jobs=jobs)
+        rows, band, state = result["rows"], int(result["figures"]["found_code"]), result["state"]
+    elif sweep == "lock":
+        result = spur_bench.oscillator_gain(corner, folder / "oscillator", extra=[vmid])
+        rows, band, state = result["rows"], result["band"], result["state"]
+    else:
+        raise ValueError(f"no sweep {sweep!r}")
+    fit = model.OscillatorFit(rows)
     vctrl_lock = fit.vctrl_for(band, model.F_VCO)
-    blocks = measure_blocks(corner, folder, vctrl_lock)
-    offset, pump_gain = measure_offset(corner, folder, vctrl_lock)
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        blocks = pool.submit(measure_blocks, corner, folder, vctrl_lock)
+        held = pool.submit(measure_offset, corner, folder, vctrl_lock)
+        free = pool.submit(free_lock, corner, folder / "free", vctrl_lock, state["ic"]["xvco.vb"])
+        blocks, (offset_held, gain_held), (offset, gain) = blocks.result(), held.result(), free.result()
     params = dict(blocks)
-    params.update({"offset_s": offset, "pump_gain": pump_gain, "fit": fit, "band": band,
-                   "vctrl_lock": vctrl_lock, "kvco": fit.kvco(band, vctrl_lock), "delay": 0.0,
-                   "f_initial": fit.frequency(band, vctrl_lock), "tuning": result})
+    params.update({"icp_dc": blocks["icp"], "icp": gain, "gain_held": gain_held, "offset_s": offset,
+                   "offset_held_s": offset_held, "c2_filter": blocks["c2"], "c2": blocks["c2"] + blocks["pump_c"],
+                   "fit": fit, "band": band, "vctrl_lock": vctrl_lock, "kvco": fit.kvco(band, vctrl_lock),
+                   "delay": 0.0, "f_initial": fit.frequency(band, vctrl_lock), "tuning": result, "state": state})
     return params
+
+
+def end_gains(corner, folder, params, ends, span=0.02):
+    """Kvco at each vctrl of ends from two settled runs span apart on the found band, at the fine step."""
+    header = spice.header(corner)
+    netlist = tuning.netlist_text()
+    points = sorted({round(float(np.clip(end + side * span / 2, 0.3, 0.9)), 6) for end in ends for side in (-1, 1)})
+    band = params["band"]
+    rows = tuning.sweep(header, netlist, tuning.cells(netlist), Path(folder), band, points, tuning.STEPS_DENSE,
+                        params["f_initial"], params["state"], "_ends")
+    found = {v: f for _, v, f, _, _ in rows}
+    gains = []
+    for end in ends:
+        low = round(float(np.clip(end - span / 2, 0.3, 0.9)), 6)
+        high = round(float(np.clip(end + span / 2, 0.3, 0.9)), 6)
+        try:
+            gains.append((end, pair_slope(low, found.get(low), high, found.get(high), span / 4)))
+        except ValueError as error:
+            raise spice.SimulationError(f"band {band} around vctrl {end:.3f} V: {error}") from None
+    return gains
+
+
+def pair_slope(low, f_low, high, f_high, least):
+    """Kvco in Hz/V from two settled runs at vctrl low and high, at least `least` apart; it must be positive."""
+    values = [low, f_low, high, f_high]
+    if any(value is None or not np.isfinite(value) for value in values):
+        raise ValueError("a run's frequency is missing or not finite")
+    if high - low < least:
+        raise ValueError(f"the runs are {1e3 * (high - low):.1f} mV apart, at least {1e3 * least:.1f} are needed")
+    if f_high <= f_low:
+        raise ValueError("the frequency does not rise with vctrl")
+    return (f_high - f_low) / (high - low)
 
 
 # LOOP FIGURES
@@ -349,18 +447,25 @@ def design_options(params, reach, shown=4):
 
 # NOISE AND COLD START
 
-def noise_sources(corner, folder, loop_spectra):
+def oscillator_noise(corner, folder):
+    """The oscillator noise bench's result at this corner, or the SimulationError that stopped it."""
+    try:
+        import vco_noise
+    except ImportError as error:
+        return spice.SimulationError(f"the oscillator noise bench is not there ({error})")
+    try:
+        return vco_noise.measure(corner, Path(folder) / "vco_noise")
+    except spice.SimulationError as error:
+        return error
+
+
+def noise_sources(oscillator_noise, loop_spectra):
     """The oscillator's phase noise from its bench at this corner, with the loop's noise spectra.
 
     The bias block's share of the tail current reaches the phase as the tail's own devices do, so it is
     scaled from the oscillator bench's tail group by the ratio of the two current densities. The tail's
     own devices are already in the oscillator's phase noise and are not counted again.
     """
-    try:
-        import vco_noise
-    except ImportError as error:
-        raise spice.SimulationError(f"the oscillator noise bench is not there ({error})") from None
-    oscillator_noise = vco_noise.measure(corner, Path(folder) / "vco_noise")
     offsets = np.asarray(oscillator_noise["offsets_hz"], dtype=float)
     sources = {"oscillator_dbc": (offsets, oscillator_noise["pn_dbc"])}
     for key in ("pump_a2_per_hz", "bias_pump_a2_per_hz", "divider_rad2_per_hz", "bias_vmid_v2_per_hz"):
@@ -458,45 +563,29 @@ def write_noise(path, budget):
     np.savetxt(path, np.column_stack(columns)[::20], delimiter=",", header=header, comments="", fmt="%.6g")
 
 
-def main():
-    args = arguments()
-    corner = args.corner
-    folder = run_folder(corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    missing = []
-
-    # BLOCKS AND FIT
-    # The loop's noise spectra need nothing from the fit, so they come first and the tuning bench, which
-    # starts beside this one at a higher priority, simulates the sweeps that both read.
-    loop_spectra = loop_noise_spectra(corner, folder)
-    params = loop_parameters(corner, folder)
-    params["corner"] = corner
-    fit, band = params["fit"], params["band"]
-    drift, temperatures = temperature_drift(corner, folder / "drift", fit, band)
-    reach = SEARCH_RESIDUE + drift
-    vmid = spice.corner_values(corner)["vdd"] / 2
-    lock_low, lock_high = model.lock_range(fit, band, vmid, reach, extend=True)
-
-    # BANDWIDTH AND MARGIN OVER THE LOCK RANGE
-    results = range_figures(params, reach)
-    bandwidth = model.worst_bandwidth([value for _, _, value, _ in results], *BANDWIDTH_LIMITS)
+def gain_figures(params, results):
+    """Bandwidth and phase margin figures of a set of (band, kvco, bandwidth, margin) results."""
+    bandwidths = [value for _, _, value, _ in results]
     margin = min(value for _, _, _, value in results)
-    advice(params, reach)
-    if not (BANDWIDTH_LIMITS[0] <= bandwidth <= BANDWIDTH_LIMITS[1] and margin >= MARGIN_LIMIT):
-        design_options(params, reach)
-
-    figures = {
-        "bandwidth_mhz": bandwidth / 1e6,
-        "bandwidth_min_mhz": min(value for _, _, value, _ in results) / 1e6,
-        "bandwidth_max_mhz": max(value for _, _, value, _ in results) / 1e6,
+    return {
+        "bandwidth_mhz": model.worst_bandwidth(bandwidths, *BANDWIDTH_LIMITS) / 1e6,
+        "bandwidth_min_mhz": min(bandwidths) / 1e6,
+        "bandwidth_max_mhz": max(bandwidths) / 1e6,
+        "bandwidth_margin_mhz": min(min(bandwidths) - BANDWIDTH_LIMITS[0], BANDWIDTH_LIMITS[1] - max(bandwidths)) / 1e6,
         "phase_margin_deg": margin,
+        "phase_margin_margin_deg": margin - MARGIN_LIMIT,
         "kvco_lock_mhz_per_v": params["kvco"] / 1e6,
         "vctrl_lock_v": params["vctrl_lock"],
-        "spline_residual_mhz": fit.residual() / 1e6,
-        "icp_ua": params["icp"] * 1e6,
-        "icp_r1_v": params["icp"] * params["r1"],
+        "free_gain_ua": params["icp"] * 1e6,
+        "held_gain_ua": params["gain_held"] * 1e6,
+        "free_over_held": params["icp"] / params["gain_held"],
+        "icp_dc_ua": params["icp_dc"] * 1e6,
+        "free_over_dc": params["icp"] / params["icp_dc"],
+        "icp_r1_v": params["icp_dc"] * params["r1"],
         "r1_kohm": params["r1"] / 1e3,
         "c1_pf": params["c1"] * 1e12,
+        "c2_filter_pf": params["c2_filter"] * 1e12,
+        "pump_output_pf": params["pump_c"] * 1e12,
         "c2_pf": params["c2"] * 1e12,
         "port_kohm": params["port_r"] / 1e3,
         "port_pf": params["port_c"] * 1e12,
@@ -504,17 +593,70 @@ def main():
         "lumped_fit_error_pct": 100 * max(params[key] for key in ("filter_fit_error", "port_fit_error",
                                                                   "varactor_fit_error")),
         "offset_ps": params["offset_s"] * 1e12,
-        "found_code": band,
-        "drift_mhz": drift / 1e6,
-        "vctrl_drift_low_v": lock_low,
-        "vctrl_drift_high_v": lock_high,
+        "offset_held_ps": params["offset_held_s"] * 1e12,
+        "found_code": params["band"],
     }
+
+
+def gain_main(corner, folder):
+    """The loop's bandwidth and phase margin from the band nearest 6 GHz and the blocks, over the search residue.
+
+    A short bench for the filter's own faults: no temperature drift, noise or cold start.
+    """
+    params = loop_parameters(corner, folder, sweep="lock")
+    params["corner"] = corner
+    results = range_figures(params, SEARCH_RESIDUE)
+    figures = gain_figures(params, results)
+    figures["cpu_s"] = spice.cpu_seconds()
+    spice.print_figures(figures)
+
+
+def main():
+    args = arguments()
+    corner = args.corner
+    folder = run_folder(corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    if args.gain:
+        return gain_main(corner, folder)
+    missing = []
+
+    # BLOCKS AND FIT
+    # The noise runs need nothing from the fit, so they run beside the sweeps and block measurements.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        spectra_job = pool.submit(loop_noise_spectra, corner, folder)
+        oscillator_job = pool.submit(oscillator_noise, corner, folder)
+        params = loop_parameters(corner, folder)
+        params["corner"] = corner
+        fit, band = params["fit"], params["band"]
+        drift, temperatures = temperature_drift(corner, folder / "drift", fit, band)
+        reach = SEARCH_RESIDUE + drift
+        vmid = spice.corner_values(corner)["vdd"] / 2
+        lock_low, lock_high = model.lock_range(fit, band, vmid, reach, extend=True)
+
+        # BOTH ENDS OF THE LOCK RANGE
+        ends = end_gains(corner, folder / "ends", params, model.lock_range(fit, band, vmid, reach))
+        loop_spectra, noise = spectra_job.result(), oscillator_job.result()
+
+    # BANDWIDTH AND MARGIN OVER THE LOCK RANGE
+    results = range_figures(params, reach)
+    at_ends = [(vctrl, kvco, *model.loop_over_range(loop_of(params), [kvco])[0]) for vctrl, kvco in ends]
+    figures = gain_figures(params, results + [(band, kvco, value, phase) for _, kvco, value, phase in at_ends])
+    advice(params, reach)
+    if not (BANDWIDTH_LIMITS[0] <= figures["bandwidth_mhz"] * 1e6 <= BANDWIDTH_LIMITS[1]
+            and figures["phase_margin_deg"] >= MARGIN_LIMIT):
+        design_options(params, reach)
+    figures.update({"spline_residual_mhz": fit.residual() / 1e6, "drift_mhz": drift / 1e6,
+                    "vctrl_drift_low_v": lock_low, "vctrl_drift_high_v": lock_high})
+    for name, (vctrl, kvco, value, phase) in zip(("low", "high"), at_ends):
+        figures.update({f"vctrl_{name}_end_v": vctrl, f"kvco_{name}_end_mhz_per_v": kvco / 1e6,
+                        f"bandwidth_{name}_end_mhz": value / 1e6, f"phase_margin_{name}_end_deg": phase})
 
     # JITTER ESTIMATE
     try:
-        if isinstance(loop_spectra, spice.SimulationError):
-            raise loop_spectra
-        sources, _ = noise_sources(corner, folder, loop_spectra)
+        for result in (loop_spectra, noise):
+            if isinstance(result, spice.SimulationError):
+                raise result
+        sources, _ = noise_sources(noise, loop_spectra)
         budget = model.jitter_budget(loop_of(params), sources, spice.corner_values(corner)["temp"], JITTER_BAND,
                                      REFERENCE_FLOOR_DBC)
         figures["jitter_ps"] = budget["total"] * 1e12

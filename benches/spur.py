@@ -50,7 +50,7 @@ MAX_STEP = 50e-12
 TOLERANCES = "trtol=1 reltol=1e-4"
 SEARCH_RUNS = 5
 FIRST_ERROR = 0.0
-GAIN_GUESS = 270e-6     # net charge a cycle against phase, near lock
+GAIN_GUESS = 550e-6     # net charge a cycle against phase, near lock
 SPREAD = 10e-12
 CHARGE_TOLERANCE = 0.2e-15     # about 0.5 ps of phase at 410 uA
 VARACTORS = 4
@@ -64,8 +64,12 @@ def arguments():
 
 # OSCILLATOR GAIN
 
-def oscillator_gain(corner, folder):
-    """Found band, lock vctrl and local Kvco there, from a settled state and a fine sweep of that band."""
+def oscillator_gain(corner, folder, extra=()):
+    """Found band, lock vctrl and local Kvco there, from a settled state and a fine sweep of that band.
+
+    extra adds vctrl points to the fine sweep. The rows (code, vctrl, f_hz, steps_per_cycle) hold the
+    found band at the coarse step at vmid and every fine point.
+    """
     header = spice.header(corner)
     netlist = tuning.netlist_text()
     defined = tuning.cells(netlist)
@@ -95,6 +99,7 @@ def oscillator_gain(corner, folder):
 
     # Fine points around the lock
     points = spur.nearest(DENSE, vmid + (TARGET - at_mid[found] * (1 + COARSE_LOW)) / KVCO_GUESS, NEAREST)
+    points = sorted(set(points) | {round(float(v), 6) for v in extra})
     rows = tuning.sweep(header, netlist, defined, folder, found, points, tuning.STEPS_DENSE, at_mid[found], state)
     for attempt in range(2):
         curve = sorted((v, f) for code, v, f, steps, amplitude in rows)
@@ -115,7 +120,8 @@ def oscillator_gain(corner, folder):
         raise spice.SimulationError(f"band {found} does not rise monotonically with vctrl")
     lock = float(np.interp(TARGET, frequency, vctrl))
     kvco = measure.local_slope(curve, lock)
-    return {"band": found, "vctrl": lock, "kvco": kvco, "state": state}
+    table = [(found, round(vmid, 6), at_mid[found], tuning.STEPS_BAND)] + [row[:4] for row in rows]
+    return {"band": found, "vctrl": lock, "kvco": kvco, "state": state, "rows": table}
 
 
 # LOCK

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from krivo import measure as measure_module, oscillator, spice, store  # noqa: E402
+from krivo import measure as measure_module, oscillator, spice  # noqa: E402
 
 CODES = range(16)
 TARGET = 6.0e9
@@ -31,7 +31,7 @@ SETTLE_NODES = {
     "xvco.xcore.vgv": (1.12, "xvco.xcore.vgv"),
 }
 SUPPLIES = ("vsup", "vsit", "vsib")
-JOBS = 3              # sweeps at once; the stored result does not depend on it
+JOBS = 3              # sweeps at once
 
 
 def arguments():
@@ -117,19 +117,17 @@ def netlist_text():
 def settled_state(corner, folder, header, netlist):
     """Settled state at SETTLE_CODE and vmid, with the supplies' currents; the noise bench starts from it too."""
     vmid = spice.corner_values(corner)["vdd"] / 2
-    return store.shared("settle", [corner, SETTLE_CODE], [header, netlist], lambda: oscillator.settle(
-        header, netlist, body(SETTLE_CODE, vmid, cells(netlist)), folder, ("xvco.vb", *VB_GUESSES), SETTLE_NODES,
-        currents=SUPPLIES))
+    return oscillator.settle(header, netlist, body(SETTLE_CODE, vmid, cells(netlist)), folder, ("xvco.vb", *VB_GUESSES),
+                             SETTLE_NODES, currents=SUPPLIES)
 
 
 def measure(corner, folder, jobs=JOBS):
-    """The tuning sweeps of this corner, simulated once for every bench that asks (krivo/store.py)."""
+    """The tuning sweeps of this corner, with tuning.csv written beside them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header(corner)
     netlist = netlist_text()
-    result = store.shared("tuning", [corner], [header, netlist],
-                          lambda: sweeps(corner, folder, header, netlist, jobs))
+    result = sweeps(corner, folder, header, netlist, jobs)
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "vctrl", "f_hz", "steps_per_cycle", "amplitude_v"])

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import tuning  # noqa: E402
-from krivo import measure as metrics, noise, oscillator, spice, store  # noqa: E402
+from krivo import measure as metrics, noise, oscillator, spice  # noqa: E402
 
 CODE = tuning.SETTLE_CODE  # band 7, the tuning bench's settling code
 STEPS = 200                # trap steps a cycle in every run here
@@ -170,13 +170,12 @@ def shape_of(device):
 # MEASUREMENT
 
 def measure(corner, folder):
-    """The oscillator's phase noise at this corner, simulated once for every bench that asks (krivo/store.py)."""
+    """The oscillator's phase noise at this corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header(corner)
     netlist = tuning.netlist_text()
-    return store.shared("vco_noise", [corner, CODE], [header, netlist],
-                        lambda: noise_of(corner, folder, header, netlist))
+    return noise_of(corner, folder, header, netlist)
 
 
 def noise_of(corner, folder, header, netlist):

@@ -36,7 +36,7 @@ xcmldiode ib_cml ib_cml vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.
 
 * DIVIDER
 * Four equal 2.5 kohm segments give vmid = vdd/2 and vref = vdd/4 with 2.5 kohm behind vmid, which presets
-* the loop filter's 32 pF well inside the bias phase.
+* the loop filter's 96 pF well inside the bias phase.
 xdivon divtop enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 0.2 % of the string
 xdiv1 divtop div1 vss rppd w=2u l=19u ; 2.5 kohm
 xdiv2 div1 vmid vss rppd w=2u l=19u ; 2.5 kohm

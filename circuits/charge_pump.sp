@@ -26,7 +26,7 @@ xcascode vbp vcascode mirror vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=1
 xcasfeed vcascode vbp vdd vdd sg13_lv_pmos w=7.06u l=1u as=2.4p ad=2.4p ps=14.8u pd=14.8u ; 5 uA
 xcasdiode vcascode vcascode casbottom vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode / 4
 xcasbottom casbottom casbottom vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode / 4
-xpdiode vbp vbp vdd vdd sg13_lv_pmos w=27.68u l=1u ng=4 as=7.335p ad=5.259p ps=43.64u pd=29.2u ; unit / 2.543
+xpdiode vbp vbp vdd vdd sg13_lv_pmos w=25.2u l=1u ng=2 as=8.568p ad=4.788p ps=51.76u pd=25.96u ; unit / 4.4, near the unit's finger width
 xpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds up sources off
 xnoff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds down sources off
 
@@ -49,32 +49,32 @@ xn2pass vbn icp2 vbn2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xn2off vbn2 icp2b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gate line only
 
 * UP SOURCES
-* One unit is 50.8 uA. Four units are always on and the code adds 1, 2 and 4 units. The up sources set
+* One unit is 88 uA. Four units are always on and the code adds 1, 2 and 4 units. The up sources set
 * the current because their output resistance is far higher than that of the down sources.
-xpbase1 source vbp vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit, 0.2 V headroom at 50.8 uA
-xpbase2 source vbp vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
-xpbase3 source vbp vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
-xpbase4 source vbp vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
-xpbit0 source vbp0 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
-xpbit1a source vbp1 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
-xpbit1b source vbp1 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
-xpbit2a source vbp2 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
-xpbit2b source vbp2 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
-xpbit2c source vbp2 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
-xpbit2d source vbp2 vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xpbase1 source vbp vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit, 0.21 V headroom at 88 uA
+xpbase2 source vbp vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit
+xpbase3 source vbp vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit
+xpbase4 source vbp vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit
+xpbit0 source vbp0 vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit
+xpbit1a source vbp1 vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit
+xpbit1b source vbp1 vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit
+xpbit2a source vbp2 vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit
+xpbit2b source vbp2 vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit
+xpbit2c source vbp2 vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit
+xpbit2d source vbp2 vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit
 
 * DOWN SOURCES
-xnbase1 sink vbn vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit, 0.1 V saturation
-xnbase2 sink vbn vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
-xnbase3 sink vbn vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
-xnbase4 sink vbn vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
-xnbit0 sink vbn0 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
-xnbit1a sink vbn1 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
-xnbit1b sink vbn1 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
-xnbit2a sink vbn2 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
-xnbit2b sink vbn2 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
-xnbit2c sink vbn2 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
-xnbit2d sink vbn2 vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+xnbase1 sink vbn vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit, 0.1 V saturation
+xnbase2 sink vbn vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit
+xnbase3 sink vbn vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit
+xnbase4 sink vbn vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit
+xnbit0 sink vbn0 vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit
+xnbit1a sink vbn1 vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit
+xnbit1b sink vbn1 vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit
+xnbit2a sink vbn2 vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit
+xnbit2b sink vbn2 vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit
+xnbit2c sink vbn2 vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit
+xnbit2d sink vbn2 vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit
 
 * SWITCH DRIVERS
 * Each switch gate comes from a NAND or NOR with en, so that every switch is open while the pump is
@@ -93,13 +93,16 @@ xgupde gupdump en vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u p
 xgupdn1 gupdump upb gupdumpx vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; same as main
 xgupdn2 gupdumpx en vss vss sg13_lv_nmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u ; same as main
 
+* The down switch steers near the top of its gate swing and passes about 12 ps less of its current than
+* the up switch at vmid, which left the loop locked 16 to 30 ps early. Its opening edge is made late by a
+* narrow pull-down, so that the two pairs pass equal charge at zero phase error near vmid.
 xgdnmp1 gdnmainx dnb vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u ; series pair, closing edge
 xgdnmp2 gdnmain enb gdnmainx vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u ; series pair
-xgdnmn gdnmain dnb vss vss sg13_lv_nmos w=1.08u l=0.13u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u ; opening edge, slowed to the NAND's
+xgdnmn gdnmain dnb vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; opening edge, late for the static offset
 xgdnme gdnmain enb vss vss sg13_lv_nmos w=1.08u l=0.13u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u ; NOR
 xgdndp1 gdndumpx dn vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u ; same as main
 xgdndp2 gdndump enb gdndumpx vdd sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u ; same as main
-xgdndn gdndump dn vss vss sg13_lv_nmos w=1.08u l=0.13u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u ; same as main
+xgdndn gdndump dn vss vss sg13_lv_nmos w=1.08u l=0.13u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u ; main's edge before its trim
 xgdnde gdndump enb vss vss sg13_lv_nmos w=1.08u l=0.13u as=0.3672p ad=0.3672p ps=2.84u pd=2.84u ; same as main
 
 * STEERING SWITCHES
@@ -113,17 +116,17 @@ xswdndump dump gdndump sink vss sg13_lv_nmos w=17.6u l=0.13u ng=8 as=4.004p ad=3
 * the gate charge that a switch puts on vctrl or dump as it turns. Without them the wide up switch
 * pulls vctrl down by about 35 mV at every closing edge, even with the edges aligned.
 xdmupv vctrl gupdump vctrl vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; half of up switch
-xdmdnv vctrl gdndump vctrl vss sg13_lv_nmos w=8.8u l=0.13u ng=4 as=2.332p ad=1.672p ps=14.32u pd=10.32u ; half of down switch
+xdmdnv vctrl gdndump vctrl vss sg13_lv_nmos w=8.8u l=0.13u ng=4 as=2.332p ad=1.672p ps=15.32u pd=10.32u ; half of down switch
 xdmupd dump gupmain dump vdd sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; half of up switch
-xdmdnd dump gdnmain dump vss sg13_lv_nmos w=8.8u l=0.13u ng=4 as=2.332p ad=1.672p ps=14.32u pd=10.32u ; half of down switch
+xdmdnd dump gdnmain dump vss sg13_lv_nmos w=8.8u l=0.13u ng=4 as=2.332p ad=1.672p ps=15.32u pd=10.32u ; half of down switch
 
 * REPLICA BRANCH
 * One unit with one finger of each switch, closed. The replica amplifier moves vbn until this branch's
 * midpoint sits at vctrl, so the down sources sink exactly the up current there.
-xrpsrc repsource vbp vdd vdd sg13_lv_pmos w=70.4u l=1u ng=8 as=16.02p ad=13.38p ps=91.64u pd=73.44u ; unit
+xrpsrc repsource vbp vdd vdd sg13_lv_pmos w=110.88u l=1u ng=8 as=25.23p ad=21.07p ps=142.24u pd=113.92u ; unit
 xrpsw rep vss repsource vdd sg13_lv_pmos w=5.5u l=0.13u as=1.87p ad=1.87p ps=11.68u pd=11.68u ; one switch finger
 xrnsw rep vdd repsink vss sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u ; one switch finger
-xrnsrc repsink vbn vss vss sg13_lv_nmos w=22u l=0.5u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u ; unit
+xrnsrc repsink vbn vss vss sg13_lv_nmos w=34.64u l=0.5u ng=4 as=9.18p ad=6.582p ps=54.08u pd=36.16u ; unit
 xcomp vbn rep cap_cmim w=18u l=18u ; Miller, 0.5 pF
 
 * REPLICA AMPLIFIER

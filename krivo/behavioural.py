@@ -75,19 +75,20 @@ def band_expression(fit, band, node):
     return f"({node}<{_number(first[0])}?{low}:{text})"
 
 
-def oscillator_subckt(fit, name="osc_model", trise=10e-12):
+def oscillator_subckt(fit, name="osc_model", trise=10e-12, bands=BANDS):
     """Subcircuit `name vctrl b0 b1 b2 b3 fb fb4 vdd vss` around the OpenVAF phase integrator.
 
     The band is read from the bits at half the supply, b3 the most significant. The deck must load
     the model from osdi(folder) with pre_osdi, run with uic and set v(x.phase) by .ic. vctrl and the
-    bits are read against ground, so vss must be the deck's ground.
+    bits are read against ground, so vss must be the deck's ground. A deck whose bits never leave one
+    band may pass that band alone.
     """
-    missing = [band for band in BANDS if band not in fit.bands]
-    if missing:
+    missing = [band for band in bands if band not in fit.bands]
+    if missing or not bands:
         raise ValueError(f"the fit has no band {missing}")
     bits = "+".join(f"{1 << k}*(v(b{k})>v(vdd)/2)" for k in range(4))
     text = "0"
-    for band in reversed(BANDS):
+    for band in reversed(sorted(bands)):
         text = f"(v(code)<{band + 0.5}?{band_expression(fit, band, 'v(vctrl)')}:{text})"
     lines = [f".subckt {name} vctrl b0 b1 b2 b3 fb fb4 vdd vss",
              f"bcode code vss v={{{bits}}}",
@@ -168,16 +169,16 @@ def cosim_library(folder, sources=None):
 @dataclass
 class Loop:
     """Behavioural detector, pump and filter, with the loop's tt targets as defaults."""
-    icp: float = 410e-6            # pump current at code 4
+    icp: float = 550e-6            # charge a cycle per second of phase error at code 4, output free
     mismatch: float = 0.0          # (up - dn) / mean
-    offset: float = -30.7e-12      # static phase error in lock, feedback minus reference
+    offset: float = -20e-12        # static phase error in lock, feedback minus reference
     reset_delay: float = 450e-12   # detector reset path, from AND of up and dn to the flip-flops
     window: float = 340e-12        # phase error that sets the wide flag
-    r1: float = 7.5e3
-    c1: float = 32e-12
-    c2: float = 0.2e-12
-    r_port: float = 5e3            # vctrl port, series R
-    c_port: float = 1.26e-12       # vctrl port, C to ground
+    r1: float = 3.75e3
+    c1: float = 96e-12
+    c2: float = 1.25e-12           # C2 and the pump's own output capacitance
+    r_port: float = 1.2e3          # vctrl port, series R
+    c_port: float = 1.38e-12       # vctrl port, C to ground
     r_vmid: float = 6e3
     r_hold: float = 2e3
     gate: float = 10e-12           # every digital gate and bridge in the detector

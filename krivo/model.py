@@ -1,6 +1,9 @@
 import math
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.linalg import expm
+from scipy.optimize import brentq, least_squares
 
 F_VCO = 6.0e9
 F_REF = 200e6
@@ -27,55 +30,16 @@ def _positive(value, name):
 
 # MONOTONE SPLINE
 
-def pchip_slopes(x, y):
-    """Slopes at the knots of a shape-preserving cubic (Fritsch and Carlson, with Brodlie's weights)."""
-    h = np.diff(x)
-    delta = np.diff(y) / h
-    if x.size == 2:
-        return np.array([delta[0], delta[0]])
-    slopes = np.zeros_like(y)
-    for k in range(1, x.size - 1):
-        if delta[k - 1] * delta[k] > 0:
-            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
-            slopes[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
-    slopes[0] = _end_slope(h[0], h[1], delta[0], delta[1])
-    slopes[-1] = _end_slope(h[-1], h[-2], delta[-1], delta[-2])
-    return slopes
-
-
-def _end_slope(h0, h1, delta0, delta1):
-    slope = ((2 * h0 + h1) * delta0 - h0 * delta1) / (h0 + h1)
-    if np.sign(slope) != np.sign(delta0):
-        return 0.0
-    if np.sign(delta0) != np.sign(delta1) and abs(slope) > abs(3 * delta0):
-        return 3 * delta0
-    return slope
-
-
-def hermite_pieces(x, y, slopes):
-    """(v0, v1, a, b, c, d) for y = a + b*u + c*u^2 + d*u^3 with u = v - v0 on each interval."""
-    pieces = []
-    for k in range(x.size - 1):
-        h = x[k + 1] - x[k]
-        delta = (y[k + 1] - y[k]) / h
-        c = (3 * delta - 2 * slopes[k] - slopes[k + 1]) / h
-        d = (slopes[k] + slopes[k + 1] - 2 * delta) / h ** 2
-        pieces.append((float(x[k]), float(x[k + 1]), float(y[k]), float(slopes[k]), float(c), float(d)))
-    return pieces
-
-
 class Spline:
     """Monotone cubic through (x, y); outside the knots it goes on along the end slope."""
 
     def __init__(self, x, y):
         self.x = np.asarray(x, dtype=float)
         self.y = np.asarray(y, dtype=float)
-        self.slopes = pchip_slopes(self.x, self.y)
-        self.pieces = hermite_pieces(self.x, self.y, self.slopes)
-
-    def _piece(self, v):
-        index = int(np.clip(np.searchsorted(self.x, v, side="right") - 1, 0, len(self.pieces) - 1))
-        return self.pieces[index]
+        self.curve = PchipInterpolator(self.x, self.y, extrapolate=False)
+        self.slopes = self.curve(self.x, 1)
+        self.pieces = [(float(v0), float(v1), float(a), float(b), float(c), float(d))
+                       for v0, v1, (d, c, b, a) in zip(self.x[:-1], self.x[1:], self.curve.c.T)]
 
     def value(self, v):
         v = _finite(v, "vctrl")
@@ -83,9 +47,7 @@ class Spline:
             return float(self.y[0] + self.slopes[0] * (v - self.x[0]))
         if v > self.x[-1]:
             return float(self.y[-1] + self.slopes[-1] * (v - self.x[-1]))
-        v0, _, a, b, c, d = self._piece(v)
-        u = v - v0
-        return a + u * (b + u * (c + u * d))
+        return float(self.curve(v))
 
     def slope(self, v):
         v = _finite(v, "vctrl")
@@ -93,25 +55,21 @@ class Spline:
             return float(self.slopes[0])
         if v > self.x[-1]:
             return float(self.slopes[-1])
-        v0, _, _, b, c, d = self._piece(v)
-        u = v - v0
-        return b + u * (2 * c + 3 * u * d)
+        return float(self.curve(v, 1))
 
     def inverse(self, y):
-        """x within the knots at which the spline equals y, by bisection on the monotone curve."""
+        """x within the knots at which the spline equals y."""
         y = _finite(y, "frequency")
-        rising = self.y[-1] > self.y[0]
-        low, high = float(self.x[0]), float(self.x[-1])
         if not min(self.y[0], self.y[-1]) <= y <= max(self.y[0], self.y[-1]):
             raise ValueError(f"{y / 1e9:.6f} GHz is outside the swept range {self.y[0] / 1e9:.6f} to "
                              f"{self.y[-1] / 1e9:.6f} GHz")
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if (self.value(middle) < y) == rising:
-                low = middle
-            else:
-                high = middle
-        return 0.5 * (low + high)
+        low, high = float(self.x[0]), float(self.x[-1])
+        below, above = self.value(low) - y, self.value(high) - y
+
+        # The cubic meets the last knot only to rounding, so a frequency at that end may not be bracketed.
+        if below * above > 0:
+            return low if abs(below) < abs(above) else high
+        return float(brentq(lambda v: self.value(v) - y, low, high, xtol=1e-15))
 
 
 # OSCILLATOR FIT
@@ -305,14 +263,9 @@ class Loop:
         if above[-1]:
             raise ValueError(f"the loop gain is still above 1 at {high:g} Hz")
         index = int(np.flatnonzero(above)[-1])
-        lower, upper = np.log(grid[index]), np.log(grid[index + 1])
-        for _ in range(40):
-            middle = 0.5 * (lower + upper)
-            if self.magnitude(np.exp(middle)) >= 1:
-                lower = middle
-            else:
-                upper = middle
-        return float(np.exp(0.5 * (lower + upper)))
+        crossing = brentq(lambda x: float(self.magnitude(np.exp(x))) - 1, np.log(grid[index]),
+                          np.log(grid[index + 1]), xtol=1e-14)
+        return float(np.exp(crossing))
 
     def phase_margin(self, bandwidth=None):
         return float(180 + self.phase(self.bandwidth() if bandwidth is None else bandwidth))
@@ -387,7 +340,7 @@ def fit_series_rc(f, admittance, iterations=50):
     """(R, C) of a capacitor behind a resistor from measured admittance.
 
     1/Y = R + 1/(jwC), so R is the real part and 1/C the slope of -Im(1/Y) against 1/w. That start is
-    then refined by Gauss-Newton on the relative error of Y, because a mean of Re(1/Y) is pulled by the
+    then refined by least squares on the relative error of Y, because a mean of Re(1/Y) is pulled by the
     highest frequencies, where a real port has poles of its own.
     """
     f, admittance = _spectrum(f, admittance)
@@ -402,20 +355,13 @@ def fit_series_rc(f, admittance, iterations=50):
         error = (series_rc_admittance(f, *np.exp(values)) - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
-    values = np.log([r, c])
-    for _ in range(iterations):
-        base = residual(values)
-        jacobian = np.column_stack([(residual(values + step) - base) / 1e-6 for step in np.eye(2) * 1e-6])
-        change = np.linalg.lstsq(jacobian, -base, rcond=None)[0]
-        values = values + np.clip(change, -1, 1)
-        if np.max(np.abs(change)) < 1e-9:
-            break
+    values = _least_squares(residual, np.log([r, c]), iterations)
     r, c = (float(value) for value in np.exp(values))
     return r, c
 
 
 def fit_filter(f, admittance, iterations=50):
-    """(R1, C1, C2) of the filter from its measured admittance, by Gauss-Newton in log values.
+    """(R1, C1, C2) of the filter from its measured admittance, by least squares in log values.
 
     The start is taken from the ends of the sweep: C1 + C2 at the lowest frequency, 1/R1 from the
     real part and C2 from the rest of the imaginary part at the highest.
@@ -423,9 +369,11 @@ def fit_filter(f, admittance, iterations=50):
     f, admittance = _spectrum(f, admittance)
     w = 2 * np.pi * f
     total = admittance[0].imag / w[0]
-    c2 = max(admittance[-1].imag / w[-1] - (admittance[-1].real ** 2) / (w[-1] ** 2 * total), 1e-3 * total)
-    r1 = 1 / admittance[-1].real
-    guess = np.log([r1, total - c2, c2])
+    conductance = admittance[-1].real
+    c2 = max(admittance[-1].imag / w[-1] - conductance ** 2 / (w[-1] ** 2 * total), 1e-3 * total)
+    if conductance <= 0 or c2 >= total:
+        raise ValueError(f"the admittance is not a filter of R1, C1 and C2 (G {conductance:g} S at "
+                         f"{f[-1]:g} Hz, C1 {total - c2:g})")
 
     def residual(values):
         r1, c1, c2 = np.exp(values)
@@ -433,18 +381,16 @@ def fit_filter(f, admittance, iterations=50):
         error = (model - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
-    values = guess
-    for _ in range(iterations):
-        base = residual(values)
-        jacobian = np.column_stack([(residual(values + step) - base) / 1e-6
-                                    for step in np.eye(3) * 1e-6])
-        change = np.linalg.lstsq(jacobian, -base, rcond=None)[0]
-        values = values + np.clip(change, -1, 1)
-        if np.max(np.abs(change)) < 1e-9:
-            break
+    values = _least_squares(residual, np.log([1 / conductance, total - c2, c2]), iterations)
     error = residual(values)
     r1, c1, c2 = (float(value) for value in np.exp(values))
     return r1, c1, c2, float(np.max(np.abs(error)))
+
+
+def _least_squares(residual, guess, iterations):
+    # Each iteration spends one evaluation a parameter on its finite-difference Jacobian
+    return least_squares(residual, guess, max_nfev=iterations * (len(guess) + 1), ftol=1e-14, xtol=1e-14,
+                         gtol=1e-14).x
 
 
 def _spectrum(f, admittance):
@@ -471,21 +417,6 @@ def loop_of(params):
     if missing:
         raise ValueError(f"loop parameters lack {', '.join(missing)}")
     return Loop(**{key: params[key] for key in LOOP_KEYS})
-
-
-def expm(matrix):
-    """Matrix exponential by scaling and squaring of a Taylor series."""
-    norm = np.max(np.sum(np.abs(matrix), axis=1))
-    squarings = max(0, int(np.ceil(np.log2(norm / 0.25))) if norm > 0 else 0)
-    scaled = matrix / 2 ** squarings
-    result = np.eye(len(matrix))
-    term = np.eye(len(matrix))
-    for order in range(1, 20):
-        term = term @ scaled / order
-        result = result + term
-    for _ in range(squarings):
-        result = result @ result
-    return result
 
 
 class SampledLoop:

@@ -218,3 +218,39 @@ def test_read_wave_refuses_time_going_back(tmp_path):
 def test_read_wave_refuses_a_missing_file(tmp_path):
     with pytest.raises(spice.SimulationError):
         loop.read_wave(tmp_path / "wave.dat")
+
+
+def step_run(sign, offset=-10e-12, cycles=12, fb_missing=False):
+    """A closed-loop record whose feedback lags (sign +1) or leads (-1) by a decaying step beside the offset."""
+    period = 5e-9
+    ref = 2e-9 + np.arange(cycles + 1) * period
+    errors = offset + sign * 100e-12 * np.exp(-np.arange(cycles + 1) / 6)
+    fb = ref + errors
+    if fb_missing:
+        fb = np.delete(fb, 4)
+    time = np.linspace(0, ref[-1] + period, 4001)
+    vctrl = 0.6 + sign * 0.01 * (1 - np.exp(-time / 20e-9))
+    return {"ref": ref, "fb": fb, "time": time, "vctrl": vctrl}, list(errors[:cycles])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_checks_pass_a_right_answer(sign):
+    run, errors = step_run(sign)
+    found = loop.step_checks(run, errors, -10e-12, sign)
+    assert found["count_ok"] == 1 and found["sign_ok"] == 1
+    assert found["step_error_ps"] == pytest.approx(sign * 100 * np.mean(np.exp(-np.arange(3) / 6)), rel=1e-9)
+
+
+def test_step_checks_catch_a_swapped_sign_and_a_missing_edge():
+    run, errors = step_run(1)
+    assert loop.step_checks(run, errors, -10e-12, -1)["sign_ok"] == 0
+    run, errors = step_run(-1)
+    assert loop.step_checks(run, errors, -10e-12, 1)["sign_ok"] == 0
+    run, errors = step_run(1, fb_missing=True)
+    assert loop.step_checks(run, errors, -10e-12, 1)["count_ok"] == 0
+
+
+def test_step_checks_refuse_a_short_record():
+    run, errors = step_run(1)
+    with pytest.raises(ValueError):
+        loop.step_checks(run, errors[:2], -10e-12, 1)

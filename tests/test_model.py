@@ -73,6 +73,36 @@ def test_segments_reproduce_the_spline():
         assert a + b * x + c * x ** 2 + d * x ** 3 == pytest.approx(fit.frequency(7, v0 + x), rel=1e-12)
 
 
+@pytest.mark.parametrize("y", [[curve(7, v) for v in DENSE], [6.3e9 - 250e6 * v - 90e6 * v ** 2 for v in DENSE]])
+def test_pieces_match_the_spline_in_every_interval(y):
+    spline = model.Spline(DENSE, y)
+    assert len(spline.pieces) == len(DENSE) - 1
+    for v0, v1, a, b, c, d in spline.pieces:
+        for share in (0.0, 0.25, 0.5, 0.9):
+            u = share * (v1 - v0)
+            assert a + b * u + c * u ** 2 + d * u ** 3 == pytest.approx(spline.value(v0 + u), rel=1e-9)
+
+
+def test_spline_goes_on_along_the_end_slopes():
+    rising = model.Spline([0.0, 1.0, 2.0], [0.0, 1.0, 4.0])
+    assert (rising.slopes[0], rising.slopes[-1]) == pytest.approx((0.0, 4.0))
+    assert rising.value(-1.0) == pytest.approx(0.0, abs=1e-12) and rising.slope(-1.0) == pytest.approx(0.0, abs=1e-12)
+    assert rising.value(3.5) == pytest.approx(10.0) and rising.slope(3.5) == pytest.approx(4.0)
+    falling = model.Spline([0.0, 1.0, 2.0], [4.0, 1.0, 0.0])
+    assert falling.value(-0.5) == pytest.approx(6.0) and falling.slope(-0.5) == pytest.approx(-4.0)
+    assert falling.value(3.0) == pytest.approx(0.0, abs=1e-12) and falling.slope(3.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_spline_inverse_at_the_ends_and_beyond():
+    for y in ([curve(7, v) for v in DENSE], [6.3e9 - 250e6 * v for v in DENSE]):
+        spline = model.Spline(DENSE, y)
+        assert spline.inverse(y[0]) == pytest.approx(0.3, abs=1e-12)
+        assert spline.inverse(y[-1]) == pytest.approx(0.9, abs=1e-12)
+        for outside in (min(y) - 1e3, max(y) + 1e3, NAN):
+            with pytest.raises(ValueError):
+                spline.inverse(outside)
+
+
 def test_residual_bounds_the_error_between_points():
     fit = model.OscillatorFit(tuning_rows())
     truth = max(abs(fit.frequency(7, v) - curve(7, v)) for v in np.linspace(0.3, 0.9, 121))
@@ -198,6 +228,15 @@ PARAMS = dict(icp=410e-6, r1=7.5e3, c1=32e-12, c2=0.2e-12, port_r=5e3, port_c=1.
               varactor_tau=6e-9, delay=0.0, offset_s=-30e-12)
 
 
+def test_matrix_exponential_known_answers():
+    angle = 0.7
+    rotation = model.expm(np.array([[0.0, -angle], [angle, 0.0]]))
+    assert rotation == pytest.approx(np.array([[np.cos(angle), -np.sin(angle)], [np.sin(angle), np.cos(angle)]]),
+                                     abs=1e-14)
+    rates = np.array([-3e8, -2.0, 0.0, 1.5])
+    assert model.expm(np.diag(rates)) == pytest.approx(np.diag(np.exp(rates)), rel=1e-14, abs=1e-300)
+
+
 def test_phase_step_starts_at_the_step_and_decays():
     errors = np.array(model.phase_step(PARAMS))
     assert len(errors) == 40
@@ -266,12 +305,39 @@ def test_series_rc_fit_finds_its_values():
     assert model.fit_series_rc(FREQUENCIES, y) == pytest.approx((5e3, 1.26e-12), rel=1e-9)
 
 
+@pytest.mark.parametrize("values", [(7.5e3, 32e-12, 0.2e-12), (1e3, 1e-12, 1e-12), (100e3, 50e-12, 0.05e-12)])
+def test_filter_fit_recovers_synthetic_values(values):
+    r1, c1, c2, error = model.fit_filter(FREQUENCIES, model.filter_admittance(FREQUENCIES, *values))
+    assert (r1, c1, c2) == pytest.approx(values, rel=1e-6)
+    assert error < 1e-6
+
+
+@pytest.mark.parametrize("values", [(5e3, 1.26e-12), (200.0, 40e-12), (50e3, 0.1e-12)])
+def test_series_rc_fit_recovers_synthetic_values(values):
+    assert model.fit_series_rc(FREQUENCIES, model.series_rc_admittance(FREQUENCIES, *values)) == pytest.approx(
+        values, rel=1e-6)
+
+
+def test_filter_fit_without_a_loss_fails():
+    with pytest.raises(ValueError):
+        model.fit_filter(FREQUENCIES, 2j * np.pi * FREQUENCIES * 1e-12)
+
+
+def garbled(index, value):
+    y = model.series_rc_admittance(FREQUENCIES, 5e3, 1e-12)
+    y[index] = value
+    return y
+
+
 @pytest.mark.parametrize("f, y", [
     (FREQUENCIES[:2], model.series_rc_admittance(FREQUENCIES[:2], 5e3, 1e-12)),
     (FREQUENCIES, np.full(FREQUENCIES.size, NAN)),
     (FREQUENCIES[::-1], model.series_rc_admittance(FREQUENCIES, 5e3, 1e-12)),
     (FREQUENCIES, -model.series_rc_admittance(FREQUENCIES, 5e3, 1e-12)),
     (FREQUENCIES, model.series_rc_admittance(FREQUENCIES, 5e3, 1e-12)[:-1]),
+    (FREQUENCIES, garbled(7, NAN)),
+    (FREQUENCIES, garbled(-1, 1e-3 - 1e-6j)),
+    (FREQUENCIES, garbled(0, 1e-6)),
 ])
 def test_garbled_admittance_fails(f, y):
     with pytest.raises(ValueError):
@@ -393,3 +459,35 @@ def test_reads_fall_in_the_middle_of_a_logic_cycle():
     assert bench.logic_cycle_middle(21e-9) == pytest.approx(31e-9)
     low, high = bench.monitor_reads(56e-6)
     assert high[0] - low[0] == pytest.approx(20e-9) and (low[1], high[1]) == (4, 5)
+
+
+def test_charge_line_gives_the_free_gain_and_offset():
+    bench = bench_module()
+    gain, offset = 560e-6, -12e-12
+    errors = [0.0, -22e-12, -11e-12]
+    charges = [gain * (error - offset) for error in errors]
+    assert bench.charge_line(errors, charges) == pytest.approx((offset, gain), rel=1e-9)
+    assert bench.charge_line(errors[::-1], charges[::-1]) == pytest.approx((offset, gain), rel=1e-9)
+    # Half the slope is caught, not taken for the gain
+    assert bench.charge_line(errors, [c / 2 for c in charges])[1] == pytest.approx(gain / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors, charges", [([0.0, 10e-12], [2e-15, -2e-15]), ([5e-12, 5e-12], [1e-15, 2e-15]),
+                                             ([0.0, 10e-12], [NAN, 1e-15]), ([0.0], [1e-15]),
+                                             ([0.0, 10e-12], [1e-15])])
+def test_charge_line_with_a_wrong_sign_or_garbled_input_fails(errors, charges):
+    with pytest.raises(ValueError):
+        bench_module().charge_line(errors, charges)
+
+
+def test_pair_slope_known_answer_and_failures():
+    bench = bench_module()
+    assert bench.pair_slope(0.44, 5.960e9, 0.46, 5.968e9, 0.005) == pytest.approx(400e6, rel=1e-9)
+    with pytest.raises(ValueError):
+        bench.pair_slope(0.46, 5.968e9, 0.44, 5.960e9, 0.005)
+    with pytest.raises(ValueError):
+        bench.pair_slope(0.44, 5.968e9, 0.46, 5.960e9, 0.005)
+    with pytest.raises(ValueError):
+        bench.pair_slope(0.44, None, 0.46, 5.960e9, 0.005)
+    with pytest.raises(ValueError):
+        bench.pair_slope(0.44, 5.960e9, 0.441, 5.961e9, 0.005)

@@ -85,7 +85,8 @@ last line of `SIGNOFF OPEN` means that every failing item is in `signoff/pending
 | Bench | Form | Figures |
 |---|---|---|
 | loop | `benches/loop.py` | whole transistor loop at tt, split runs at ss and ff: settle_cycles, hold_cycles, model_error_pct, power_mw, count_ok, sign_ok |
-| model | `benches/model.py` | bandwidth_mhz, phase_margin_deg, jitter_ps, lock_time_us, monitor_error_pct |
+| model | `benches/model.py` | bandwidth_mhz, phase_margin_deg (both ends of the lock range), jitter_ps, lock_time_us, monitor_error_pct, free and held pump gain |
+| loop_gain | `benches/model.py --gain` | bandwidth_mhz, phase_margin_deg on the band nearest 6 GHz over the search residue, tt |
 | tuning | `benches/tuning.py` | f_low_ghz, f_high_ghz, overlap_pct, reach from vmid |
 | vco_noise | `benches/vco_noise.py` | pn_1mhz_dbc (estimate) |
 | spur | `benches/spur.py` | ref_spur_dbc, 10 mismatch samples at tt |
@@ -96,16 +97,16 @@ last line of `SIGNOFF OPEN` means that every failing item is in `signoff/pending
 | flow | `benches/flow.py` (flow/) | setup_slack_ns, hold_slack_ns, route_violations, logic_power_mw of the logic through the kit's stock OpenROAD flow |
 | core | `benches/core.py` (krivo_vco) | f_high_ghz of the drawn core and bank at code 0 and vctrl 0.9 V |
 
-The tuning, vco_noise, model, spur and loop benches simulate the extracted core and bank. The tuning
-sweep, the oscillator's settled state and its noise are simulated once a corner and read by every bench
-that needs them (krivo/store.py keeps them in build/store, or in $KRIVO_STORE, under a key of the
-header, the oscillator's subcircuits and the measuring code). `make signoff` and CI run the whole IP's
-benches all at once (`signoff run -j 32`), with every bench but the loop, tuning and vco_noise at nice 19, because signoff
-starts benches in the order of the locked rows and the whole loop at tt, the longest, comes sixth. The logic
-fault (tests/faults/logic_lock_ignores_wide.patch) must make the logic bench fail, the layout
+The tuning, vco_noise, model, loop_gain, spur and loop benches simulate the extracted core and bank.
+Every bench simulates what it reports and shares no result with another. The loop and spur benches
+settle the oscillator once and sweep only the band nearest 6 GHz around its lock, and the loop bench
+measures the model's blocks beside its transistor deck. `make signoff` and CI run the whole IP's
+benches all at once (`signoff run -j 32`), with every bench but the loop, tuning and vco_noise at nice
+19, because signoff starts benches in the order of the locked rows and the whole loop at tt, the
+longest, comes sixth. The logic fault (tests/faults/logic_lock_ignores_wide.patch) must make the logic bench fail, the layout
 fault (tests/faults/bank_switch_via.patch, one missing Via1 on a bank switch) the bank's LVS, the
-filter fault (tests/faults/filter_c1_quarter.patch, C1's units drawn at the size of 1 pF) the model's
-phase margin, and the detector fault (tests/faults/pfd_window_one_cell.patch, each phase-window delay
+filter fault (tests/faults/filter_c1_quarter.patch, C1's units drawn at the size of 1 pF) the loop_gain
+bench's phase margin at tt, and the detector fault (tests/faults/pfd_window_one_cell.patch, each phase-window delay
 line one cell long) the wide_lag row. `make crossings` runs each block's shortest bench on the
 schematic at slow and cold, fast and hot at the low supply, and with the passives of the opposite
 corner (scripts/crossings.py, outside CI).
@@ -119,7 +120,7 @@ corner (scripts/crossings.py, outside CI).
 | benches/ | sign-off and block benches; behavioural/ holds the OpenVAF oscillator and the stand-ins used to close the loop first |
 | rtl/ | the logic in SystemVerilog; rtl/cosim/ holds the d_cosim wrapper |
 | flow/ | the logic's configuration, constraints and run script for the kit's stock OpenROAD flow |
-| krivo/ | the kit runner, the store of shared measurements, the measurements, the oscillator's settled-state search, the loop model's equations (model.py) and the behavioural loop |
+| krivo/ | the kit runner, the measurements, the oscillator's settled-state search, the loop model's equations (model.py) and the behavioural loop |
 | tests/ | pytest for the measurements, the model and the RTL; cases/ holds test inputs and faults/ the planted bugs |
 | doc/ | datasheet, design review, design failures and plots |
 | signoff/ | configuration, the locked limits' copy and the pending list |

@@ -353,3 +353,10 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   pulled vctrl past the headroom to the 6 GHz count itself, and 1024 (0x400) has a zero low byte, so the
   case could not tell a torn pair from a whole one. It now has its own run with the reference 3 % beyond
   band 15's top, whose count, 996 (0x3E4) at tt, differs from zero in both bytes.
+- **Benches shared their simulations through a store.** krivo/store.py kept the tuning sweep, the
+  oscillator's settled state and its noise on disk for every bench and every fault run to read, so one
+  simulation was judged several times and a fault run could read a result that its patch never reached.
+  The store is removed and every bench simulates what it reports. The CPU comes back from doing less: the
+  loop bench takes only the band nearest 6 GHz and five fine points around its lock (the spur bench's
+  runs) instead of the whole sweep, the model bench runs its noise beside its sweeps, and the filter fault
+  reruns a short bench at tt (loop_gain) rather than the whole model at every corner.
