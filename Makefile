@@ -8,15 +8,19 @@ VENV_PYTHON := $(VENV)/bin/python
 .PHONY: lock test setup tuning signoff startup drift clean loop-full loop-signs logic-sweeps noise noise-plot gds layout layout-plot crossings flow
 
 # Transistor loop at one corner and its lock transient plot. The bench's stage lines are followed from
-# its log while signoff runs it.
-LOOP_LOG = build/loop/$(CORNER)/spec/loop/$(CORNER)/command.log
+# its log while signoff runs it. The plot is drawn from any run that wrote its records, and the exit
+# status is signoff's, so a missed row still fails the target.
+LOOP_RUN = build/loop/$(CORNER)/spec/loop/$(CORNER)
 lock: $(VENV)/ready layout
 	signoff sim signoff/krivo.toml loop --corner $(CORNER) --samples 0 --out build/loop/$(CORNER) \
 		> build/loop-$(CORNER).log 2>&1 & run=$$!; \
-	tail --pid=$$run -n +1 -F $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^loop: ' & \
-	wait $$run; status=$$?; cat build/loop-$(CORNER).log; exit $$status
-	$(VENV_PYTHON) scripts/plot_lock.py build/loop/$(CORNER)/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png \
-		--title "Transistor loop at $(CORNER), extracted core and bank (benches/loop.py)"
+	tail --pid=$$run -n +1 -F $(LOOP_RUN)/command.log 2>/dev/null | grep --line-buffered '^loop: ' & \
+	wait $$run; status=$$?; cat build/loop-$(CORNER).log; \
+	if [ -f $(LOOP_RUN)/phase_error.csv ]; then \
+		$(VENV_PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_$(CORNER).png \
+			--title "Transistor loop at $(CORNER), extracted core and bank (benches/loop.py)" || exit 1; \
+	fi; \
+	exit $$status
 
 test: $(VENV)/ready
 	$(VENV_PYTHON) -m pytest -q tests

@@ -213,8 +213,12 @@ class Loop:
                                     f"after {SECANT_RUNS} runs (vctrl {best[0]:.4f} V)")
 
     def source_delay(self, open_run):
-        """Delay from the source's edge to the reference's mid-supply crossing, from the open-loop run."""
-        return open_run["ref"][0] - 15e-12
+        """Delay from the start of a source edge to the reference's mid-supply crossing.
+
+        The open-loop run's reference starts its first 30 ps rise at t = 0, as a PWL edge starts at its
+        listed time, so its first crossing is that delay (half the rise and the input's RC) whole.
+        """
+        return open_run["ref"][0]
 
     def closed_loop(self, vctrl, state, code, open_run, offset, sign=1):
         """Reference edges placed so that the feedback starts at its static offset plus sign times STEP."""

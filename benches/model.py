@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import importlib
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -447,14 +448,14 @@ def design_options(params, reach, shown=4):
 
 # NOISE AND COLD START
 
-def oscillator_noise(corner, folder):
-    """The oscillator noise bench's result at this corner, or the SimulationError that stopped it."""
+def noise_bench(name, corner, folder):
+    """A noise bench's result at this corner (vco_noise or loop_noise), or the SimulationError that stopped it."""
     try:
-        import vco_noise
+        bench = importlib.import_module(name)
     except ImportError as error:
-        return spice.SimulationError(f"the oscillator noise bench is not there ({error})")
+        return spice.SimulationError(f"the {name} bench is not there ({error})")
     try:
-        return vco_noise.measure(corner, Path(folder) / "vco_noise")
+        return bench.measure(corner, Path(folder) / name)
     except spice.SimulationError as error:
         return error
 
@@ -478,18 +479,6 @@ def noise_sources(oscillator_noise, loop_spectra):
              / model.log_interpolate(*loop_spectra["tail_own_a2_per_hz"], offsets))
     sources["bias_tail_dbc"] = (offsets, np.asarray(oscillator_noise["sources"]["tail"]) + 10 * np.log10(ratio))
     return sources, oscillator_noise
-
-
-def loop_noise_spectra(corner, folder):
-    """The loop noise bench's spectra, or the SimulationError that stopped it, for the jitter estimate."""
-    try:
-        import loop_noise
-    except ImportError as error:
-        return spice.SimulationError(f"the loop noise bench is not there ({error})")
-    try:
-        return loop_noise.measure(corner, Path(folder) / "loop_noise")
-    except spice.SimulationError as error:
-        return error
 
 
 def logic_cycle_middle(time):
@@ -623,8 +612,8 @@ def main():
     # BLOCKS AND FIT
     # The noise runs need nothing from the fit, so they run beside the sweeps and block measurements.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        spectra_job = pool.submit(loop_noise_spectra, corner, folder)
-        oscillator_job = pool.submit(oscillator_noise, corner, folder)
+        spectra_job = pool.submit(noise_bench, "loop_noise", corner, folder)
+        oscillator_job = pool.submit(noise_bench, "vco_noise", corner, folder)
         params = loop_parameters(corner, folder)
         params["corner"] = corner
         fit, band = params["fit"], params["band"]

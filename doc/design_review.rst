@@ -293,7 +293,7 @@ against the specification (T1 to T5). The figures of the runs named below are in
    * - T5
      - Without C2 the pump output steps past the up source's headroom.
      - major
-     - 0.2 pF of C2 at the pump output.
+     - 0.2 pF of C2 at the pump output, 1 pF since N2.
      - The spur bench prints the pump output's peak in lock at every corner, and the pump bench the
        headroom loss.
      - yes
@@ -305,3 +305,65 @@ against the specification (T1 to T5). The figures of the runs named below are in
        The gate feeds, the pull-up and the tail filter resistor remain the largest sources.
      - The vco_noise bench at tt, ss and ff with each source group's share. The row is missed at ss.
      - yes (row missed at ss)
+
+Review of the calibrating loop and the drawn core
+-------------------------------------------------
+
+The landed netlists, benches and waveforms were read again, with short decks of the pump's charge a
+cycle with its output held and free. The rows below are those that the loop's pump, filter and model
+answer. The figures of their runs are in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - N1
+     - Benches shared their simulations through a store on disk, so one run was judged by several
+       benches and a fault run could read a result that its patch never reached.
+     - blocker
+     - The store is removed and every bench simulates what it reports. The loop bench sweeps only the
+       band nearest 6 GHz around its lock, and the filter fault reruns the short loop_gain bench at tt.
+     - .ci/run on a clean clone, with each bench's CPU printed by the bench.
+     - yes
+   * - N2
+     - The model took the pump's DC current, but with the output free only 0.56 to 0.70 of it reached
+       the 0.2 pF C2, which put the bandwidth below 3 MHz at ff.
+     - blocker
+     - C2 of 1 pF, R1 of two segments (3.75 kΩ), C1 of 96 pF and 88 µA pump units (704 µA at code
+       4). Free over held reaches 0.96 at vmid but stays 0.59 to 0.81 at 0.3 and 0.9 V, which
+       would need about 3 pF of C2 (pending as pump_free_gain).
+     - The model bench prints the free gain, the held gain and their ratio at its lock vctrl, and
+       the charge-pump bench both at vctrl 0.3 V, vmid and 0.9 V (outside CI).
+     - yes (ratio at 0.3 and 0.9 V missed)
+   * - N3
+     - model_agreement missed at tt and ff because of N2.
+     - major
+     - The model takes the charge a cycle per second of phase error measured with the output free
+       on the filter and the vctrl port at its lock vctrl, and adds the idle pump's output
+       capacitance to C2. Nothing is fitted to the loop record.
+     - The loop bench's model_error_pct at tt, ss and ff (17.0, 7.5 and 5.0 %).
+     - yes
+   * - N4
+     - The pump left 7.4 fC a cycle at zero phase error, so the loop locked 16 to 30 ps early and
+       the pump's noise entered for longer.
+     - major
+     - The down switch passes about 12 ps less of its current than the up switch at vmid. Its
+       opening edge is made late by a narrow pull-down in its driver.
+     - The spur bench prints static_offset_ps at every corner, and the model bench the jitter by
+       source.
+     - yes
+   * - U1
+     - The bandwidth was judged near vmid, while lock may sit the search residue plus the drift
+       away, where Kvco is lower.
+     - major
+     - The model bench takes Kvco at both ends of the worst lock range from two settled runs 20 mV
+       apart and prints the bandwidth and phase margin there, with the margin to the limits.
+     - The model bench at tt, ss and ff (bandwidth_low_end_mhz, bandwidth_high_end_mhz,
+       bandwidth_margin_mhz, phase_margin_margin_deg).
+     - yes

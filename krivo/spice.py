@@ -3,6 +3,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -126,7 +127,10 @@ def spiceinit(folder):
         raise SimulationError("no OSDI models in the kit")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # Runs in one folder start side by side, so the file is replaced whole and never read half written
+    partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, folder / ".spiceinit")
     env = dict(os.environ)
     env["SPICE_USERINIT_DIR"] = str(folder)
     return env

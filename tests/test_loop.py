@@ -254,3 +254,13 @@ def test_step_checks_refuse_a_short_record():
     run, errors = step_run(1)
     with pytest.raises(ValueError):
         loop.step_checks(run, errors[:2], -10e-12, 1)
+
+
+def test_source_delay_is_the_whole_delay_to_the_first_crossing():
+    # A PWL edge starts at its listed time as the open run's pulse starts at t = 0, so an edge placed
+    # the open run's first crossing before a target crosses exactly at the target
+    text = loop.reference_source([1e-9])
+    times = [float(value) for value in text.split("pwl(")[1].rstrip(")\n").split()[0::2]]
+    assert times[1] == pytest.approx(1e-9) and times[2] == pytest.approx(1.03e-9)
+    open_run = {"ref": np.array([21e-12, 5.021e-9])}
+    assert loop.Loop.source_delay(None, open_run) == pytest.approx(21e-12)

@@ -32,22 +32,24 @@ layout.
 | Least band overlap | 75.3, 76.9, 72.3 % | at least 25 % | tuning, extracted |
 | Least reach from vmid | 94.2, 89.8, 85.3 MHz | 80.5, 82.1, 78.6 MHz | tuning, extracted |
 | VCO phase noise at 1 MHz | −106.1, −103.1, −107.6 dBc/Hz | at most −106 dBc/Hz | vco_noise, extracted, estimate (missed at ss) |
-| Loop bandwidth | 4.07 to 4.67, 4.33 to 5.23, 3.79 to 4.20 MHz | 3 to 5.5 MHz | model |
-| Phase margin | 61.3, 57.4, 63.2° | at least 55° | model |
-| Integrated jitter | 0.53, 0.68, 0.46 ps | at most 1.5 ps | model, estimate |
-| Lock time from cold start | 27.9, 27.9, 27.8 µs | at most 40 µs | model, behavioural loop with the RTL |
+| Loop bandwidth, over the lock range and its ends | 3.78 to 4.34, 4.17 to 5.05, 3.28 to 3.64 MHz | 3 to 5.5 MHz | model, on the pump's free gain |
+| Phase margin | 63.3, 58.2, 66.2° | at least 55° | model |
+| Integrated jitter | 0.46, 0.61, 0.39 ps | at most 1.5 ps | model, estimate |
+| Lock time from cold start | 28.1, 28.1, 28.0 µs | at most 40 µs | model, behavioural loop with the RTL |
 | Monitor error | 0.098, 0, 0 % | at most 0.2 % | model |
-| Reference spur | −66.8, −64.3, −73.3 dBc; 10 samples at tt −59.5 to −84.3 dBc | at most −42 dBc | spur, extracted core |
+| Reference spur | −80.6, −68.4, −80.0 dBc; 10 samples at tt −60.4 to −84.0 dBc | at most −42 dBc | spur, extracted core |
+| Lock offset | −4.7, +0.4, 0.0 ps | | spur, extracted core |
 | Duty cycle, 20 samples | 49.81 to 50.11, 49.52 to 50.25, 49.72 to 50.13 % | 47 to 53 % | buffer, schematic |
-| Lock from a 100 ps step, settle and hold | 17 and 24, 12 and 29, 17 and 24 cycles | at most 40, at least 20 | loop: whole transistor loop at tt, split runs at ss and ff |
-| Model agreement | 29.6, 16.6, 21.9 % | at most 20 % | loop (missed at tt and ff) |
-| Power of the analog blocks in lock | 12.94 mW at tt | at most 30 mW | loop, extracted core and bank |
+| Lock from a 100 ps step, settle and hold | 13 and 28, 9 and 32, 12 and 29 cycles | at most 40, at least 20 | loop: whole transistor loop at tt, split runs at ss and ff |
+| Model agreement | 17.0, 7.5, 5.0 % | at most 20 % | loop |
+| Power of the analog blocks in lock | 13.34 mW at tt | at most 30 mW | loop, extracted core and bank |
 | Logic bench, reset test | 0 failures in 19 cases, 0 unknown outputs | | logic, reset |
 | Logic through the OpenROAD flow | setup 7.140 ns, hold 0.100 ns, 0 route violations, 0.983 mW | slack at least 0, 0 violations, at most 1 mW | flow, routed logic |
 
-The figures above come from the CI run of commit 5c17f1b (a clean clone, empty HOME, 8 cores; see
-the datasheet's CPU section for its time). The datasheet gives the
-step of the other sign and each bench's CPU time.
+The figures above come from the CI run of commit 10bc506 (a clean clone, empty HOME, 8 cores, 67.1
+minutes wall), except the whole loop at tt (settle, hold and model agreement), which is from `make lock`
+after the loop bench's reference edges were placed 15 ps earlier to give the full 100 ps step. The
+datasheet gives each bench's CPU time and the pump's free and held gain at three vctrl levels.
 
 The lock transient of the transistor loop at typical (`make lock`):
 
@@ -68,7 +70,9 @@ make lock     # draws and extracts the core and bank, then runs the whole transi
 make test     # the measurement and runner tests
 ```
 
-Both create `.venv` (pytest and matplotlib) on first use. `make layout` draws the oscillator's core
+Both create `.venv` (SciPy, pytest and matplotlib) on first use, and install the pinned SciPy for
+python3 too, which runs the benches. `make lock` prints a line at each stage of the loop bench as it
+goes and draws doc/plots/lock_tt.png; its exit status is signoff's, so a missed row fails it. `make layout` draws the oscillator's core
 and bank (build/gds) and writes their extracted netlists, with each device's fingers merged again
 (build/extracted), and `make layout-plot` writes doc/plots/layout.png. `make tuning`, `make startup`, `make drift`
 and `make noise` run the oscillator's benches, `make loop-full` and `make loop-signs` the whole

@@ -15,8 +15,8 @@ band at start-up, closes the loop and watches lock.
        V/R branch (vdd/2 across rppd segments drawn like R1) ─► pump current, VCO tail reference
 ```
 
-The oscillator's core and switched bank are drawn. The tuning, phase-noise, model, spur and loop
-benches simulate their extracted netlists (capacitance only) with every other block's schematic
+The oscillator's core and switched bank are drawn. The tuning, phase-noise, model, loop_gain, spur and
+loop benches simulate their extracted netlists (capacitance only) with every other block's schematic
 (ngspice, junction areas and estimated wire loads for the routes between blocks). Other figures come
 from schematics, from the Python model on these measurements, or from RTL simulation. Each figure
 names its run. Phase noise and jitter are estimates from simulated sensitivities and device noise,
@@ -36,33 +36,36 @@ commit named in the README):
 | Least reach below vmid | 94.2 MHz | 89.8 MHz | 93.8 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | tuning |
 | Least reach above vmid | 107.7 MHz | 119.6 MHz | 85.3 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | tuning |
 | VCO phase noise at 1 MHz (estimate) | −106.1 dBc/Hz | −103.1 dBc/Hz | −107.6 dBc/Hz | at most −106 dBc/Hz | extracted core and bank | vco_noise |
-| Loop bandwidth, over the lock range | 4.07 to 4.67 MHz | 4.33 to 5.23 MHz | 3.79 to 4.20 MHz | 3 to 5.5 MHz | model | model |
-| Phase margin, worst over the lock range | 61.3° | 57.4° | 63.2° | at least 55° | model | model |
-| Integrated jitter, 10 kHz to 90 MHz (estimate) | 0.53 ps | 0.68 ps | 0.46 ps | at most 1.5 ps (stretch 1.2 ps) | model | model |
-| Lock time from cold start | 27.9 µs | 27.9 µs | 27.8 µs | at most 40 µs | model | model |
+| Loop bandwidth, over the lock range and at both its ends | 3.78 to 4.34 MHz | 4.17 to 5.05 MHz | 3.28 to 3.64 MHz | 3 to 5.5 MHz | model | model |
+| Phase margin, worst over the lock range | 63.3° | 58.2° | 66.2° | at least 55° | model | model |
+| Integrated jitter, 10 kHz to 90 MHz (estimate) | 0.46 ps | 0.61 ps | 0.39 ps | at most 1.5 ps (stretch 1.2 ps) | model | model |
+| Lock time from cold start | 28.1 µs | 28.1 µs | 28.0 µs | at most 40 µs | model | model |
 | Monitor error | 0.098 % | 0.000 % | 0.000 % | at most 0.2 % | model | model |
-| Reference spur | −66.8 dBc | −64.3 dBc | −73.3 dBc | at most −42 dBc (stretch −45) | extracted core, schematic pump and filter | spur |
-| Reference spur, 10 mismatch samples at tt | −59.5 to −84.3 dBc | | | at most −42 dBc | extracted core, schematic pump and filter | spur |
+| Reference spur | −80.6 dBc | −68.4 dBc | −80.0 dBc | at most −42 dBc (stretch −45) | extracted core, schematic pump and filter | spur |
+| Reference spur, 10 mismatch samples at tt | −60.4 to −84.0 dBc | | | at most −42 dBc | extracted core, schematic pump and filter | spur |
 | Duty cycle, 20 mismatch samples | 49.81 to 50.11 % | 49.52 to 50.25 % | 49.72 to 50.13 % | 47 to 53 % | schematic | buffer |
-| Lock from a 100 ps step, settle and hold cycles | 17, 24 | 12, 29 | 17, 24 | at most 40, at least 20 | extracted core and bank (ss, ff: fitted oscillator around transistors) | loop |
-| Model agreement | 29.6 % | 16.6 % | 21.9 % | at most 20 % | extracted core and bank, and model | loop |
-| Power of every analog block in lock | 12.94 mW | | | at most 30 mW | extracted core and bank | loop |
+| Lock from a 100 ps step, settle and hold cycles | 13, 28 | 9, 32 | 12, 29 | at most 40, at least 20 | extracted core and bank (ss, ff: fitted oscillator around transistors) | loop |
+| Model agreement | 17.0 % | 7.5 % | 5.0 % | at most 20 % | extracted core and bank, and model | loop |
+| Power of every analog block in lock | 13.34 mW | | | at most 30 mW | extracted core and bank | loop |
 | Logic bench | 0 failures, 19 cases | | | 0 failures, at least 6 cases | model and RTL | logic |
 | Unknown outputs after reset | 0 | | | 0 | RTL | reset |
 | Logic setup slack, slow and fast Liberty, 5 % derate | 7.140 ns (worst, slow) | | | at least 0 | routed logic | flow |
 | Logic hold slack, slow and fast Liberty, 5 % derate | 0.100 ns (worst, fast) | | | at least 0 | routed logic | flow |
 | Detailed-route violations | 0 | | | 0 | routed logic | flow |
 | Logic power at 50 MHz, typical Liberty | 0.983 mW | | | at most 1 mW | routed logic | flow |
-| IP power (analog in lock and logic), goal | 13.93 mW | | | at most 30 mW | loop and flow | goal |
+| IP power (analog in lock and logic), goal | 14.33 mW | | | at most 30 mW | loop and flow | goal |
 
-Every figure in the table is from the CI run of commit 5c17f1b (a clean clone with an empty HOME, 8
-cores; its time is in the CPU section). The phase noise misses the limit at ss and the model agreement
-at tt and ff (both in `signoff/pending` after three recorded attempts each).
+Every figure in the table is from a clean-clone run of .ci/run on commit 10bc506 (empty HOME, 8
+cores, 67.1 minutes wall; its CPU is in the CPU section), except the whole loop at tt (settle, hold
+and model agreement), which is from `make lock` on the committed circuits after the loop bench's edge
+placement was mended (see Whole loop). The loop rows at ss and ff, the spur and the model are on the
+pump and filter of this revision (88 µA units, C2 1 pF, R1 3.75 kΩ, C1 96 pF). The phase noise misses
+the limit at ss (in `signoff/pending`).
 
 The four planted faults are each caught by the row they aim at: the logic's lock on the count alone
 (tests/faults/logic_lock_ignores_wide.patch) by the logic bench's held_off_10mhz case, one missing
 Via1 on a bank switch (tests/faults/bank_switch_via.patch) by the bank's LVS, C1's units drawn at the
-size of 1 pF (tests/faults/filter_c1_quarter.patch) by the model's phase margin, and phase-window
+size of 1 pF (tests/faults/filter_c1_quarter.patch) by the loop_gain bench's phase margin at tt (47.9°), and phase-window
 delay lines of one cell (tests/faults/pfd_window_one_cell.patch) by wide_lag.
 
 ## Ports
@@ -81,7 +84,7 @@ delay lines of one cell (tests/faults/pfd_window_one_cell.patch) by wide_lag.
 | vdd, vss | supply | 1.2 V ± 5 % |
 
 Inside the IP the logic drives the analog enable (en), the band code (b3..b0, 0 is the highest
-frequency), the pump current code (icp2..icp0, Icp = (4 + code) × 50.8 µA, code 4 after reset),
+frequency), the pump current code (icp2..icp0, Icp = (4 + code) × 88 µA, code 4 after reset),
 hold (vctrl to vmid), cp_en and the detector's reset (rst, high whenever the pump is disabled), and
 clears the detector's wide flag (clr).
 
@@ -182,23 +185,30 @@ correction.
 
 | Figure | tt, whole loop | ss, split runs | ff, split runs | Limit |
 |---|---|---|---|---|
-| Cycles until the error stays within 25 ps of its final value | 17 | 12 | 17 | at most 40 |
-| Cycles held within 25 ps, to the end of the 40-cycle run | 24 | 29 | 24 | at least 20 |
-| First and final phase error at the detector | +64.6, −26.7 ps | +74.2, −36.1 ps | +87.6, −26.1 ps | |
+| Cycles until the error stays within 25 ps of its final value | 13 | 9 | 12 | at most 40 |
+| Cycles held within 25 ps, to the end of the 40-cycle run | 28 | 32 | 29 | at least 20 |
+| First and final phase error at the detector | +95.3, +3.3 ps | +100.4, −2.1 ps | +99.9, −5.4 ps | |
 | Band and vctrl preset | 6, 0.637 V | 3, 0.614 V | 10, 0.681 V | |
-| vctrl at the end less its preset | +1.52 mV (+0.62 MHz) | | | |
-| Model against the record (model_error_pct) | 29.6 % | 16.6 % | 21.9 % | at most 20 % |
-| Ten cycles on transistors: count and sign of the correction | | right, right | right, right | |
-| Supply power of every analog block in lock | 12.94 mW | | | at most 30 mW at tt |
-| CPU of the bench | 4,622 s | 2,375 s | 2,872 s | |
+| vctrl at the end less its preset | +0.49 mV (+0.20 MHz) | | | |
+| Count and sign of the correction | right, right (the step itself) | right, right (ten cycles) | right, right (ten cycles) | |
+| Model against the record (model_error_pct) | 17.0 % | 7.5 % | 5.0 % | at most 20 % |
+| Static offset that the model and the edges take (free pump at the model's lock) | −4.7 ps | +0.4 ps | −0.1 ps | |
+| Supply power of every analog block in lock | 13.34 mW | | | at most 30 mW at tt |
+| CPU of the bench | 2,487 s | 1,551 s | 1,802 s | |
 
-All from the CI run of commit 5c17f1b (`benches/loop.py`, the extracted core and bank with the other
-blocks' schematics). At ss and ff the model is compared with the settling run, whose oscillator is the
-fit and whose detector, pump and filter are transistors. At tt the transistor record keeps more of the
-step than the model over the first ten cycles, because the model takes the detector-and-pump gain with
-vctrl held (about 0.91 Icp) while the pump gives about 0.6 to 0.8 Icp with its output free
-(model_agreement and model_gain in `signoff/pending`). On the schematic before the layout the same
-runs gave settle and hold 17 and 24, 11 and 30, 18 and 23 cycles and 27.8, 14.2 and 21.9 %.
+The tt column is `make lock` (`signoff sim` of the loop bench at tt) on the committed circuits, run
+alone on the machine. The ss and ff columns are from the CI run of commit 10bc506. All are on the
+extracted core and bank with the other blocks' schematics. At ss and ff the model is compared with
+the settling run, whose oscillator is the fit and whose detector, pump and filter are transistors.
+
+In the CI run of commit 10bc506 the whole loop at tt gave 42.8 %, with settle and hold 11 and 30. Its
+reference edges were placed 15 ps late against the feedback, because the edge placement took the
+source's delay less half its rise, so the transistors answered a step of about 85 ps while the model
+answered 100 ps (the ten-cycle checks at ss and ff of that run show the same bias, +30 and −70 ps where
+±50 ps were set). With the placement mended the first error is +95.3 ps (the offset plus 100 ps) and
+the two records agree within 17.0 %. What remains is the model's faster start and small overshoot
+against the transistors' slower tail (12 ps at cycle 20), which suggests that part of the oscillator's
+answer to vctrl arrives later than the tuning runs read it.
 
 The step of the other sign (`make loop-signs`, the reference 100 ps late, run outside CI on commit
 b183418, schematic, before the layout):
@@ -234,47 +244,53 @@ starts at its own lock.
 
 ![Lock transient](plots/lock_tt.png)
 
-The plot is the tt run of the loop bench in the CI run of commit 0126c18, with the model's record
-drawn about the transistors' final error.
+The plot is the `make lock` run of the tt column above, with the model's record drawn about the
+transistors' final error.
 
 ## Loop model
 
 The model (krivo/model.py, run by `benches/model.py` at each corner) takes its inputs from runs at
-that corner on the extracted core and bank and the other blocks' schematics: the tuning points fitted by a monotone spline, the pump current at code 4, the
-filter and the vctrl port's admittance by .ac, the lag of the varactors' own voltage behind vctrl,
-the detector-and-pump static offset, and the drift to the far temperature end. Bandwidth and phase
-margin are taken at every local Kvco of the vctrl range that lock can occupy on the found band and
-its neighbours (the 56 MHz search residue plus the temperature drift), and the worst is printed. Lock
-time is the cold start of the behavioural loop with the RTL in d_cosim, by the 25 ps rule, with the
-locked pin agreeing.
+that corner on the extracted core and bank and the other blocks' schematics: the tuning points fitted
+by a monotone spline, the detector-and-pump gain and static offset with the pump's output free on the
+filter and the vctrl port at the model's lock vctrl (the spur bench's lock runs), the filter and the
+vctrl port's admittance by .ac, the idle pump's own output capacitance (added to C2), the lag of the
+varactors' own voltage behind vctrl, and the drift to the far temperature end. Bandwidth and phase
+margin are taken at every local Kvco of the vctrl range that lock can occupy on the found band and its
+neighbours (the 56 MHz search residue plus the temperature drift), and at both ends of that range on
+the found band with Kvco from two settled runs 20 mV apart. The worst is printed. Lock time is the cold
+start of the behavioural loop with the RTL in d_cosim, by the 25 ps rule, with the locked pin agreeing.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bandwidth, least and greatest over the lock range | 4.07, 4.67 MHz | 4.33, 5.23 MHz | 3.79, 4.20 MHz |
-| Phase margin, worst over the lock range | 61.3° | 57.4° | 63.2° |
+| Bandwidth, least and greatest over the lock range and its ends | 3.78, 4.34 MHz | 4.17, 5.05 MHz | 3.28, 3.64 MHz |
+| Margin of the bandwidth to 3 and 5.5 MHz | 0.78 MHz | 0.45 MHz | 0.28 MHz |
+| Phase margin, worst over the lock range and its ends | 63.3° | 58.2° | 66.2° |
+| Low end of the lock range: vctrl, Kvco, bandwidth, phase margin | 0.443 V, 382 MHz/V, 4.03 MHz, 64.4° | 0.446 V, 482 MHz/V, 4.78 MHz, 59.4° | 0.440 V, 314 MHz/V, 3.35 MHz, 66.7° |
+| High end of the lock range: vctrl, Kvco, bandwidth, phase margin | 0.764 V, 369 MHz/V, 3.90 MHz, 64.7° | 0.705 V, 419 MHz/V, 4.22 MHz, 61.8° | 0.821 V, 318 MHz/V, 3.39 MHz, 66.6° |
 | Kvco at the model's lock | 406 MHz/V | 493 MHz/V | 343 MHz/V |
-| Spline residual (leave one out) | 2.4 MHz | 4.4 MHz | 1.5 MHz |
-| Icp at code 4, Icp·R1 | 403 µA, 2.27 V | 338 µA, 2.13 V | 479 µA, 2.41 V |
-| Varactor lag behind vctrl | 1.86 ns | 2.15 ns | 1.61 ns |
-| Static offset, vctrl held | −20.4 ps | −25.8 ps | −12.4 ps |
+| Pump at code 4: DC current, held gain, free gain | 698, 624, 558 µA | 584, 514, 486 µA | 831, 750, 617 µA |
+| Free over held gain at the lock vctrl | 0.89 | 0.94 | 0.82 |
+| Icp·R1 | 2.62 V | 2.45 V | 2.79 V |
+| C2 with the idle pump's output (0.122 to 0.124 pF) | 1.15 pF | 1.25 pF | 1.05 pF |
+| Static offset, output free and held | −4.7, −6.2 ps | +0.4, −3.0 ps | −0.1, −2.3 ps |
 | Drift to the far temperature end, found band | 7.7 MHz | 6.1 MHz | 6.8 MHz |
-| Locked vctrl after that move, low and high | 0.443, 0.764 V | 0.446, 0.705 V | 0.440, 0.821 V |
-| Jitter, total (estimate) | 0.531 ps | 0.680 ps | 0.456 ps |
-| of which pump, oscillator, dividers, reference, R1 | 0.485, 0.105, 0.127, 0.110, 0.062 ps | 0.604, 0.156, 0.209, 0.116, 0.087 ps | 0.424, 0.080, 0.086, 0.106, 0.046 ps |
-| Lock time (25 ps rule), locked pin | 27.92, 30.84 µs | 27.91, 30.84 µs | 27.82, 30.84 µs |
+| Jitter, total (estimate) | 0.463 ps | 0.607 ps | 0.390 ps |
+| of which pump, oscillator, dividers, reference, R1 | 0.411, 0.110, 0.124, 0.104, 0.053 ps | 0.521, 0.160, 0.207, 0.113, 0.073 ps | 0.353, 0.088, 0.083, 0.097, 0.040 ps |
+| Lock time (25 ps rule), locked pin | 28.10, 30.84 µs | 28.09, 30.84 µs | 28.00, 30.84 µs |
 | Monitor error | 0.098 % (one count in 1024) | 0 % | 0 % |
-| CPU | 2,577 s | 2,377 s | 2,826 s |
+| CPU | 1,777 s | 1,629 s | 1,837 s |
 
-All from the CI run of commit 5c17f1b (`benches/model.py`, model on measurements of the extracted core
-and bank and the other blocks' schematics). The shares add as squares.
+All from the CI run of commit 10bc506 (`benches/model.py`, model on measurements of the extracted core
+and bank and the other blocks' schematics). The shares add as squares with the bias block's smaller
+shares, which the bench prints as well.
 
 The jitter budget assumes a reference floor of −150 dBc/Hz at the detector input. The pump is most of
-it, with its noise averaged over the lock pulse. Note that the model takes the detector-and-pump gain
-with vctrl held. With the pump output free the spur bench measures 0.62 to 0.81 of Icp in lock
-(282, 274 and 296 µA at tt, ss and ff), because the pump's internal nodes share charge with the 0.2 pF
-C2, and the transistor loop at tt settles more slowly than the model (model_gain in `signoff/pending`).
-The model bench prints the bandwidth at every pump code: at tt the free-output gain lies between codes
-1 and 2, which would put the bandwidth near 2.8 to 3.3 MHz.
+it, with its noise averaged over the lock pulse. With the static offset near zero the pump's share fell
+from 0.485 to 0.411 ps at tt (0.604 to 0.521 at ss, 0.424 to 0.353 at ff) although its current rose
+from 403 to 698 µA. The free gain is 0.82 to 0.94 of the held gain at the lock vctrl and falls to
+0.59 at the ends of the vctrl range (`pump_free_gain` in `signoff/pending`). The loop_gain bench
+repeats the bandwidth and phase margin at tt on the band nearest 6 GHz over the search residue alone
+(3.87 to 4.33 MHz, 63.4°, 532 CPU-s), and the filter fault is aimed at it.
 
 ![Phase noise by source](plots/phase_noise_ss.png)
 
@@ -409,30 +425,41 @@ output difference through 200 kΩ and 1.4 pF and sets the output stage's gate bi
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Lock pulse (up and dn at zero phase error) | 410 ps | 570 ps | 294 ps | `benches/pfd.py` |
-| Icp at code 4, from the bias block | 405 µA | 341 µA | 481 µA | `benches/bias.py`, `benches/model.py` |
-| Icp at code 4, 20 µA reference | 405 µA | 399 µA | 410 µA | `benches/charge_pump.py` |
-| Worst up/down mismatch, vctrl 0.3 to 0.9 V | 0.45 % | 0.41 % | 0.55 % | `benches/charge_pump.py` |
-| Current lost at vctrl 0.3 or 0.9 V | 3.05 % | 3.96 % | 3.11 % | `benches/charge_pump.py` |
-| Charge on vctrl with en low, 100 detector cycles | −0.93 fC | 3.62 fC | −1.40 fC | `benches/charge_pump.py`, bound 6.4 fC |
-| Switch skew, up less down, closing and opening | +1.0, +3.1 ps | +1.8, −1.2 ps | +4.1, −1.5 ps | `benches/charge_pump.py`, detector driving |
-| Pump output dip at zero phase error, output free | 6.3 mV | 7.1 mV | 9.9 mV | `benches/charge_pump.py` |
-| Detector-and-pump gain at ±5 ps, vctrl held | 0.913 Icp | 0.896 Icp | 0.917 Icp | `benches/charge_pump.py` |
-| Detector-and-pump gain, output free | 0.60 Icp | 0.77 Icp | 0.48 Icp | `benches/charge_pump.py` |
-| Zero-charge phase, vctrl held | −20.5 ps | −26.3 ps | −11.5 ps | `benches/charge_pump.py` (tt and ss extrapolated from −10 to +10 ps) |
+| Icp at code 4, from the bias block | 698 µA | 584 µA | 831 µA | `benches/model.py` |
+| Icp at code 4, 20 µA reference | 702 µA | 688 µA | 712 µA | `benches/charge_pump.py` |
+| Worst up/down mismatch, vctrl 0.3 to 0.9 V | 0.42 % | 0.48 % | 0.53 % | `benches/charge_pump.py` |
+| Current lost at vctrl 0.3 or 0.9 V | 3.06 % | 5.09 % | 2.97 % | `benches/charge_pump.py` |
+| Charge on vctrl with en low, 100 detector cycles | −0.86 fC | 3.89 fC | −1.37 fC | `benches/charge_pump.py`, bound 6.4 fC |
+| Switch skew, up less down, closing and opening | +2.9, −43.9 ps | +4.4, −72.2 ps | +5.5, −36.0 ps | `benches/charge_pump.py`, detector driving |
+| Pump output dip at zero phase error, output free | 3.0 mV | 4.9 mV | 4.0 mV | `benches/charge_pump.py` |
+| Gain at ±10 ps, vctrl held, at 0.3 V, vmid, 0.9 V | 0.82, 0.91, 0.70 Icp | 0.83, 0.88, 0.76 Icp | 0.78, 0.92, 0.72 Icp | `benches/charge_pump.py` |
+| Gain at ±10 ps, output free, at 0.3 V, vmid, 0.9 V | 0.59, 0.81, 0.58 Icp | 0.61, 0.85, 0.44 Icp | 0.51, 0.73, 0.58 Icp | `benches/charge_pump.py` |
+| Free over held gain, at 0.3 V, vmid, 0.9 V | 0.72, 0.89, 0.82 | 0.74, 0.97, 0.59 | 0.66, 0.80, 0.81 | `benches/charge_pump.py`, at least 0.9 planned |
+| Zero-charge phase at vmid, output free and held | −4.8, −6.3 ps | +2.5, −1.1 ps | −0.8, −2.6 ps | `benches/charge_pump.py` |
+| Lock offset and pump output peak in lock, extracted core | −4.7 ps, 0.602 V | +0.4 ps, 0.592 V | 0.0 ps, 0.629 V | spur |
+| Pump output step in lock | 13.5 mV | 12.8 mV | 13.0 mV | spur |
+| CPU of the pump bench | 1,104 s | 1,160 s | 1,092 s | `benches/charge_pump.py` |
 
-R1 is three rppd segments of 1.875 kΩ and the V/R branch sixteen of the same segment, so Icp·R1
-follows vdd/2. C1 is 48 pF and C2 0.2 pF at the pump output. The varactor channel feeds are 5 kΩ, so
-the varactors lag vctrl by about 1.6 ns. The detector has no delay cell in its reset path, and its
-charge stays linear through zero at ss.
+The pump bench rows are runs of `benches/charge_pump.py` outside CI on the circuits of commit 10bc506,
+at nice 19 beside that commit's CI run; the spur rows are from the CI run. The free decks carry the
+filter and the oscillator's vctrl port with the tank held, as the loop sees them.
 
-The switch drivers load each detector output with about 9 µm of gate and close and open the up and
-down switches together within 4 ps, and half-size dummy switches take up the switches' gate charge.
-The switches still leave about 7 fC a cycle at zero phase error, so the loop locks with the feedback
-16 to 30 ps ahead and the pump output steps 41 to 45 mV in lock (spur bench, extracted core). With the output free the net charge
-follows the phase at about 0.6 Icp at tt, because the pump's internal nodes share charge with the
-0.2 pF C2 (0.87 Icp with 1 pF, a diagnostic run). The tt column is the bench's run on the committed
-circuits; the ss and ff columns were read from runs of the same circuits whose held decks stopped
-short of the −40 ps point that the bench now has.
+R1 is two rppd segments of 1.875 kΩ (3.75 kΩ) and the V/R branch sixteen of the same segment, so
+Icp·R1 follows vdd/2. C1 is 96 pF and C2 1 pF at the pump output. One pump unit is 88 µA, four are
+always on and the code adds 1, 2 and 4, so code 4 gives 704 µA. The varactor channel feeds are 5 kΩ,
+so the varactors lag vctrl by about 1.9 ns.
+
+The pump's switched nodes hold an effective 0.13 pF at vmid and 0.24 to 0.32 pF at the ends of the
+vctrl range, which shares charge with C2 on every pulse. With 1 pF the free gain at vmid is 0.80 to
+0.97 of the held gain, and 0.59 to 0.82 at 0.3 and 0.9 V. Reaching 0.9 at the ends would need about
+3 pF, which costs phase margin at ss unless R1 falls too, so the model takes the free gain at its own
+lock vctrl and the target stays open (`pump_free_gain`).
+
+The down switch steers near the top of its gate swing and passed about 12 ps less of its current than
+the up switch at vmid, which locked the loop 16 to 30 ps early. Its driver's pull-down is 0.7 µm, so
+it opens 36 to 72 ps after the up switch and the two pairs pass equal charge near vmid. The lock offset
+is now within 5 ps at every corner and the pump output steps 13 mV in lock (41 to 45 mV before). The
+current lost at 0.9 V and 1.14 V (ss) rose from 3.96 to 5.09 % with the 88 µA units.
 
 ## Crossings
 
@@ -466,41 +493,42 @@ No figure that was reached misses its bound.
 
 | Part | Power | Run, source |
 |---|---|---|
-| Every analog block in lock, tt | 12.94 mW | loop bench at tt, CI run of commit 5c17f1b, extracted core and bank |
+| Every analog block in lock, tt | 13.34 mW | loop bench at tt, CI run of commit 10bc506, extracted core and bank |
 | Core and dynamic-bias amplifier, tt | 2.87 mW | tuning bench, extracted core and bank |
 | ÷2, CML→CMOS, ÷15 and ÷4, tt | 3.86 mW | `benches/dividers.py`, schematic |
 | Output buffer, tt | 5.08 to 5.29 mW | `benches/buffer.sp`, 20 samples, schematic |
 | Logic at 50 MHz, typical Liberty | 0.983 mW | flow bench, routed logic, OpenSTA's default activity |
 
-The whole IP takes 13.93 mW (the analog blocks in lock and the routed logic), against 30 mW.
+The whole IP takes 14.33 mW (the analog blocks in lock and the routed logic), against 30 mW. The pump's
+88 µA units add about 0.4 mW to the analog blocks.
 
 ## CPU
 
-CPU of each bench a corner, in seconds, from the CI run of commit 5c17f1b (extracted core and bank).
-A bench counts only the simulations it ran itself: the tuning sweeps, the oscillator's settled state
-and noise, and the drift runs are simulated once a corner (krivo/store.py) and counted in the bench
-that simulated them, mostly tuning and vco_noise.
+CPU of each bench a corner, in seconds, from the CI run of commit 10bc506 (extracted core and bank).
+Every bench simulates what it reports: no result is shared between benches or fault runs.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 752 | 780 | 1,250 |
-| vco_noise | 592 | 567 | 288 |
-| model | 1,181 | 927 | 940 |
-| spur | 884 (samples 661 to 790) | 608 | 971 |
-| loop | 3,775 (whole loop) | 1,866 (split runs) | 2,260 (split runs) |
-| pfd | 666 | 666 | 638 |
-| logic | 589 | | |
-| flow | 672 (no corners) | | |
-| core (krivo_vco) | 377 | 340 | 530 |
+| tuning | 680 | 668 | 803 |
+| vco_noise | 377 | 351 | 476 |
+| model | 1,777 | 1,629 | 1,837 |
+| loop_gain | 532 | | |
+| spur | 426 (samples 373 to 475) | 397 | 464 |
+| loop | 2,894 (whole loop) | 1,551 (split runs) | 1,802 (split runs) |
+| pfd | 471 | 480 | 453 |
+| logic | 907 | | |
+| flow | 403 (no corners) | | |
+| core (krivo_vco) | 212 | 186 | 287 |
 | buffer | about 10 a sample | | |
 | reset | 1 | | |
 
-The CI run of commit 5c17f1b took 79.7 minutes wall on a clean clone with an empty HOME: tests and
-layout about 3 minutes, the whole IP's benches 66 minutes and its three fault runs 12 minutes, with
-signoff/krivo_vco.toml beside them. CI starts every bench of the whole IP at once
-(`signoff run -j 32`). The loop, tuning and vco_noise benches run at normal priority and the rest at
-nice 19, because the whole loop at tt is the longest chain (its closed run alone takes about 35
-minutes) and waits for the tuning sweeps. The whole loop's closed run started 25 minutes in. Both
-configurations ended as expected: SIGNOFF OPEN for the whole IP (vco_phase_noise at ss and
-model_agreement, both pending) and SIGNOFF PASS for the drawn core and bank, with all four faults
-caught.
+The CI run of commit 10bc506 took 67.1 minutes wall on a clean clone with an empty HOME: tests and
+layout under a minute, the whole IP's benches 58.6 minutes and its three fault runs 7.9 minutes, with
+signoff/krivo_vco.toml beside them. Three runs of the pump bench ran beside it at nice 19. CI starts
+every bench of the whole IP at once (`signoff run -j 32`). The loop, tuning and vco_noise benches run
+at normal priority and the rest at nice 19, because the whole loop at tt is the longest chain. The
+filter fault reruns the loop_gain bench at tt alone, the logic fault the logic bench and the detector
+fault the pfd bench. Both configurations ended as expected: SIGNOFF OPEN for the whole IP
+(vco_phase_noise at ss and model_agreement at tt, both pending; model_agreement is met at tt since
+the edge placement was mended) and SIGNOFF PASS for the drawn core
+and bank, with all four faults caught.

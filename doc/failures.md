@@ -62,6 +62,17 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   The next step is a pump whose gain does not depend on C2, or a model that takes the output-free gain,
   which would put the bandwidth near 3 MHz at tt and below it at ff.
 
+- **Model agreement at tt after the free gain (42.8 %).** With the model on the pump's free gain, the
+  split runs at ss and ff agree within 7.5 and 5.0 %, but the whole transistor loop at tt gave 42.8 %
+  (CI run of commit 10bc506). The whole-loop deck placed its reference edges 15 ps late against the
+  feedback, because the edge placement took the source's delay less half its 30 ps rise while a PWL
+  edge crosses mid-supply half a rise after its listed time, so the transistors answered a step of about
+  85 ps and the model 100 ps. The ten-cycle checks at ss and ff show the same bias (+30 and −70 ps for
+  ±50 ps). The placement now takes the whole delay of the open run's first crossing, and `make lock`
+  at tt gives 17.0 % with settle and hold 13 and 28. What remains is the model's faster start against
+  the transistors' slower tail, which points at a part of the oscillator's answer to vctrl that arrives
+  after the tuning runs' read window.
+
 ## Oscillator
 
 - **No start, tail collapsed.** The first 20 µm pair with vb guessed at 0.65 V pulled vcs to 0.06 V, so the
@@ -251,6 +262,31 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   0.1 fC or more off the 2 ps runs. The spur bench now integrates i(vm) itself and runs its lock decks with
   trtol=1 and reltol=1e-4, which hold the charge within 0.02 fC and the ripple within 0.02 dB of the 2 ps
   runs at a third of their time steps.
+
+- **The pump's charge did not reach the filter (three attempts at the free gain).** With the output
+  free, only 0.56 to 0.70 of the pump current reached the 0.2 pF C2, because the switched nodes share
+  their charge with C2 on every pulse, and the transistor loop settled slower than the model that took
+  the DC current. The filter went to C2 1 pF, R1 of two segments and C1 96 pF, and the units to 80 µA.
+  The free over held gain then read 0.88 to 0.96 at vmid but 0.59 to 0.81 at vctrl 0.3 and 0.9 V
+  (charge-pump bench, tt, ss, ff), where the pump's effective switched capacitance is 0.24 to 0.32 pF.
+  C2 of 1.5 pF gave 0.82 at 0.3 V and 2 pF gave 0.96, 0.89 and 0.86 at vmid, 0.9 V and 0.3 V (tt),
+  and switches 1.57 times wider gave less (0.3 V free gain 0.595 against 0.640). About 3 pF would be
+  needed, which costs 6 to 8° of phase margin at ss unless R1 falls too, so C2 stays at 1 pF and the
+  row stays open (pump_free_gain). The model takes the free gain at its lock vctrl.
+- **Bandwidth below 3 MHz at ff with 80 µA units.** On the free gain (0.73 of the DC current at ff) the
+  model bench gave 2.96 to 3.29 MHz at ff and 3.82 to 4.64 MHz at ss. The units went to 88 µA.
+- **Pump current 2.5 % low with a narrow-fingered diode.** The reference diode of four 6.9 µm fingers
+  gave 624 µA at code 4 against 641 µA with fingers near the units' width, because the models' current
+  depends on finger width. The diode has two fingers.
+- **Static offset from the down switch.** The loop locked 16 to 30 ps early. A capacitor on vbn took up
+  only 2 fC of the 13 fC a cycle (held, vmid, tt), and with ideal aligned drive the down switch still
+  passed 12.5 ps less of its current than the up switch, because it steers near the top of its gate
+  swing. The down main switch's driver now opens it later (a 0.7 µm pull-down).
+- **Bench slips in the free decks.** Parallel runs rewrote the shared ngspice start-up file while others
+  read it, and one loaded no device models; the bench writes it once before its runs. A 4 ps step ended
+  a run on a clock edge with "timestep too small"; the step is 3.9 ps and each run ends 0.25 ns after its
+  window. The idle pump's output read as a capacitor only up to about 15 MHz, where the replica
+  amplifier's loop moves it, so the model bench reads it below 10 MHz.
 
 ## Logic and behavioural loop
 
