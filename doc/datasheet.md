@@ -204,8 +204,8 @@ the settling run, whose oscillator is the fit and whose detector, pump and filte
 In the CI run of commit 10bc506 the whole loop at tt gave 42.8 %, with settle and hold 11 and 30. Its
 reference edges were placed 15 ps late against the feedback, because the edge placement took the
 source's delay less half its rise, so the transistors answered a step of about 85 ps while the model
-answered 100 ps (the ten-cycle checks at ss and ff of that run show the same bias, +30 and −70 ps where
-±50 ps were set). With the placement mended the first error is +95.3 ps (the offset plus 100 ps) and
+answered 100 ps. The ten-cycle check at ss shows the same bias: its mean errors were +30 and −70 ps
+where ±50 ps were set, and +43 and −64 ps with the placement mended (`signoff sim` at ss, outside CI). With the placement mended the first error is +95.3 ps (the offset plus 100 ps) and
 the two records agree within 17.0 %. What remains is the model's faster start and small overshoot
 against the transistors' slower tail (12 ps at cycle 20), which suggests that part of the oscillator's
 answer to vctrl arrives later than the tuning runs read it.

@@ -67,8 +67,8 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   (CI run of commit 10bc506). The whole-loop deck placed its reference edges 15 ps late against the
   feedback, because the edge placement took the source's delay less half its 30 ps rise while a PWL
   edge crosses mid-supply half a rise after its listed time, so the transistors answered a step of about
-  85 ps and the model 100 ps. The ten-cycle checks at ss and ff show the same bias (+30 and −70 ps for
-  ±50 ps). The placement now takes the whole delay of the open run's first crossing, and `make lock`
+  85 ps and the model 100 ps. The ten-cycle check at ss shows the same bias (mean errors +30 and −70 ps
+  for ±50 ps, and +43 and −64 ps once mended). The placement now takes the whole delay of the open run's first crossing, and `make lock`
   at tt gives 17.0 % with settle and hold 13 and 28. What remains is the model's faster start against
   the transistors' slower tail, which points at a part of the oscillator's answer to vctrl that arrives
   after the tuning runs' read window.
