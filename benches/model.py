@@ -235,18 +235,24 @@ tran {OFFSET_STEP:.3g} {stop:.6e} 0 {OFFSET_STEP:.3g}
 """
 
 
-def static_offset(skews, charges):
-    """(offset, gain): the skew at which a cycle's net charge is zero, and the charge per second of skew.
+def charge_line(errors, charges):
+    """(offset, gain) of the net charge a cycle against phase error, from runs near zero charge.
 
-    A feedback that lags must charge vctrl, so the gain must be positive.
+    The gain is the least-squares slope over every run, and the offset moves the run of least charge
+    to zero along it. A feedback that lags must charge vctrl, so the gain must be positive.
     """
-    (e0, e1), (q0, q1) = skews, charges
-    if not all(np.isfinite([e0, e1, q0, q1])) or e0 == e1:
-        raise ValueError("the offset needs two distinct skews with finite charges")
-    gain = (q1 - q0) / (e1 - e0)
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or not np.all(np.isfinite(errors)) \
+            or not np.all(np.isfinite(charges)):
+        raise ValueError("the runs' phase errors and charges are missing or garbled")
+    if np.unique(errors).size < 2:
+        raise ValueError("the runs need two distinct phase errors")
+    gain = float(np.polyfit(errors, charges, 1)[0])
     if gain <= 0:
-        raise ValueError(f"the net charge falls as the feedback lags more ({gain:.3g} C/s)")
-    return float(e0 - q0 / gain), float(gain)
+        raise ValueError(f"the net charge falls as the feedback lags more ({gain:.3g} A)")
+    nearest = int(np.argmin(np.abs(charges)))
+    return float(errors[nearest] - charges[nearest] / gain), gain
 
 
 def measure_offset(corner, folder, vctrl):
@@ -255,7 +261,7 @@ def measure_offset(corner, folder, vctrl):
     names = [f"charge_s{index}" for index in range(len(SKEWS))]
     if any(name not in values for name in names):
         raise spice.SimulationError(f"lock charge not measured: {values}")
-    return static_offset(SKEWS, [values[name] for name in names])
+    return charge_line(SKEWS, [values[name] for name in names])
 
 
 # OSCILLATOR
@@ -298,26 +304,6 @@ def free_lock(corner, folder, vctrl, vb):
         return charge_line([run["error"] for run in runs], [run["charge"] for run in runs])
     except ValueError as error:
         raise spice.SimulationError(f"free lock runs: {error}") from None
-
-
-def charge_line(errors, charges):
-    """(offset, gain) of the net charge a cycle against phase error, from runs near zero charge.
-
-    The gain is the least-squares slope over every run, and the offset moves the run of least charge
-    to zero along it. A feedback that lags must charge vctrl, so the gain must be positive.
-    """
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if errors.ndim != 1 or errors.shape != charges.shape or not np.all(np.isfinite(errors)) \
-            or not np.all(np.isfinite(charges)):
-        raise ValueError("the runs' phase errors and charges are missing or garbled")
-    if np.unique(errors).size < 2:
-        raise ValueError("the runs need two distinct phase errors")
-    gain = float(np.polyfit(errors, charges, 1)[0])
-    if gain <= 0:
-        raise ValueError(f"the net charge falls as the feedback lags more ({gain:.3g} A)")
-    nearest = int(np.argmin(np.abs(charges)))
-    return float(errors[nearest] - charges[nearest] / gain), gain
 
 
 def loop_parameters(corner, folder, jobs=tuning.JOBS, sweep="full"):

@@ -420,16 +420,16 @@ def test_static_offset_from_two_skews():
     icp, offset = 400e-6, -30e-12
     skews = (-40e-12, 40e-12)
     charges = [icp * (skew - offset) for skew in skews]
-    assert bench.static_offset(skews, charges) == pytest.approx((offset, icp), rel=1e-9)
-    assert bench.static_offset(skews[::-1], charges[::-1]) == pytest.approx((offset, icp), rel=1e-9)
-    assert bench.static_offset(skews, [icp * (skew - 10e-12) for skew in skews])[0] == pytest.approx(10e-12)
+    assert bench.charge_line(skews, charges) == pytest.approx((offset, icp), rel=1e-9)
+    assert bench.charge_line(skews[::-1], charges[::-1]) == pytest.approx((offset, icp), rel=1e-9)
+    assert bench.charge_line(skews, [icp * (skew - 10e-12) for skew in skews])[0] == pytest.approx(10e-12)
 
 
 @pytest.mark.parametrize("skews, charges", [((-40e-12, 40e-12), (4e-15, -4e-15)), ((40e-12, 40e-12), (1e-15, 2e-15)),
                                             ((-40e-12, 40e-12), (NAN, 1e-15))])
 def test_static_offset_with_a_wrong_sign_or_garbled_input_fails(skews, charges):
     with pytest.raises(ValueError):
-        bench_module().static_offset(skews, charges)
+        bench_module().charge_line(skews, charges)
 
 
 def test_varactor_lag_finds_its_time_constant():
