@@ -345,15 +345,15 @@ def end_gains(corner, folder, params, ends, span=0.02):
     """Kvco at each vctrl of ends from two settled runs span apart on the found band, at the fine step."""
     header = spice.header(corner)
     netlist = tuning.netlist_text()
-    points = sorted({round(float(np.clip(end + side * span / 2, 0.3, 0.9)), 6) for end in ends for side in (-1, 1)})
+    pairs = [(end, *(round(float(np.clip(end + side * span / 2, 0.3, 0.9)), 6) for side in (-1, 1)))
+             for end in ends]
+    points = sorted({v for _, low, high in pairs for v in (low, high)})
     band = params["band"]
     rows = tuning.sweep(header, netlist, tuning.cells(netlist), Path(folder), band, points, tuning.STEPS_DENSE,
                         params["f_initial"], params["state"], "_ends")
     found = {v: f for _, v, f, _, _ in rows}
     gains = []
-    for end in ends:
-        low = round(float(np.clip(end - span / 2, 0.3, 0.9)), 6)
-        high = round(float(np.clip(end + span / 2, 0.3, 0.9)), 6)
+    for end, low, high in pairs:
         try:
             gains.append((end, pair_slope(low, found.get(low), high, found.get(high), span / 4)))
         except ValueError as error:
