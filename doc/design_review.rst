@@ -336,8 +336,10 @@ answer. The figures of their runs are in the datasheet.
        the 0.2 pF C2, which put the bandwidth below 3 MHz at ff.
      - blocker
      - C2 of 1 pF, R1 of two segments (3.75 kΩ), C1 of 96 pF and 88 µA pump units (704 µA at code
-       4). Free over held reaches 0.96 at vmid but stays 0.59 to 0.81 at 0.3 and 0.9 V, which
-       would need about 3 pF of C2 (pending as pump_free_gain).
+       4). Free over held reaches 0.96 at vmid but stays 0.59 to 0.81 at 0.3 and 0.9 V. An .ac
+       of the pump traces the loss to its fast output conductance over the 410 ps overlap (vbn and
+       vbp kicked through the units' gate-drain capacitance) and to triode up units at 0.9 V on
+       the low supply. Decoupled bias lines did not reach 0.9 (pending as pump_free_gain).
      - The model bench prints the free gain, the held gain and their ratio at its lock vctrl, and
        the charge-pump bench both at vctrl 0.3 V, vmid and 0.9 V (outside CI).
      - yes (ratio at 0.3 and 0.9 V missed)

@@ -46,10 +46,8 @@ layout.
 | Logic bench, reset test | 0 failures in 19 cases, 0 unknown outputs | | logic, reset |
 | Logic through the OpenROAD flow | setup 7.140 ns, hold 0.100 ns, 0 route violations, 0.983 mW | slack at least 0, 0 violations, at most 1 mW | flow, routed logic |
 
-The figures above come from the CI run of commit 10bc506 (a clean clone, empty HOME, 8 cores, 67.1
-minutes wall), except the whole loop at tt (settle, hold and model agreement), which is from `make lock`
-after the loop bench's reference edges were placed 15 ps earlier to give the full 100 ps step. The
-datasheet gives each bench's CPU time and the pump's free and held gain at three vctrl levels.
+The figures above come from the CI run of commit 0779727 (a clean clone, empty HOME, 8 cores, 72.3
+minutes wall). The datasheet gives each bench's CPU time and the pump's free and held gain at three vctrl levels.
 
 The lock transient of the transistor loop at typical (`make lock`):
 

@@ -55,10 +55,8 @@ commit named in the README):
 | Logic power at 50 MHz, typical Liberty | 0.983 mW | | | at most 1 mW | routed logic | flow |
 | IP power (analog in lock and logic), goal | 14.33 mW | | | at most 30 mW | loop and flow | goal |
 
-Every figure in the table is from a clean-clone run of .ci/run on commit 10bc506 (empty HOME, 8
-cores, 67.1 minutes wall; its CPU is in the CPU section), except the whole loop at tt (settle, hold
-and model agreement), which is from `make lock` on the committed circuits after the loop bench's edge
-placement was mended (see Whole loop). The loop rows at ss and ff, the spur and the model are on the
+Every figure in the table is from a clean-clone run of .ci/run on commit 0779727 (empty HOME, 8
+cores, 72.3 minutes wall; its CPU is in the CPU section). The loop rows at ss and ff, the spur and the model are on the
 pump and filter of this revision (88 µA units, C2 1 pF, R1 3.75 kΩ, C1 96 pF). The phase noise misses
 the limit at ss (in `signoff/pending`).
 
@@ -194,14 +192,14 @@ correction.
 | Model against the record (model_error_pct) | 17.0 % | 7.5 % | 5.0 % | at most 20 % |
 | Static offset that the model and the edges take (free pump at the model's lock) | −4.7 ps | +0.4 ps | −0.1 ps | |
 | Supply power of every analog block in lock | 13.34 mW | | | at most 30 mW at tt |
-| CPU of the bench | 2,487 s | 1,551 s | 1,802 s | |
+| CPU of the bench | 2,564 s | 1,336 s | 1,591 s | |
 
-The tt column is `make lock` (`signoff sim` of the loop bench at tt) on the committed circuits, run
-alone on the machine. The ss and ff columns are from the CI run of commit 10bc506. All are on the
+All three columns are from the CI run of commit 0779727, and `make lock` on the same circuits gave
+the same tt figures. All are on the
 extracted core and bank with the other blocks' schematics. At ss and ff the model is compared with
 the settling run, whose oscillator is the fit and whose detector, pump and filter are transistors.
 
-In the CI run of commit 10bc506 the whole loop at tt gave 42.8 %, with settle and hold 11 and 30. Its
+In the CI run of commit 10bc506, before the mend, the whole loop at tt gave 42.8 %, with settle and hold 11 and 30. Its
 reference edges were placed 15 ps late against the feedback, because the edge placement took the
 source's delay less half its rise, so the transistors answered a step of about 85 ps while the model
 answered 100 ps. The ten-cycle check at ss shows the same bias: its mean errors were +30 and −70 ps
@@ -280,7 +278,7 @@ start of the behavioural loop with the RTL in d_cosim, by the 25 ps rule, with t
 | Monitor error | 0.098 % (one count in 1024) | 0 % | 0 % |
 | CPU | 1,777 s | 1,629 s | 1,837 s |
 
-All from the CI run of commit 10bc506 (`benches/model.py`, model on measurements of the extracted core
+All from the CI run of commit 0779727 (`benches/model.py`, model on measurements of the extracted core
 and bank and the other blocks' schematics). The shares add as squares with the bias block's smaller
 shares, which the bench prints as well.
 
@@ -444,6 +442,12 @@ The pump bench rows are runs of `benches/charge_pump.py` outside CI on the circu
 at nice 19 beside that commit's CI run; the spur rows are from the CI run. The free decks carry the
 filter and the oscillator's vctrl port with the tank held, as the loop sees them.
 
+Free over held falls at the ends of the vctrl range because the pump answers each lock pulse's own
+step of vctrl for the whole 410 ps overlap. An .ac of the pump with up and down closed and vctrl held
+(outside CI, schematic, tt) gives 1.2 to 1.8 mS at 0.3 V, 0.49 mS at vmid and 0.55 mS at 0.9 V between
+100 MHz and 1 GHz, most of it the units' gate-drain capacitance kicking vbn and vbp. At ss and 0.9 V
+the up units are in triode as well. The attempts are in doc/failures.md.
+
 R1 is two rppd segments of 1.875 kΩ (3.75 kΩ) and the V/R branch sixteen of the same segment, so
 Icp·R1 follows vdd/2. C1 is 96 pF and C2 1 pF at the pump output. One pump unit is 88 µA, four are
 always on and the code adds 1, 2 and 4, so code 4 gives 704 µA. The varactor channel feeds are 5 kΩ,
@@ -493,7 +497,7 @@ No figure that was reached misses its bound.
 
 | Part | Power | Run, source |
 |---|---|---|
-| Every analog block in lock, tt | 13.34 mW | loop bench at tt, CI run of commit 10bc506, extracted core and bank |
+| Every analog block in lock, tt | 13.34 mW | loop bench at tt, CI run of commit 0779727, extracted core and bank |
 | Core and dynamic-bias amplifier, tt | 2.87 mW | tuning bench, extracted core and bank |
 | ÷2, CML→CMOS, ÷15 and ÷4, tt | 3.86 mW | `benches/dividers.py`, schematic |
 | Output buffer, tt | 5.08 to 5.29 mW | `benches/buffer.sp`, 20 samples, schematic |
@@ -504,31 +508,30 @@ The whole IP takes 14.33 mW (the analog blocks in lock and the routed logic), ag
 
 ## CPU
 
-CPU of each bench a corner, in seconds, from the CI run of commit 10bc506 (extracted core and bank).
+CPU of each bench a corner, in seconds, from the CI run of commit 0779727 (extracted core and bank).
 Every bench simulates what it reports: no result is shared between benches or fault runs.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 680 | 668 | 803 |
-| vco_noise | 377 | 351 | 476 |
-| model | 1,777 | 1,629 | 1,837 |
-| loop_gain | 532 | | |
-| spur | 426 (samples 373 to 475) | 397 | 464 |
-| loop | 2,894 (whole loop) | 1,551 (split runs) | 1,802 (split runs) |
-| pfd | 471 | 480 | 453 |
-| logic | 907 | | |
-| flow | 403 (no corners) | | |
-| core (krivo_vco) | 212 | 186 | 287 |
+| tuning | 627 | 625 | 789 |
+| vco_noise | 362 | 331 | 448 |
+| model | 1,708 | 1,566 | 1,732 |
+| loop_gain | 509 | | |
+| spur | 405 (samples 355 to 450) | 376 | 441 |
+| loop | 2,564 (whole loop) | 1,336 (split runs) | 1,591 (split runs) |
+| pfd | 409 | 424 | 396 |
+| logic | 895 | | |
+| flow | 374 (no corners) | | |
+| core (krivo_vco) | 186 | 162 | 270 |
 | buffer | about 10 a sample | | |
 | reset | 1 | | |
 
-The CI run of commit 10bc506 took 67.1 minutes wall on a clean clone with an empty HOME: tests and
-layout under a minute, the whole IP's benches 58.6 minutes and its three fault runs 7.9 minutes, with
-signoff/krivo_vco.toml beside them. Three runs of the pump bench ran beside it at nice 19. CI starts
-every bench of the whole IP at once (`signoff run -j 32`). The loop, tuning and vco_noise benches run
-at normal priority and the rest at nice 19, because the whole loop at tt is the longest chain. The
-filter fault reruns the loop_gain bench at tt alone, the logic fault the logic bench and the detector
-fault the pfd bench. Both configurations ended as expected: SIGNOFF OPEN for the whole IP
-(vco_phase_noise at ss and model_agreement at tt, both pending; model_agreement is met at tt since
-the edge placement was mended) and SIGNOFF PASS for the drawn core
-and bank, with all four faults caught.
+The CI run of commit 0779727 took 72.3 minutes wall on a clean clone with an empty HOME: tests and
+layout under a minute, the whole IP's benches 64.1 minutes and its three fault runs 7.2 minutes, with
+signoff/krivo_vco.toml beside them. Pump experiments of one or two ngspice runs at a time ran beside it
+for its first hour. CI starts every bench of the whole IP at once (`signoff run -j 32`). The loop,
+tuning and vco_noise benches run at normal priority and the rest at nice 19, because the whole loop at
+tt is the longest chain. The filter fault reruns the loop_gain bench at tt alone, the logic fault the
+logic bench and the detector fault the pfd bench. Both configurations ended as expected: SIGNOFF OPEN
+for the whole IP (vco_phase_noise at ss, pending) and SIGNOFF PASS for the drawn core and bank, with
+all four faults caught. The run of commit 10bc506 took 67.1 minutes.

@@ -273,6 +273,24 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   and switches 1.57 times wider gave less (0.3 V free gain 0.595 against 0.640). About 3 pF would be
   needed, which costs 6 to 8° of phase margin at ss unless R1 falls too, so C2 stays at 1 pF and the
   row stays open (pump_free_gain). The model takes the free gain at its lock vctrl.
+- **Free gain at the ends of vctrl, fourth attempt (not fixed, outside CI).** An .ac of the pump with
+  up and down both closed and vctrl held showed where the charge goes. Above the replica amplifier's
+  reach (100 MHz to 1 GHz) the output looks like 1.2 to 1.8 mS at vctrl 0.3 V, 0.49 mS at vmid and
+  0.55 mS at 0.9 V (tt). The sink node follows vctrl through the closed down switch, its 11 wide units
+  couple 0.08 of that swing into vbn through their gate-drain capacitance, and the units run in weak
+  inversion, so vbn's kick alone is about 1.7 mS. A step of vctrl left by the first edge of a lock pulse
+  is therefore answered by a counter-current for the whole 410 ps overlap, and that conductance times
+  the overlap over C2 and the port (about 1.3 pF) predicts 0.73, 0.87 and 0.85 at 0.3 V, vmid and 0.9 V
+  against the 0.72, 0.89 and 0.82 measured. Decoupling capacitors of 4, 4, 2 and 1 pF on vbn and
+  vbp and on their code lines cut the coupling to 0.013 to 0.019 and the conductance at 0.3 V to
+  0.71 mS, but the free over held gain moved only from 0.717 to 0.770 at 0.3 V (tt) and fell from 0.585 to
+  0.535 at 0.9 V (ss). Down units at 1 µm length gave 0.737 at 0.3 V (tt), up units twice as wide gave
+  0.605 at 0.9 V (ss), and strong-inversion down units (11.6 µm by 0.5 µm) with the decoupling left
+  0.45 to 0.57 mS at 0.3 V over the three corners (.ac only). At ss and 0.9 V the up units see 0.18 V
+  (source node 0.96 V against 1.14 V), so there they are in triode and the loss is headroom, not
+  coupling. The circuits are unchanged. What remains is a shorter overlap (the kit flip-flops' reset
+  sets 410 ps), a C2 near 3 pF with R1 lowered and Icp raised to keep the phase margin, and more
+  headroom for the up units at 0.9 V on the low supply.
 - **Bandwidth below 3 MHz at ff with 80 µA units.** On the free gain (0.73 of the DC current at ff) the
   model bench gave 2.96 to 3.29 MHz at ff and 3.82 to 4.64 MHz at ss. The units went to 88 µA.
 - **Pump current 2.5 % low with a narrow-fingered diode.** The reference diode of four 6.9 µm fingers
