@@ -70,6 +70,7 @@ clean:
 
 # Cold start of the oscillator from discharged nodes, 5.12 us at ss, against the secant-settled state
 startup:
+	$(PYTHON) benches/vco_startup.py --corner ss_cold
 	$(PYTHON) benches/vco_startup.py --corner ss
 	$(PYTHON) benches/vco_startup.py --corner tt
 

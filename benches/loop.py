@@ -281,7 +281,7 @@ print conductance
 
 VB_GUESSES = (0.68, 0.78)
 FOLLOW = {"xvco.vcs": (0.30, "xvco.vcs"), "xvco.xcore.vtg": (0.48, "iref_tail"),
-          "xvco.xcore.vgv": (1.12, "xvco.xcore.vgv")}
+          "xvco.xcore.vgv": (1.12, "xvco.xcore.vgv"), "xvco.xcore.vgf": (1.12, "xvco.xcore.vgv")}
 GATES = [f"xvco.xcore.vg{k}" for k in range(1, 5)]
 CHANNELS = [f"xvco.xcore.vs{k}" for k in range(1, 5)]
 SOAK = 160e-9            # one run from the settled state, long enough for the varactor gate bias
@@ -302,7 +302,7 @@ vdd vdd 0 {{vdd}}
 xbias vdd ib_cml ib_amp iref_cp iref_tail vref vmid vdd 0 bias
 vtune tune 0 {{vdd/2}}
 rtune tune vctrl 1k
-{bits}xvco tankp tankn vctrl b0 b1 b2 b3 vmid vref iref_tail ib_amp vdd 0 vco
+{bits}xvco tankp tankn vctrl b0 b1 b2 b3 0 vmid vref iref_tail ib_amp vdd 0 vco
 xdiv2 tankp tankn half_p half_n ib_cml vdd 0 div2_cml
 xlevel half_p half_n half vdd 0 cml2cmos
 xbuffer tankp tankn clk_outp clk_outn ib_cml vdd 0 buffer_cml

@@ -153,7 +153,7 @@ xampload ib_amp ib_amp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=
 vtankp tankp 0 {{vdd}}
 vtankn tankn 0 {{vdd}}
 vvb vb 0 {vb:.6f}
-xcore tankp tankn vctrl vb vcs iref_tail vmid vdd 0 vco_core
+xcore tankp tankn vctrl vb vcs iref_tail vmid 0 vdd 0 vco_core
 
 * DETECTOR
 {clock("ref", START)}{clock("fb", START + error)}vrst rst 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)

@@ -17,7 +17,9 @@ LENGTH = 5.12e-6
 STEPS = 30
 CODE = tuning.SETTLE_CODE
 WINDOW = 20e-9        # envelope and frequency windows
-SLOW = ["xvco.vb", "xvco.vcs", "xvco.xcore.vtg", "xvco.xcore.vgv"]
+SLOW = ["xvco.vb", "xvco.vcs", "xvco.xcore.vtg", "xvco.xcore.vgv", "xvco.xcore.vgf"]
+STARTED_V = 0.1        # single-ended amplitude that counts as started
+SETTLED = 0.05         # share of the settled amplitude for the settle time
 
 
 def cold_body(vmid, defined):
@@ -25,6 +27,13 @@ def cold_body(vmid, defined):
     text = tuning.body(CODE, vmid, defined)
     for name in ("vsup vdd", "vsit vdd_tail", "vsib vdd_amp", "vsref vddr", "vsload vddl"):
         text = text.replace(f"{name} 0 {{vdd}}", f"{name} 0 pwl(0 0 10n {{vdd}})")
+
+    # The sequencer holds hold high through the bias and dynamic-bias settle phases, which this run
+    # spans, so the tail and varactor bias filters stay precharged.
+    tied = " b3 0 vmid "
+    if tied not in text:
+        raise spice.SimulationError("the tuning body no longer ties the oscillator's hold pin")
+    text = text.replace(tied, " b3 hold vmid ") + "vhold hold 0 pwl(0 0 10n {vdd})\n"
     # ngspice transients carry no device noise, so a 50 uA, 30 ps pulse every 200 ns stands in for it
     # and breaks the symmetry of the tank.
     return text + "inoise tankn tankp pulse(0 50u 20n 10p 10p 20p 200n)\n"
@@ -59,7 +68,8 @@ def main():
     shape = measure.envelope(t, table["v(tankp)"], table["v(tankn)"], WINDOW)
     np.savetxt(folder / "envelope.txt", shape, header="t_s amplitude_v")
     tail = shape[shape[:, 0] > length - min(1e-6, length / 2)]
-    started = bool(np.any(shape[:, 1] > 0.1))
+    started = bool(np.any(shape[:, 1] > STARTED_V))
+    start_time = float(shape[np.argmax(shape[:, 1] > STARTED_V), 0]) if started else float("nan")
     swing = table["v(tankp)"] - table["v(tankn)"]
     f_end = measure.frequency(t, swing, 0.0, t_start=length - 50e-9)
     end = {node: float(np.mean(table[f"v({node})"][t > length - 50e-9])) if f"v({node})" in table else float("nan")
@@ -69,8 +79,12 @@ def main():
     state = oscillator.settle(header, netlist, tuning.body(CODE, vdd / 2, defined), folder,
                               ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES, steps=STEPS)
 
+    settled_time = measure.settle_time(shape[:, 0], shape[:, 1], state["amplitude"], SETTLED * state["amplitude"])
+
     figures = {
         "started": int(started),
+        "start_us": start_time * 1e6,
+        "settled_us": settled_time * 1e6 if settled_time is not None else -1.0,
         "amplitude_end_v": float(np.mean(tail[:, 1])),
         "amplitude_ripple_last_us_v": float(np.ptp(tail[:, 1])),
         "f_end_mhz": f_end / 1e6,
@@ -83,6 +97,7 @@ def main():
         "vtg_end_v": end["xvco.xcore.vtg"],
         "vgv_end_v": end["xvco.xcore.vgv"],
         "vgv_settled_v": state["ic"]["xvco.xcore.vgv"],
+        "vgf_end_v": end["xvco.xcore.vgf"],
         "cpu_s": spice.cpu_seconds(),
     }
     spice.print_figures(figures)

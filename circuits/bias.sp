@@ -35,8 +35,7 @@ xcmlout5 ib_cml gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=
 xcmldiode ib_cml ib_cml vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; CML tail reference
 
 * DIVIDER
-* Four equal 2.5 kohm segments give vmid = vdd/2 and vref = vdd/4 with 2.5 kohm behind vmid, which presets
-* the loop filter's 96 pF well inside the bias phase.
+* Four equal 2.5 kohm segments give vmid = vdd/2 and vref = vdd/4 with 2.5 kohm behind vmid.
 xdivon divtop enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 0.2 % of the string
 xdiv1 divtop div1 vss rppd w=2u l=19u ; 2.5 kohm
 xdiv2 div1 vmid vss rppd w=2u l=19u ; 2.5 kohm
@@ -45,11 +44,26 @@ xdiv4 vref vss vss rppd w=2u l=19u ; 2.5 kohm
 xvmidcap vmid vss cap_cmim w=36.5u l=36.5u ; 2 pF
 xvrefcap vref vss cap_cmim w=25.8u l=25.8u ; 1 pF
 
-* The oscillator core's varactor bias returns about 20 uA into vmid and lifts it by about 40 mV, so the
-* V/R amplifier takes vdd/2 from its own divider, which nothing else loads.
+* The oscillator core's varactor bias returns about 20 uA into vmid, so the V/R amplifier and the vmid
+* buffer take vdd/2 from a divider of their own, which carries no DC load.
 xvrdiv1 divtop vrmid vss rppd w=2u l=77u ; 10 kohm
 xvrdiv2 vrmid vss vss rppd w=2u l=77u ; 10 kohm
 xvrmidcap vrmid vss cap_cmim w=25.8u l=25.8u ; 1 pF
+
+* VMID BUFFER
+* The sink draws more than the oscillator core returns into vmid, so the PMOS source conducts at every corner
+* and the amplifier holds vmid at vrmid. The Miller capacitor keeps the loop stable both with the 2 pF at vmid
+* alone and with the loop filter's C1 on the hold switch, and the source presets C1 well inside the bias phase.
+xbuftail buftail gn vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
+xbufin1 bufload vmid buftail vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; large for offset
+xbufin2 bufgate vrmid buftail vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; large for offset
+xbufload1 bufload bufload vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror load
+xbufload2 bufgate bufload vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror load
+xbufoff bufgate en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
+xbufcomp bufgate vmid cap_cmim w=25.8u l=25.8u ; Miller, 1 pF
+xbufpass vmid bufgate vdd vdd sg13_lv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 16 to 30 uA, wide for the preset current of C1
+xbufsink1 vmid gn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA, a unit of the core
+xbufsink2 vmid gn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 40 uA in all, above the core's 26 uA at ff
 
 * V/R BRANCH
 * The amplifier forces vdd/2 across sixteen R1 segments, so the pump and tail currents scale as vdd/(2 R1).

@@ -1,6 +1,6 @@
 .subckt pll ref clk_outp clk_outn clk_logic clk_fb4 wide clr rst rstb en cp_en hold b0 b1 b2 b3 icp0 icp1 icp2 vctrl vdd vss
 xbias en ib_cml ib_amp iref_cp iref_tail vref vmid vdd vss bias
-xvco tankp tankn vctrl b0 b1 b2 b3 vmid vref iref_tail ib_amp vdd vss vco
+xvco tankp tankn vctrl b0 b1 b2 b3 hold vmid vref iref_tail ib_amp vdd vss vco
 
 * FEEDBACK
 xdiv2 tankp tankn half_p half_n ib_cml vdd vss div2_cml

@@ -16,7 +16,7 @@ PSD = (14, 0)
 NWELL = (31, 0)
 SUBSTRATE = (40, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 7: (134, 0)}
-PIN = {1: (8, 2), 3: (30, 2), 4: (50, 2), 7: (134, 2)}
+PIN = {1: (8, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 7: (134, 2)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOPVIA2 = (133, 0)
 TOPMETAL1 = (126, 0)
@@ -44,7 +44,7 @@ RAIL_OUTER = 4.2
 RING_WIDTH = 0.6
 CAP_EDGE = 4.4  # bottom plates start beyond the substrate rails
 LINE_Y = [0.765, 0.255, -0.255, -0.765]  # b0..b3 on Metal3 at minimum pitch, far from the bars
-VDD_TAP_Y = 1.3  # vdd stacks clear of the control lines
+VDD_TAP_Y = 1.3  # vdd stacks clear of the control lines, vmid stacks at its mirror
 LINE_WIDTH = 0.3
 VDD_WIDTH = 0.8
 TANK_LINE_WIDTH = 2.0  # TopMetal2 minimum, since the line's own substrate capacitance loads the tank
@@ -195,8 +195,8 @@ class Bank:
         self.tank_east = cap_x + plate.right
 
         # PULL-UPS
-        # Two fingers turned upright share the vdd strip in the middle, and the outer strips are sp and sn.
-        pmos_x = ring_east + RING_WIDTH + 0.4 + 0.24 + 1.6  # well 0.4 clear of the ring, tie beside the pair
+        # Two fingers turned upright share the vmid strip in the middle, and the outer strips are sp and sn.
+        pmos_x = ring_east + RING_WIDTH + 0.5 + 0.24 + 1.6  # tie's nBuLay 0.5 clear of the ring (NBL.f), tie beside the pair
         self.pull_ups(pmos_x, line_y)
 
         # LINKS FROM THE BARS TO THE PULL-UP DRAINS
@@ -232,10 +232,17 @@ class Bank:
         tap_x = x - 1.6
         self.device("ntap1", {"w": "1u", "l": "1u"}, tap_x, -0.5)
         self.rect(NWELL, tap_x - 0.24, -1.4, x + 0.31, 1.4)
-        self.rect(METAL[1], tap_x + 0.5, -0.13, x - 0.02, 0.13)
         self.rect(METAL[1], tap_x + 0.2, 0, tap_x + 0.9, VDD_TAP_Y)
         self.rect(METAL[4], tap_x + 0.2, 0, tap_x + 0.9, VDD_TAP_Y)
         self.stack(1, 4, tap_x + 0.2, VDD_TAP_Y - 0.145, tap_x + 0.9, VDD_TAP_Y + 0.145, [VDD_TAP_Y])
+
+        # SOURCE TO vmid
+        # Metal2 takes the source past the control lines to a stack below them, and Metal5 joins the line.
+        self.rect(METAL[1], x - 0.28, -0.2, x - 0.02, 0.2)
+        self.rect(VIA[1], x - 0.245, -0.095, x - 0.055, 0.095)
+        self.rect(METAL[2], x - 0.28, -VDD_TAP_Y, x - 0.02, 0.145)
+        self.stack(2, 5, x - 0.55, -VDD_TAP_Y - 0.145, x - 0.02, -VDD_TAP_Y + 0.145, [-VDD_TAP_Y])
+        self.rect(METAL[5], x - 0.55, -VDD_TAP_Y, x - 0.02, 0)
 
         # DRAINS TO THE NODE BARS
         for sign in (1, -1):
@@ -269,12 +276,15 @@ def build(path):
         bank.rect(METAL[7], 0, sign * band, bank.tank_east, sign * (band + TANK_LINE_WIDTH))
         bank.label(7, name, 0, sign * band, 2.0, sign * (band + TANK_LINE_WIDTH))
 
-    # CONTROL LINES AND vdd
+    # CONTROL LINES, vdd AND vmid
+    # vmid runs on Metal5 over the vdd line, which shields it from the switches below.
     for k, y in enumerate(LINE_Y):
         bank.rect(METAL[3], starts[k] - 0.65, y - LINE_WIDTH / 2, east_end, y + LINE_WIDTH / 2)
         bank.label(3, f"b{k}", east_end - 0.5, y - LINE_WIDTH / 2, east_end, y + LINE_WIDTH / 2)
     bank.rect(METAL[4], pull_ups[0] - 1.4, -VDD_WIDTH / 2, east_end, VDD_WIDTH / 2)
     bank.label(4, "vdd", east_end - 0.5, -VDD_WIDTH / 2, east_end, VDD_WIDTH / 2)
+    bank.rect(METAL[5], pull_ups[0] - 0.5, -VDD_WIDTH / 2, east_end, VDD_WIDTH / 2)
+    bank.label(5, "vmid", east_end - 0.5, -VDD_WIDTH / 2, east_end, VDD_WIDTH / 2)
     bank.label(1, "vss", east_end - 0.5, RAIL_INNER, east_end, RAIL_OUTER)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
