@@ -42,10 +42,13 @@ def tail_copy(netlist):
     if not match:
         raise spice.SimulationError("no vco_core in the netlist")
     # A drawn resistor comes as segments NAME, NAME_2 and so on, joined by nets of its own.
-    lines = [line for line in match.group(0).splitlines() if re.match(r"\s*(xmd|xrf|xcf|xmt)(_\d+)?\s", line, re.I)]
+    # The filter capacitor is drawn as units xcf1, xcf2 and so on, and the precharge switch stays off.
+    lines = [line for line in match.group(0).splitlines()
+             if re.match(r"\s*(xmd|xrf|xcf\d*|xmt|xpt)(_\d+)?\s", line, re.I)]
     found = {re.match(r"\s*(x[a-z]+)", line, re.I).group(1).lower() for line in lines}
-    if found != {"xmd", "xrf", "xcf", "xmt"}:
-        raise spice.SimulationError(f"found {len(found)} of the 4 tail devices in vco_core")
+    if found != {"xmd", "xrf", "xcf", "xmt", "xpt"}:
+        raise spice.SimulationError(f"found {len(found)} of the 5 tail device kinds in vco_core")
+    lines = [re.sub(r"\bhold\b", "vss", line) for line in lines]
     return ".subckt tail_copy itail vcs vss\n" + "\n".join(lines) + "\n.ends tail_copy\n"
 
 

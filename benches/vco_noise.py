@@ -3,6 +3,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,9 +15,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import tuning  # noqa: E402
 from krivo import measure as metrics, noise, oscillator, spice  # noqa: E402
 
-CODE = tuning.SETTLE_CODE  # band 7, the tuning bench's settling code
 STEPS = 200                # trap steps a cycle in every run here
 OFFSETS = (1e5, 1e6, 1e7)
+
+# BAND SEARCH
+TARGET = 6.0e9
+BITS = 4
 
 # KICKS
 KICKS = 20                 # one a twentieth of a cycle apart in phase
@@ -39,27 +43,58 @@ KVCO_STEP = 0.025          # vctrl either side of vmid for the varactor nodes' g
 KVCO_LENGTH = 2.5e-9
 KVCO_START = 1.0e-9
 
-# Device groups, first match wins. A drawn resistor's segments carry _2, _3 and so on after its name. The vctrl feed (xrc) stands in for the loop filter, whose noise the
-# loop budget carries, so it is printed but left out of the oscillator's own phase noise.
+# STATIC PUSHING
+# Each slow node is stepped either side of the settled state and settled again. The tail step is 4 % of
+# its current, so that the frequency moves well past the search's own residual. The gate bias is held
+# by a source, because its filter settles in microseconds, and its pushing is taken per volt.
+# vb is left to the ISF terms: it moves the tank by only about 40 MHz/V, bent by a third over 0.13 V,
+# and a step small enough to stay straight moves it less than the search resolves.
+PUSHES = {
+    "tail": ("A", 0.1e-3),
+    "vgf": ("V", 0.025),
+}
+NODES = {"tail": "xvco.vcs", "vgf": "xvco.xcore.vgf"}
+LINEARITY = 0.2            # bound on the mismatch of the two one-sided slopes
+VB_SPAN = 0.02             # the search's first two vb guesses either side of the settled value
+JOBS = 2                   # settled runs at once
+
+# DEVICE GROUPS
+# First match wins, and a device in no group fails the run. A drawn resistor's segments carry _2, _3
+# and so on after its name. The vctrl feed stands in for the loop filter, whose noise the loop budget
+# carries, so it is printed but left out of the oscillator's own phase noise, as are extraction's
+# floating resistors.
+CORE = r"xvco\.xcore\."
+SEGMENT = r"(_\d+)?\."
 GROUPS = [
-    ("tail", r"\bxvco\.xcore\.(xmt|xmd|xrf)(_\d+)?\.|^n\.xrt\."),
-    ("pair", r"\bxvco\.xcore\.xm[12]\."),
-    ("varactors", r"\bxvco\.xcore\.(xv\d|xmr)\."),
-    ("bank", r"\bxvco\.xbank\."),
-    ("amplifier", r"\bxvco\.xamp\.|^n\.(xra|xrv\d)\."),
-    ("resistors", r"\bxvco\.(xcore\.xr|xcoil\.)"),
-    ("references", r"^n\.xrm\d\."),
-    ("feed", r"^n\.xrc\."),
+    ("floating", r"(^|\.)rfloat\w*$"),
+    ("tail", rf"^\w\.({CORE}(xmt|xmd|xrf|xcf\d|xpt|xct)|xrt){SEGMENT}"),
+    ("pair", rf"^\w\.{CORE}(xm[12]|xc[pn]){SEGMENT}"),
+    ("bias", rf"^\w\.{CORE}(xrb|xmr|xrr|xrfg|xcfg\d|xpg|xhin|xhip){SEGMENT}"),
+    ("varactors", rf"^\w\.{CORE}(xv\d|xcg\d|xcs\d){SEGMENT}"),
+    ("resistors", rf"^\w\.{CORE}(xr[pn]|xrg\d|xrs\d){SEGMENT}"),
+    ("tank", rf"^\w\.(xvco\.xcoil\.|{CORE}xcf[pn]{SEGMENT})"),
+    ("bank", rf"^\w\.(xvco\.xbank\.|xrb\d{SEGMENT})"),
+    ("amplifier", rf"^\w\.(xvco\.xamp\.|(xra|xrv\d){SEGMENT})"),
+    ("references", rf"^\w\.xrm\d{SEGMENT}"),
+    ("loads", rf"^\w\.(xvco\.xw[pn]|xl[db][pn]|xdiv|xbuf|xrcml|xmcml|xcd[pn]|xco[pn]){SEGMENT}"),
+    ("feed", rf"^\w\.(xrc|xcc){SEGMENT}"),
 ]
-EXCLUDED = {"feed"}
+EXCLUDED = {"feed", "floating"}
+PASSIVE = {"varactors", "resistors", "tank", "bank"}
+
+# Groups whose slow noise reaches the tank through one slow node, converted by that node's pushing
+# where it exceeds the ISF terms of the same device.
+SLOW = {"tail": "tail", "bias": "vgf", "references": "vgf"}
+
+PATTERNS = dict(GROUPS)
 
 # A slow source that reaches the tank through one device keeps that device's sign over the cycle.
 # Test currents give the sign: across the tail device, across each pair device, into vb.
 SHAPES = [
-    ("tail", r"\bxvco\.xcore\.(xmt|xmd|xrf)(_\d+)?\.|^n\.xrt\.", "xvco.vcs 0"),
-    ("m1", r"\bxvco\.xcore\.(xm1|xrp)(_\d+)?\.", "tankp xvco.vcs"),
-    ("m2", r"\bxvco\.xcore\.(xm2|xrn)(_\d+)?\.", "tankn xvco.vcs"),
-    ("amp", r"\bxvco\.xamp\.|^n\.(xra|xrv\d)\.", "0 xvco.vb"),
+    ("tail", PATTERNS["tail"], "xvco.vcs 0"),
+    ("m1", rf"^\w\.{CORE}(xm1|xrp){SEGMENT}", "tankp xvco.vcs"),
+    ("m2", rf"^\w\.{CORE}(xm2|xrn){SEGMENT}", "tankn xvco.vcs"),
+    ("amp", PATTERNS["amplifier"], "0 xvco.vb"),
 ]
 
 
@@ -111,6 +146,82 @@ def kick_phases(table, times, spacing, period):
                      for moment in times])
 
 
+# BAND SEARCH
+
+def search_band(frequency_of, target=TARGET, bits=BITS):
+    """Band code by the calibration's binary search from the MSB, and the (code, Hz) trials.
+
+    A trial above the target keeps its bit set, because more capacitance lowers the frequency.
+    """
+    code = 0
+    trials = []
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        frequency = float(frequency_of(trial))
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"band {trial}: no frequency")
+        trials.append((trial, frequency))
+        if frequency > target:
+            code = trial
+    return code, trials
+
+
+# SETTLED RUNS
+
+def settled_frequency(history):
+    """Frequency and search value where the drift vanishes, by a line through the last two runs."""
+    if len(history) < 2:
+        raise ValueError("a settled frequency needs two runs")
+    (x0, y0, f0), (x1, y1, f1) = [(run["value"], run["drift"], run["frequency"]) for run in history[-2:]]
+    if x1 == x0 or y1 == y0:
+        raise ValueError("the last two runs give no line")
+    root = x1 - y1 * (x1 - x0) / (y1 - y0)
+    return float(f1 + (f1 - f0) / (x1 - x0) * (root - x1)), float(root)
+
+
+def settle_from(header, netlist, deck, folder, state, name, pinned=()):
+    """Settled state of a deck, starting from a settled state nearby; nodes in pinned are held by the deck."""
+    follow = {node: (state["ic"][node], source) for node, (_, source) in tuning.SETTLE_NODES.items()
+              if node not in pinned}
+    vb = state["ic"]["xvco.vb"]
+    return oscillator.settle(header, netlist, deck, folder, ("xvco.vb", vb - VB_SPAN, vb + VB_SPAN), follow,
+                             name=name, kick_current=state["kick"])
+
+
+def push_source(node, value, centre):
+    """Source that steps a slow node: a current drawn from vcs, or a voltage on vgf."""
+    if node == "tail":
+        return f"ipush xvco.vcs 0 dc {value:.6e}\n"
+    if node == "vgf":
+        return f"vpush xvco.xcore.vgf 0 dc {centre + value:.6f}\n"
+    raise ValueError(f"no push source for {node}")
+
+
+def pushings(header, netlist, base, folder, state):
+    """Static pushing of every slow node, from settled runs either side of the settled state."""
+    frequency, _ = settled_frequency(state["history"])
+    centres = {"tail": 0.0, "vgf": state["ic"]["xvco.xcore.vgf"]}
+    tasks = [(node, sign) for node in PUSHES for sign in (-1, 1)]
+
+    def run(task):
+        node, sign = task
+        _, step = PUSHES[node]
+        pinned = {"xvco.xcore.vgf"} if node == "vgf" else set()
+        deck = base + push_source(node, sign * step, centres[node])
+        result = settle_from(header, netlist, deck, folder, state, f"push_{node}_{'mp'[sign > 0]}", pinned)
+        settled, _ = settled_frequency(result["history"])
+        return {"value": centres[node] + sign * step, "frequency": settled}
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = dict(zip(tasks, pool.map(run, tasks)))
+    found = {}
+    for node, (unit, _) in PUSHES.items():
+        runs = (results[(node, -1)], {"value": centres[node], "frequency": frequency}, results[(node, 1)])
+        found[node] = noise.static_pushing(node, unit, *[(run["value"], run["frequency"]) for run in runs],
+                                           bound=LINEARITY)
+    return found
+
+
 # FROZEN DECK
 
 def frozen_deck(header, netlist, base, samples, f0, kq):
@@ -140,6 +251,9 @@ def frozen_deck(header, netlist, base, samples, f0, kq):
         control += [f"noise v(out) vnin lin 1 {f0:.6e} {f0:.6e} 1", "setplot noise1", f"write carrier{phase}.raw",
                     "destroy all"]
         control += [f"noise v(fm) vnin {NOISE_SWEEP} 1", "setplot noise1", f"write fm{phase}.raw", "destroy all"]
+        for name, node in NODES.items():
+            control += [f"noise v({node}) vnin {NOISE_SWEEP} 1", "setplot noise1", f"write slow_{name}{phase}.raw",
+                        "destroy all"]
         for name, _, _ in SHAPES:
             control += [f"alter itest_{name} ac = 1", f"ac {NOISE_SWEEP}", f"write sign_{name}{phase}.raw",
                         "destroy all", f"alter itest_{name} ac = 0"]
@@ -182,11 +296,23 @@ def noise_of(corner, folder, header, netlist):
     defined = tuning.cells(netlist)
     values = spice.corner_values(corner)
     vmid = values["vdd"] / 2
-    base = tuning.body(CODE, vmid, defined)
 
-    # SETTLED STATE (the tuning bench's, at the same code)
-    state = tuning.settled_state(corner, folder, header, netlist)
+    # BAND BY THE CALIBRATION SEARCH
+    start = tuning.settled_state(corner, folder, header, netlist)
+
+    def frequency_of(code):
+        guess = start["frequency"] + (tuning.SETTLE_CODE - code) * 60e6
+        return tuning.sweep(header, netlist, defined, folder, code, [vmid], STEPS, guess, start, "_search")[0][2]
+
+    band, trials = search_band(frequency_of)
+    base = tuning.body(band, vmid, defined)
+
+    # SETTLED STATE ON THE BAND
+    state = settle_from(header, netlist, base, folder, start, "band")
     period = 1 / state["frequency"]
+
+    # STATIC PUSHING
+    pushing = pushings(header, netlist, base, folder, state)
 
     # KICKED RUN
     inductance = coil_inductance()
@@ -225,41 +351,47 @@ def noise_of(corner, folder, header, netlist):
     kvco = (high - low) / (2 * KVCO_STEP)
 
     # BIAS POINTS OVER ONE CYCLE
-    start = metrics.last_edge_before(metrics.edges(t, swing, 0.0), LEAD - 2 * period)
-    sample_times = start + period * np.arange(PHASES) / PHASES
+    start_edge = metrics.last_edge_before(metrics.edges(t, swing, 0.0), LEAD - 2 * period)
+    sample_times = start_edge + period * np.arange(PHASES) / PHASES
     sample_phases = 2 * np.pi * np.arange(PHASES) / PHASES
     samples = [{node: float(np.interp(moment, t, table[f"v({node})"])) for node in probes} for moment in sample_times]
     frozen = folder / "frozen"
     frozen.mkdir(exist_ok=True)
     cells = spice.netlist(["vco_core", "cap_bank", "dynbias_amp"]) + spice.parents("vco")
-    spice.run(frozen_deck(header, cells, tuning.body(CODE, vmid, set()), samples, f0, kvco / 4), frozen, "frozen")
+    spice.run(frozen_deck(header, cells, tuning.body(band, vmid, set()), samples, f0, kvco / 4), frozen, "frozen")
 
     gamma = noise.evaluate(series, sample_phases)
     gamma_dc = series[0]
     frequencies, _ = read_noise(frozen / "low0.raw")
     low_noise, carrier_noise, fm_noise = [], [], []
+    slow_noise = {name: [] for name in NODES}
     transfers = {name: [] for name, _, _ in SHAPES}
+    tail_impedance, vb_impedance = [], []
     for phase in range(PHASES):
         low_noise.append(read_noise(frozen / f"low{phase}.raw")[1])
         carrier_noise.append({device: float(value[0]) for device, value in
                               read_noise(frozen / f"carrier{phase}.raw")[1].items()})
         fm_noise.append(read_noise(frozen / f"fm{phase}.raw")[1])
+        for name in NODES:
+            slow_noise[name].append(read_noise(frozen / f"slow_{name}{phase}.raw")[1])
         for name, _, _ in SHAPES:
             transfers[name].append(read_transfer(frozen / f"sign_{name}{phase}.raw"))
+        tail_impedance.append(noise.read_raw(frozen / f"sign_tail{phase}.raw")[0]["v(xvco.vcs)"])
+        vb_impedance.append(noise.read_raw(frozen / f"sign_amp{phase}.raw")[0]["v(xvco.vb)"])
     devices = sorted(low_noise[0])
+    groups_of = noise.assign_groups(devices, GROUPS)
     vmid_plot = noise.read_raw(frozen / "vmid.raw")[0]
     vmid_gain = np.abs(vmid_plot["v(fm)"] / vmid_plot["v(vmid)"])
 
     # CYCLOSTATIONARY SUM BY GROUP
     groups = {name: np.zeros(frequencies.size) for name, _ in GROUPS}
-    groups["other"] = np.zeros(frequencies.size)
-    terms = {term: np.zeros(frequencies.size) for term in ("white", "upconverted", "fm")}
+    terms = {term: np.zeros(frequencies.size) for term in ("white", "upconverted", "fm", "pushed")}
     passive = 0.0
     contributions = {}
     current_scale = 1 / (2 * q_max ** 2 * (2 * np.pi * frequencies) ** 2)
     frequency_scale = 1 / (2 * frequencies ** 2)
     for device in devices:
-        group = noise.group_of(device, GROUPS)
+        group = groups_of[device]
         carrier = np.array([carrier_noise[j][device] for j in range(PHASES)])
         white = noise.white_term(gamma, carrier)
         low = np.array([low_noise[j][device] for j in range(PHASES)])
@@ -272,14 +404,28 @@ def noise_of(corner, folder, header, netlist):
         else:
             upconverted = gamma_dc ** 2 * np.mean(low, axis=0)
         fm = np.mean([fm_noise[j][device] for j in range(PHASES)], axis=0)
-        parts = {"white": white * current_scale, "upconverted": upconverted * current_scale, "fm": fm * frequency_scale}
+        parts = {"white": white * current_scale, "upconverted": upconverted * current_scale,
+                 "fm": fm * frequency_scale, "pushed": np.zeros(frequencies.size)}
+        if group in SLOW:
+            node = SLOW[group]
+            voltage = np.array([slow_noise[node][j][device] for j in range(PHASES)])
+            if pushing[node]["unit"] == "A":
+                density = noise.equivalent_current(voltage, np.array(tail_impedance))
+            else:
+                density = np.mean(voltage, axis=0)
+            pushed = noise.pushed_noise(frequencies, density, pushing[node]["unit"], pushing[node])
+            # The larger of the pushed and the ISF terms counts, never both.
+            chosen = pushed >= parts["upconverted"] + parts["fm"]
+            parts["pushed"] = np.where(chosen, pushed, 0.0)
+            parts["upconverted"] = np.where(chosen, 0.0, parts["upconverted"])
+            parts["fm"] = np.where(chosen, 0.0, parts["fm"])
         groups[group] += sum(parts.values())
         contributions[device] = {term: float(noise.interpolate(frequencies, np.maximum(value, 1e-300), 1e6))
                                  for term, value in parts.items()}
         if group not in EXCLUDED:
             for term, value in parts.items():
                 terms[term] += value
-        if group in ("varactors", "bank", "resistors"):
+        if group in PASSIVE:
             passive += float(np.mean(carrier))
 
     total = sum(value for name, value in groups.items() if name not in EXCLUDED)
@@ -295,15 +441,33 @@ def noise_of(corner, folder, header, netlist):
     def at(density, offset):
         return 10 * np.log10(float(noise.interpolate(frequencies, density, offset)))
 
+    def at_1mhz(series_by_phase):
+        return np.array([np.interp(np.log(1e6), np.log(frequencies), np.real(row))
+                         + 1j * np.interp(np.log(1e6), np.log(frequencies), np.imag(row)) for row in series_by_phase])
+
+    # ISF-IMPLIED GAINS AT 1 MHZ
+    isf_tail = noise.isf_gain(gamma, at_1mhz(transfers["tail"]), q_max)
+    isf_vb = noise.isf_gain(gamma, at_1mhz(transfers["amp"]) / at_1mhz(vb_impedance), q_max)
+
     figures = {f"pn_{label}_dbc": at(total, offset)
                for label, offset in zip(("100khz", "1mhz", "10mhz"), OFFSETS)}
-    at_1mhz = float(noise.interpolate(frequencies, total, 1e6))
+    total_1mhz = float(noise.interpolate(frequencies, total, 1e6))
     for name, value in groups.items():
         if np.any(value > 0):
             figures[f"share_{name}_pct"] = 100 * float(noise.interpolate(frequencies, np.maximum(value, 1e-300), 1e6)) \
-                / at_1mhz
+                / total_1mhz
     for term, value in terms.items():
         figures[f"{term}_1mhz_dbc"] = at(np.maximum(value, 1e-300), 1e6)
+    figures.update({
+        "band": band,
+        "pushing_tail_mhz_per_ma": pushing["tail"]["slope"] / 1e9,
+        "isf_tail_mhz_per_ma": isf_tail / 1e9,
+        "pushing_vgf_mhz_per_v": pushing["vgf"]["slope"] / 1e6,
+        "fast_vgf_mhz_per_v": -kvco / 1e6,
+        "isf_vb_mhz_per_v": isf_vb / 1e6,
+    })
+    for node in PUSHES:
+        figures[f"pushing_{node}_linearity_pct"] = 100 * pushing[node]["mismatch"]
     figures.update({
         "leeson_1mhz_dbc": leeson,
         "leeson_gap_db": figures["pn_1mhz_dbc"] - leeson,
@@ -321,8 +485,8 @@ def noise_of(corner, folder, header, netlist):
         "cpu_s": spice.cpu_seconds(),
     })
     return {"offsets_hz": list(frequencies), "pn_dbc": list(pn), "sources": sources, "figures": figures,
-            "vmid_hz_per_v": list(vmid_gain), "devices_1mhz": contributions,
-            "isf": {"phases": list(phases), "gamma": list(gammas), "series": series}}
+            "vmid_hz_per_v": list(vmid_gain), "devices_1mhz": contributions, "band_trials": trials,
+            "pushing": pushing, "isf": {"phases": list(phases), "gamma": list(gammas), "series": series}}
 
 
 def main():

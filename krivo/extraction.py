@@ -170,32 +170,32 @@ def schematic_names(extracted, schematic, cell):
     named = {net for _, nets, _, _ in wanted for net in nets}
     header = re.search(rf"^\s*\.subckt\s+{cell}\b(.*)$", schematic, re.M | re.I)
     named |= set(header.group(1).split())
+    # Devices on the same nets are parallel units of one kind (four filter capacitors, say), so any
+    # extracted unit may take any of their names; they are handed out in the schematic's order.
     by_key = {}
     for name, nets, model, _ in wanted:
-        key = _key(model, nets)
-        if key in by_key:
-            raise ValueError(f"{by_key[key]} and {name} of the schematic cannot be told apart")
-        by_key[key] = name
+        by_key.setdefault(_key(model, nets), []).append(name)
 
     devices = subckt_devices(extracted, cell)
     renamed = {}
     for order, ends in _strings(devices, named):
         model, bulk = devices[order[0]][2], devices[order[0]][1][2]
         key = _key(model, [ends[0], ends[1], bulk], ends)
-        if key not in by_key:
+        if not by_key.get(key):
             raise ValueError(f"no schematic resistor {model} between {ends[0]} and {ends[1]}")
-        base = by_key.pop(key)
+        base = by_key[key].pop(0)
         for position, index in enumerate(order):
             renamed[devices[index][0]] = base if position == 0 else f"{base}_{position + 1}"
     for name, nets, model, _ in devices:
         if _kind(model, nets) == "res":
             continue
         key = _key(model, nets)
-        if key not in by_key:
+        if not by_key.get(key):
             raise ValueError(f"extracted {name} ({model} on {' '.join(nets)}) has no schematic device")
-        renamed[name] = by_key.pop(key)
-    if by_key:
-        raise ValueError(f"schematic devices not found in the extraction: {', '.join(sorted(by_key.values()))}")
+        renamed[name] = by_key[key].pop(0)
+    left = sorted(name for names in by_key.values() for name in names)
+    if left:
+        raise ValueError(f"schematic devices not found in the extraction: {', '.join(left)}")
 
     def rename(match):
         return match.group(1) + renamed.get(match.group(2), match.group(2))

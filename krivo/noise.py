@@ -354,8 +354,109 @@ def device_densities(plot, prefix="onoise_"):
 
 
 def group_of(device, groups):
-    """Name of the first group whose pattern matches the device name, or 'other'."""
+    """Name of the first group whose pattern matches the device name; a device in no group fails."""
     for name, pattern in groups:
         if re.search(pattern, device):
             return name
-    return "other"
+    raise ValueError(f"device {device} is in no group")
+
+
+def assign_groups(devices, groups):
+    """{device: group} for every device, naming each device that no group takes."""
+    devices = list(devices)
+    if not devices:
+        raise ValueError("no devices to group")
+    assigned, missing = {}, []
+    for device in devices:
+        try:
+            assigned[device] = group_of(device, groups)
+        except ValueError:
+            missing.append(device)
+    if missing:
+        raise ValueError(f"{len(missing)} devices in no group: {', '.join(missing)}")
+    return assigned
+
+
+# SLOW SOURCES BY STATIC PUSHING
+
+UNITS = ("A", "V")
+
+
+def _unit(unit):
+    if unit not in UNITS:
+        raise ValueError(f"unknown unit {unit!r}, expected one of {', '.join(UNITS)}")
+    return unit
+
+
+def static_pushing(node, unit, minus, centre, plus, bound=0.2):
+    """Frequency slope of a slow node in Hz per unit from three settled runs, each (value, Hz).
+
+    The slope between the outer runs is the pushing. Its two one-sided slopes against the centre must
+    agree within bound, as a share of the larger, or the node is not linear over the step and the
+    measurement fails.
+    """
+    points = np.array([minus, centre, plus], dtype=float)
+    if points.shape != (3, 2) or not np.all(np.isfinite(points)):
+        raise ValueError(f"{node}: three finite (value, frequency) runs are needed")
+    (x0, f0), (x1, f1), (x2, f2) = points
+    if not x0 < x1 < x2:
+        raise ValueError(f"{node}: the runs are not in the order minus, centre, plus")
+    lower = (f1 - f0) / (x1 - x0)
+    upper = (f2 - f1) / (x2 - x1)
+    larger = max(abs(upper), abs(lower))
+    if larger == 0:
+        raise ValueError(f"{node}: the step moves no frequency")
+    mismatch = abs(upper - lower) / larger
+    if mismatch > bound:
+        raise ValueError(f"{node}: one-sided pushing {lower:.4g} and {upper:.4g} Hz/{unit} differ by "
+                         f"{100 * mismatch:.1f} % (bound {100 * bound:.0f} %)")
+    return {"node": node, "unit": _unit(unit), "slope": float((f2 - f0) / (x2 - x0)), "mismatch": float(mismatch),
+            "one_sided": (float(lower), float(upper))}
+
+
+def equivalent_current(voltage_density, transimpedance):
+    """Norton current density at a node (A^2/Hz) from its noise voltage and its transimpedance.
+
+    Both are given at each sampled phase (rows) and frequency (columns); the ratio is taken phase by
+    phase and then averaged over the cycle.
+    """
+    density = np.asarray(voltage_density, dtype=float)
+    impedance = np.asarray(transimpedance)
+    if density.ndim != 2 or density.shape != impedance.shape or density.size == 0:
+        raise ValueError("the noise voltage and the transimpedance must be phase by frequency arrays of one shape")
+    if not (np.all(np.isfinite(density)) and np.all(np.isfinite(impedance))):
+        raise ValueError("the noise voltage or the transimpedance is not finite")
+    if np.any(density < 0):
+        raise ValueError("a noise density is negative")
+    if np.any(np.abs(impedance) == 0):
+        raise ValueError("a transimpedance is zero")
+    return np.mean(density / np.abs(impedance) ** 2, axis=0)
+
+
+def pushed_noise(frequencies, density, unit, pushing):
+    """L(f) as a ratio (not in dB) of a slow source of the given density (unit^2/Hz) at a node of
+    static pushing in Hz/unit: S_f = pushing^2 x density, L = S_f / (2 f^2)."""
+    frequencies = _series(frequencies, "frequencies")
+    density = _series(density, "density")
+    if density.shape != frequencies.shape:
+        raise ValueError("frequencies and density differ in length")
+    if np.any(frequencies <= 0):
+        raise ValueError("frequencies must be positive")
+    if np.any(density < 0):
+        raise ValueError("a noise density is negative")
+    if _unit(unit) != pushing["unit"]:
+        raise ValueError(f"a density in {unit}^2/Hz at a pushing in Hz/{pushing['unit']}")
+    slope = float(pushing["slope"])
+    if not np.isfinite(slope):
+        raise ValueError("the pushing is not finite")
+    return slope ** 2 * density / (2 * frequencies ** 2)
+
+
+def isf_gain(gamma, transfer, q_max):
+    """Frequency gain in Hz per ampere of a slow current that reaches the tank through a transfer
+    (tank current per ampere) at each sampled phase: mean(Gamma x transfer) / (2 pi q_max)."""
+    gamma = _series(gamma, "gamma")
+    transfer = _series(np.real(np.asarray(transfer)), "transfer")
+    if gamma.shape != transfer.shape:
+        raise ValueError("gamma and transfer differ in length")
+    return float(np.mean(gamma * transfer) / (2 * np.pi * _positive(q_max, "q_max")))

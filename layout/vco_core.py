@@ -19,7 +19,7 @@ sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30,
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "NWell": 31, "Metal1": 8, "Metal2": 10, "Metal3": 30,
     "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134,
     "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "TopVia2": 133,
 }
@@ -99,6 +99,23 @@ class Drawing:
             self.pcells[key] = self.layout.create_cell(pcell, "SG13_dev", params)
         self.top.insert(db.CellInstArray(self.pcells[key].cell_index(), trans))
         return self.pcells[key]
+
+
+def single_mos(drawing, kind, width, x, y):
+    """A one-finger PCell at (x, y) with a gate contact below the channel; returns its left and right
+    diffusion strips and the gate pad (Metal1)."""
+    cell = drawing.device(kind, {"w": f"{width:g}u", "l": "0.13u", "ng": "1"}, place(x, y))
+    gate = shapes_of(drawing, cell, "GatPoly")[0]
+    strips = sorted(set(shapes_of(drawing, cell, "Metal1")))  # the pmos PCell draws each strip twice
+    if len(strips) != 2:
+        raise ValueError(f"unexpected {kind} PCell for w={width}")
+    left, right = x + gate[0] - 0.12, x + gate[2] + 0.12
+    centre = x + (gate[0] + gate[2]) / 2
+    drawing.rect("GatPoly", left, y - 0.66, right, y - 0.18)
+    drawing.rect("Cont", centre - 0.08, y - 0.50, centre + 0.08, y - 0.34)
+    drawing.rect("Metal1", left, y - 0.56, right, y - 0.28)
+    left_strip, right_strip = (moved(place(x, y), *box) for box in strips)
+    return {"left": left_strip, "right": right_strip, "gate": (left, y - 0.56, right, y - 0.28)}
 
 
 def place(x, y, mirror_x=False, mirror_y=False):
@@ -258,11 +275,15 @@ PAIR_Y = 69.5
 VB_Y = (79.2, 79.7)
 ROW_Y = (81.5, 111.0, 128.5)
 TOP = 146.0
-VGV_LANE = 45.5              # Metal3 lanes of the varactor gate bias
+VGF_LANE = 45.5              # Metal3 lanes of the filtered varactor gate bias
 VCTRL_LANE = 31.5            # Metal3 lanes of the tuning voltage
-VGV_LINE = (53.0, 53.6)      # Metal4 lines that join the lanes of both halves
+VGF_LINE = (53.0, 53.6)      # Metal4 lines that join the lanes of both halves
 VCTRL_LINE = (54.4, 55.0)
+VGV_LINE = (48.4, 49.0)      # Metal4 line from the replica to the bias filter
 FIXED_CAP = 20.7             # side of the fixed tank capacitors
+FILTER_CAP = 57.4            # side of the tail and bias filter units
+BOTTOM = -177.8              # bottom rail, below three rows of filter units
+HOLD_ROW = 7.0               # hold logic and precharge switches
 
 
 def far_stub(drawing, side, plate, bottom):
@@ -290,13 +311,19 @@ def draw(path):
     rect, stack = drawing.rect, drawing.stack
 
     # GROUND RING AND SUBSTRATE TIES
-    stack("Metal1", "Metal5", -RAIL[1], 0, RAIL[1], 2.0)
-    drawing.device("ptap1", {"w": f"{2 * RAIL[1] - 1:g}u", "l": "1u"}, place(-RAIL[1] + 0.5, 0.5))
+    # A second rail at y = 0 divides the core from the filter units below it. The side rails are
+    # drawn in two pieces, so that no two via arrays overlap where the rails meet.
+    for base in (BOTTOM, 0.0):
+        stack("Metal1", "Metal5", -RAIL[1], base, RAIL[1], base + 2.0)
+        drawing.device("ptap1", {"w": f"{2 * RAIL[1] - 1:g}u", "l": "1u"}, place(-RAIL[1] + 0.5, base + 0.5))
     for side in (-1, 1):
         outer, inner = side * RAIL[1], side * RAIL[0]
+        stack("Metal1", "Metal5", outer, BOTTOM + 2.4, inner, -0.4)
         stack("Metal1", "Metal5", outer, 2.4, inner, TOP - 2.0)
         for metal in METALS[:5]:
-            rect(metal, outer, 0, inner, 2.4)
+            rect(metal, outer, BOTTOM, inner, BOTTOM + 2.4)
+            rect(metal, outer, -0.4, inner, 2.4)
+        drawing.device("ptap1", {"w": "1u", "l": f"{-BOTTOM - 4.0:g}u"}, place(min(outer, inner) + 0.5, BOTTOM + 2.5))
         drawing.device("ptap1", {"w": "1u", "l": f"{TOP - 5.5:g}u"}, place(min(outer, inner) + 0.5, 2.5))
     drawing.pin("Metal1", "vss", -10, 0.2, 10, 1.8)
 
@@ -370,19 +397,14 @@ def draw(path):
             gate_plate = tank_cap(drawing, 14.0, -OUTER_CAPS - 14.0 if side < 0 else OUTER_CAPS, bottom)
             drawing.name("Metal5", f"vs{unit}", side * (INNER_CAPS + 7.0), bottom - 0.3)
             drawing.name("Metal5", f"vg{unit}", side * (OUTER_CAPS + 7.0), bottom - 0.3)
-            origin = side * VGV_LANE - (0.25 if side < 0 else segments_width(4) - 0.25)
-            feed_bias, feed_gate = resistor(drawing, "rppd", 38.0, 4, origin, bottom + 2.0)
-            if side > 0:
-                feed_bias, feed_gate = feed_gate, feed_bias
-            lane = (side * VGV_LANE - 0.4, side * VGV_LANE + 0.4)
-            rect("Metal1", min(lane[0], feed_bias[0]), bottom + 0.4, max(lane[1], feed_bias[2]), feed_bias[3])
-            stack("Metal1", "Metal3", lane[0], bottom + 0.4, lane[1], bottom + 1.2)
-            rect("Metal1", feed_gate[0], bottom + 0.4, feed_gate[2], feed_gate[3])
-            stack("Metal1", "Metal5", feed_gate[0] - 0.2, bottom + 0.4, feed_gate[2] + 0.2, bottom + 1.2)
-            rect("Metal5", feed_gate[0], bottom + 0.4, side * (OUTER_CAPS - 0.4), bottom + 1.2)
-
+            # The gate feed's upper end sits under the varactor's gate line, which takes it up to Metal5.
             gate, channel = varactor(drawing, place(side * 39.5, bottom + 3.7, mirror_x=side > 0))
             rect("Metal5", gate[0], gate[1], side * (OUTER_CAPS - 0.4), gate[3])
+            feed_bias, feed_gate = resistor(drawing, "rppd", 9.5, 1, side * 41.3 - 0.25, bottom + 1.2)
+            lane = (side * VGF_LANE - 0.4, side * VGF_LANE + 0.4)
+            rect("Metal1", min(lane[0], feed_bias[0]), bottom + 0.4, max(lane[1], feed_bias[2]), feed_bias[3])
+            stack("Metal1", "Metal3", lane[0], bottom + 0.4, lane[1], bottom + 1.2)
+            stack("Metal1", "Metal5", feed_gate[0] - 0.2, gate[1], feed_gate[2] + 0.2, gate[3])
             rect("Metal5", channel[0], channel[1], side * (INNER_CAPS + 0.4), channel[3])
 
             low, high = resistor(drawing, "rppd", 9.5, 1, side * 30.25 - 0.25, bottom + 2.0)
@@ -399,12 +421,12 @@ def draw(path):
         near_finger(drawing, side, ROW_Y[0] + 26.0, fixed[3])
 
         # BIAS LANES
-        rect("Metal3", side * VGV_LANE - 0.4, VGV_LINE[0], side * VGV_LANE + 0.4, ROW_Y[2] + 1.2)
-        stack("Metal3", "Metal4", side * VGV_LANE - 0.4, VGV_LINE[0], side * VGV_LANE + 0.4, VGV_LINE[1])
+        rect("Metal3", side * VGF_LANE - 0.4, VGF_LINE[0], side * VGF_LANE + 0.4, ROW_Y[2] + 1.2)
+        stack("Metal3", "Metal4", side * VGF_LANE - 0.4, VGF_LINE[0], side * VGF_LANE + 0.4, VGF_LINE[1])
         rect("Metal3", side * VCTRL_LANE - 0.4, VCTRL_LINE[0], side * VCTRL_LANE + 0.4, ROW_Y[2] + 1.8)
         stack("Metal3", "Metal4", side * VCTRL_LANE - 0.4, VCTRL_LINE[0], side * VCTRL_LANE + 0.4, VCTRL_LINE[1])
 
-    rect("Metal4", -VGV_LANE - 0.4, VGV_LINE[0], VGV_LANE + 0.4, VGV_LINE[1])
+    rect("Metal4", -VGF_LANE - 0.4, VGF_LINE[0], VGF_LANE + 0.4, VGF_LINE[1])
     rect("Metal4", -VCTRL_LANE - 0.4, VCTRL_LINE[0], VCTRL_LANE + 0.4, VCTRL_LINE[1])
     drawing.pin("Metal4", "vctrl", -1.0, VCTRL_LINE[0], 1.0, VCTRL_LINE[1])
     drawing.pin("Metal2", "vb", -1.0, VB_Y[0], 1.0, VB_Y[1])
@@ -426,7 +448,6 @@ def draw(path):
     rect("Metal1", -tie - 0.25, PAIR_Y - 2.3, tie + 0.25, PAIR_Y - 1.72)
 
     # BOTTOM BAND
-    filter_cap = tank_cap(drawing, 48.0, -70.0, 3.5)
     tail_cap = tank_cap(drawing, 36.0, 34.0, 3.5)
     rect("TopMetal1", -2.6, TAIL_Y + 6.0, 50.0, TAIL_Y + 9.0)
     rect("TopMetal1", 46.0, tail_cap[3] - 2.0, 50.0, TAIL_Y + 9.0)
@@ -440,7 +461,6 @@ def draw(path):
     stack("Metal1", "Metal2", vtg[0], TAIL_Y - 1.2, vtg[1], TAIL_Y - 0.28)
     rect("Metal1", vtg[0], TAIL_Y - 1.2, -3.0 - tail["width"] + 0.3, TAIL_Y - 0.28)
     stack("Metal2", "TopMetal1", vtg[0], 30.0, vtg[0] + 2.0, 32.0)
-    rect("TopMetal1", filter_cap[2] - 1.0, 30.0, vtg[0] + 2.0, 32.0)
 
     diode = mos_row(drawing, 4, 2.0, 0.5)
     parts = put_row(drawing, diode, place(-17.0, 44.0))
@@ -456,6 +476,7 @@ def draw(path):
     source = parts["source"]
     rect("Metal1", -22.0, source[1], source[0] + 0.3, source[3] + 0.4)
     stack("Metal1", "Metal5", -22.6, source[1], -21.4, source[3] + 0.4)
+    rect("Metal5", -RAIL[0], source[1], -21.4, source[3] + 0.4)
     drawing.device("ptap1", {"w": "0.78u", "l": "4u"}, place(-18.6, 44.0))
     rect("Metal1", -18.46, 44.1, -17.96, source[3] + 0.4)
 
@@ -476,9 +497,10 @@ def draw(path):
     stack("Metal1", "Metal2", bias_end[0] - 0.2, 3.2, bias_end[2] + 0.2, 4.0)
     rect("Metal2", bias_end[0] - 0.2, 3.2, gate[0] - 0.6, 4.0)
     rect("Metal2", gate[0] - 1.2, 3.2, gate[0] - 0.6, gate[1])
-    drain = parts["drain"]
-    stack("Metal2", "Metal4", drain[2] - 1.0, drain[1], drain[2], drain[3])
-    rect("Metal4", drain[2] - 1.0, drain[1], drain[2], VGV_LINE[1])
+    replica_drain = parts["drain"]
+    riser = (replica_drain[2] - 1.0, replica_drain[2])
+    stack("Metal2", "Metal4", riser[0], replica_drain[1], riser[1], replica_drain[3])
+    rect("Metal4", riser[0], replica_drain[1], riser[1], VGV_LINE[1])
 
     low, high = resistor(drawing, "rppd", 15.0, 1, 25.5, 5.0)
     source = parts["source"]
@@ -491,6 +513,101 @@ def draw(path):
     # ground of the big capacitors
     rect("Metal5", -RAIL[0], 1.0, -21.4, 4.0)
     rect("Metal5", 33.4, 1.0, RAIL[0], 4.0)
+
+    # BIAS FILTER AND HOLD
+    # 15 segments of 25.6 um put the two ends of the filter resistor at opposite corners: vgf at the
+    # lower left beside the precharge switch, vgv at the upper right under the line from the replica.
+    vgf_end, vgv_end = resistor(drawing, "rppd", 384.0, 15, -55.0, 13.0)
+    stack("Metal1", "Metal4", vgv_end[0] - 0.2, vgv_end[1], vgv_end[2] + 0.2, vgv_end[3] + 0.7)
+    rect("Metal4", vgv_end[0] - 0.2, vgv_end[1], vgv_end[2] + 0.2, VGV_LINE[1])
+    rect("Metal4", -59.9, VGV_LINE[0], riser[1], VGV_LINE[1])
+
+    inverter_n = single_mos(drawing, "nmos", 0.5, -68.0, HOLD_ROW)
+    inverter_p = single_mos(drawing, "pmos", 1.0, -65.5, HOLD_ROW)
+    drawing.device("ntap1", {"w": "1u", "l": "2u"}, place(-63.5, HOLD_ROW))
+    switch = single_mos(drawing, "pmos", 2.0, -61.0, HOLD_ROW)
+    rect("NWell", -66.1, HOLD_ROW - 0.6, -59.6, HOLD_ROW + 2.7)
+    precharge = single_mos(drawing, "nmos", 2.0, -25.0, HOLD_ROW)
+
+    # hold to the three gates
+    line = (HOLD_ROW - 1.8, HOLD_ROW - 1.3)
+    rect("Metal2", -70.0, line[0], precharge["gate"][2], line[1])
+    for device in (inverter_n, inverter_p, precharge):
+        gate = device["gate"]
+        rect("Metal1", gate[0], line[0], gate[2], gate[3])
+        drawing.via_array(VIAS[0], gate[0], line[0], gate[2], line[1])
+    drawing.pin("Metal2", "hold", -70.0, line[0], -68.5, line[1])
+
+    # holdb from the inverter's drains to the switch gate
+    left, right = inverter_n["right"], inverter_p["left"]
+    rect("Metal1", left[0], HOLD_ROW + 0.1, right[2], HOLD_ROW + 0.4)
+    holdb = (HOLD_ROW - 1.0, HOLD_ROW - 0.7)
+    rect("Metal1", -66.75, holdb[0], -66.4, HOLD_ROW + 0.4)
+    gate = switch["gate"]
+    rect("Metal1", gate[0], holdb[0], gate[2], gate[3])
+    rect("Metal2", -66.75, holdb[0], gate[2], holdb[1])
+    drawing.via_array(VIAS[0], -66.75, holdb[0], -66.4, holdb[1])
+    drawing.via_array(VIAS[0], gate[0], holdb[0], gate[2], holdb[1])
+
+    # inverter supplies: the nmos source to the side rail, the pmos source and the well to vdd
+    source = inverter_n["left"]
+    rect("Metal1", source[0], source[1], source[2], HOLD_ROW + 1.3)
+    rect("Metal1", -RAIL[0], HOLD_ROW + 1.0, source[2], HOLD_ROW + 1.3)
+    source = inverter_p["right"]
+    rect("Metal1", source[0], HOLD_ROW + 0.5, -62.58, HOLD_ROW + 0.9)
+    stack("Metal1", "Metal3", -63.42, HOLD_ROW + 0.1, -62.58, HOLD_ROW + 1.9)
+    rect("Metal3", -63.42, 3.2, -62.58, HOLD_ROW + 1.9)
+    rect("Metal3", -63.42, 3.2, supply_end[2] + 0.2, 4.0)
+    stack("Metal2", "Metal3", supply_end[0] - 0.2, 3.2, supply_end[2] + 0.2, 4.0)
+
+    # vgf bus: the switch, the filter resistor, the lane to the varactor feeds and the plates below
+    bus = (11.0, 11.6)
+    drain = switch["left"]
+    rect("Metal1", drain[0], drain[1], drain[2], bus[1])
+    rect("Metal1", drain[0], bus[0], -VGF_LANE + 0.4, bus[1])
+    rect("Metal1", vgf_end[0], bus[0], vgf_end[2], vgf_end[3])
+    stack("Metal1", "Metal3", -VGF_LANE - 0.4, bus[0], -VGF_LANE + 0.4, bus[1])
+    rect("Metal3", -VGF_LANE - 0.4, bus[0], -VGF_LANE + 0.4, VGF_LINE[0])
+    stack("Metal1", "TopMetal1", -52.0, 9.0, -49.0, bus[1])
+
+    # vgv down to the switch source
+    source = switch["right"]
+    rect("Metal1", source[0], HOLD_ROW + 1.2, -59.3, HOLD_ROW + 2.0)
+    stack("Metal1", "Metal4", -59.9, HOLD_ROW + 1.2, -59.3, HOLD_ROW + 2.0)
+    rect("Metal4", -59.9, HOLD_ROW + 1.2, -59.3, VGV_LINE[1])
+
+    # precharge of the tail filter, from itail to vtg
+    source = precharge["right"]
+    rect("Metal1", source[0], HOLD_ROW + 0.6, vtg[1], HOLD_ROW + 1.0)
+    drawing.via_array(VIAS[0], vtg[0], HOLD_ROW + 0.6, vtg[1], HOLD_ROW + 1.0)
+    drain = precharge["left"]
+    jumper = (10.5, 11.1)
+    rect("Metal1", drain[0], drain[1], drain[2], jumper[1])
+    stack("Metal1", "Metal3", drain[0] - 0.12, jumper[0], drain[2] + 0.12, jumper[1])
+    rect("Metal3", drain[0] - 0.12, jumper[0], itail[1], jumper[1])
+    stack("Metal2", "Metal3", itail[0], jumper[0], itail[1], jumper[1])
+
+    # FILTER UNITS
+    # Six 5 pF units in three rows under the core: the tail filter's four on vtg, the bias filter's two
+    # on vgf at the upper left. Their bottom plates join the rails on Metal5, their top plates meet
+    # vtg on a TopMetal1 trunk in the middle and vgf on a strip down the left column.
+    column = -RAIL[0] + 1.5
+    rect("Metal5", -RAIL[0], BOTTOM + 2.0, column - 0.6, 0.0)
+    rect("Metal5", -column + 0.6, BOTTOM + 2.0, RAIL[0], 0.0)
+    rect("TopMetal1", vtg[0], 30.0, 1.5, 32.0)
+    centres = []
+    for row in range(3):
+        y = -0.6 - FILTER_CAP - row * (FILTER_CAP + 1.2)
+        centre = y + FILTER_CAP / 2
+        centres.append(centre)
+        for side in (-1, 1):
+            plate = tank_cap(drawing, FILTER_CAP, column if side < 0 else -column - FILTER_CAP, y)
+            if side < 0 and row < 2:
+                continue
+            edge = plate[2] - 1.0 if side < 0 else plate[0] + 1.0
+            rect("TopMetal1", edge, centre - 1.5, 0.0, centre + 1.5)
+    rect("TopMetal1", -1.5, centre - 1.5, 1.5, 32.0)
+    rect("TopMetal1", -52.0, centres[1], -49.0, bus[1])
 
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     drawing.layout.write(path)

@@ -98,3 +98,24 @@ def test_unmatched_devices_fail():
         extraction.schematic_names(extracted.replace("X9 net_4 net_5", "X9 net_6 net_5"), schematic, "cell")
     with pytest.raises(ValueError, match="no .subckt"):
         extraction.schematic_names(extracted, schematic, "other")
+
+
+def test_parallel_units_take_the_names_in_schematic_order():
+    schematic = NAMES_SCHEMATIC.read_text().replace(
+        "xc1 c a cap_cmim w=4u l=4u\n", "xc1 c a cap_cmim w=4u l=4u\nxc2 c a cap_cmim w=4u l=4u\nxc3 a c cap_cmim w=4u l=4u\n")
+    extracted = NAMES_EXTRACTED.read_text().replace(
+        "X3 a c cap_cmim l=4u w=4u\n", "X3 a c cap_cmim l=4u w=4u\nX12 c a cap_cmim l=4u w=4u\nX4 a c cap_cmim l=4u w=4u\n")
+    renamed = extraction.schematic_names(extracted, schematic, "cell")
+    units = [line.split()[0] for line in renamed.splitlines() if "cap_cmim" in line]
+    assert units == ["xc1", "xc2", "xc3"]
+    # one unit fewer in the layout leaves the last name unmatched
+    with pytest.raises(ValueError, match="not found.*xc3"):
+        extraction.schematic_names(extracted.replace("X4 a c cap_cmim l=4u w=4u\n", ""), schematic, "cell")
+    # one more in the layout has no name left
+    with pytest.raises(ValueError, match="no schematic device"):
+        extraction.schematic_names(extracted.replace("X4 a c", "X4 a c cap_cmim l=4u w=4u\nX5 a c"), schematic, "cell")
+
+
+def test_merging_leaves_parallel_capacitor_units_apart():
+    text = "X1 vtg vss cap_cmim l=57.4u w=57.4u\nX2 vtg vss cap_cmim l=57.4u w=57.4u\n"
+    assert extraction.merge_parallel(text) == text

@@ -199,7 +199,125 @@ def test_group_of_takes_the_first_match():
     groups = [("tail", r"xmt\."), ("any", r"\.")]
     assert noise.group_of("n.xvco.xcore.xmt.nsg13_lv_nmos", groups) == "tail"
     assert noise.group_of("n.xvco.xcore.xm1.nsg13_lv_nmos", groups) == "any"
-    assert noise.group_of("r1", groups) == "other"
+    with pytest.raises(ValueError, match="r1"):
+        noise.group_of("r1", groups)
+
+
+def test_assign_groups_names_every_device_left_over():
+    groups = [("tail", r"xmt\.")]
+    with pytest.raises(ValueError, match="xm1.*xm2|xm2.*xm1"):
+        noise.assign_groups(["n.xmt.m", "n.xm1.m", "n.xm2.m"], groups)
+    with pytest.raises(ValueError):
+        noise.assign_groups([], groups)
+
+
+# STATIC PUSHING
+
+def test_static_pushing_of_a_straight_line():
+    found = noise.static_pushing("tail", "A", (-1e-4, 5.9969e9), (0.0, 6.0e9), (1e-4, 6.0031e9))
+    assert found["slope"] == pytest.approx(31e6 / 1e-3)
+    assert found["mismatch"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_static_pushing_takes_the_outer_runs_of_an_uneven_step():
+    found = noise.static_pushing("vb", "V", (0.70, 6.0e9 - 0.2e6), (0.72, 6.0e9), (0.75, 6.0e9 + 0.3e6))
+    assert found["slope"] == pytest.approx(0.5e6 / 0.05)
+    assert found["one_sided"] == pytest.approx((10e6, 10e6))
+
+
+@pytest.mark.parametrize("lower, upper", [(3.0e6, 2.3e6), (2.3e6, 3.0e6)])
+def test_static_pushing_fails_when_one_side_bends(lower, upper):
+    # 23 % apart, in both orders
+    with pytest.raises(ValueError, match="tail"):
+        noise.static_pushing("tail", "A", (-1e-4, 6e9 - lower), (0.0, 6e9), (1e-4, 6e9 + upper))
+
+
+def test_static_pushing_within_the_bound_passes_in_both_orders():
+    for lower, upper in [(3.0e6, 2.5e6), (2.5e6, 3.0e6)]:
+        found = noise.static_pushing("tail", "A", (-1e-4, 6e9 - lower), (0.0, 6e9), (1e-4, 6e9 + upper))
+        assert found["mismatch"] == pytest.approx(0.5 / 3.0)
+
+
+def test_static_pushing_with_swapped_runs_fails():
+    with pytest.raises(ValueError):
+        noise.static_pushing("tail", "A", (1e-4, 6.0031e9), (0.0, 6.0e9), (-1e-4, 5.9969e9))
+
+
+@pytest.mark.parametrize("runs", [
+    [(-1e-4, 6e9), (0.0, 6e9), (1e-4, 6e9)],
+    [(-1e-4, np.nan), (0.0, 6e9), (1e-4, 6e9)],
+    [(-1e-4, 6e9), (0.0,), (1e-4, 6e9)],
+])
+def test_static_pushing_without_a_clean_answer_fails(runs):
+    with pytest.raises(ValueError):
+        noise.static_pushing("tail", "A", *runs)
+
+
+def test_static_pushing_of_an_unknown_unit_fails():
+    with pytest.raises(ValueError):
+        noise.static_pushing("tail", "mA", (-1e-4, 5.9969e9), (0.0, 6.0e9), (1e-4, 6.0031e9))
+
+
+def test_pushed_white_current_gives_a_known_phase_noise():
+    f = np.array([1e5, 1e6, 1e7])
+    pushing = {"unit": "A", "slope": 31e9}
+    # 1e-22 A^2/Hz at 31 MHz/mA: S_f = 0.0961 Hz^2/Hz, L(1 MHz) = 4.805e-14, worked by hand
+    found = noise.pushed_noise(f, np.full(3, 1e-22), "A", pushing)
+    assert 10 * np.log10(found[1]) == pytest.approx(-133.183, abs=0.005)
+    assert 10 * np.log10(found[0] / found[1]) == pytest.approx(20.0)
+
+
+def test_twice_the_pushing_is_6_db():
+    f = np.array([1e6])
+    single = noise.pushed_noise(f, [1e-22], "A", {"unit": "A", "slope": 31e9})
+    double = noise.pushed_noise(f, [1e-22], "A", {"unit": "A", "slope": 62e9})
+    assert 10 * np.log10(double / single) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_pushed_noise_of_a_voltage_at_a_current_pushing_fails():
+    with pytest.raises(ValueError):
+        noise.pushed_noise([1e6], [1e-16], "V", {"unit": "A", "slope": 31e9})
+    with pytest.raises(ValueError):
+        noise.pushed_noise([1e6], [1e-16], "mV", {"unit": "mV", "slope": 31e9})
+
+
+@pytest.mark.parametrize("density", [None, [], [np.nan], [-1e-22]])
+def test_pushed_noise_of_a_missing_or_bad_density_fails(density):
+    with pytest.raises((ValueError, TypeError)):
+        noise.pushed_noise([1e6], density, "A", {"unit": "A", "slope": 31e9})
+
+
+def test_pushed_noise_without_a_pushing_fails():
+    with pytest.raises((ValueError, KeyError, TypeError)):
+        noise.pushed_noise([1e6], [1e-22], "A", {"unit": "A"})
+
+
+def test_equivalent_current_of_a_source_at_a_node():
+    # 1e-22 A^2/Hz into a node whose impedance changes over the cycle and with frequency
+    impedance = np.array([[1e3 + 2e3j, 500.0], [-4e3, 250j]])
+    voltage = 1e-22 * np.abs(impedance) ** 2
+    assert noise.equivalent_current(voltage, impedance) == pytest.approx([1e-22, 1e-22])
+    assert noise.equivalent_current(4 * voltage, impedance) == pytest.approx([4e-22, 4e-22])
+
+
+def test_equivalent_current_with_a_dead_node_or_mismatched_shapes_fails():
+    with pytest.raises(ValueError):
+        noise.equivalent_current([[1e-16, 1e-16]], [[1e3, 0.0]])
+    with pytest.raises(ValueError):
+        noise.equivalent_current([[1e-16, 1e-16]], [[1e3]])
+    with pytest.raises(ValueError):
+        noise.equivalent_current([1e-16], [1e3])
+
+
+def test_isf_gain_of_a_switched_tail():
+    phases = 2 * np.pi * np.arange(64) / 64
+    gamma = np.cos(phases)
+    q_max = 0.4e-12
+    found = noise.isf_gain(gamma, np.sign(gamma), q_max)
+    assert found == pytest.approx(2 / np.pi / (2 * np.pi * q_max), rel=0.01)
+    assert noise.isf_gain(gamma, -np.sign(gamma), q_max) == pytest.approx(-found)
+    with pytest.raises(ValueError):
+        noise.isf_gain(gamma, np.sign(gamma)[:10], q_max)
 
 
 # SAMPLED AND SWITCHED SOURCES
@@ -263,7 +381,9 @@ def test_tail_copy_takes_the_four_tail_devices():
     text = (ROOT / "circuits" / "vco_core.sp").read_text()
     copy = loop_noise.tail_copy(text)
     assert copy.startswith(".subckt tail_copy itail vcs vss")
-    assert len([line for line in copy.splitlines() if line.startswith("x")]) == 4
+    devices = [line for line in copy.splitlines() if line.startswith("x")]
+    assert len(devices) == 8
+    assert not any(" hold " in line for line in devices)
 
 
 def test_tail_copy_without_the_core_fails():
@@ -307,3 +427,87 @@ def test_stage_edges_follow_the_path_of_the_feedback_edge():
 def test_stage_edges_without_the_flip_flop_edge_fails():
     with pytest.raises(ValueError):
         loop_noise.stage_edges(synthetic_chain(flop=False), 1.2)
+
+
+# BAND SEARCH
+
+def falling_bands(top=6.4e9, step=55e6):
+    return lambda code: top - step * code
+
+
+def test_band_search_keeps_a_bit_while_the_tank_is_above_the_target():
+    code, trials = vco_noise.search_band(falling_bands())
+    # 6.4 GHz - 55 MHz x code is above 6 GHz up to code 7
+    assert code == 7
+    assert [trial for trial, _ in trials] == [8, 4, 6, 7]
+
+
+@pytest.mark.parametrize("top, expected", [(7.0e9, 15), (5.9e9, 0)])
+def test_band_search_at_the_ends_of_the_range(top, expected):
+    assert vco_noise.search_band(falling_bands(top))[0] == expected
+
+
+def test_band_search_picks_the_band_above_the_target_from_either_side():
+    # a target just above and just below band 9's frequency
+    curve = falling_bands()
+    assert vco_noise.search_band(curve, target=curve(9) - 1e6)[0] == 9
+    assert vco_noise.search_band(curve, target=curve(9) + 1e6)[0] == 8
+
+
+def test_band_search_without_a_frequency_fails():
+    with pytest.raises(ValueError):
+        vco_noise.search_band(lambda code: float("nan"))
+
+
+# SETTLED RUNS AND DEVICE GROUPS
+
+def test_settled_frequency_of_a_linear_search():
+    def run(value):
+        return {"value": value, "drift": -4e5 * (value - 0.72), "frequency": 6.0e9 - 20e6 * (value - 0.72)}
+    frequency, root = vco_noise.settled_frequency([run(0.70), run(0.74), run(0.73)])
+    assert root == pytest.approx(0.72)
+    assert frequency == pytest.approx(6.0e9)
+
+
+def test_settled_frequency_of_two_equal_runs_fails():
+    run = {"value": 0.7, "drift": 1e4, "frequency": 6e9}
+    with pytest.raises(ValueError):
+        vco_noise.settled_frequency([run, dict(run)])
+    with pytest.raises(ValueError):
+        vco_noise.settled_frequency([run])
+
+
+def test_push_sources_step_the_right_nodes():
+    assert vco_noise.push_source("tail", 1e-4, 0.0).split()[1:3] == ["xvco.vcs", "0"]
+    assert float(vco_noise.push_source("vgf", -0.025, 1.12).split()[-1]) == pytest.approx(1.095)
+    with pytest.raises(ValueError):
+        vco_noise.push_source("vb", 3e-7, 0.72)
+
+
+def test_every_oscillator_device_has_a_group():
+    devices = (CASES / "vco_noise_devices.txt").read_text().split()
+    groups = noise.assign_groups(devices, vco_noise.GROUPS)
+    assert groups["n.xvco.xcore.xmt.nsg13_lv_nmos"] == "tail"
+    assert groups["r.xvco.xcore.xcf3.r1"] == "tail"
+    assert groups["n.xvco.xcore.xpt.nsg13_lv_nmos"] == "tail"
+    assert groups["n.xvco.xcore.xrfg.nr1"] == "bias"
+    assert groups["r.xvco.xcore.xcfg1.r1"] == "bias"
+    assert groups["n.xvco.xcore.xhip.nsg13_lv_pmos"] == "bias"
+    assert groups["n.xvco.xcore.xrg2.nr1"] == "resistors"
+    assert groups["r.xvco.xcoil.rp"] == "tank"
+    assert groups["n.xdiv.xckm1.nsg13_lv_nmos"] == "loads"
+    assert groups["r.xvco.xwn.r1"] == "loads"
+    assert groups["n.xrc.nr1"] == "feed"
+
+
+def test_extracted_names_have_groups():
+    groups = noise.assign_groups(["n.xvco.xcore.xrf_2.nr1", "n.xvco.xcore.xrfg_3.nr1", "r.xvco.xcore.rfloat12",
+                                  "n.xvco.xcore.xm1.nsg13_lv_nmos"], vco_noise.GROUPS)
+    assert groups == {"n.xvco.xcore.xrf_2.nr1": "tail", "n.xvco.xcore.xrfg_3.nr1": "bias",
+                      "r.xvco.xcore.rfloat12": "floating", "n.xvco.xcore.xm1.nsg13_lv_nmos": "pair"}
+    assert {"floating", "feed"} <= vco_noise.EXCLUDED
+
+
+def test_a_new_device_fails_with_its_name():
+    with pytest.raises(ValueError, match="xvco.xcore.xnew"):
+        noise.assign_groups(["n.xvco.xcore.xnew.nsg13_lv_nmos"], vco_noise.GROUPS)

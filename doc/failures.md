@@ -220,6 +220,19 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
 - **vmid lifted by the oscillator core.** The core's new varactor bias returns about 20 µA into vmid, which
   raised vmid by 42 mV at tt and with it Icp and the tail reference by 7 %. The V/R amplifier now reads
   vdd/2 from its own divider, which nothing else loads, and the bias bench loads vmid with the core itself.
+  vmid itself still sat 37.6 to 46.7 mV above vdd/2 at ss, tt and ff (bias bench, schematic), and the
+  filter's preset through hold took 1,262 ns at tt, 18 ns inside the bias phase. A buffer now holds vmid:
+  an amplifier compares it with vrmid and drives a 16/1 PMOS source against a 40 µA sink, and vmid sits
+  within 0.8 mV of vdd/2 under the core's 16.6 to 26.0 µA, with the preset settled in 411 to 528 ns.
+- **vmid buffer with a 2 pF Miller capacitor.** The preset took 746 ns at tt and 935 ns at ss and vmid
+  overshot by 31 mV. At start-up the buffer's gate line begins at vdd, and the amplifier's 10 µA takes
+  about 150 ns to slew it through 2 pF before the source conducts. 1 pF gives 503 and 528 ns, with a phase
+  margin of 69 to 93° with C1 through the hold switch and 105 to 114° with vmid's 2 pF alone (loop gain
+  decks built from the bias bench, schematic).
+- **ib_amp never settles within 1 % at ff (not fixed).** The bias bench's ammeter on the amplifier diode
+  creeps from 18.88 to 19.20 µA over 10 µs at ff while every node voltage and both devices' channel
+  currents hold to 1 µV and 19.208 µA from 0.5 µs on, with or without the vmid buffer. The cause is not
+  found, and startup_ok reads 0 at ff.
 - **Pump output spike in lock.** In lock the down switch turned on about 45 ps before the up switch, so the
   pump output dipped 80 to 90 mV and recovered, 101 mV peak to peak at tt in the spur bench with the 0.2 pF
   C2. The NOR drivers of the down switches put 12.5 µm of gate on dn and dnb against 5 µm on up, so dn rose
@@ -379,6 +392,13 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   smaller. Most of it is the switches' own finger metal (6.3 fF from sp3 to sn3), the bottom plates and
   bars to the substrate (7.1 fF on sp3) and the TopMetal2 line to the substrate (6.5 fF a side). Shorter
   via stacks, substrate rails 1 um from the bars and control lines at minimum pitch took it from 49.1 fF.
+
+- **Bank pull devices moved to vmid broke NBL.f and minimum areas.** With the pull PMOS sources on their
+  own vmid net, vdd (n-well, tie and nBuLay) became a net of its own, and its nBuLay sat 0.4 µm from each
+  bit's substrate ring against 0.5 µm. Before, the deck joined vdd and vss through the pull devices and did
+  not check the spacing. The pull-up group moved 0.1 µm east, which widens the bank to 60.1 µm. The first
+  source pads (Metal1 0.26 × 0.29 µm, Metal3 and Metal4 0.48 × 0.29 µm) also broke M1.d, M3.d and M4.d,
+  and were enlarged.
 
 ## Sign-off runs
 
