@@ -7,6 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -29,9 +31,17 @@ SETTLE_NODES = {
     "xvco.vcs": (0.30, "xvco.vcs"),
     "xvco.xcore.vtg": (0.48, "itail"),  # the filter node settles to the diode's gate
     "xvco.xcore.vgv": (1.12, "xvco.xcore.vgv"),
+    "xvco.xcore.vgf": (1.12, "xvco.xcore.vgv"),  # the filtered gate bias settles to the divider
 }
 SUPPLIES = ("vsup", "vsit", "vsib")
 JOBS = 3              # sweeps at once
+
+# DEVICE STRESS
+DEVICE_MAX_V = 1.65   # sg13_lv VGS at 125 C, SG13G2 Process Specification Rev. 1.2, sections 2.1 and 2.2
+PAIR = {"xm1": ("tankp", "xvco.xcore.gp"), "xm2": ("tankn", "xvco.xcore.gn")}  # drain, gate
+TAIL = "xvco.vcs"
+VARACTORS = [(f"xvco.xcore.vg{k}", f"xvco.xcore.vs{k}") for k in range(1, 5)]  # gate, channel
+CONDUCTION_FRACTION = 0.05  # of the peak drain current
 
 
 def arguments():
@@ -69,7 +79,7 @@ vtune tune 0 {vctrl}
 xrc tune vctrl 0 rppd w=1u l=4u
 xcc vctrl 0 cap_cmim w=18u l=18u
 {bits}
-xvco tankp tankn vctrl b0 b1 b2 b3 vmid vref itail ibamp vdd 0 vco
+xvco tankp tankn vctrl b0 b1 b2 b3 0 vmid vref itail ibamp vdd 0 vco
 """
     if {"div2_cml"} <= defined or {"buffer_cml"} <= defined:
         lines += "xrcml vddl ibcml 0 rppd w=0.5u l=13.6u\nxmcml ibcml ibcml 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 " \
@@ -100,6 +110,89 @@ def sweep(header, netlist, defined, folder, code, points, steps, f_guess, state,
         f, amplitude = oscillator.tone(table, "tankp", "tankn", T_MEASURE)
         rows.append((code, v, f, steps, amplitude))
     return rows
+
+
+def open_bits(code):
+    return [k for k in range(4) if not (code >> k) & 1]
+
+
+def drain_current(device):
+    # The kit wraps each PSP device in a subcircuit, and its channel current can be saved in a transient.
+    return f"@n.xvco.xcore.{device}.nsg13_lv_nmos[ids]"
+
+
+def column(table, name):
+    if name not in table:
+        raise spice.SimulationError(f"the stress run wrote no {name}")
+    return table[name]
+
+
+def stress_tables(header, netlist, defined, folder, state, points):
+    """Transients from the settled state at SETTLE_CODE, one a vctrl point, with the pair currents and
+    every node that a stressed device touches."""
+    nodes = ["tankp", "tankn", TAIL] + [gate for drain, gate in PAIR.values()]
+    nodes += [node for pair in VARACTORS for node in pair]
+    for k in open_bits(SETTLE_CODE):
+        nodes += [f"b{k}", f"xvco.xbank.sp{k}", f"xvco.xbank.sn{k}"]
+    vectors = " ".join([f"v({node})" for node in nodes] + [drain_current(device) for device in PAIR])
+
+    step = 1.0 / (state["frequency"] * STEPS_DENSE)
+    deck = body(SETTLE_CODE, points[0], defined) + oscillator.kick("tankp", "tankn", state["kick"])
+    control = ["set wr_singlescale", "set wr_vecnames", "option method=trap", f"save {vectors}"]
+    for index, vctrl in enumerate(points):
+        control += [f"alter vtune dc = {vctrl}", f"tran {step:.6e} {LENGTH:.6e} 0 {step:.6e}",
+                    f"wrdata stress_{index}.txt {vectors}", "destroy all"]
+    text = (f"stress\n{header}{netlist}{deck}{oscillator.initial_conditions(state['ic'])}"
+            ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    spice.run(text, folder, "stress")
+    return [spice.read_table(Path(folder) / f"stress_{index}.txt") for index in range(len(points))]
+
+
+def peaks(table):
+    """Peak voltage across each stressed device type after T_MEASURE, in V."""
+    def across(nodes):
+        pairs = [(column(table, f"v({first})"), column(table, f"v({second})")) for first, second in nodes]
+        return measure_module.largest_peak_difference(column(table, "time"), pairs, T_MEASURE)
+
+    switches = [(f"xvco.xbank.sp{k}", f"xvco.xbank.sn{k}", f"b{k}") for k in open_bits(SETTLE_CODE)]
+    return {
+        "peak_pair_dg_v": across([(drain, gate) for drain, gate in PAIR.values()]),
+        "peak_pair_ds_v": across([(drain, TAIL) for drain, gate in PAIR.values()]),
+        "peak_pair_gs_v": across([(gate, TAIL) for drain, gate in PAIR.values()]),
+        "peak_varactor_v": across(VARACTORS),
+        "peak_bank_dg_v": across([(node, gate) for plus, minus, gate in switches for node in (plus, minus)]),
+        "peak_bank_ds_v": across([(plus, minus) for plus, minus, gate in switches]),
+    }
+
+
+def class_c_figures(table):
+    """Conduction angle, single-ended amplitude and tank current efficiency of the pair after T_MEASURE."""
+    t = column(table, "time")
+    f, _ = oscillator.tone(table, "tankp", "tankn", T_MEASURE)
+    cycles = int(np.floor((t[-1] - T_MEASURE) * f))
+    currents = [column(table, drain_current(device)) for device in PAIR]
+    return {
+        # The worse device of the two, since narrow pulses are the aim
+        "conduction_deg": max(measure_module.conduction_angle(t, current, f, T_MEASURE, cycles,
+                                                              CONDUCTION_FRACTION) for current in currents),
+        "amplitude_se_v": 0.5 * float(np.ptp(column(table, "v(tankp)")[t >= T_MEASURE])),
+        # |I1((i1 - i2) / 2)| / (i1 + i2)dc, 2/pi for a switching pair and 1 for ideal class-C pulses
+        "tank_efficiency_pct": 100 * measure_module.current_efficiency(t, *currents, f, T_MEASURE, cycles),
+    }
+
+
+def stress(header, netlist, defined, folder, state, vmid):
+    """Class-C shape and device peaks in the settled state, with the device peaks again at both vctrl ends."""
+    settled, *ends = stress_tables(header, netlist, defined, folder, state, [vmid, *ENDS])
+    device = peaks(settled)
+    return {
+        **class_c_figures(settled),
+        **device,
+        "peak_device_v": max(device.values()),
+        "device_margin_v": DEVICE_MAX_V - max(device.values()),
+        "bank_open_mask": sum(1 << k for k in open_bits(SETTLE_CODE)),
+        "peak_device_ends_v": max(value for table in ends for value in peaks(table).values()),
+    }
 
 
 def netlist_text():
@@ -136,7 +229,8 @@ def measure(corner, folder, jobs=JOBS):
 
 
 def sweeps(corner, folder, header, netlist, jobs):
-    """Settled state, every code at both ends and at vmid, and a dense sweep around the band nearest 6 GHz."""
+    """Settled state, every code at both ends and at vmid, a dense sweep around the band nearest 6 GHz, and
+    the class-C shape and device peaks of the settled state."""
     defined = cells(netlist)
     vdd = spice.corner_values(corner)["vdd"]
     vmid = vdd / 2
@@ -151,26 +245,29 @@ def sweeps(corner, folder, header, netlist, jobs):
     def guess(code):
         return f_settle + (SETTLE_CODE - code) * 60e6
 
-    def run_all(tasks):
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        def run_all(tasks):
             futures = [pool.submit(sweep, header, netlist, defined, folder, *task) for task in tasks]
             return [row for future in futures for row in future.result()]
 
-    # EVERY CODE AT BOTH ENDS AND AT VMID
-    coarse = run_all([(code, [ENDS[0], vmid, ENDS[1]], STEPS_BAND, guess(code), state) for code in CODES])
-    at_mid = {code: f for code, v, f, s, a in coarse if v == vmid}
-    found = min(CODES, key=lambda code: abs(at_mid[code] - TARGET))
+        # EVERY CODE AT BOTH ENDS AND AT VMID
+        coarse = run_all([(code, [ENDS[0], vmid, ENDS[1]], STEPS_BAND, guess(code), state) for code in CODES])
+        at_mid = {code: f for code, v, f, s, a in coarse if v == vmid}
+        found = min(CODES, key=lambda code: abs(at_mid[code] - TARGET))
 
-    # DENSE SWEEP ON THE FOUND BAND AND ITS NEIGHBOURS
-    dense_codes = [code for code in (found - 1, found, found + 1) if code in CODES]
-    dense_points = sorted(set(DENSE) | {vmid})
-    dense = run_all([(code, dense_points, STEPS_DENSE, at_mid[code], state) for code in dense_codes])
+        # DENSE SWEEP ON THE FOUND BAND AND ITS NEIGHBOURS
+        dense_codes = [code for code in (found - 1, found, found + 1) if code in CODES]
+        dense_points = sorted(set(DENSE) | {vmid})
+        dense = run_all([(code, dense_points, STEPS_DENSE, at_mid[code], state) for code in dense_codes])
 
-    # RANGE ENDS AGAIN AT THE FINE STEP
-    # Trap at 50 steps a cycle reads the tank about 0.13 % slow; overlap, steps and reach are ratios of
-    # neighbouring runs and keep the coarse step, but the range ends are absolute.
-    extremes = run_all([(CODES[-1], [ENDS[0]], STEPS_DENSE, at_mid[CODES[-1]], state, "_end"),
-                        (CODES[0], [ENDS[1]], STEPS_DENSE, at_mid[CODES[0]], state, "_end")])
+        # RANGE ENDS AGAIN AT THE FINE STEP, BESIDE THE STRESS RUN
+        # Trap at 50 steps a cycle reads the tank about 0.13 % slow; overlap, steps and reach are ratios of
+        # neighbouring runs and keep the coarse step, but the range ends are absolute. The two end runs
+        # leave a worker free, which takes the stress run.
+        stressed = pool.submit(stress, header, netlist, defined, folder, state, vmid)
+        extremes = run_all([(CODES[-1], [ENDS[0]], STEPS_DENSE, at_mid[CODES[-1]], state, "_end"),
+                            (CODES[0], [ENDS[1]], STEPS_DENSE, at_mid[CODES[0]], state, "_end")])
+        shape = stressed.result()
 
     everything = coarse + dense + extremes
     rows = [row[:4] for row in everything]
@@ -192,6 +289,7 @@ def sweeps(corner, folder, header, netlist, jobs):
         "amplitude_min_v": min(a for code, v, f, s, a in coarse),
         "settle_residual_mhz": state["residual_hz"] / 1e6,
         "power_mw": power * 1e3,
+        **shape,
     }
     return {"rows": rows, "table": everything, "figures": figures, "state": state}
 

@@ -494,6 +494,14 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else \
         ROOT / "build" / "vco_noise" / args.corner
     result = measure(args.corner, folder)
+
+    # Each device's terms at 1 MHz, largest first, beside the figures
+    rows = sorted(result["devices_1mhz"].items(), key=lambda item: -sum(item[1].values()))
+    with open(folder / "devices_1mhz.csv", "w") as handle:
+        handle.write("device,group," + ",".join(f"{term}_dbc" for term in rows[0][1]) + "\n")
+        for device, terms in rows:
+            handle.write(f"{device},{noise.group_of(device, GROUPS)},"
+                         + ",".join(f"{10 * np.log10(max(value, 1e-300)):.2f}" for value in terms.values()) + "\n")
     spice.print_figures(result["figures"])
 
 

@@ -55,6 +55,18 @@ def _band_table(bands, least):
     return table
 
 
+def _cycle_window(t, frequency, t_start, cycles):
+    frequency = _finite(frequency, "frequency")
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    cycles = _count(cycles, "cycles")
+    t_start = _finite(t_start, "t_start")
+    t_stop = t_start + cycles / frequency
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} s is outside the record {t[0]:.6e} to {t[-1]:.6e} s")
+    return t_start, t_stop
+
+
 # EDGES AND FREQUENCY
 
 def edges(t, v, level, rising=True):
@@ -171,16 +183,9 @@ def fundamental(t, v, frequency, t_start, cycles):
     A cos(2 pi f t + phi) gives A exp(j phi), and a constant gives nothing.
     """
     t, v = _trace(t, v)
-    frequency = _finite(frequency, "frequency")
-    if frequency <= 0:
-        raise ValueError("frequency must be positive")
-    cycles = _count(cycles, "cycles")
-    t_start = _finite(t_start, "t_start")
-    t_stop = t_start + cycles / frequency
-    if t_start < t[0] or t_stop > t[-1]:
-        raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} s is outside the record {t[0]:.6e} to {t[-1]:.6e} s")
+    t_start, t_stop = _cycle_window(t, frequency, t_start, cycles)
 
-    grid = np.linspace(t_start, t_stop, cycles * 400, endpoint=False)
+    grid = np.linspace(t_start, t_stop, int(cycles) * 400, endpoint=False)
     sampled = np.interp(grid, t, v)
     return complex(2.0 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid)))
 
@@ -434,3 +439,69 @@ def envelope(t, plus, minus, width):
             raise ValueError(f"fewer than 2 samples in the window at {start:.4g} s")
         rows.append((start + width / 2, 0.25 * np.ptp(swing[window])))
     return np.array(rows)
+
+
+def conduction_angle(t, current, frequency, t_start, cycles, fraction=0.05):
+    """Degrees of each cycle in which current exceeds `fraction` of its peak, over whole cycles from t_start.
+
+    The current is taken as linear between samples, so the time above the level is exact for the
+    trace as sampled. A current that never flows forward is an error, since a sign slip would
+    otherwise read as a device that never conducts.
+    """
+    t, current = _trace(t, current, "current")
+    fraction = _finite(fraction, "fraction")
+    if not 0 < fraction < 1:
+        raise ValueError("fraction must lie between 0 and 1")
+    t_start, t_stop = _cycle_window(t, frequency, t_start, cycles)
+
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.interp(times, t, current)
+    peak = np.max(values)
+    if peak <= 0:
+        raise ValueError("the current never flows forward in the window")
+    level = fraction * peak
+
+    first, second, span = values[:-1], values[1:], np.diff(times)
+    above = np.where((first > level) & (second > level), span, 0.0)
+    crossing = (first > level) != (second > level)
+    above[crossing] = (span[crossing] * (np.maximum(first, second)[crossing] - level)
+                       / np.abs(second - first)[crossing])
+    return float(360.0 * np.sum(above) / (t_stop - t_start))
+
+
+def current_efficiency(t, first, second, frequency, t_start, cycles):
+    """Fundamental of the current that a differential pair drives through its tank over the pair's dc current.
+
+    The tank carries (first - second) / 2, so the ratio is 2/pi for a pair that switches its whole
+    tail current and tends to 1 for narrow class-C pulses. The fundamental differential tank
+    voltage is this ratio times the tail current and the tank's parallel resistance.
+    """
+    t, first = _trace(t, first, "first")
+    _, second = _trace(t, second, "second")
+    t_start, t_stop = _cycle_window(t, frequency, t_start, cycles)
+
+    dc = average(t, first + second, t_start, t_stop)
+    if dc <= 0:
+        raise ValueError("the pair draws no forward dc current in the window")
+    return abs(fundamental(t, 0.5 * (first - second), frequency, t_start, cycles)) / dc
+
+
+# DEVICE STRESS
+
+def peak_difference(t, first, second, t_start):
+    """Largest |first - second| over the samples from t_start on."""
+    t, first = _trace(t, first, "first")
+    _, second = _trace(t, second, "second")
+    t_start = _finite(t_start, "t_start")
+    window = t >= t_start
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"fewer than 2 samples after {t_start:.6e} s")
+    return float(np.max(np.abs(first[window] - second[window])))
+
+
+def largest_peak_difference(t, pairs, t_start):
+    """Largest peak_difference over (first, second) pairs, such as every device of one type."""
+    if len(pairs) == 0:
+        raise ValueError("no device to measure")
+    return max(peak_difference(t, first, second, t_start) for first, second in pairs)

@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from krivo import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import tuning  # noqa: E402
+from krivo import measure, spice  # noqa: E402
 
 NAN = float("nan")
 
@@ -951,3 +953,262 @@ def test_envelope_refuses_garbled_traces():
     bad[5] = np.nan
     with pytest.raises(ValueError):
         measure.envelope(t, bad, np.zeros_like(t), 1e-9)
+
+
+# CLASS-C SHAPE
+
+def truncated_cosine(half_angle, frequency=6e9, cycles=12, points=200, phase=0.0, peak=4e-3):
+    """Drain current pulses of a class-C device, cos(theta) above cos(half_angle), scaled to peak."""
+    t = np.arange(cycles * points + 1) / (frequency * points)
+    theta = 2 * np.pi * frequency * t + phase
+    floor = math.cos(half_angle)
+    return t, peak * np.maximum(np.cos(theta) - floor, 0.0) / (1 - floor)
+
+
+def threshold_angle(half_angle, fraction):
+    floor = math.cos(half_angle)
+    return 2 * math.degrees(math.acos(floor + fraction * (1 - floor)))
+
+
+def pulse_efficiency(half_angle):
+    # Fundamental over dc of one truncated cosine, halved for the pair's two devices
+    return (half_angle - math.sin(half_angle) * math.cos(half_angle)) / (
+        2 * (math.sin(half_angle) - half_angle * math.cos(half_angle)))
+
+
+def test_conduction_of_half_wave_rectified_cosine_is_180_degrees():
+    t, current = truncated_cosine(math.pi / 2)
+    assert measure.conduction_angle(t, current, 6e9, 0.3e-9, 10, fraction=1e-6) == pytest.approx(180, abs=0.1)
+    assert measure.conduction_angle(t, current, 6e9, 0.3e-9, 10) == pytest.approx(
+        threshold_angle(math.pi / 2, 0.05), abs=0.1)
+
+
+@pytest.mark.parametrize("degrees", [60, 120, 150, 240])
+def test_conduction_of_truncated_cosine_is_its_own_angle(degrees):
+    half_angle = math.radians(degrees) / 2
+    t, current = truncated_cosine(half_angle, phase=0.7, points=720)
+    # The pulse's foot is a kink that linear interpolation places within one sample (0.5 degrees) at each edge
+    assert measure.conduction_angle(t, current, 6e9, 0.3e-9, 10) == pytest.approx(
+        threshold_angle(half_angle, 0.05), abs=0.2)
+    assert measure.conduction_angle(t, current, 6e9, 0.3e-9, 10, fraction=1e-6) == pytest.approx(degrees, abs=1.0)
+
+
+def test_conduction_is_a_share_of_the_cycle_not_of_the_record():
+    # The same pulses read at twice their frequency would cover twice the angle
+    t, current = truncated_cosine(math.radians(60))
+    assert measure.conduction_angle(t, current, 6e9, 0.3e-9, 10) < 120
+    assert measure.conduction_angle(t, current, 3e9, 0.3e-9, 5) == pytest.approx(
+        measure.conduction_angle(t, current, 6e9, 0.3e-9, 10), abs=0.2)
+
+
+def test_conduction_of_a_device_that_never_turns_off_is_360():
+    t, current = truncated_cosine(math.pi / 2)
+    assert measure.conduction_angle(t, current + 1e-3, 6e9, 0.3e-9, 10) == pytest.approx(360)
+
+
+def test_conduction_refuses_reversed_current():
+    t, current = truncated_cosine(math.radians(60))
+    with pytest.raises(ValueError):
+        measure.conduction_angle(t, -current, 6e9, 0.3e-9, 10)
+    with pytest.raises(ValueError):
+        measure.conduction_angle(t, np.zeros_like(current), 6e9, 0.3e-9, 10)
+
+
+@pytest.mark.parametrize("frequency, t_start, cycles, fraction", [
+    (6e9, 0.3e-9, 20, 0.05),
+    (6e9, -0.1e-9, 5, 0.05),
+    (6e9, 0.3e-9, 0, 0.05),
+    (0.0, 0.3e-9, 5, 0.05),
+    (NAN, 0.3e-9, 5, 0.05),
+    (6e9, 0.3e-9, 5, 0.0),
+    (6e9, 0.3e-9, 5, 1.0),
+    (6e9, 0.3e-9, 5, NAN),
+])
+def test_conduction_refuses_bad_window_or_fraction(frequency, t_start, cycles, fraction):
+    t, current = truncated_cosine(math.radians(60))
+    with pytest.raises(ValueError):
+        measure.conduction_angle(t, current, frequency, t_start, cycles, fraction=fraction)
+
+
+@pytest.mark.parametrize("t, v", BAD_TRACES)
+def test_conduction_refuses_bad_traces(t, v):
+    with pytest.raises(ValueError):
+        measure.conduction_angle(t, v, 1.0, 0.0, 1)
+
+
+def test_efficiency_of_a_switching_pair_is_two_over_pi():
+    frequency = 6e9
+    t = np.arange(12 * 400 + 1) / (frequency * 400)
+    first = np.where(np.sin(2 * np.pi * frequency * t + 0.4) >= 0, 2.25e-3, 0.0)
+    second = 2.25e-3 - first
+    assert measure.current_efficiency(t, first, second, frequency, 0.3e-9, 10) == pytest.approx(2 / math.pi, rel=2e-3)
+
+
+@pytest.mark.parametrize("degrees", [40, 120, 180, 240])
+def test_efficiency_of_class_c_pulses(degrees):
+    half_angle = math.radians(degrees) / 2
+    t, first = truncated_cosine(half_angle)
+    _, second = truncated_cosine(half_angle, phase=math.pi)
+    efficiency = measure.current_efficiency(t, first, second, 6e9, 0.3e-9, 10)
+    assert efficiency == pytest.approx(pulse_efficiency(half_angle), rel=2e-3)
+    assert measure.current_efficiency(t, second, first, 6e9, 0.3e-9, 10) == pytest.approx(efficiency)
+
+
+def test_efficiency_rises_toward_one_as_pulses_narrow():
+    readings = []
+    for degrees in (240, 180, 120, 40):
+        half_angle = math.radians(degrees) / 2
+        t, first = truncated_cosine(half_angle)
+        _, second = truncated_cosine(half_angle, phase=math.pi)
+        readings.append(measure.current_efficiency(t, first, second, 6e9, 0.3e-9, 10))
+    assert readings == sorted(readings)
+    assert 0.97 < readings[-1] < 1.0
+
+
+def test_efficiency_refuses_missing_or_reversed_current():
+    t, first = truncated_cosine(math.radians(120))
+    _, second = truncated_cosine(math.radians(120), phase=math.pi)
+    with pytest.raises(ValueError):
+        measure.current_efficiency(t, -first, -second, 6e9, 0.3e-9, 10)
+    with pytest.raises(ValueError):
+        measure.current_efficiency(t, first, second[:-1], 6e9, 0.3e-9, 10)
+    with pytest.raises(ValueError):
+        measure.current_efficiency(t, first, second, 6e9, 0.3e-9, 20)
+    with pytest.raises(ValueError):
+        measure.current_efficiency(t[:0], first[:0], second[:0], 6e9, 0.0, 1)
+
+
+# DEVICE STRESS
+
+def test_peak_difference_of_opposite_sines():
+    t = np.linspace(0, 4e-9, 4801)
+    plus = 0.63 + 0.4 * np.sin(2 * np.pi * 6e9 * t)
+    minus = 0.63 - 0.4 * np.sin(2 * np.pi * 6e9 * t)
+    assert measure.peak_difference(t, plus, minus, 1e-9) == pytest.approx(0.8, rel=1e-4)
+    assert measure.peak_difference(t, minus, plus, 1e-9) == pytest.approx(0.8, rel=1e-4)
+
+
+def test_peak_difference_takes_the_larger_side_in_either_order():
+    t = np.linspace(0, 4e-9, 4801)
+    drain = 1.26 + 0.5 * np.sin(2 * np.pi * 6e9 * t)
+    gate = np.full_like(t, 0.2)
+    # Drain above gate by up to 1.56 V, below it by at most 0.56 V
+    assert measure.peak_difference(t, drain, gate, 1e-9) == pytest.approx(1.56, rel=1e-4)
+    assert measure.peak_difference(t, gate, drain, 1e-9) == pytest.approx(1.56, rel=1e-4)
+
+
+def test_peak_difference_ignores_samples_before_the_window():
+    t = np.linspace(0, 4e-9, 4001)
+    first = np.where(t < 1e-9, 3.0, 1.0)
+    second = np.zeros_like(t)
+    assert measure.peak_difference(t, first, second, 1e-9) == pytest.approx(1.0)
+    assert measure.peak_difference(t, first, second, 0.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("t, v", BAD_TRACES)
+def test_peak_difference_refuses_bad_traces(t, v):
+    with pytest.raises(ValueError):
+        measure.peak_difference(t, v, v, 0.0)
+
+
+def test_peak_difference_refuses_mismatched_inputs_or_window():
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(ValueError):
+        measure.peak_difference(t, np.ones_like(t), np.ones(400), 0.0)
+    with pytest.raises(ValueError):
+        measure.peak_difference(t, np.ones_like(t), np.zeros_like(t), 4e-9)
+    with pytest.raises(ValueError):
+        measure.peak_difference(t, np.ones_like(t), np.zeros_like(t), NAN)
+
+
+def test_largest_peak_difference_picks_the_worst_pair_in_either_order():
+    t = np.linspace(0, 4e-9, 4801)
+    wave = np.sin(2 * np.pi * 6e9 * t)
+    low = (0.63 + 0.2 * wave, 0.63 - 0.2 * wave)
+    high = (1.12 + 0.35 * wave, 0.63 - 0.35 * wave)
+    assert measure.largest_peak_difference(t, [low, high], 1e-9) == pytest.approx(1.19, rel=1e-4)
+    assert measure.largest_peak_difference(t, [high, low], 1e-9) == pytest.approx(1.19, rel=1e-4)
+
+
+def test_largest_peak_difference_refuses_no_pairs_or_a_bad_one():
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(ValueError):
+        measure.largest_peak_difference(t, [], 0.0)
+    with pytest.raises(ValueError):
+        measure.largest_peak_difference(t, [(np.ones_like(t), np.zeros_like(t)), (np.ones(3), np.zeros(3))], 0.0)
+
+
+# TUNING BENCH STRESS FIGURES
+
+def stress_table(swap=False, angles=(120, 150)):
+    """Settled-run columns as the stress run writes them, with known peaks; swap exchanges the two sides."""
+    frequency = 6e9
+    t = np.arange(21 * 200 + 1) / (frequency * 200)
+    wave = np.sin(2 * np.pi * frequency * t)
+    sides = {
+        "plus": {"tank": 1.26 + 0.40 * wave, "gate": 0.6 - 0.32 * wave, "switch": 0.63 + 0.20 * wave},
+        "minus": {"tank": 1.26 - 0.30 * wave, "gate": 0.6 + 0.24 * wave, "switch": 0.63 - 0.25 * wave},
+    }
+    sides["plus"]["tank"] = np.where(t < 0.2e-9, 3.0, sides["plus"]["tank"])  # kick, before the window
+    _, first = truncated_cosine(math.radians(angles[0]) / 2, cycles=21, phase=math.pi / 2)
+    _, second = truncated_cosine(math.radians(angles[1]) / 2, cycles=21, phase=-math.pi / 2)
+    plus, minus = ("minus", "plus") if swap else ("plus", "minus")
+    table = {
+        "time": t,
+        "v(tankp)": sides[plus]["tank"], "v(tankn)": sides[minus]["tank"],
+        "v(xvco.xcore.gp)": sides[plus]["gate"], "v(xvco.xcore.gn)": sides[minus]["gate"],
+        "v(xvco.vcs)": np.full_like(t, 0.3),
+        "v(b3)": np.zeros_like(t),
+        "v(xvco.xbank.sp3)": sides[plus]["switch"], "v(xvco.xbank.sn3)": sides[minus]["switch"],
+        tuning.drain_current("xm1"): second if swap else first,
+        tuning.drain_current("xm2"): first if swap else second,
+    }
+    for k, amplitude in enumerate((0.20, 0.25, 0.35, 0.30), start=1):
+        table[f"v(xvco.xcore.vg{k})"] = 1.12 + amplitude * wave
+        table[f"v(xvco.xcore.vs{k})"] = 0.63 - amplitude * wave
+    return table
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_stress_peaks_take_the_worst_device_of_each_type(swap):
+    peaks = tuning.peaks(stress_table(swap))
+    assert peaks["peak_pair_dg_v"] == pytest.approx(1.38, rel=1e-3)
+    assert peaks["peak_pair_ds_v"] == pytest.approx(1.36, rel=1e-3)
+    assert peaks["peak_pair_gs_v"] == pytest.approx(0.62, rel=1e-3)
+    assert peaks["peak_varactor_v"] == pytest.approx(1.19, rel=1e-3)
+    assert peaks["peak_bank_dg_v"] == pytest.approx(0.88, rel=1e-3)
+    assert peaks["peak_bank_ds_v"] == pytest.approx(0.45, rel=1e-3)
+
+
+def test_stress_bench_counts_only_the_open_bank_bits():
+    assert tuning.SETTLE_CODE == 7 and tuning.open_bits(7) == [3]
+    assert tuning.open_bits(0) == [0, 1, 2, 3] and tuning.open_bits(15) == []
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_class_c_figures_take_the_wider_pulse_in_either_order(swap):
+    figures = tuning.class_c_figures(stress_table(swap))
+    assert figures["conduction_deg"] == pytest.approx(threshold_angle(math.radians(150) / 2, 0.05), abs=0.5)
+    assert figures["amplitude_se_v"] == pytest.approx(0.30 if swap else 0.40, rel=1e-3)
+
+
+def test_class_c_figures_of_matched_pulses():
+    figures = tuning.class_c_figures(stress_table(angles=(120, 120)))
+    assert figures["conduction_deg"] == pytest.approx(threshold_angle(math.radians(60), 0.05), abs=0.5)
+    assert figures["tank_efficiency_pct"] == pytest.approx(100 * pulse_efficiency(math.radians(60)), rel=3e-3)
+
+
+@pytest.mark.parametrize("name", ["v(xvco.xbank.sp3)", "v(xvco.xcore.vs4)", "v(xvco.vcs)"])
+def test_stress_peaks_fail_on_a_missing_node(name):
+    table = stress_table()
+    del table[name]
+    with pytest.raises(spice.SimulationError):
+        tuning.peaks(table)
+
+
+def test_class_c_figures_fail_on_a_missing_current():
+    table = stress_table()
+    del table[tuning.drain_current("xm2")]
+    with pytest.raises(spice.SimulationError):
+        tuning.class_c_figures(table)
+
