@@ -61,13 +61,17 @@ def body(code, vctrl, defined):
     lines = f"""
 * SUPPLIES, the oscillator's own and its references'
 vsup vdd 0 {{vdd}}
-vsit vdd_tail 0 {{vdd}}
+vsbias vdd_bias 0 {{vdd}}
 vsib vdd_amp 0 {{vdd}}
 vsref vddr 0 {{vdd}}
 vsload vddl 0 {{vdd}}
 
+* TAIL REFERENCE FROM THE BIAS BLOCK
+* Its current is counted in the oscillator's supply through vsit, the bias block's own supply is not.
+xbias vdd_bias bias_cml bias_amp bias_cp tailref bias_vref bias_vmid vdd_bias 0 bias
+vsit itail tailref 0
+
 * REFERENCES FROM KIT RESISTORS
-xrt vdd_tail itail 0 rppd w=0.5u l=13.6u
 xra vdd_amp ibamp 0 rppd w=0.5u l=61u
 xrv1 vddr vref 0 rppd w=1u l=58u
 xrv2 vref 0 0 rppd w=1u l=19u
@@ -200,7 +204,7 @@ def netlist_text():
 
     A leaf that the netlist lacks may come in through the header's includes (signoff's [spice] include).
     """
-    leaves = ["vco_core", "cap_bank", "dynbias_amp"] + [name for name in ("div2_cml", "buffer_cml")
+    leaves = ["vco_core", "cap_bank", "dynbias_amp", "bias"] + [name for name in ("div2_cml", "buffer_cml")
                                                        if (spice.CIRCUITS / f"{name}.sp").exists()]
     text = spice.netlist(leaves)
     held = {name.lower() for name in cells(text)}

@@ -67,7 +67,7 @@ CORE = r"xvco\.xcore\."
 SEGMENT = r"(_\d+)?\."
 GROUPS = [
     ("floating", r"(^|\.)rfloat\w*$"),
-    ("tail", rf"^\w\.({CORE}(xmt|xmd|xrf|xcf\d|xpt|xct)|xrt){SEGMENT}"),
+    ("tail", rf"^\w\.({CORE}(xmt|xmd|xrf|xcf\d|xpt|xct){SEGMENT}|xbias\.)"),
     ("pair", rf"^\w\.{CORE}(xm[12]|xc[pn]){SEGMENT}"),
     ("bias", rf"^\w\.{CORE}(xrb|xmr|xrr|xrfg|xcfg\d|xpg|xhin|xhip){SEGMENT}"),
     ("varactors", rf"^\w\.{CORE}(xv\d|xcg\d|xcs\d){SEGMENT}"),
@@ -357,7 +357,7 @@ def noise_of(corner, folder, header, netlist):
     samples = [{node: float(np.interp(moment, t, table[f"v({node})"])) for node in probes} for moment in sample_times]
     frozen = folder / "frozen"
     frozen.mkdir(exist_ok=True)
-    cells = spice.netlist(["vco_core", "cap_bank", "dynbias_amp"]) + spice.parents("vco")
+    cells = spice.netlist(["vco_core", "cap_bank", "dynbias_amp", "bias"]) + spice.parents("vco")
     spice.run(frozen_deck(header, cells, tuning.body(band, vmid, set()), samples, f0, kvco / 4), frozen, "frozen")
 
     gamma = noise.evaluate(series, sample_phases)

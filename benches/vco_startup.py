@@ -25,7 +25,9 @@ SETTLED = 0.05         # share of the settled amplitude for the settle time
 def cold_body(vmid, defined):
     """The tuning bench's sources and loads, with the supplies ramped up from zero."""
     text = tuning.body(CODE, vmid, defined)
-    for name in ("vsup vdd", "vsit vdd_tail", "vsib vdd_amp", "vsref vddr", "vsload vddl"):
+    for name in ("vsup vdd", "vsbias vdd_bias", "vsib vdd_amp", "vsref vddr", "vsload vddl"):
+        if f"{name} 0 {{vdd}}" not in text:
+            raise spice.SimulationError(f"the tuning body has no supply {name}")
         text = text.replace(f"{name} 0 {{vdd}}", f"{name} 0 pwl(0 0 10n {{vdd}})")
 
     # The sequencer holds hold high through the bias and dynamic-bias settle phases, which this run
@@ -49,7 +51,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "vco" / "startup" / args.corner
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header(args.corner)
-    netlist = spice.netlist(["vco_core", "cap_bank", "dynbias_amp"]) + spice.parents("vco")
+    netlist = spice.netlist(["vco_core", "cap_bank", "dynbias_amp", "bias"]) + spice.parents("vco")
     defined = tuning.cells(netlist)
     vdd = spice.corner_values(args.corner)["vdd"]
     f_guess = 6e9

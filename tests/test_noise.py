@@ -490,6 +490,7 @@ def test_every_oscillator_device_has_a_group():
     assert groups["n.xvco.xcore.xmt.nsg13_lv_nmos"] == "tail"
     assert groups["r.xvco.xcore.xcf3.r1"] == "tail"
     assert groups["n.xvco.xcore.xpt.nsg13_lv_nmos"] == "tail"
+    assert groups["n.xbias.xtailout1.nsg13_lv_pmos"] == "tail"
     assert groups["n.xvco.xcore.xrfg.nr1"] == "bias"
     assert groups["r.xvco.xcore.xcfg1.r1"] == "bias"
     assert groups["n.xvco.xcore.xhip.nsg13_lv_pmos"] == "bias"

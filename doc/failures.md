@@ -229,10 +229,11 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   about 150 ns to slew it through 2 pF before the source conducts. 1 pF gives 503 and 528 ns, with a phase
   margin of 69 to 93° with C1 through the hold switch and 105 to 114° with vmid's 2 pF alone (loop gain
   decks built from the bias bench, schematic).
-- **ib_amp never settles within 1 % at ff (not fixed).** The bias bench's ammeter on the amplifier diode
-  creeps from 18.88 to 19.20 µA over 10 µs at ff while every node voltage and both devices' channel
-  currents hold to 1 µV and 19.208 µA from 0.5 µs on, with or without the vmid buffer. The cause is not
-  found, and startup_ok reads 0 at ff.
+- **ib_amp did not settle within 1 % at ff.** The bias bench's ammeter on the amplifier diode crept from
+  18.88 to 19.20 µA over 10 µs at ff while every node voltage and both devices' channel currents held to
+  1 µV and 19.208 µA from 0.5 µs on, with or without the vmid buffer, so startup_ok read 0 at ff. Once the
+  tail reference moved from the V/R gate line to the constant-gm gate line, ib_amp settles in 79 ns at ff
+  (bias bench, schematic). The cause of the creep was not found.
 - **Pump output spike in lock.** In lock the down switch turned on about 45 ps before the up switch, so the
   pump output dipped 80 to 90 mV and recovered, 101 mV peak to peak at tt in the spur bench with the 0.2 pF
   C2. The NOR drivers of the down switches put 12.5 µm of gate on dn and dnb against 5 µm on up, so dn rose
