@@ -131,6 +131,28 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   which also removes most of the varactors' lag in the loop. ss reached −103.2 dBc/Hz, still 2.8 dB over the
   limit, with the gate-side feeds, the varactor pull-up and the tail filter resistor left as the largest
   sources. The row stays open with this figure.
+- **Slow sources under-counted by the kick ISF.** The ISF is read 1.0 to 1.6 ns after each kick, while
+  the tail current's effect on the amplitude reaches the frequency through the varactor nodes after that
+  window. Settled runs with ±0.1 mA drawn from vcs give 42.7 MHz/mA at tt and 38.5 at ss against 22.6 and
+  20.4 MHz/mA from the ISF (schematic). The bench now converts the tail and the varactor bias by their
+  static pushing from settled runs either side, and counts each device by the pushed or the ISF terms,
+  whichever is larger.
+- **vb pushing bent past the linearity guard.** ±0.3 µA into vb moved vb by about ±67 mV, and the two
+  one-sided slopes (−29.5 and −44.7 MHz/V) parted by 34 %, while a step small enough to stay straight moves
+  the tank less than the settled search resolves. vb stays on the ISF terms, and its group is 1 to 4 % of
+  the noise at 1 MHz.
+- **Phase noise at ss with the filters, on the schematic.** With the 20 pF tail filter, the filtered
+  varactor bias and 5 kΩ gate feeds, ss gave −105.0 dBc/Hz (schematic) and −106.85 on the extracted core
+  and bank, on a swing of 0.195 V, with the feeds and pair-gate resistors 37 % and the pair 26 %. The white
+  and FM terms scale with the swing, which the next entry raises.
+- **Not class-C at ss (tail reference from the V/R branch).** Conduction was 245° at ss, 193° at tt and
+  170° at ff, with 0.179, 0.282 and 0.397 V single-ended (tuning bench, schematic). The V/R current falls
+  by 16 % at ss and rises by 18 % at ff, and the coil loses most at ss (125 °C), so the swing spread 2.2
+  times over the corners. The tail now takes 5.5 units of the constant-gm current, which rises by 15 % at
+  ss and falls by 4 % at ff. On the extracted core and bank the swing is 0.307 V at tt and 0.311 V at ss,
+  for 0.23 and 1.08 mW more, but the conduction is still 183° and 195°. At the same average current a
+  conduction of 150° needs about 1.6 to 2 times the gate swing or the pair's width, which the coupling
+  ratio (0.8), the reach and the ff device voltage do not leave. The row stays open as class_c.
 - **First ISF kick read wrong.** The first kick came 2 ns after the run's starting kick, while the amplitude
   was still settling by 0.1 %, and its phase step was 25 % off the Fourier fit through the others. The first
   kick now comes 4 ns in, and the bench prints the fit's largest residual.
