@@ -5,7 +5,7 @@ PYTHON := python3
 VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 
-.PHONY: lock test setup tuning signoff startup drift clean loop-full loop-signs logic-sweeps noise noise-plot gds layout layout-plot crossings flow
+.PHONY: lock test setup tuning signoff startup drift clean loop-full loop-signs logic-sweeps noise noise-plot vco-noise-plot gds layout layout-plot crossings flow
 
 # Transistor loop at one corner and its lock transient plot. The bench's stage lines are followed from
 # its log while signoff runs it. The plot is drawn from any run that wrote its records, and the exit
@@ -109,6 +109,13 @@ crossings:
 noise:
 	$(PYTHON) benches/vco_noise.py --corner $(CORNER)
 	$(PYTHON) benches/loop_noise.py --corner $(CORNER)
+
+# Oscillator phase noise by source group at one corner, extracted core and bank
+VCO_NOISE_RUN = build/vco_noise/$(CORNER)/spec/vco_noise/$(CORNER)
+vco-noise-plot: $(VENV)/ready layout
+	signoff sim signoff/krivo.toml vco_noise --corner $(CORNER) --samples 0 --out build/vco_noise/$(CORNER)
+	$(VENV_PYTHON) scripts/plot_noise.py $(VCO_NOISE_RUN) doc/plots/vco_noise_$(CORNER).png \
+		--title "Oscillator phase noise by source at $(CORNER), estimate (benches/vco_noise.py, extracted core and bank)"
 
 # Output phase noise by source at one corner, from a model bench run
 noise-plot: $(VENV)/ready

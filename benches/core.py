@@ -15,6 +15,8 @@ CELLS = {"vco_core", "cap_bank", "dynbias_amp", "div2_cml", "buffer_cml"}
 CODE = 0
 VCTRL = 0.9
 F_GUESS = 6.5e9
+# Code 0 at 0.9 V swings widest, so the gate bias settles below the tuning bench's guesses (0.66 V at tt)
+VB_GUESSES = (0.58, 0.68)
 
 
 def arguments():
@@ -43,7 +45,7 @@ def measure(corner, folder):
         raise spice.SimulationError(f"no subcircuit for {', '.join(sorted(missing))}")
 
     state = oscillator.settle(header, netlist, tuning.body(CODE, VCTRL, defined), folder,
-                              ("xvco.vb", *tuning.VB_GUESSES), tuning.SETTLE_NODES, frequency=F_GUESS)
+                              ("xvco.vb", *VB_GUESSES), tuning.SETTLE_NODES, frequency=F_GUESS)
     (row,) = tuning.sweep(header, netlist, defined, folder, CODE, [VCTRL], tuning.STEPS_DENSE,
                           state["frequency"], state)
     return {

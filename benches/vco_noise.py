@@ -502,6 +502,14 @@ def main():
         for device, terms in rows:
             handle.write(f"{device},{noise.group_of(device, GROUPS)},"
                          + ",".join(f"{10 * np.log10(max(value, 1e-300)):.2f}" for value in terms.values()) + "\n")
+
+    # Each group's density beside the total, in the columns that scripts/plot_noise.py reads
+    included = [name for name in result["sources"] if name not in EXCLUDED]
+    with open(folder / "noise.csv", "w") as handle:
+        handle.write("f_hz," + ",".join(f"{name}_dbc" for name in included) + ",total_dbc\n")
+        for index, offset in enumerate(result["offsets_hz"]):
+            handle.write(f"{offset:.6e}," + ",".join(f"{result['sources'][name][index]:.3f}" for name in included)
+                         + f",{result['pn_dbc'][index]:.3f}\n")
     spice.print_figures(result["figures"])
 
 

@@ -369,3 +369,78 @@ answer. The figures of their runs are in the datasheet.
      - The model bench at tt, ss and ff (bandwidth_low_end_mhz, bandwidth_high_end_mhz,
        bandwidth_margin_mhz, phase_margin_margin_deg).
      - yes
+
+Review of the oscillator's noise, swing and bias
+------------------------------------------------
+
+The noise bench, the core's conduction and the bias of the varactors and the bank were read again
+against settled runs with a current drawn from the tail node. The figures of the runs are in the
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - N5
+     - The kick ISF converted the tail as 14.6 and 13.9 MHz/mA at tt and ss, while settled runs with
+       0.2 mA drawn from vcs moved the tank by 30.9 and 33.7 MHz/mA, so the tail's slow noise was
+       under-counted by 6.5 to 7.7 dB.
+     - blocker
+     - The tail and the varactor bias are converted by their static pushing from settled runs either
+       side, with a 20 % linearity guard, and each device counts its pushed or its ISF terms, whichever
+       is larger. vb bends past the guard and stays on the ISF terms (1 to 5 % of the noise).
+     - vco_noise prints pushing_tail_mhz_per_ma beside isf_tail_mhz_per_ma at every corner, and
+       known-answer tests of the conversion in tests/test_noise.py.
+     - yes
+   * - N6
+     - The noise bench measured band 7 at every corner.
+     - minor
+     - The bench runs the calibration's binary search at vmid and measures on the band it finds.
+     - vco_noise prints band at every corner, and a test of the search rule.
+     - yes
+   * - N7
+     - The pair conducted for about 185° at tt and 225° at ss, with 0.29 and 0.19 V single-ended.
+     - blocker
+     - The tail takes 5.5 units of the constant-gm current, which rises at ss where the coil loses
+       most and falls at ff, so the swing reaches 0.31 V at ss without growing at ff. The conduction
+       stays near 185 to 195°, because 150° at the same average current needs 1.6 to 2 times the gate
+       swing or the pair's width.
+     - The tuning bench prints conduction_deg, amplitude_se_v and tank_efficiency_pct at every corner.
+     - yes (conduction missed, pending as class_c)
+   * - N8
+     - The unfiltered varactor bias and the 20 kΩ gate feeds gave 58 % of the noise at ss, and the
+       tail filter's 150 kΩ about 13 dB more noise on the tail gate than a bare diode.
+     - major
+     - A 200 kΩ and 10 pF filter on the varactor bias and a 20 pF tail filter, both precharged while
+       hold is high, and 5 kΩ gate feeds. The start-up from discharged nodes at ss, −40 °C and 1.14 V
+       starts at 0.71 µs and is within 5 % of its settled swing by 2.37 µs (schematic, before the
+       tail reference moved).
+     - vco_noise at every corner, make startup at ss_cold.
+     - yes
+   * - N9
+     - The phase noise missed −106 dBc/Hz at ss.
+     - minor
+     - N5, N7 and N8. On the extracted core and bank ss gives −110.3 dBc/Hz at 1 MHz.
+     - vco_noise at every corner.
+     - yes
+   * - U2
+     - A wider swing raises the peak voltage across the open bank switches, the pair and the varactors
+       at ff, 1.26 V and −40 °C, against the kit's 1.65 V for sg13_lv devices.
+     - major
+     - The bank's open switch nodes are held at vmid, and the tail reference falls at ff.
+     - Row device_voltage_ff on tuning.peak_device_v, from the settled run at ff.
+     - yes
+   * - vmid
+     - The varactor bias returned about 20 µA into vmid and lifted it 38 to 47 mV, and the filter's
+       preset through hold took 1,262 ns at tt against the 1.28 µs bias phase.
+     - major
+     - A buffer on vmid (an amplifier from the unloaded vdd/2 divider driving a PMOS source against a
+       40 µA sink).
+     - Rows vmid_error and hold_preset on the bias bench at every corner.
+     - yes

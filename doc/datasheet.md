@@ -2,8 +2,8 @@
 
 Krivo locks a class-C LC oscillator to 30 times a 200 MHz reference, drives the ADC sampler's clock
 input and reports through its own frequency monitor whether it is on frequency. A dynamic-bias
-amplifier servoes the oscillator's gate bias, and an RC filter on the tail keeps flicker
-upconversion low. A 4-bit cap_cmim bank and sg13_lv_nmos varactors tune it. The logic calibrates the
+amplifier servoes the oscillator's gate bias, and RC filters on the tail and on the varactor bias,
+both precharged while the calibration holds vctrl, keep flicker upconversion and FM low. A 4-bit cap_cmim bank and sg13_lv_nmos varactors tune it. The logic calibrates the
 band at start-up, closes the loop and watches lock.
 
 ```
@@ -13,6 +13,7 @@ band at start-up, closes the loop and watches lock.
       ├─► ÷4 TSPC ─► clk_logic 50 MHz ─► LOGIC ◄── clk_fb4 ◄── ÷4 TSPC ◄── fb
  BIAS: constant-gm core ─► CML tails, buffer, dynamic-bias amplifier
        V/R branch (vdd/2 across rppd segments drawn like R1) ─► pump current, VCO tail reference
+       vmid buffer (from an unloaded vdd/2 divider) ─► vmid, vctrl preset, varactor bias, bank
 ```
 
 The oscillator's core and switched bank are drawn. The tuning, phase-noise, model, loop_gain, spur and
@@ -296,31 +297,47 @@ The plot is the ss run of the model bench on the circuits before the 5 kΩ chann
 
 ## Oscillator
 
-Tuning bench (`benches/tuning.py`, CI run of commit 5c17f1b, extracted core and bank, divider and
-buffer as the tank's load):
+The tail filter (150 kΩ and 20 pF) and the varactor gate bias filter (200 kΩ and 10 pF) are
+precharged through switches while hold is high, so the band search starts on settled bias, and the
+gate-side varactor feeds are 5 kΩ. The bank's open switch nodes are held at vmid. The tail follows the
+V/R current, like the pump. A tail reference from the constant-gm core held the swing near 0.31 V at
+every corner but bent the tuning curve at ff and cost the loop bandwidth (doc/failures.md).
+
+Tuning bench (`benches/tuning.py`, CI run of commit 26033be, extracted core and bank, divider and
+buffer as the tank's load, tail reference from the bias block's schematic):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest frequency (code 15, vctrl 0.3 V) | 5.510 GHz | 5.332 GHz | 5.710 GHz | at most 5.85 GHz |
-| Highest frequency (code 0, vctrl 0.9 V) | 6.421 GHz | 6.287 GHz | 6.568 GHz | at least 6.15 GHz |
-| Least overlap of adjacent bands | 75.3 % | 76.9 % | 72.3 % | at least 25 % |
-| Largest step between bands at vmid | 55.9 MHz | 58.3 MHz | 53.8 MHz | at most 65 MHz |
-| Least reach from vmid, down and up | 94.2 and 107.7 MHz | 89.8 and 119.6 MHz | 93.8 and 85.3 MHz | 80.5, 82.1, 78.6 MHz |
-| Kvco at vmid, found band | 392 MHz/V | 476 MHz/V | 334 MHz/V | |
-| Band nearest 6 GHz at vmid | 6 | 3 | 10 | |
-| Single-ended amplitude, settled band | 0.290 V | 0.186 V | 0.411 V | |
-| Least amplitude over every band and vctrl | 0.222 V | 0.123 V | 0.327 V | |
-| CPU | 1,101 s | 1,055 s | 1,359 s | |
+| Lowest frequency (code 15, vctrl 0.3 V) | 5.518 GHz | 5.363 GHz | 5.694 GHz | at most 5.85 GHz |
+| Highest frequency (code 0, vctrl 0.9 V) | 6.418 GHz | 6.267 GHz | 6.565 GHz | at least 6.15 GHz |
+| Least overlap of adjacent bands | 74.7 % | 69.7 % | 76.7 % | at least 25 % |
+| Largest step between bands at vmid | 55.0 MHz | 56.8 MHz | 53.2 MHz | |
+| Least reach from vmid, down and up | 93.2 and 104.8 MHz | 86.9 and 94.1 MHz | 89.6 and 105.4 MHz | 80.5, 82.1, 78.6 MHz |
+| Kvco at vmid, found band | 374 MHz/V | 325 MHz/V | 401 MHz/V | |
+| Band nearest 6 GHz at vmid | 6 | 3 | 9 | |
+| Single-ended amplitude, settled band | 0.307 V | 0.309 V | 0.324 V | at least 0.30 V at ss |
+| Conduction angle of the pair | 183° | 195° | 174° | at most 150° (pending, class_c) |
+| Current efficiency, fundamental over tail | 80.0 % | 77.6 % | 81.7 % | |
+| Least amplitude over every band and vctrl | 0.237 V | 0.220 V | 0.260 V | |
+| Peak across a pair device (drain to source) | 1.212 V | 1.177 V | 1.263 V | at most 1.65 V at ff |
+| Peak across a varactor, an open bank switch | 1.007, 0.860 V | 0.975, 0.834 V | 1.055, 0.899 V | at most 1.65 V |
+| Peak across any device at vctrl 0.3 or 0.9 V | 1.268 V | 1.208 V | 1.346 V | |
+| Core, amplifier and tail reference power | 3.10 mW | 3.27 mW | 3.21 mW | |
+| CPU | 714 s | 735 s | 833 s | |
 
-The top of the drawn core and bank alone (core bench of signoff/krivo_vco.toml, code 0 at vctrl 0.9 V,
-settled there, extracted) is 6.425, 6.291 and 6.572 GHz at tt, ss and ff against at least 6.15 GHz.
-On the schematic before the resizing the same figures were 5.555 to 6.555, 5.367 to 6.405 and 5.766
-to 6.722 GHz.
+The conduction angle is the share of the cycle in which a pair device carries more than 5 % of its peak
+current. The current efficiency is the fundamental of the differential drain current over the pair's DC
+current, 2/π (63.7 %) for a pair that switches its whole tail current and toward 100 % for narrow
+pulses. The peak voltages are over the settled run at the settle code (bank bit 3 open), and the kit
+allows 1.65 V across sg13_lv devices (SG13G2 process specification, sections 2.1 and 2.2). At the same
+average current a conduction of 150° needs about 1.6 to 2 times the gate swing or the pair's width,
+which the coupling ratio (0.8), the reach and the ff device voltage do not leave, so the class-C target
+stays open.
 
 Each side of vmid must reach the band search's residue (56 MHz), the corner's temperature drift and
 10 MHz of margin, because the loop must hold lock from the calibration temperature to either end of
 −40 to 125 °C. The supply is static after calibration. The drift bench (`make drift`, at the found
-band and vmid, before the 5 kΩ channel feeds) gives:
+band and vmid, before the 5 kΩ channel feeds, the bias filters and the new tail reference) gave:
 
 | Process | Temperature part | Supply part | Reach needed |
 |---|---|---|---|
@@ -330,26 +347,35 @@ band and vmid, before the 5 kΩ channel feeds) gives:
 
 The varactor's gate bias comes from a silicided resistor into a weak-inversion replica, so it falls
 when hot and rises when cold, as the balance point of the tuning curve does with the swing. This
-centres the curve on vmid at every corner and doubles the temperature drift. The drift bench stops
-at the ss process at 27 °C, where the settled-state search is still 0.78 MHz off after 8 runs.
+centres the curve on vmid at every corner and doubles the temperature drift.
 
-Phase noise (`benches/vco_noise.py`, estimate from 20 charge kicks for the ISF and .noise at 16 bias
-points of the cycle, extracted core and bank):
+Phase noise (`benches/vco_noise.py`, estimate, CI run of commit 26033be, extracted core and bank). The
+bench runs the calibration's search at vmid, settles on the band it finds, takes the ISF from 20 charge
+kicks and each device's noise from .noise at 16 bias points of the cycle. The tail current and the
+varactor bias are converted by their static pushing, from settled runs either side, wherever that
+exceeds the ISF terms.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Phase noise at 1 MHz | −106.1 dBc/Hz | −103.1 dBc/Hz | −107.6 dBc/Hz | at most −106 dBc/Hz |
-| At 100 kHz and 10 MHz | −77.9, −128.6 | −78.7, −124.8 | −78.1, −131.7 | |
-| Leeson's estimate at 1 MHz | −114.3 | −109.3 | −118.1 | |
-| Shares at 1 MHz: resistors, tail, pair | 59, 28, 9 % | 76, 6, 14 % | 37, 52, 5 % | |
-| CPU | 596 s | 555 s | 780 s | |
+| Phase noise at 1 MHz | −109.4 dBc/Hz | −110.3 dBc/Hz | −107.6 dBc/Hz | at most −106 dBc/Hz |
+| At 100 kHz and 10 MHz | −71.4, −131.7 | −75.4, −131.5 | −67.7, −132.2 | |
+| Band measured, frequency | 6, 6.005 GHz | 3, 6.011 GHz | 9, 6.027 GHz | |
+| Leeson's estimate at 1 MHz | −114.7 | −114.5 | −115.6 | |
+| White, FM and pushed terms at 1 MHz | −114.1, −114.0, −114.8 | −114.0, −114.0, −121.0 | −114.6, −114.4, −110.3 | |
+| Shares at 1 MHz: tail, resistors, pair, tank | 30, 26, 18, 12 % | 10, 36, 22, 16 % | 55, 13, 10, 7 % | |
+| Tail pushing, settled and from the ISF | 31.8, 12.2 MHz/mA | 19.3, 6.3 MHz/mA | 46.1, 19.8 MHz/mA | |
+| Varactor bias pushing, settled and fast | −354, −389 MHz/V | −302, −337 MHz/V | −365, −410 MHz/V | |
+| FoM (core, amplifier and tail reference power) | 180.0 dB | 180.8 dB | 178.1 dB | |
+| CPU | 1,299 s | 1,265 s | 1,389 s | |
 
-All three are from the CI run of commit 5c17f1b. FM from the varactor feeds and bias pull-up and the
-tail filter resistor's noise make the gap to Leeson's estimate. The row now holds at tt by 0.1 dB and
-misses at ss by 2.9 dB, after three recorded attempts on the schematic.
+The tail group holds the tail devices, their filter and the bias block's constant-gm core that feeds
+the tail reference. At ff its slow noise, converted by the settled pushing, is the largest term. The
+FoM is −L(1 MHz) + 20 log(6 GHz / 1 MHz) − 10 log(P / 1 mW) with the tuning bench's power.
 
-Cold start (`make startup`, ss, before the 5 kΩ channel feeds): the core starts at about 1.7 µs and at
-5.12 µs is 2 % short in amplitude and 0.17 MHz from the settled state.
+Cold start (`make startup`, schematic, hold high for the run as in the bias and dynamic-bias phases,
+before the tail reference moved to the constant-gm core): at ss, −40 °C and 1.14 V the core starts at
+0.71 µs (0.1 V single-ended) and is within 5 % of its settled swing by 2.37 µs, inside the 5.12 µs of
+the two phases.
 
 ![Tuning curves](plots/tuning_tt.png)
 
@@ -360,17 +386,21 @@ The oscillator's core and switched bank are drawn with the kit's PCells by two s
 kit's KLayout DRC deck, LVS by Magic and netgen, and a capacitance-only extraction. The coil stays a pi
 model outside the core, so tankp and tankn are TopMetal2 pins at the core's top edge where it lands.
 
-| Cell | Size | Area | Wiring capacitance | Added to each tank node |
-|---|---|---|---|---|
-| vco_core | 147 × 146 µm | 21,462 µm² | 551.5 fF | 81.7 fF (34 fF to vss, 18 fF to vcs, 17 fF to the other node) |
-| cap_bank | 59.7 × 35.1 µm | 2,097 µm² | 127.0 fF | 10.0 fF directly, about 48 fF at code 0 through the switch nodes |
+| Cell | Size | Area | Added to each tank node |
+|---|---|---|---|
+| vco_core | 147.0 × 323.8 µm | 47,599 µm² | 81.6 fF (about 34 fF to vss, 18 fF to vcs, 17 fF to the other node) |
+| cap_bank | 60.1 × 35.1 µm | 2,111 µm² | 10.0 fF directly, about 48 fF at code 0 through the switch nodes |
 
-Area and wiring capacitance are signoff's CELL.area_um2 and CELL.wiring_fF (extracted layout). The core
-is mirrored about its vertical centre line: the pair and the tail below the tank lines, the coupling,
-fixed and varactor capacitors in two columns on each side, the four varactor units mirrored two a side,
-and the bias resistors and the tail filter along the bottom inside a substrate ring. The bank's bits
-sit in binary order along its tank lines, each mirrored about the line between them with its switch
-between its two capacitors. vss is the only net that taps the substrate.
+The sizes are from the drawing scripts and the loads from Magic's capacitance-only extraction. The
+core is mirrored about its vertical centre line: the pair and the tail below the tank lines, the
+coupling, fixed and varactor capacitors in two columns on each side, the four varactor units mirrored
+two a side, and the bias resistors along the bottom of that part inside a substrate ring. The six
+5 pF filter units (four on the tail gate, two on the varactor bias) fill a band below it in three rows
+of two, each plate 3,295 µm² against the kit's 5,625 µm² (MIM.g), and the 200 kΩ varactor bias
+resistor is a 15-segment rppd meander beside the precharge switches. The bank's bits sit in binary
+order along its tank lines, each mirrored about the line between them with its switch between its two
+capacitors, and a Metal5 vmid line over the vdd line feeds the pull devices. vss is the only net that
+taps the substrate.
 
 Magic gives every finger of a transistor as a device of its own, and the kit's model cards divide the
 outer fringe capacitance by ng, so 64 single fingers carry 47 % more gate capacitance than one device

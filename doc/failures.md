@@ -147,12 +147,16 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   and FM terms scale with the swing, which the next entry raises.
 - **Not class-C at ss (tail reference from the V/R branch).** Conduction was 245° at ss, 193° at tt and
   170° at ff, with 0.179, 0.282 and 0.397 V single-ended (tuning bench, schematic). The V/R current falls
-  by 16 % at ss and rises by 18 % at ff, and the coil loses most at ss (125 °C), so the swing spread 2.2
-  times over the corners. The tail now takes 5.5 units of the constant-gm current, which rises by 15 % at
-  ss and falls by 4 % at ff. On the extracted core and bank the swing is 0.307 V at tt and 0.311 V at ss,
-  for 0.23 and 1.08 mW more, but the conduction is still 183° and 195°. At the same average current a
-  conduction of 150° needs about 1.6 to 2 times the gate swing or the pair's width, which the coupling
-  ratio (0.8), the reach and the ff device voltage do not leave. The row stays open as class_c.
+  by 16 % at ss and rises by 18 % at ff, and the coil loses most at ss (125 °C), so the swing spreads 2.2
+  times over the corners.
+- **Tail reference from the constant-gm core (reverted).** 5.5 units of the constant-gm current, which
+  rises by 15 % at ss and falls by 4 % at ff, gave 0.307, 0.309 and 0.324 V single-ended at tt, ss and
+  ff on the extracted core and bank, for 0.23 and 1.08 mW more at tt and ss, and −109.4, −110.3 and
+  −107.6 dBc/Hz at 1 MHz (CI run of commit 26033be). The conduction stayed at 183°, 195° and 174°,
+  because at the same average current 150° needs about 1.6 to 2 times the gate swing or the pair's
+  width. The smaller swing at ff also bent the tuning curve below vmid: Kvco at the low end of the lock
+  range fell to 111 MHz/V at ff and the loop bandwidth to 1.11 MHz, and every corner missed 3 MHz (2.84
+  at tt, 2.74 at ss). The tail went back to the V/R current, and class-C stays open (class_c).
 - **First ISF kick read wrong.** The first kick came 2 ns after the run's starting kick, while the amplitude
   was still settling by 0.1 %, and its phase step was 25 % off the Fourier fit through the others. The first
   kick now comes 4 ns in, and the bench prints the fit's largest residual.
@@ -251,11 +255,11 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   about 150 ns to slew it through 2 pF before the source conducts. 1 pF gives 503 and 528 ns, with a phase
   margin of 69 to 93° with C1 through the hold switch and 105 to 114° with vmid's 2 pF alone (loop gain
   decks built from the bias bench, schematic).
-- **ib_amp did not settle within 1 % at ff.** The bias bench's ammeter on the amplifier diode crept from
-  18.88 to 19.20 µA over 10 µs at ff while every node voltage and both devices' channel currents held to
-  1 µV and 19.208 µA from 0.5 µs on, with or without the vmid buffer, so startup_ok read 0 at ff. Once the
-  tail reference moved from the V/R gate line to the constant-gm gate line, ib_amp settles in 79 ns at ff
-  (bias bench, schematic). The cause of the creep was not found.
+- **ib_amp does not settle within 1 % at ff (not fixed).** The bias bench's ammeter on the amplifier
+  diode creeps from 18.88 to 19.20 µA over 10 µs at ff while every node voltage and both devices' channel
+  currents hold to 1 µV and 19.208 µA from 0.5 µs on, with or without the vmid buffer, so startup_ok
+  reads 0 at ff. With the tail reference on the constant-gm gate line instead of the V/R one it settled
+  in 79 ns, which points at the V/R branch's load. The cause is not found.
 - **Pump output spike in lock.** In lock the down switch turned on about 45 ps before the up switch, so the
   pump output dipped 80 to 90 mV and recovered, 101 mV peak to peak at tt in the spur bench with the 0.2 pF
   C2. The NOR drivers of the down switches put 12.5 µm of gate on dn and dnb against 5 µm on up, so dn rose
@@ -425,6 +429,13 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
 
 ## Sign-off runs
 
+- **core_top at ss gave no value with the larger tail.** With the tail reference from the constant-gm
+  core the swing at code 0 and vctrl 0.9 V was about 0.42 V at ss, so the gate bias settled below both of
+  the tuning bench's guesses (0.68 and 0.78 V). The first run, started with the follow nodes at their
+  guesses, drifted up and every later run down, so the false-position step stayed at 0.680 V and the
+  search ended 145 MHz off after six runs (CI run of commit 26033be). The core bench now guesses 0.58 and
+  0.68 V, and core_top is met at every corner with that reference and with the V/R one (6.425, 6.290 and
+  6.568 GHz at tt, ss and ff, signoff sim outside CI).
 - **CI over its two-hour limit.** On the extracted core and bank, CI took 110.8 minutes on a clean clone
   here (commit 0126c18) and did not end within 120 minutes on the project's CI machine. signoff starts the
   benches one a core in the order of the locked rows, so the loop bench, sixth, started 47 minutes into
