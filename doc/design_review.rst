@@ -407,10 +407,11 @@ datasheet.
    * - N7
      - The pair conducted for about 185° at tt and 225° at ss, with 0.29 and 0.19 V single-ended.
      - blocker
-     - The tail takes 5.5 units of the constant-gm current, which rises at ss where the coil loses
-       most and falls at ff, so the swing reaches 0.31 V at ss without growing at ff. The conduction
-       stays near 185 to 195°, because 150° at the same average current needs 1.6 to 2 times the gate
-       swing or the pair's width.
+     - Not fixed. A tail reference from the constant-gm core, which rises at ss where the coil loses
+       most and falls at ff, reached 0.31 V at ss, but left the conduction at 183 to 195° and bent
+       Kvco at ff so far that the loop bandwidth fell below 3 MHz at every corner, so it was
+       reverted. 150° at the same average current needs 1.6 to 2 times the gate swing or the pair's
+       width, which the coupling ratio, the reach and the ff device voltage do not leave.
      - The tuning bench prints conduction_deg, amplitude_se_v and tank_efficiency_pct at every corner.
      - yes (conduction missed, pending as class_c)
    * - N8
@@ -419,21 +420,22 @@ datasheet.
      - major
      - A 200 kΩ and 10 pF filter on the varactor bias and a 20 pF tail filter, both precharged while
        hold is high, and 5 kΩ gate feeds. The start-up from discharged nodes at ss, −40 °C and 1.14 V
-       starts at 0.71 µs and is within 5 % of its settled swing by 2.37 µs (schematic, before the
-       tail reference moved).
+       starts at 0.71 µs and is within 5 % of its settled swing by 2.37 µs (schematic, with a
+       resistor stand-in for the tail reference).
      - vco_noise at every corner, make startup at ss_cold.
      - yes
    * - N9
      - The phase noise missed −106 dBc/Hz at ss.
      - minor
-     - N5, N7 and N8. On the extracted core and bank ss gives −110.3 dBc/Hz at 1 MHz.
+     - N5 and N8. On the extracted core and bank the core gives −108.9, −107.0 and −109.3 dBc/Hz
+       at 1 MHz at tt, ss and ff (CI run of commit 61e2411).
      - vco_noise at every corner.
      - yes
    * - U2
      - A wider swing raises the peak voltage across the open bank switches, the pair and the varactors
        at ff, 1.26 V and −40 °C, against the kit's 1.65 V for sg13_lv devices.
      - major
-     - The bank's open switch nodes are held at vmid, and the tail reference falls at ff.
+     - The bank's open switch nodes are held at vmid.
      - Row device_voltage_ff on tuning.peak_device_v, from the settled run at ff.
      - yes
    * - vmid

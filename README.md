@@ -4,8 +4,8 @@ Krivo is a 6.000 GHz integer-N charge-pump PLL, delivered as hard IP on IHP SG13
 devices. It clocks the sampler of a high-speed ADC and reports through its own frequency monitor
 whether it is on frequency. The reference is 200 MHz and the divide ratio is 30 (÷2 CML, then ÷15
 TSPC). The oscillator is a class-C NMOS cross-coupled LC VCO whose gate bias is servoed by a
-dynamic-bias amplifier, with an RC filter on its tail source, a 4-bit switched cap_cmim bank and
-sg13_lv_nmos varactors. Every other block is plain.
+dynamic-bias amplifier, with RC filters on its tail source and its varactor bias, a 4-bit switched
+cap_cmim bank and sg13_lv_nmos varactors. Every other block is plain.
 
 ```
  ref ─┬─────────────────────► PFD ─up/dn─► CP ─► LOOP FILTER ─ vctrl ─► VCO ─┬─► BUF (CML) ─► clk_out± (sampler)
@@ -14,6 +14,7 @@ sg13_lv_nmos varactors. Every other block is plain.
       ├─► ÷4 TSPC ─► clk_logic 50 MHz ─► LOGIC ◄── clk_fb4 ◄── ÷4 TSPC ◄── fb
  BIAS: constant-gm core ─► CML tails, buffer, dynamic-bias amplifier
        V/R branch (vmid across rppd drawn like R1) ─► pump current, VCO tail reference
+       vmid buffer (from an unloaded vdd/2 divider) ─► vmid, vctrl preset, varactor bias, bank
 ```
 
 ## Results
@@ -27,27 +28,27 @@ layout.
 
 | Row | Figure (tt, ss, ff) | Limit | Run, source |
 |---|---|---|---|
-| Tuning range | 5.510 to 6.421, 5.332 to 6.287, 5.710 to 6.568 GHz | 5.85 to 6.15 GHz covered | tuning, extracted core and bank |
-| Top of the drawn core and bank | 6.425, 6.291, 6.572 GHz | at least 6.15 GHz | core (krivo_vco), extracted |
-| Least band overlap | 75.3, 76.9, 72.3 % | at least 25 % | tuning, extracted |
-| Least reach from vmid | 94.2, 89.8, 85.3 MHz | 80.5, 82.1, 78.6 MHz | tuning, extracted |
-| VCO phase noise at 1 MHz | −106.1, −103.1, −107.6 dBc/Hz | at most −106 dBc/Hz | vco_noise, extracted, estimate (missed at ss) |
-| Loop bandwidth, over the lock range and its ends | 3.78 to 4.34, 4.17 to 5.05, 3.28 to 3.64 MHz | 3 to 5.5 MHz | model, on the pump's free gain |
-| Phase margin | 63.3, 58.2, 66.2° | at least 55° | model |
-| Integrated jitter | 0.46, 0.61, 0.39 ps | at most 1.5 ps | model, estimate |
-| Lock time from cold start | 28.1, 28.1, 28.0 µs | at most 40 µs | model, behavioural loop with the RTL |
+| Tuning range | 5.509 to 6.421, 5.333 to 6.287, 5.703 to 6.565 GHz | 5.85 to 6.15 GHz covered | tuning, extracted core and bank |
+| Top of the drawn core and bank | 6.425, 6.290, 6.568 GHz | at least 6.15 GHz | core (krivo_vco), extracted |
+| Least band overlap | 76.7, 77.4, 75.3 % | at least 25 % | tuning, extracted |
+| Least reach from vmid | 93.0, 89.2, 91.9 MHz | 80.5, 82.1, 78.6 MHz | tuning, extracted |
+| VCO phase noise at 1 MHz | −108.9, −107.0, −109.3 dBc/Hz | at most −106 dBc/Hz | vco_noise, extracted, estimate |
+| Loop bandwidth, over the lock range and its ends | 4.09 to 4.50, 4.35 to 5.10, 3.45 to 3.94 MHz | 3 to 5.5 MHz | model, on the pump's free gain |
+| Phase margin | 63.0, 58.2, 65.8° | at least 55° | model |
+| Integrated jitter | 0.50, 0.65, 0.42 ps | at most 1.5 ps | model, estimate |
+| Lock time from cold start | 27.9, 28.4, 27.8 µs | at most 40 µs | model, behavioural loop with the RTL |
 | Monitor error | 0.098, 0, 0 % | at most 0.2 % | model |
-| Reference spur | −80.6, −68.4, −80.0 dBc; 10 samples at tt −60.4 to −84.0 dBc | at most −42 dBc | spur, extracted core |
-| Lock offset | −4.7, +0.4, 0.0 ps | | spur, extracted core |
+| Reference spur | −81.1, −68.4, −80.8 dBc; 10 samples at tt −64.1 to −82.2 dBc | at most −42 dBc | spur, extracted core |
+| Lock offset | −5.1, 0.0, −1.2 ps | | spur, extracted core |
 | Duty cycle, 20 samples | 49.81 to 50.11, 49.52 to 50.25, 49.72 to 50.13 % | 47 to 53 % | buffer, schematic |
-| Lock from a 100 ps step, settle and hold | 13 and 28, 9 and 32, 12 and 29 cycles | at most 40, at least 20 | loop: whole transistor loop at tt, split runs at ss and ff |
-| Model agreement | 17.0, 7.5, 5.0 % | at most 20 % | loop |
+| Lock from a 100 ps step, settle and hold | 11 and 30, 9 and 32, 12 and 29 cycles | at most 40, at least 20 | loop: whole transistor loop at tt, split runs at ss and ff |
+| Model agreement | 17.8, 7.7, 5.2 % | at most 20 % | loop |
 | Power of the analog blocks in lock | 13.34 mW at tt | at most 30 mW | loop, extracted core and bank |
 | Logic bench, reset test | 0 failures in 19 cases, 0 unknown outputs | | logic, reset |
 | Logic through the OpenROAD flow | setup 7.140 ns, hold 0.100 ns, 0 route violations, 0.983 mW | slack at least 0, 0 violations, at most 1 mW | flow, routed logic |
 
-The figures above come from the CI run of commit 0779727 (a clean clone, empty HOME, 8 cores, 72.3
-minutes wall). The datasheet gives each bench's CPU time and the pump's free and held gain at three vctrl levels.
+The figures above come from the CI run of commit 61e2411 (a clean clone, empty HOME, 8 cores, 70.1
+minutes wall), which ended SIGNOFF PASS on both configurations. The datasheet gives each bench's CPU time and the pump's free and held gain at three vctrl levels.
 
 The lock transient of the transistor loop at typical (`make lock`):
 
@@ -75,7 +76,8 @@ and bank (build/gds) and writes their extracted netlists, with each device's fin
 (build/extracted), and `make layout-plot` writes doc/plots/layout.png. `make tuning`, `make startup`, `make drift`
 and `make noise` run the oscillator's benches, `make loop-full` and `make loop-signs` the whole
 transistor loop at ss and ff and both step signs, `make logic-sweeps` the logic's reference and band
-grid sweeps, and `make noise-plot` the phase noise by source. `make signoff` runs the sign-off below.
+grid sweeps, `make noise-plot` the output phase noise by source and `make vco-noise-plot` the
+oscillator's phase noise by source on the extracted core and bank. `make signoff` runs the sign-off below.
 
 ## Sign-off
 
