@@ -39,10 +39,11 @@ tuning: $(VENV)/ready layout
 	signoff sim signoff/krivo.toml tuning --corner $(CORNER) --samples 0 --out build/tuning/$(CORNER)
 	$(VENV_PYTHON) scripts/plot_tuning.py --corner $(CORNER) --csv build/tuning/$(CORNER)/spec/tuning/$(CORNER)/tuning.csv
 
-# Every bench of the whole IP at once, as CI runs it (signoff/krivo.toml, SCHEDULE)
+# The whole IP as CI runs it, as many bench runs at once as the machine has cores (signoff/krivo.toml,
+# SCHEDULE), then the drawn core and bank
 signoff: layout
+	signoff run -j $$(nproc) signoff/krivo.toml
 	signoff run signoff/krivo_vco.toml
-	signoff run -j 32 signoff/krivo.toml
 
 # Drawn core and bank, written as GDS under build/gds; the klayout module comes with the EDA Python
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

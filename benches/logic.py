@@ -24,7 +24,9 @@ RESIDUE = 56e6              # half a band step plus one count
 VCTRL_RANGE = (0.38, 0.82)
 STOP_TO_LOST = 1e-6
 TEAR_SHORTFALL = 0.03       # band 15's top below 6 GHz in the monitor_tear case
-MOST_JOBS = 6               # sweeps or cases at once on an idle machine, as in a fault run
+MOST_JOBS = 6               # sweeps or cases at once on an idle machine
+SHORT_JOBS = 2              # runs at once in the short bench
+BAND_STEP_GUESS = 60e6      # per code, for each sweep's time step only
 
 # REGISTERS
 CTRL, BAND, ICP, STATUS, MON_LO, MON_HI, STATE = range(7)
@@ -42,13 +44,57 @@ def arguments():
     parser.add_argument("--sweep", choices=["reference", "grid"], default=None,
                         help="the long sweeps instead of the cases: reference 170 to 240 MHz, or the band "
                              "grid shifted across one step")
-    return parser.parse_args()
+    parser.add_argument("--short", action="store_true",
+                        help="the held-off and cold-start cases alone")
+    args = parser.parse_args()
+    if args.short and args.sweep:
+        parser.error("--short runs cases, not a sweep")
+    return args
 
 
 def tuning_rows(path):
+    columns = ("code", "vctrl", "f_hz", "steps_per_cycle")
     with open(path) as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in columns if name not in (reader.fieldnames or [])]
+        if missing:
+            raise ValueError(f"{path}: no column {', '.join(missing)}")
         return [(int(row["code"]), float(row["vctrl"]), float(row["f_hz"]), float(row["steps_per_cycle"]))
-                for row in csv.DictReader(handle)]
+                for row in reader]
+
+
+def write_rows(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vctrl", "f_hz", "steps_per_cycle"])
+        writer.writerows(rows)
+
+
+def coarse_rows(corner, folder, pool):
+    """(code, vctrl, f_hz, steps_per_cycle) from the settled state, every code at both vctrl ends and at
+    vmid at the coarse step.
+
+    This is the tuning bench's coarse sweep without its dense sweep, fine range ends and stress run. Each
+    band then has three points at 50 steps a cycle, which read the tank about 0.13 % slow in every band
+    alike.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = spice.header(corner)
+    netlist = tuning.netlist_text()
+    defined = tuning.cells(netlist)
+    vmid = spice.corner_values(corner)["vdd"] / 2
+    state = tuning.settled_state(corner, folder, header, netlist)
+
+    def guess(code):
+        return state["frequency"] + (tuning.SETTLE_CODE - code) * BAND_STEP_GUESS
+
+    points = [tuning.ENDS[0], vmid, tuning.ENDS[1]]
+    futures = [pool.submit(tuning.sweep, header, netlist, defined, folder, code, points, tuning.STEPS_BAND,
+                           guess(code), state) for code in tuning.CODES]
+    rows = [row[:4] for future in futures for row in future.result()]
+    write_rows(folder / "tuning.csv", rows)
+    return rows
 
 
 # HOST TIMING
@@ -450,25 +496,26 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corner_values(corner)["vdd"]
 
-    # OSCILLATOR FIT
-    if args.rows:
-        rows = tuning_rows(args.rows)
-    else:
-        rows = tuning.measure(corner, folder / "tuning", jobs=workers())["rows"]
-    fit = model.OscillatorFit(rows)
-
-    # LOGIC
-    library = behavioural.cosim_library(folder / "logic")
     loop = behavioural.Loop(vdd=vdd)
-
-    # CASES
     cases = Cases()
-    if args.sweep == "reference":
-        reference_sweep(cases, fit, loop, folder, library, vdd)
-    elif args.sweep == "grid":
-        grid_sweep(cases, fit, loop, folder, library, vdd)
-    else:
-        run_cases(cases, fit, loop, folder, library, vdd)
+
+    # OSCILLATOR FIT AND LOGIC
+    # The logic builds beside the settled-state search, which runs one simulation at a time.
+    with ThreadPoolExecutor(max_workers=SHORT_JOBS if args.short else workers()) as pool:
+        built = pool.submit(behavioural.cosim_library, folder / "logic")
+        rows = tuning_rows(args.rows) if args.rows else coarse_rows(corner, folder / "tuning", pool)
+        fit = model.OscillatorFit(rows)
+        library = built.result()
+
+        # CASES
+        if args.short:
+            run_short(cases, fit, loop, folder, library, vdd, pool)
+        elif args.sweep == "reference":
+            reference_sweep(cases, fit, loop, folder, library, vdd)
+        elif args.sweep == "grid":
+            grid_sweep(cases, fit, loop, folder, library, vdd)
+        else:
+            run_cases(cases, fit, loop, folder, library, vdd)
 
     spice.print_figures({
         "failures": sum(1 for _, passed, _ in cases.results if not passed),
@@ -478,8 +525,8 @@ def main():
 
 
 def workers(most=MOST_JOBS):
-    """Runs at once: a fault run has the machine to itself, while in the sign-off's main batch other
-    benches share it. The results do not depend on the number."""
+    """Runs at once, from the machine's idle cores, since in the sign-off's main batch other benches share
+    it. The results do not depend on the number."""
     idle = (os.cpu_count() or 1) - os.getloadavg()[0]
     return max(2, min(most, int(idle)))
 
@@ -502,6 +549,16 @@ def run_cases(cases, fit, loop, folder, library, vdd):
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         for job in [pool.submit(run) for run in runs]:
             job.result()
+
+
+def run_short(cases, fit, loop, folder, library, vdd, pool):
+    """Cold start and held_off_10mhz side by side: the logic must lock, and must not lock on the count alone."""
+    runs = [
+        lambda: cold_start(cases, fit, loop, folder, library, vdd),
+        lambda: held_off(cases, fit, loop, folder, library, vdd),
+    ]
+    for job in [pool.submit(run) for run in runs]:
+        job.result()
 
 
 if __name__ == "__main__":

@@ -291,6 +291,7 @@ JUMP_CYCLES = 6
 CODE_RUN = 3.5e-9        # each band's run from the settled state
 CODE_WINDOW = 1.5e-9     # frequency counted from here
 FIRST_BANDS = (5, 6)     # settled before the band search, which starts from the last
+BAND_GROUPS = 4          # band search decks side by side
 
 
 def oscillator_body(code):
@@ -358,13 +359,23 @@ def soak(folder, circuit_text, settled, code, vdd):
 
 
 def band_search(corner, folder, circuit_text, state, vdd):
-    """Every code at vmid from the settled state; the code nearest 6 GHz, as the sequencer's search ends."""
+    """Every code at vmid from the settled state; the code nearest 6 GHz, as the sequencer's search ends.
+
+    The codes run in BAND_GROUPS decks side by side, because the search lies on the whole loop's path.
+    """
     step = 1 / (F_VCO * STEPS_PER_CYCLE)
-    alters = [[f"alter vb{k} dc = {vdd if code >> k & 1 else 0}" for k in range(4)] for code in range(16)]
     body = oscillator_body(0) + oscillator.kick("tankp", "tankn", state["kick"])
-    tables = oscillator.transient(circuit_text, "", body, Path(folder) / "bands", "bands", state["ic"],
-                                  ["tankp", "tankn"], CODE_RUN, step, alters)
-    frequencies = [oscillator.tone(table, "tankp", "tankn", CODE_WINDOW)[0] for table in tables]
+
+    def run(group):
+        codes = range(group, 16, BAND_GROUPS)
+        alters = [[f"alter vb{k} dc = {vdd if code >> k & 1 else 0}" for k in range(4)] for code in codes]
+        tables = oscillator.transient(circuit_text, "", body, Path(folder) / f"bands_{group}", "bands",
+                                      state["ic"], ["tankp", "tankn"], CODE_RUN, step, alters)
+        return {code: oscillator.tone(table, "tankp", "tankn", CODE_WINDOW)[0] for code, table in zip(codes, tables)}
+
+    with ThreadPoolExecutor(max_workers=BAND_GROUPS) as pool:
+        found = {code: f for part in pool.map(run, range(BAND_GROUPS)) for code, f in part.items()}
+    frequencies = [found[code] for code in range(16)]
     return min(range(16), key=lambda code: abs(frequencies[code] - F_VCO)), frequencies
 
 

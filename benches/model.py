@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 import argparse
-import importlib
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,8 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loop_noise  # noqa: E402
 import spur as spur_bench  # noqa: E402
 import tuning  # noqa: E402
+import vco_noise  # noqa: E402
 from krivo import model, oscillator, spice  # noqa: E402
 
 NOMINAL_CODE = 4         # pump code at reset
@@ -41,6 +43,10 @@ MONITOR_READS = (56e-6, 59e-6)
 MONITOR_WINDOW = (36e-6, 56e-6)  # the monitor's 4096 reference cycles before the first read
 MONITOR_COUNT = 1024       # 6.000 GHz
 MON_LO, MON_HI = 4, 5
+LANE_JOBS = 2              # simulations at once in each of the bench's two lanes
+COARSE_LOW = 1.3e-3        # trap at the coarse step reads the tank this much low
+SEARCH_CLEAR = 5e6         # a corrected coarse reading this far from the target decides its search trial
+PHASE_NOISE = ("pn_100khz_dbc", "pn_1mhz_dbc", "pn_10mhz_dbc")
 
 
 def arguments():
@@ -306,11 +312,12 @@ def free_lock(corner, folder, vctrl, vb):
         raise spice.SimulationError(f"free lock runs: {error}") from None
 
 
-def loop_parameters(corner, folder, jobs=tuning.JOBS, sweep="full"):
+def loop_parameters(corner, folder, jobs=tuning.JOBS, sweep="full", swept=None):
     """What phase_step needs, measured at the corner: pump gain and offset, filter, port and fit.
 
-    sweep "full" takes the tuning bench's sweeps, which the cold start needs for every band; "lock"
-    takes only the band nearest 6 GHz and fine points around its lock (the spur bench's runs).
+    sweep "full" takes the tuning bench's sweeps, which the cold start needs for every band (swept, the
+    result of tuning.measure, when the caller has run them); "lock" takes only the band nearest 6 GHz and
+    fine points around its lock (the spur bench's runs). jobs bounds the simulations at once.
     The loop's current is the charge a cycle per second of phase error with the pump output free on the
     filter and the vctrl port at the lock vctrl, and C2 holds the idle pump's own output capacitance.
     """
@@ -318,7 +325,7 @@ def loop_parameters(corner, folder, jobs=tuning.JOBS, sweep="full"):
     folder.mkdir(parents=True, exist_ok=True)
     vmid = spice.corner_values(corner)["vdd"] / 2
     if sweep == "full":
-        result = tuning.measure(corner, folder / "tuning", jobs=jobs)
+        result = swept or tuning.measure(corner, folder / "tuning", jobs=jobs)
         rows, band, state = result["rows"], int(result["figures"]["found_code"]), result["state"]
     elif sweep == "lock":
         result = spur_bench.oscillator_gain(corner, folder / "oscillator", extra=[vmid])
@@ -328,10 +335,11 @@ def loop_parameters(corner, folder, jobs=tuning.JOBS, sweep="full"):
     fit = model.OscillatorFit(rows)
     vctrl_lock = fit.vctrl_for(band, model.F_VCO)
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # The free lock runs are the longest, so they start first.
+    with ThreadPoolExecutor(max_workers=min(jobs, 3)) as pool:
+        free = pool.submit(free_lock, corner, folder / "free", vctrl_lock, state["ic"]["xvco.vb"])
         blocks = pool.submit(measure_blocks, corner, folder, vctrl_lock)
         held = pool.submit(measure_offset, corner, folder, vctrl_lock)
-        free = pool.submit(free_lock, corner, folder / "free", vctrl_lock, state["ic"]["xvco.vb"])
         blocks, (offset_held, gain_held), (offset, gain) = blocks.result(), held.result(), free.result()
     params = dict(blocks)
     params.update({"icp_dc": blocks["icp"], "icp": gain, "gain_held": gain_held, "offset_s": offset,
@@ -434,16 +442,61 @@ def design_options(params, reach, shown=4):
 
 # NOISE AND COLD START
 
-def noise_bench(name, corner, folder):
-    """A noise bench's result at this corner (vco_noise or loop_noise), or the SimulationError that stopped it."""
+def noise_bench(bench, corner, folder, **options):
+    """A noise bench's result at this corner (vco_noise or loop_noise), or a SimulationError that says what
+    stopped it."""
     try:
-        bench = importlib.import_module(name)
-    except ImportError as error:
-        return spice.SimulationError(f"the {name} bench is not there ({error})")
-    try:
-        return bench.measure(corner, Path(folder) / name)
+        return bench.measure(corner, Path(folder) / bench.__name__, **options)
     except spice.SimulationError as error:
         return error
+    except ValueError as error:
+        return spice.SimulationError(f"{bench.__name__}: {error}")
+
+
+class Readings:
+    """The tuning runs at vmid as they come, by band and steps a cycle, for the noise bench's band search."""
+
+    def __init__(self, vmid):
+        self.vmid = vmid
+        self.found = {}
+        self.closed = False
+        self.changed = threading.Condition()
+
+    def add(self, rows):
+        with self.changed:
+            for code, v, f, steps, _ in rows:
+                if abs(v - self.vmid) < 1e-9:
+                    self.found[(code, steps)] = f
+            self.changed.notify_all()
+
+    def close(self):
+        """No more runs will come, so a reading still missing fails."""
+        with self.changed:
+            self.closed = True
+            self.changed.notify_all()
+
+    def get(self, code, steps):
+        """Frequency of a band at vmid at steps a cycle, once its run is done."""
+        with self.changed:
+            self.changed.wait_for(lambda: (code, steps) in self.found or self.closed)
+            if (code, steps) not in self.found:
+                raise spice.SimulationError(f"the tuning sweeps hold no run of band {code} at vmid at {steps} "
+                                            "steps a cycle")
+            return self.found[(code, steps)]
+
+
+def search_frequencies(coarse, fine, target=vco_noise.TARGET):
+    """frequency_of for the noise bench's band search, from the tuning sweeps' runs at vmid.
+
+    coarse(code) and fine(code) give a band's frequency at the coarse step and at the noise bench's. A
+    coarse reading brought to the fine scale decides a trial where it lies more than SEARCH_CLEAR from
+    the target, since a run at the fine step takes the same branch there, and a trial nearer the target
+    takes the fine reading.
+    """
+    def frequency_of(code):
+        reading = coarse(code) * (1 + COARSE_LOW)
+        return reading if abs(reading - target) > SEARCH_CLEAR else fine(code)
+    return frequency_of
 
 
 def noise_sources(oscillator_noise, loop_spectra):
@@ -538,6 +591,19 @@ def write_noise(path, budget):
     np.savetxt(path, np.column_stack(columns)[::20], delimiter=",", header=header, comments="", fmt="%.6g")
 
 
+def merged(figures, more):
+    """figures with more added; a name already there with another value fails."""
+    for name, value in more.items():
+        if name in figures and figures[name] != value:
+            raise ValueError(f"the figure {name} would be printed twice, as {figures[name]} and {value}")
+    return {**figures, **more}
+
+
+def noise_figures(figures):
+    """The oscillator noise bench's figures: its phase noise under its own names, the rest after noise_."""
+    return {name if name in PHASE_NOISE else f"noise_{name}": value for name, value in figures.items()}
+
+
 def gain_figures(params, results):
     """Bandwidth and phase margin figures of a set of (band, kvco, bandwidth, margin) results."""
     bandwidths = [value for _, _, value, _ in results]
@@ -594,23 +660,51 @@ def main():
     if args.gain:
         return gain_main(corner, folder)
     missing = []
+    vmid = spice.corner_values(corner)["vdd"] / 2
 
-    # BLOCKS AND FIT
-    # The noise runs need nothing from the fit, so they run beside the sweeps and block measurements.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        spectra_job = pool.submit(noise_bench, "loop_noise", corner, folder)
-        oscillator_job = pool.submit(noise_bench, "vco_noise", corner, folder)
-        params = loop_parameters(corner, folder)
+    # TWO LANES
+    # The oscillator's noise runs in one lane, and the sweeps, blocks, drift and cold start in the other,
+    # each with at most LANE_JOBS simulations at once. Both start from one settled state at the settle
+    # code, and the noise bench's band search reads the sweeps' runs at vmid as they come.
+    readings = Readings(vmid)
+    frequency_of = search_frequencies(lambda code: readings.get(code, tuning.STEPS_BAND),
+                                      lambda code: readings.get(code, vco_noise.STEPS))
+    with ThreadPoolExecutor(max_workers=2) as lanes:
+        # SETTLED STATE, THE LOOP'S NOISE SOURCES BESIDE IT
+        spectra_job = lanes.submit(noise_bench, loop_noise, corner, folder)
+        state = tuning.settled_state(corner, folder / "tuning", spice.header(corner), tuning.netlist_text())
+        oscillator_job = lanes.submit(noise_bench, vco_noise, corner, folder, start=state, frequency_of=frequency_of)
+
+        # SWEEPS, BLOCKS AND FIT
+        try:
+            loop_spectra = spectra_job.result()
+            swept = tuning.measure(corner, folder / "tuning", LANE_JOBS, state, readings.add)
+        finally:
+            readings.close()
+        params = loop_parameters(corner, folder, LANE_JOBS, swept=swept)
         params["corner"] = corner
         fit, band = params["fit"], params["band"]
         drift, temperatures = temperature_drift(corner, folder / "drift", fit, band)
         reach = SEARCH_RESIDUE + drift
-        vmid = spice.corner_values(corner)["vdd"] / 2
         lock_low, lock_high = model.lock_range(fit, band, vmid, reach, extend=True)
 
         # BOTH ENDS OF THE LOCK RANGE
         ends = end_gains(corner, folder / "ends", params, model.lock_range(fit, band, vmid, reach))
-        loop_spectra, noise = spectra_job.result(), oscillator_job.result()
+
+        # COLD START
+        try:
+            cold = cold_start(params, folder / "cold_start")
+        except spice.SimulationError as error:
+            cold = {}
+            missing.append(f"lock_time_us and monitor_error_pct: {error}")
+        noise = oscillator_job.result()
+
+    # OSCILLATOR
+    oscillator_figures = dict(swept["figures"])
+    if isinstance(noise, spice.SimulationError):
+        missing.append(f"{', '.join(PHASE_NOISE)} and the noise_ figures: {noise}")
+    else:
+        oscillator_figures = merged(oscillator_figures, noise_figures(noise["figures"]))
 
     # BANDWIDTH AND MARGIN OVER THE LOCK RANGE
     results = range_figures(params, reach)
@@ -641,12 +735,7 @@ def main():
     except spice.SimulationError as error:
         missing.append(f"jitter_ps: {error}")
 
-    # COLD START
-    try:
-        figures.update(cold_start(params, folder / "cold_start"))
-    except spice.SimulationError as error:
-        missing.append(f"lock_time_us and monitor_error_pct: {error}")
-
+    figures = merged(merged(oscillator_figures, figures), cold)
     figures["cpu_s"] = spice.cpu_seconds()
     spice.print_figures(figures)
     if missing:

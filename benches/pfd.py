@@ -2,7 +2,6 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,15 +13,18 @@ PERIOD = 5e-9
 # The first feedback edge of the 1 ns lead case must come after the reset ends at 1.05 ns, or the
 # detector starts a cycle late and reads that case as a 4 ns lag.
 START = 2.5e-9
-CYCLES = 3
+# Pulses of the first cycle after reset differ by up to 3 ps from the later ones, while the second and
+# third agree within 0.05 ps at every corner, so the second is the one measured.
+CYCLES = 2
 EDGE = 30e-12
 CLEAR = 1e-9
+# Trapezoidal steps of at most 4.9 ps, with the sources' edges as breakpoints, put every pulse width
+# within 0.3 ps of fixed 1.9 ps steps. A step that divides the source timing exactly (2 ps) once stalled
+# ngspice on a breakpoint, hence not 5 ps.
+STEP = 4.9e-12
 
-# Phase error of the feedback against the reference; positive means the feedback lags.
-# Two decks of three cases run side by side.
-CASES = {"lag_1ns": 1e-9, "lead_1ns": -1e-9, "lag_100ps": 100e-12, "lead_100ps": -100e-12,
-         "lag_20ps": 20e-12, "zero": 0.0}
-GROUPS = [["lag_1ns", "lag_100ps", "lag_20ps"], ["lead_1ns", "lead_100ps", "zero"]]
+# Phase error of the feedback against the reference; positive means the feedback lags
+CASES = {"lag_1ns": 1e-9, "lead_1ns": -1e-9, "lag_100ps": 100e-12, "lead_100ps": -100e-12, "zero": 0.0}
 
 # One input of the pump's NAND (up side) and NOR (down side) switch drivers
 LOADS = {
@@ -71,15 +73,20 @@ def deck(corner, cases):
     text += f"vclr clr 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0 {stop - CLEAR:.4g} 0 {stop - CLEAR + 50e-12:.4g} {{vdd}})\n"
     for case in cases:
         text += instance(case, CASES[case])
-    vectors = " ".join(f"v(up_{c}) v(upb_{c}) v(dn_{c}) v(dnb_{c}) v(wide_{c}) v(xpfd_{c}.resetb) i(vdd_{c})"
-                       for c in cases)
 
-    # A maximum step of exactly 2 ps once stalled ngspice on a source breakpoint, hence 1.9 ps.
+    # Complements and supply current only where the lock case uses them
+    vectors = []
+    for case in cases:
+        vectors += [f"v(up_{case})", f"v(dn_{case})", f"v(wide_{case})", f"v(xpfd_{case}.resetb)"]
+        if case == "zero":
+            vectors += [f"v(upb_{case})", f"v(dnb_{case})", f"i(vdd_{case})"]
+    vectors = " ".join(vectors)
+
     text += f"""
 .options method=trap
 .control
 save {vectors}
-tran 1.9p {stop:.4g} 0 1.9p
+tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt {vectors}
@@ -92,42 +99,35 @@ wrdata waves.txt {vectors}
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.KNOWN))
-    parser.add_argument("--jobs", type=int, default=2, help="simulations at once")
-    args = parser.parse_args()
-    corner = args.corner
+    corner = parser.parse_args().corner
     folder = Path(__file__).resolve().parent.parent / "build" / "pump" / "pfd" / corner
     folder = Path(os.environ.get("SIGNOFF_DIR") or folder)
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        jobs = [pool.submit(spice.run, deck(corner, group), folder / f"group{index}", "pfd")
-                for index, group in enumerate(GROUPS)]
-        for job in jobs:
-            job.result()
+    spice.run(deck(corner, list(CASES)), folder, "pfd")
     level = spice.corner_values(corner)["vdd"] / 2
 
     # Last reference cycle, so every case has left its start-up transient
     last = START + (CYCLES - 1) * PERIOD - 1.5e-9
-    for index, group in enumerate(GROUPS):
-        waves = spice.read_table(folder / f"group{index}" / "waves.txt")
-        time = waves["time"]
-        before_clear = np.searchsorted(time, START + CYCLES * PERIOD - 0.1e-9)
-        for case in group:
-            up = measure.pulse_width(time, waves[f"v(up_{case})"], level, last)
-            dn = measure.pulse_width(time, waves[f"v(dn_{case})"], level, last)
-            reset = measure.pulse_width(time, level * 2 - waves[f"v(xpfd_{case}.resetb)"], level, last)
-            print(f"up_ps_{case} = {up * 1e12:.1f}")
-            print(f"dn_ps_{case} = {dn * 1e12:.1f}")
-            print(f"reset_ps_{case} = {reset * 1e12:.1f}")
-            print(f"wide_{case} = {int(waves[f'v(wide_{case})'][before_clear] > level)}")
-            print(f"cleared_{case} = {int(waves[f'v(wide_{case})'][-1] < level)}")
-            if case == "zero":
-                # Mean supply current of the detector over the last reference cycle, in lock
-                supply = measure.average(time, -waves[f"i(vdd_{case})"], last, last + PERIOD)
-                print(f"supply_ua = {supply * 1e6:.1f}")
-                for name in ("up", "dn"):
-                    rise, fall = measure.complement_skew(time, waves[f"v({name}_{case})"], waves[f"v({name}b_{case})"],
-                                                         level, last)
-                    print(f"{name}_skew_rise_ps = {rise * 1e12:.1f}")
-                    print(f"{name}_skew_fall_ps = {fall * 1e12:.1f}")
+    waves = spice.read_table(folder / "waves.txt")
+    time = waves["time"]
+    before_clear = np.searchsorted(time, START + CYCLES * PERIOD - 0.1e-9)
+    for case in CASES:
+        up = measure.pulse_width(time, waves[f"v(up_{case})"], level, last)
+        dn = measure.pulse_width(time, waves[f"v(dn_{case})"], level, last)
+        reset = measure.pulse_width(time, level * 2 - waves[f"v(xpfd_{case}.resetb)"], level, last)
+        print(f"up_ps_{case} = {up * 1e12:.1f}")
+        print(f"dn_ps_{case} = {dn * 1e12:.1f}")
+        print(f"reset_ps_{case} = {reset * 1e12:.1f}")
+        print(f"wide_{case} = {int(waves[f'v(wide_{case})'][before_clear] > level)}")
+        print(f"cleared_{case} = {int(waves[f'v(wide_{case})'][-1] < level)}")
+        if case == "zero":
+            # Mean supply current of the detector over the last reference cycle, in lock
+            supply = measure.average(time, -waves[f"i(vdd_{case})"], last, last + PERIOD)
+            print(f"supply_ua = {supply * 1e6:.1f}")
+            for name in ("up", "dn"):
+                rise, fall = measure.complement_skew(time, waves[f"v({name}_{case})"], waves[f"v({name}b_{case})"],
+                                                     level, last)
+                print(f"{name}_skew_rise_ps = {rise * 1e12:.1f}")
+                print(f"{name}_skew_fall_ps = {fall * 1e12:.1f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

@@ -32,6 +32,19 @@ NEAREST = 5
 KVCO_GUESS = 400e6
 COARSE_LOW = 1.3e-3     # trap at the coarse step reads the tank this much low
 
+# GAIN NEAR LOCK
+# At tt the spur bench takes the gain from 3.5 ns runs with no settled state, the slow nodes starting at
+# the tuning bench's first guesses. The tank moves about 1 MHz for 100 mV of vb and the lock runs do not
+# depend on vb, but Kvco follows the swing: vb at 0.73 V in place of 0.68 V gave 4 % more swing and
+# 2.5 % less Kvco at tt, while 0.68 V gives the settled swing there. At ss and ff the same start leaves
+# the swing far from its settled value (the spur read 0.8 dB high at ss and 2.1 dB low at ff), so those
+# corners keep the settled state. The band search starts at the settle code and grows a window of
+# neighbours until it brackets 6 GHz. The fine points are coarse-step runs scaled by COARSE_LOW, which
+# holds the slope within 0.1 % and the lock vctrl within 1 mV of the fine step.
+NEAR_CORNERS = ("tt",)
+NEAR_WINDOW = 2
+NEAR_KICK = 12e-3
+
 # LOCK
 # The first reference edge comes 2 ns after the detector leaves reset. The port and C2 settle within
 # a few cycles, so the charge is read over the last two cycles and the ripple over the last four.
@@ -52,6 +65,7 @@ SEARCH_RUNS = 5
 FIRST_ERROR = 0.0
 GAIN_GUESS = 550e-6     # net charge a cycle against phase, near lock
 SPREAD = 10e-12
+NEAR_SPREAD = 5e-12     # the spur bench's own, so that a lock 5 ps or more from zero takes two runs
 CHARGE_TOLERANCE = 0.2e-15     # about 0.5 ps of phase at 410 uA
 VARACTORS = 4
 
@@ -97,31 +111,97 @@ def oscillator_gain(corner, folder, extra=()):
         at_mid.update(band([code for code in CODES if code not in at_mid], "codes_rest"))
         found = min(CODES, key=lambda code: abs(at_mid[code] - TARGET))
 
-    # Fine points around the lock
-    points = spur.nearest(DENSE, vmid + (TARGET - at_mid[found] * (1 + COARSE_LOW)) / KVCO_GUESS, NEAREST)
+    rows, lock, kvco = fine_points(header, netlist, defined, folder, found, at_mid[found], state, vmid, extra,
+                                   tuning.STEPS_DENSE, 1.0)
+    table = [(found, round(vmid, 6), at_mid[found], tuning.STEPS_BAND)] + [row[:4] for row in rows]
+    return {"band": found, "vctrl": lock, "kvco": kvco, "state": state, "rows": table}
+
+
+def fine_points(header, netlist, defined, folder, found, f_mid, state, vmid, extra, steps, scale):
+    """Rows of the DENSE points nearest the lock on the found band, with the lock vctrl and the local Kvco.
+
+    The points are placed first from a guessed gain and completed once the lock vctrl is known. scale
+    multiplies each frequency before the fit, to undo the coarse step's low reading.
+    """
+    points = spur.nearest(DENSE, vmid + (TARGET - f_mid * (1 + COARSE_LOW)) / KVCO_GUESS, NEAREST)
     points = sorted(set(points) | {round(float(v), 6) for v in extra})
-    rows = tuning.sweep(header, netlist, defined, folder, found, points, tuning.STEPS_DENSE, at_mid[found], state)
+    rows = tuning.sweep(header, netlist, defined, folder, found, points, steps, f_mid, state)
+
+    def curve():
+        return sorted((v, f * scale) for code, v, f, s, amplitude in rows)
+
     for attempt in range(2):
-        curve = sorted((v, f) for code, v, f, steps, amplitude in rows)
-        vctrl, frequency = np.array(curve).T
+        vctrl, frequency = np.array(curve()).T
         covered = frequency.min() <= TARGET <= frequency.max() and np.all(np.diff(frequency) > 0)
         wanted = spur.nearest(DENSE, float(np.interp(TARGET, frequency, vctrl)), NEAREST) if covered else DENSE
         missing = sorted(set(wanted) - set(vctrl))
         if not missing:
             break
-        rows += tuning.sweep(header, netlist, defined, folder, found, missing, tuning.STEPS_DENSE, at_mid[found],
-                             state, f"_more{attempt}")
-    curve = sorted((v, f) for code, v, f, steps, amplitude in rows)
-    vctrl, frequency = np.array(curve).T
+        rows += tuning.sweep(header, netlist, defined, folder, found, missing, steps, f_mid, state,
+                             f"_more{attempt}")
+    vctrl, frequency = np.array(curve()).T
     if not (frequency.min() <= TARGET <= frequency.max()):
         raise spice.SimulationError(f"band {found} covers {frequency.min() / 1e9:.4f} to "
                                     f"{frequency.max() / 1e9:.4f} GHz over 0.3 to 0.9 V, not {TARGET / 1e9} GHz")
     if np.any(np.diff(frequency) <= 0):
         raise spice.SimulationError(f"band {found} does not rise monotonically with vctrl")
     lock = float(np.interp(TARGET, frequency, vctrl))
-    kvco = measure.local_slope(curve, lock)
-    table = [(found, round(vmid, 6), at_mid[found], tuning.STEPS_BAND)] + [row[:4] for row in rows]
-    return {"band": found, "vctrl": lock, "kvco": kvco, "state": state, "rows": table}
+    return rows, lock, measure.local_slope(curve(), lock)
+
+
+def gain_near_lock(corner, folder):
+    """Found band, lock vctrl and local Kvco there, from coarse-step runs of 3.5 ns with no settled state.
+
+    The returned state holds the start values and kick of those runs. The rows (code, vctrl, f_hz,
+    steps_per_cycle) hold every band run at vmid and every fine point, all at the coarse step.
+    """
+    header = spice.header(corner)
+    netlist = tuning.netlist_text()
+    defined = tuning.cells(netlist)
+    vdd = spice.corner_values(corner)["vdd"]
+    vmid = vdd / 2
+    ic = {node: guess for node, (guess, source) in tuning.SETTLE_NODES.items()}
+    ic["xvco.vb"] = tuning.VB_GUESSES[0]
+    state = {"ic": ic, "kick": NEAR_KICK}
+
+    # Band at vmid
+    deck = tuning.body(0, vmid, defined) + oscillator.kick("tankp", "tankn", NEAR_KICK)
+    at_mid = {}
+
+    def band(codes, name):
+        if not codes:
+            return
+        step = 1.0 / (TARGET * tuning.STEPS_BAND)
+        alters = [[f"alter vb{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(4)] for code in codes]
+        tables = oscillator.transient(header, netlist, deck, folder, name, ic, ["tankp", "tankn"], tuning.LENGTH,
+                                      step, alters)
+        at_mid.update({code: oscillator.tone(table, "tankp", "tankn", tuning.T_MEASURE)[0]
+                       for code, table in zip(codes, tables)})
+
+    band([tuning.SETTLE_CODE], "near_code")
+    window = spur.code_window(at_mid[tuning.SETTLE_CODE], tuning.SETTLE_CODE, TARGET, CODE_STEP_GUESS,
+                              NEAR_WINDOW, CODES)
+    band([code for code in window if code not in at_mid], "near_codes")
+    if sorted(at_mid) != list(range(min(at_mid), max(at_mid) + 1)):
+        del at_mid[tuning.SETTLE_CODE]
+    for attempt in CODES:
+        try:
+            code = spur.band_step(at_mid, TARGET, CODES)
+        except ValueError:
+            band([code for code in CODES if code not in at_mid], "near_codes_rest")
+            break
+        if code is None:
+            break
+        band([code], f"near_codes{attempt}")
+    found = spur.band_choice(at_mid, TARGET, CODES)
+    if found is None:
+        found = min(CODES, key=lambda code: abs(at_mid[code] - TARGET))
+
+    rows, lock, kvco = fine_points(header, netlist, defined, folder, found, at_mid[found], state, vmid, (),
+                                   tuning.STEPS_BAND, 1 + COARSE_LOW)
+    table = [(code, round(vmid, 6), at_mid[code], tuning.STEPS_BAND) for code in sorted(at_mid)]
+    return {"band": found, "vctrl": lock, "kvco": kvco, "state": state,
+            "rows": table + [row[:4] for row in rows]}
 
 
 # LOCK
@@ -192,13 +272,16 @@ def lock_run(corner, folder, error, vctrl, vb, index):
     return {"error": error, "charge": charge / CHARGE_CYCLES, "table": table}
 
 
-def find_lock(corner, folder, vctrl, vb):
-    """Runs at phase errors that home in on zero net charge a cycle, until one is within tolerance."""
+def find_lock(corner, folder, vctrl, vb, spread=SPREAD):
+    """Runs at phase errors that home in on zero net charge a cycle, until one is within tolerance.
+
+    The second run is at least spread from the first.
+    """
     def run(error, index):
         return lock_run(corner, folder, error, vctrl, vb, index)
 
     first = run(FIRST_ERROR, 0)
-    runs = [first, run(spur.second_phase(first["error"], first["charge"], GAIN_GUESS, SPREAD), 1)]
+    runs = [first, run(spur.second_phase(first["error"], first["charge"], GAIN_GUESS, spread), 1)]
     try:
         return spur.refine(runs, run, CHARGE_TOLERANCE, SEARCH_RUNS)
     except ValueError as error:
@@ -222,8 +305,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "spur" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
 
-    gain = oscillator_gain(args.corner, folder)
-    runs = find_lock(args.corner, folder, gain["vctrl"], gain["state"]["ic"]["xvco.vb"])
+    if args.corner in NEAR_CORNERS:
+        gain, spread = gain_near_lock(args.corner, folder), NEAR_SPREAD
+    else:
+        gain, spread = oscillator_gain(args.corner, folder), SPREAD
+    runs = find_lock(args.corner, folder, gain["vctrl"], gain["state"]["ic"]["xvco.vb"], spread)
     lock = min(runs, key=lambda run: abs(run["charge"]))
     levels = ripple(lock["table"])
     slope = np.polyfit([run["error"] for run in runs], [run["charge"] for run in runs], 1)[0]

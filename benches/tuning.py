@@ -186,10 +186,17 @@ def class_c_figures(table):
 
 
 def stress(header, netlist, defined, folder, state, vmid):
-    """Class-C shape and device peaks in the settled state, with the device peaks again at both vctrl ends."""
-    settled, *ends = stress_tables(header, netlist, defined, folder, state, [vmid, *ENDS])
+    """Class-C shape and device peaks in the settled state, with the device peaks again at both vctrl ends,
+    and the runs' rows (code, vctrl, f_hz, steps_per_cycle, amplitude_v) at the fine step."""
+    points = [vmid, *ENDS]
+    tables = stress_tables(header, netlist, defined, folder, state, points)
+    rows = []
+    for v, table in zip(points, tables):
+        f, amplitude = oscillator.tone(table, "tankp", "tankn", T_MEASURE)
+        rows.append((SETTLE_CODE, v, f, STEPS_DENSE, amplitude))
+    settled, *ends = tables
     device = peaks(settled)
-    return {
+    return rows, {
         **class_c_figures(settled),
         **device,
         "peak_device_v": max(device.values()),
@@ -218,13 +225,17 @@ def settled_state(corner, folder, header, netlist):
                              SETTLE_NODES, currents=SUPPLIES)
 
 
-def measure(corner, folder, jobs=JOBS):
-    """The tuning sweeps of this corner, with tuning.csv written beside them."""
+def measure(corner, folder, jobs=JOBS, state=None, on_rows=None):
+    """The tuning sweeps of this corner, with tuning.csv written beside them.
+
+    state is the settled state of settled_state, which is settled here without one. on_rows, when given,
+    receives the rows (code, vctrl, f_hz, steps_per_cycle, amplitude_v) of each deck as soon as it is done.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header(corner)
     netlist = netlist_text()
-    result = sweeps(corner, folder, header, netlist, jobs)
+    result = sweeps(corner, folder, header, netlist, jobs, state, on_rows)
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "vctrl", "f_hz", "steps_per_cycle", "amplitude_v"])
@@ -232,15 +243,16 @@ def measure(corner, folder, jobs=JOBS):
     return result
 
 
-def sweeps(corner, folder, header, netlist, jobs):
-    """Settled state, every code at both ends and at vmid, a dense sweep around the band nearest 6 GHz, and
-    the class-C shape and device peaks of the settled state."""
+def sweeps(corner, folder, header, netlist, jobs, state=None, on_rows=None):
+    """Settled state (the given one, or settled here), every code at both ends and at vmid, a dense sweep
+    around the band nearest 6 GHz, and the class-C shape and device peaks of the settled state."""
     defined = cells(netlist)
     vdd = spice.corner_values(corner)["vdd"]
     vmid = vdd / 2
 
     # SETTLED STATE
-    state = settled_state(corner, folder, header, netlist)
+    if state is None:
+        state = settled_state(corner, folder, header, netlist)
     table, t_start = state["table"], state["t_start"]
     power = sum(measure_module.power(table["time"], table[f"i({name})"], vdd, t_start, table["time"][-1])
                 for name in SUPPLIES)
@@ -250,8 +262,18 @@ def sweeps(corner, folder, header, netlist, jobs):
         return f_settle + (SETTLE_CODE - code) * 60e6
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
+        def submit(function, *task, rows=lambda result: result):
+            def report(done):
+                if not done.exception():
+                    on_rows(rows(done.result()))
+
+            future = pool.submit(function, *task)
+            if on_rows:
+                future.add_done_callback(report)
+            return future
+
         def run_all(tasks):
-            futures = [pool.submit(sweep, header, netlist, defined, folder, *task) for task in tasks]
+            futures = [submit(sweep, header, netlist, defined, folder, *task) for task in tasks]
             return [row for future in futures for row in future.result()]
 
         # EVERY CODE AT BOTH ENDS AND AT VMID
@@ -259,19 +281,26 @@ def sweeps(corner, folder, header, netlist, jobs):
         at_mid = {code: f for code, v, f, s, a in coarse if v == vmid}
         found = min(CODES, key=lambda code: abs(at_mid[code] - TARGET))
 
-        # DENSE SWEEP ON THE FOUND BAND AND ITS NEIGHBOURS
+        # STRESS RUN AND DENSE SWEEP ON THE FOUND BAND AND ITS NEIGHBOURS
+        # The stress runs are the settle code's own runs at vmid and both ends at the fine step, and the
+        # found band's run at vmid comes first in a deck of its own, so that on_rows has it early. The
+        # dense sweep leaves those points to them.
+        stressed = submit(stress, header, netlist, defined, folder, state, vmid, rows=lambda result: result[0])
+        taken = {(SETTLE_CODE, v) for v in (vmid, *ENDS)}
+        first = [] if (found, vmid) in taken else [(found, [vmid], STEPS_DENSE, at_mid[found], state, "_vmid")]
+        taken.add((found, vmid))
         dense_codes = [code for code in (found - 1, found, found + 1) if code in CODES]
         dense_points = sorted(set(DENSE) | {vmid})
-        dense = run_all([(code, dense_points, STEPS_DENSE, at_mid[code], state) for code in dense_codes])
+        dense = run_all(first + [(code, [v for v in dense_points if (code, v) not in taken], STEPS_DENSE,
+                                  at_mid[code], state) for code in dense_codes])
 
-        # RANGE ENDS AGAIN AT THE FINE STEP, BESIDE THE STRESS RUN
+        # RANGE ENDS AGAIN AT THE FINE STEP
         # Trap at 50 steps a cycle reads the tank about 0.13 % slow; overlap, steps and reach are ratios of
-        # neighbouring runs and keep the coarse step, but the range ends are absolute. The two end runs
-        # leave a worker free, which takes the stress run.
-        stressed = pool.submit(stress, header, netlist, defined, folder, state, vmid)
+        # neighbouring runs and keep the coarse step, but the range ends are absolute.
         extremes = run_all([(CODES[-1], [ENDS[0]], STEPS_DENSE, at_mid[CODES[-1]], state, "_end"),
                             (CODES[0], [ENDS[1]], STEPS_DENSE, at_mid[CODES[0]], state, "_end")])
-        shape = stressed.result()
+        stress_rows, shape = stressed.result()
+    dense = sorted(dense + [row for row in stress_rows if row[0] in dense_codes], key=lambda row: row[:2])
 
     everything = coarse + dense + extremes
     rows = [row[:4] for row in everything]

@@ -168,17 +168,6 @@ def search_band(frequency_of, target=TARGET, bits=BITS):
 
 # SETTLED RUNS
 
-def settled_frequency(history):
-    """Frequency and search value where the drift vanishes, by a line through the last two runs."""
-    if len(history) < 2:
-        raise ValueError("a settled frequency needs two runs")
-    (x0, y0, f0), (x1, y1, f1) = [(run["value"], run["drift"], run["frequency"]) for run in history[-2:]]
-    if x1 == x0 or y1 == y0:
-        raise ValueError("the last two runs give no line")
-    root = x1 - y1 * (x1 - x0) / (y1 - y0)
-    return float(f1 + (f1 - f0) / (x1 - x0) * (root - x1)), float(root)
-
-
 def settle_from(header, netlist, deck, folder, state, name, pinned=()):
     """Settled state of a deck, starting from a settled state nearby; nodes in pinned are held by the deck."""
     follow = {node: (state["ic"][node], source) for node, (_, source) in tuning.SETTLE_NODES.items()
@@ -199,7 +188,7 @@ def push_source(node, value, centre):
 
 def pushings(header, netlist, base, folder, state):
     """Static pushing of every slow node, from settled runs either side of the settled state."""
-    frequency, _ = settled_frequency(state["history"])
+    frequency, _ = oscillator.settled_frequency(state["history"])
     centres = {"tail": 0.0, "vgf": state["ic"]["xvco.xcore.vgf"]}
     tasks = [(node, sign) for node in PUSHES for sign in (-1, 1)]
 
@@ -209,7 +198,7 @@ def pushings(header, netlist, base, folder, state):
         pinned = {"xvco.xcore.vgf"} if node == "vgf" else set()
         deck = base + push_source(node, sign * step, centres[node])
         result = settle_from(header, netlist, deck, folder, state, f"push_{node}_{'mp'[sign > 0]}", pinned)
-        settled, _ = settled_frequency(result["history"])
+        settled, _ = oscillator.settled_frequency(result["history"])
         return {"value": centres[node] + sign * step, "frequency": settled}
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -283,28 +272,33 @@ def shape_of(device):
 
 # MEASUREMENT
 
-def measure(corner, folder):
-    """The oscillator's phase noise at this corner."""
+def measure(corner, folder, start=None, frequency_of=None):
+    """The oscillator's phase noise at this corner.
+
+    start is the settled state at tuning.SETTLE_CODE and vmid, which is settled here without one.
+    frequency_of gives a band's frequency at vmid for the calibration's search, from runs at STEPS
+    wherever the search can tell the target apart; without it the search runs its own.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = spice.header(corner)
     netlist = tuning.netlist_text()
-    return noise_of(corner, folder, header, netlist)
+    return noise_of(corner, folder, header, netlist, start, frequency_of)
 
 
-def noise_of(corner, folder, header, netlist):
+def noise_of(corner, folder, header, netlist, start=None, frequency_of=None):
     defined = tuning.cells(netlist)
     values = spice.corner_values(corner)
     vmid = values["vdd"] / 2
+    if start is None:
+        start = tuning.settled_state(corner, folder, header, netlist)
 
     # BAND BY THE CALIBRATION SEARCH
-    start = tuning.settled_state(corner, folder, header, netlist)
-
-    def frequency_of(code):
+    def run_at(code):
         guess = start["frequency"] + (tuning.SETTLE_CODE - code) * 60e6
         return tuning.sweep(header, netlist, defined, folder, code, [vmid], STEPS, guess, start, "_search")[0][2]
 
-    band, trials = search_band(frequency_of)
+    band, trials = search_band(frequency_of or run_at)
     base = tuning.body(band, vmid, defined)
 
     # SETTLED STATE ON THE BAND
@@ -482,11 +476,11 @@ def noise_of(corner, folder, header, netlist):
         "isf_linearity_pct": 100 * linearity,
         "kvco_mhz_per_v": kvco / 1e6,
         "vmid_gain_mhz_per_v": float(noise.interpolate(frequencies, vmid_gain, 1e6)) / 1e6,
-        "cpu_s": spice.cpu_seconds(),
     })
     return {"offsets_hz": list(frequencies), "pn_dbc": list(pn), "sources": sources, "figures": figures,
-            "vmid_hz_per_v": list(vmid_gain), "devices_1mhz": contributions, "band_trials": trials,
-            "pushing": pushing, "isf": {"phases": list(phases), "gamma": list(gammas), "series": series}}
+            "vmid_hz_per_v": list(vmid_gain), "devices_1mhz": contributions, "device_groups": groups_of,
+            "band_trials": trials, "pushing": pushing,
+            "isf": {"phases": list(phases), "gamma": list(gammas), "series": series}}
 
 
 def main():
@@ -500,7 +494,7 @@ def main():
     with open(folder / "devices_1mhz.csv", "w") as handle:
         handle.write("device,group," + ",".join(f"{term}_dbc" for term in rows[0][1]) + "\n")
         for device, terms in rows:
-            handle.write(f"{device},{noise.group_of(device, GROUPS)},"
+            handle.write(f"{device},{result['device_groups'][device]},"
                          + ",".join(f"{10 * np.log10(max(value, 1e-300)):.2f}" for value in terms.values()) + "\n")
 
     # Each group's density beside the total, in the columns that scripts/plot_noise.py reads
@@ -510,7 +504,7 @@ def main():
         for index, offset in enumerate(result["offsets_hz"]):
             handle.write(f"{offset:.6e}," + ",".join(f"{result['sources'][name][index]:.3f}" for name in included)
                          + f",{result['pn_dbc'][index]:.3f}\n")
-    spice.print_figures(result["figures"])
+    spice.print_figures({**result["figures"], "cpu_s": spice.cpu_seconds()})
 
 
 if __name__ == "__main__":

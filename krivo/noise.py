@@ -353,25 +353,21 @@ def device_densities(plot, prefix="onoise_"):
     return {name[len(prefix):]: np.real(plot[name]) ** 2 for name in totals}
 
 
-def group_of(device, groups):
-    """Name of the first group whose pattern matches the device name; a device in no group fails."""
-    for name, pattern in groups:
-        if re.search(pattern, device):
-            return name
-    raise ValueError(f"device {device} is in no group")
-
-
 def assign_groups(devices, groups):
-    """{device: group} for every device, naming each device that no group takes."""
+    """{device: group} for every device, in the first of the (name, pattern) groups that matches its name.
+
+    A device that no group takes fails the call, and the message names every such device.
+    """
     devices = list(devices)
     if not devices:
         raise ValueError("no devices to group")
     assigned, missing = {}, []
     for device in devices:
-        try:
-            assigned[device] = group_of(device, groups)
-        except ValueError:
+        found = next((name for name, pattern in groups if re.search(pattern, device)), None)
+        if found is None:
             missing.append(device)
+        else:
+            assigned[device] = found
     if missing:
         raise ValueError(f"{len(missing)} devices in no group: {', '.join(missing)}")
     return assigned

@@ -132,19 +132,30 @@ def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"
             "residual_hz": residual, "drift_v_per_s": history[-1]["drift"], "runs": len(history)}
 
 
-def residual_frequency(history):
-    """Distance in Hz from the last run to the settled state, by a line through the last two runs.
+def settled_frequency(history):
+    """(frequency, search value) where the drift vanishes, by a line through the last two runs.
 
-    The root of the drift gives the distance in the search value, and the slope of frequency against
-    it turns that into Hz. Two runs at one value, or with one drift, give no line and no bound.
+    A last run without drift is itself settled. Fewer than two runs, two runs at one value, or two with
+    one drift give no line and fail.
     """
+    if len(history) < 2:
+        raise ValueError("a settled frequency needs two runs")
     (x0, y0, f0), (x1, y1, f1) = [(run["value"], run["drift"], run["frequency"]) for run in history[-2:]]
     if y1 == 0:
-        return 0.0
+        return float(f1), float(x1)
     if x1 == x0 or y1 == y0:
+        raise ValueError("the last two runs give no line")
+    root = x1 - y1 * (x1 - x0) / (y1 - y0)
+    return float(f1 + (f1 - f0) / (x1 - x0) * (root - x1)), float(root)
+
+
+def residual_frequency(history):
+    """Distance in Hz from the last run to its settled frequency; runs that give no line give no bound."""
+    try:
+        frequency, _ = settled_frequency(history)
+    except ValueError:
         return float("inf")
-    distance = y1 * (x1 - x0) / (y1 - y0)
-    return abs((f1 - f0) / (x1 - x0) * distance)
+    return abs(frequency - history[-1]["frequency"])
 
 
 def start_amplitude(table, tank, window=(0.1e-9, 0.6e-9)):

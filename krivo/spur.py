@@ -226,6 +226,26 @@ def band_choice(at_mid, target, codes):
     return swept[int(np.argmin(np.abs(frequencies - target)))]
 
 
+def band_step(at_mid, target, codes):
+    """Next code to sweep so that the swept window brackets target, or None once band_choice can choose.
+
+    The window grows by one code beyond the end past which target lies. Swept codes that are not
+    neighbours, or whose frequency does not fall code by code, are an error.
+    """
+    codes = sorted(int(value) for value in codes)
+    if band_choice(at_mid, target, codes) is not None:
+        return None
+    swept = sorted(at_mid)
+    if not swept or swept != list(range(swept[0], swept[-1] + 1)):
+        raise ValueError(f"the swept codes {swept} are not neighbours")
+    frequencies = np.array([at_mid[code] for code in swept], dtype=float)
+    if np.any(np.diff(frequencies) >= 0):
+        raise ValueError("the frequency does not fall code by code")
+    if frequencies[0] < target:
+        return swept[0] - 1
+    return swept[-1] + 1
+
+
 def spur_dbc(kvco_hz_per_v, ripple_v, reference_hz):
     """Reference spur of narrow-band FM: 20 log10(Kvco * V / (2 * fref)), with V the ripple's amplitude."""
     kvco = float(kvco_hz_per_v)

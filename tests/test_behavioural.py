@@ -250,3 +250,85 @@ def test_host_times_fall_mid_cycle_and_monitor_pairs_join_their_bytes():
                         (2.0, logic.MON_LO, 0x02), (3.0, logic.MON_HI, 0x04),
                         (4.0, logic.MON_HI, 0x05), (5.0, logic.STATUS, 1)]}
     assert logic.monitor_pairs(result) == [(0.0, 1023), (2.0, 1026)]
+
+
+# SHORT BENCH
+
+def coarse_frequency(code, vctrl):
+    return 6.55e9 - 63e6 * code + 280e6 * (vctrl - 0.6)
+
+
+@pytest.fixture
+def fake_tuning(monkeypatch):
+    import logic
+    calls = []
+
+    def sweep(header, netlist, defined, folder, code, points, steps, f_guess, state, tag=""):
+        if code in state.get("broken", ()):
+            raise spice.SimulationError(f"code {code} gave no tone")
+        calls.append((code, tuple(points), steps, f_guess))
+        return [(code, v, coarse_frequency(code, v), steps, 0.4) for v in points]
+
+    state = {"frequency": 6.1e9}
+    monkeypatch.setattr(logic.spice, "header", lambda corner: "* header\n")
+    monkeypatch.setattr(logic.tuning, "netlist_text", lambda: ".subckt vco_core a b\n.ends\n")
+    monkeypatch.setattr(logic.tuning, "settled_state", lambda corner, folder, header, netlist: state)
+    monkeypatch.setattr(logic.tuning, "sweep", sweep)
+    return logic, calls, state
+
+
+def test_coarse_rows_sweep_every_code_at_both_ends_and_vmid(fake_tuning, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    logic, calls, _ = fake_tuning
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        rows = logic.coarse_rows("tt", tmp_path, pool)
+    assert len(rows) == 48
+    assert {(code, vctrl) for code, vctrl, _, _ in rows} == {(code, v) for code in range(16) for v in (0.3, 0.6, 0.9)}
+    assert {steps for _, _, _, steps in rows} == {50}
+    # each run's time step from the settled frequency, higher codes lower
+    guesses = {code: guess for code, _, _, guess in calls}
+    assert guesses[7] == pytest.approx(6.1e9)
+    assert guesses[0] == pytest.approx(6.52e9)
+    assert guesses[15] == pytest.approx(5.62e9)
+    read = logic.tuning_rows(tmp_path / "tuning.csv")
+    assert [row[:2] for row in read] == [row[:2] for row in rows]
+    assert np.array(read)[:, 2:] == pytest.approx(np.array(rows)[:, 2:])
+    fit = model.OscillatorFit(rows)
+    assert fit.frequency(15, 0.3) == pytest.approx(coarse_frequency(15, 0.3))
+    assert fit.frequency(0, 0.75) == pytest.approx(coarse_frequency(0, 0.75), rel=1e-6)
+
+
+def test_coarse_rows_fail_with_a_failed_sweep(fake_tuning, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    logic, _, state = fake_tuning
+    state["broken"] = (9,)
+    with ThreadPoolExecutor(max_workers=2) as pool, pytest.raises(spice.SimulationError, match="code 9"):
+        logic.coarse_rows("tt", tmp_path, pool)
+    assert not (tmp_path / "tuning.csv").exists()
+
+
+@pytest.mark.parametrize("name", ["tuning_garbled.csv", "tuning_no_frequency.csv"])
+def test_tuning_rows_refuse_a_garbled_file(name):
+    import logic
+    with pytest.raises(ValueError):
+        logic.tuning_rows(ROOT / "tests" / "cases" / name)
+
+
+def test_short_bench_runs_the_cold_start_and_held_off_cases(monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    import logic
+    ran = []
+    monkeypatch.setattr(logic, "cold_start", lambda cases, *rest: ran.append("cold_start"))
+    monkeypatch.setattr(logic, "held_off", lambda cases, *rest: ran.append("held_off"))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logic.run_short(logic.Cases(), None, None, None, None, 1.2, pool)
+    assert sorted(ran) == ["cold_start", "held_off"]
+
+
+def test_short_bench_refuses_a_sweep(monkeypatch):
+    import logic
+    monkeypatch.setattr(sys, "argv", ["logic.py", "--short", "--sweep", "grid"])
+    with pytest.raises(SystemExit):
+        logic.arguments()
+    monkeypatch.setattr(sys, "argv", ["logic.py", "--short"])
+    assert logic.arguments().short

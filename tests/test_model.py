@@ -491,3 +491,126 @@ def test_pair_slope_known_answer_and_failures():
         bench.pair_slope(0.44, None, 0.46, 5.960e9, 0.005)
     with pytest.raises(ValueError):
         bench.pair_slope(0.44, 5.960e9, 0.441, 5.961e9, 0.005)
+
+
+# OSCILLATOR FIGURES AND THE NOISE BENCH'S BAND SEARCH
+
+def falling_readings(top=6.40e9, step=55e6, low=0.0):
+    """{code: Hz} of bands that fall by step a code, read low by a share low."""
+    return {code: (top - step * code) * (1 - low) for code in range(16)}
+
+
+def test_band_search_from_the_sweeps_takes_the_fine_reading_near_the_target():
+    bench = bench_module()
+    import vco_noise
+    # Band 7 lies 3 MHz from 6 GHz, so its fine reading decides which side it is on
+    coarse = falling_readings(top=6.388e9, low=bench.COARSE_LOW)
+    asked = []
+
+    def fine(reading):
+        def read(code):
+            asked.append(code)
+            return {6: 6.066e9, 7: reading, 8: 5.940e9}[code]
+        return read
+
+    frequency_of = bench.search_frequencies(coarse.get, fine(6.003e9))
+    assert frequency_of(3) == pytest.approx(6.388e9 - 3 * 55e6, rel=1e-5)
+    assert frequency_of(6) == pytest.approx(6.058e9, rel=1e-5)
+    assert not asked
+    assert vco_noise.search_band(frequency_of)[0] == 7
+    assert vco_noise.search_band(bench.search_frequencies(coarse.get, fine(5.997e9)))[0] == 6
+    assert asked == [7, 7]
+
+
+def test_band_search_from_the_sweeps_without_a_reading_fails():
+    bench = bench_module()
+    import vco_noise
+    readings = bench.Readings(0.6)
+    readings.add([(code, 0.6, f, 50, 0.3) for code, f in falling_readings(top=6.386e9, low=bench.COARSE_LOW).items()])
+    readings.close()
+    frequency_of = bench.search_frequencies(lambda code: readings.get(code, 50), lambda code: readings.get(code, 200))
+    assert frequency_of(8) == pytest.approx(6.386e9 - 8 * 55e6, rel=1e-5)
+    with pytest.raises(RuntimeError, match="band 7 at vmid at 200"):
+        frequency_of(7)
+    with pytest.raises(ValueError):
+        vco_noise.search_band(bench.search_frequencies(lambda code: float("nan"), lambda code: float("nan")))
+
+
+def test_readings_keep_vmid_by_steps_and_wait_for_their_run():
+    import threading
+    bench = bench_module()
+    readings = bench.Readings(0.6)
+    readings.add([(6, 0.6, 6.1e9, 200, 0.3), (6, 0.6, 6.09e9, 50, 0.3), (6, 0.5, 6.05e9, 200, 0.3)])
+    assert readings.get(6, 200) == 6.1e9 and readings.get(6, 50) == 6.09e9
+    later = threading.Timer(0.05, readings.add, [[(7, 0.6, 6.05e9, 200, 0.3)]])
+    later.start()
+    assert readings.get(7, 200) == 6.05e9
+    threading.Timer(0.05, readings.close).start()
+    with pytest.raises(RuntimeError):
+        readings.get(5, 200)
+
+
+def test_merged_figures_keep_one_value_a_name():
+    bench = bench_module()
+    assert bench.merged({"found_code": 6, "f_low_ghz": 5.5}, {"found_code": 6, "jitter_ps": 0.5}) == \
+        {"found_code": 6, "f_low_ghz": 5.5, "jitter_ps": 0.5}
+    with pytest.raises(ValueError, match="found_code"):
+        bench.merged({"found_code": 6}, {"found_code": 5})
+
+
+def test_noise_figures_keep_the_phase_noise_names():
+    bench = bench_module()
+    figures = bench.noise_figures({"pn_1mhz_dbc": -108.9, "pn_100khz_dbc": -74.5, "band": 5, "kvco_mhz_per_v": 400.0})
+    assert figures == {"pn_1mhz_dbc": -108.9, "pn_100khz_dbc": -74.5, "noise_band": 5, "noise_kvco_mhz_per_v": 400.0}
+
+
+# TUNING SWEEPS FROM A GIVEN SETTLED STATE
+
+def fake_tuning(monkeypatch, top):
+    """tuning with stand-ins for its runs: bands fall 55 MHz a code from top, and Kvco is 400 MHz/V."""
+    bench_module()
+    import tuning
+    decks = []
+
+    def frequency(code, v, steps):
+        return (top - 55e6 * code + 400e6 * (v - 0.6)) * (1 - (1.3e-3 if steps == tuning.STEPS_BAND else 0))
+
+    def sweep(header, netlist, defined, folder, code, points, steps, f_guess, state, tag=""):
+        decks.append((code, tuple(points), steps))
+        return [(code, v, frequency(code, v, steps), steps, 0.3) for v in points]
+
+    def stress(header, netlist, defined, folder, state, vmid):
+        decks.append((tuning.SETTLE_CODE, (vmid, *tuning.ENDS), tuning.STEPS_DENSE))
+        return [(tuning.SETTLE_CODE, v, frequency(tuning.SETTLE_CODE, v, tuning.STEPS_DENSE), tuning.STEPS_DENSE, 0.3)
+                for v in (vmid, *tuning.ENDS)], {"peak_device_v": 1.2}
+
+    def settled_state(corner, folder, header, netlist):
+        raise AssertionError("the given state is settled again")
+
+    monkeypatch.setattr(tuning, "sweep", sweep)
+    monkeypatch.setattr(tuning, "stress", stress)
+    monkeypatch.setattr(tuning, "settled_state", settled_state)
+    t = np.linspace(0, 50e-9, 101)
+    state = {"table": {"time": t, **{f"i({name})": np.full(t.size, -1e-3) for name in tuning.SUPPLIES}},
+             "t_start": 25e-9, "frequency": 5.99e9, "amplitude": 0.27, "residual_hz": 1e5}
+    return tuning, state, decks
+
+
+@pytest.mark.parametrize("top, found", [(6.38e9, 7), (6.33e9, 6), (6.10e9, 2)])
+def test_sweeps_run_every_fine_point_once_and_report_the_found_band_early(monkeypatch, top, found):
+    tuning, state, decks = fake_tuning(monkeypatch, top)
+    reported = []
+    result = tuning.sweeps("tt", "unused", "", "", 1, state, reported.append)
+    assert result["figures"]["found_code"] == found
+    assert result["figures"]["kvco_mhz_per_v"] == pytest.approx(400.0)
+
+    # Every point at the fine step is simulated once, and the table holds each dense band's whole sweep
+    fine = [(code, v) for code, points, steps in decks if steps == tuning.STEPS_DENSE for v in points]
+    assert len(fine) == len(set(fine))
+    table = {(code, v) for code, v, f, steps, _ in result["table"] if steps == tuning.STEPS_DENSE}
+    dense = {(code, v) for code in (found - 1, found, found + 1) for v in tuning.DENSE}
+    assert table == dense | {(15, 0.3), (0, 0.9)}
+
+    # The found band's reading at vmid is among the first two decks after the coarse ones
+    after_coarse = [rows for rows in reported if rows[0][3] == tuning.STEPS_DENSE]
+    assert any((code, v) == (found, 0.6) for rows in after_coarse[:2] for code, v, *_ in rows)

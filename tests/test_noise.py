@@ -195,12 +195,14 @@ def test_truncated_raw_file_fails(tmp_path):
         noise.read_raw(tmp_path / "short.raw")
 
 
-def test_group_of_takes_the_first_match():
+def test_assign_groups_takes_the_first_match():
     groups = [("tail", r"xmt\."), ("any", r"\.")]
-    assert noise.group_of("n.xvco.xcore.xmt.nsg13_lv_nmos", groups) == "tail"
-    assert noise.group_of("n.xvco.xcore.xm1.nsg13_lv_nmos", groups) == "any"
+    assert noise.assign_groups(["n.xvco.xcore.xmt.nsg13_lv_nmos", "n.xvco.xcore.xm1.nsg13_lv_nmos"], groups) == \
+        {"n.xvco.xcore.xmt.nsg13_lv_nmos": "tail", "n.xvco.xcore.xm1.nsg13_lv_nmos": "any"}
+    assert noise.assign_groups(["n.xvco.xcore.xmt.nsg13_lv_nmos"], groups[::-1]) == \
+        {"n.xvco.xcore.xmt.nsg13_lv_nmos": "any"}
     with pytest.raises(ValueError, match="r1"):
-        noise.group_of("r1", groups)
+        noise.assign_groups(["n.xmt.m", "r1"], groups)
 
 
 def test_assign_groups_names_every_device_left_over():
@@ -459,23 +461,7 @@ def test_band_search_without_a_frequency_fails():
         vco_noise.search_band(lambda code: float("nan"))
 
 
-# SETTLED RUNS AND DEVICE GROUPS
-
-def test_settled_frequency_of_a_linear_search():
-    def run(value):
-        return {"value": value, "drift": -4e5 * (value - 0.72), "frequency": 6.0e9 - 20e6 * (value - 0.72)}
-    frequency, root = vco_noise.settled_frequency([run(0.70), run(0.74), run(0.73)])
-    assert root == pytest.approx(0.72)
-    assert frequency == pytest.approx(6.0e9)
-
-
-def test_settled_frequency_of_two_equal_runs_fails():
-    run = {"value": 0.7, "drift": 1e4, "frequency": 6e9}
-    with pytest.raises(ValueError):
-        vco_noise.settled_frequency([run, dict(run)])
-    with pytest.raises(ValueError):
-        vco_noise.settled_frequency([run])
-
+# PUSH SOURCES AND DEVICE GROUPS
 
 def test_push_sources_step_the_right_nodes():
     assert vco_noise.push_source("tail", 1e-4, 0.0).split()[1:3] == ["xvco.vcs", "0"]

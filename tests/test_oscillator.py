@@ -141,3 +141,37 @@ def test_residual_frequency_reads_distance_in_hz():
 def test_residual_frequency_without_a_line_is_unbounded():
     same = [{"value": 0.7, "drift": 1e6, "frequency": 6e9}] * 2
     assert oscillator.residual_frequency(same) == float("inf")
+
+
+def linear_run(value):
+    return {"value": value, "drift": -4e5 * (value - 0.72), "frequency": 6.0e9 - 20e6 * (value - 0.72)}
+
+
+def test_settled_frequency_of_a_linear_search():
+    frequency, root = oscillator.settled_frequency([linear_run(0.70), linear_run(0.74), linear_run(0.73)])
+    assert root == pytest.approx(0.72)
+    assert frequency == pytest.approx(6.0e9)
+    frequency, root = oscillator.settled_frequency([linear_run(0.73), linear_run(0.70)])
+    assert (frequency, root) == (pytest.approx(6.0e9), pytest.approx(0.72))
+
+
+def test_settled_frequency_of_a_run_without_drift_is_that_run():
+    assert oscillator.settled_frequency([linear_run(0.70), linear_run(0.72)]) == (pytest.approx(6.0e9), 0.72)
+    assert oscillator.residual_frequency([linear_run(0.70), linear_run(0.72)]) == 0.0
+
+
+def test_settled_frequency_without_a_line_fails():
+    run = {"value": 0.7, "drift": 1e4, "frequency": 6e9}
+    with pytest.raises(ValueError):
+        oscillator.settled_frequency([run, dict(run)])
+    with pytest.raises(ValueError):
+        oscillator.settled_frequency([run, dict(run, value=0.71)])
+    with pytest.raises(ValueError):
+        oscillator.settled_frequency([run])
+
+
+def test_residual_is_the_distance_to_the_settled_frequency():
+    history = [linear_run(0.70), linear_run(0.74)]
+    frequency, _ = oscillator.settled_frequency(history)
+    assert oscillator.residual_frequency(history) == pytest.approx(abs(history[-1]["frequency"] - frequency))
+    assert oscillator.residual_frequency(history) == pytest.approx(0.4e6)

@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import charge_pump  # noqa: E402
-from krivo import spur  # noqa: E402
+import spur as spur_bench  # noqa: E402
+from krivo import spice, spur  # noqa: E402
 
 FREF = 200e6
 
@@ -211,6 +212,51 @@ def test_band_choice_declines_when_the_window_may_miss():
         spur.band_choice({7: 6.1e9, 8: float("nan")}, 6e9, codes)
 
 
+def grow(start, window, full, codes=range(16)):
+    """The bench's band search on a table of every code's frequency; returns the swept codes."""
+    swept = {code: full[code] for code in start}
+    swept.update({code: full[code] for code in window})
+    while (code := spur.band_step(swept, 6e9, codes)) is not None:
+        assert code not in swept
+        swept[code] = full[code]
+    return swept
+
+
+def test_band_step_grows_the_window_to_the_nearest_code():
+    # 55 MHz a code down from 6.46 GHz: the nearest code is 8, at 6.02 GHz
+    full = band(range(16))
+    assert spur.band_choice(grow([7], [5, 6], full), 6e9, range(16)) == 8
+    assert sorted(grow([7], [5, 6], full)) == [5, 6, 7, 8, 9]
+    assert spur.band_choice(grow([], [10, 11], full), 6e9, range(16)) == 8
+    assert sorted(grow([12], [13], full)) == [8, 9, 10, 11, 12, 13]
+    # a bracketing window needs no more codes
+    assert spur.band_step(band([7, 8, 9]), 6e9, range(16)) is None
+    assert spur.band_step(band([9, 8, 7]), 6e9, range(16)) is None
+
+
+def test_band_step_direction_in_both_orders():
+    assert spur.band_step(band([3, 4]), 6e9, range(16)) == 5          # both above 6 GHz
+    assert spur.band_step(band([4, 3]), 6e9, range(16)) == 5
+    assert spur.band_step(band([10, 11]), 6e9, range(16)) == 9        # both below
+    assert spur.band_step(band([11, 10]), 6e9, range(16)) == 9
+    # beyond the first or last code of all the end code is chosen
+    assert spur.band_step(band([0, 1]), 6.6e9, range(16)) is None
+    assert spur.band_step(band([14, 15]), 5e9, range(16)) is None
+
+
+def test_band_step_refuses_gaps_rising_or_missing_bands():
+    with pytest.raises(ValueError):
+        spur.band_step(band([6, 8]), 6.2e9, range(16))
+    rising = band([10, 11])
+    rising[11] = rising[10] + 1e6
+    with pytest.raises(ValueError):
+        spur.band_step(rising, 6e9, range(16))
+    with pytest.raises(ValueError):
+        spur.band_step({}, 6e9, range(16))
+    with pytest.raises(ValueError):
+        spur.band_step({10: 5.9e9, 11: float("nan")}, 6e9, range(16))
+
+
 def test_distinct_times_keeps_the_last_of_a_repeated_point():
     table = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v(a)": np.array([5.0, 6.0, 7.0, 8.0])}
     clean = spur.distinct_times(table)
@@ -328,6 +374,18 @@ def test_search_at_the_corners_offsets():
     assert len(run_search(0.0, 252e-6)) == 2
 
 
+def test_near_spread_reaches_a_nominal_lock_in_two_runs():
+    # tt: the guessed line puts the zero 5.07 ps early, beyond the spread, so the second run is the lock
+    runs = run_search(-5.07e-12, 543e-6, bend=1.5e5, guess=550e-6, spread=spur_bench.NEAR_SPREAD)
+    assert len(runs) == 2
+    assert runs[1]["error"] == pytest.approx(-5.07e-12, abs=0.1e-12)
+    # ss: the first run is the lock, and the second goes the spread early for the detector's gain
+    runs = run_search(0.0, 543e-6, guess=550e-6, spread=spur_bench.NEAR_SPREAD)
+    assert [run["error"] for run in runs] == pytest.approx([0.0, -5e-12])
+    # ff: 1.2 ps early takes a third run, as with the wider spread
+    assert len(run_search(-1.2e-12, 543e-6, guess=550e-6, spread=spur_bench.NEAR_SPREAD)) == 3
+
+
 def test_search_stops_at_its_bound():
     # a gain that rises by half beyond 20 ps takes a fourth run
     def run(error, index):
@@ -357,3 +415,66 @@ def test_deadzone_gain_of_a_linear_detector_and_of_a_dead_one():
     figures = charge_pump.deadzone_figures(errors, dead, icp)
     assert figures["deadzone_gain_5ps"] == pytest.approx(0.0, abs=1e-6)
     assert figures["deadzone_gain_10ps"] == pytest.approx(0.2, rel=1e-6)
+
+
+# FINE POINTS ON THE FOUND BAND
+
+def curve_frequency(v, lock=0.61, kvco=400e6, bend=200e6):
+    return 6e9 + kvco * (v - lock) + bend * (v - lock) ** 2
+
+
+def fake_sweep(frequency, reading=1.0, calls=None):
+    """tuning.sweep on a known curve, read low by the factor reading; calls collects each deck's points."""
+    def sweep(header, netlist, defined, folder, code, points, steps, f_guess, state, tag=""):
+        if calls is not None:
+            calls.append(list(points))
+        return [(code, v, frequency(v) * reading, steps, 0.27) for v in points]
+    return sweep
+
+
+def fine(monkeypatch, frequency, f_mid, reading=1.0, scale=1.0, calls=None):
+    monkeypatch.setattr(spur_bench.tuning, "sweep", fake_sweep(frequency, reading, calls))
+    return spur_bench.fine_points("", "", set(), Path("."), 6, f_mid, {}, 0.6, (), 50, scale)
+
+
+def test_fine_points_give_the_lock_and_slope_of_a_known_curve(monkeypatch):
+    rows, lock, kvco = fine(monkeypatch, curve_frequency, 5.996e9)
+    assert sorted(row[1] for row in rows) == pytest.approx([0.4, 0.5, 0.6, 0.7, 0.8])
+    # a straight line between the 0.1 V points, so the bend moves the lock by about 0.4 mV
+    assert lock == pytest.approx(0.61, abs=1e-3)
+    assert kvco == pytest.approx(400e6 + 2 * 200e6 * (lock - 0.61), rel=1e-9)
+    rows, lock, kvco = fine(monkeypatch, lambda v: curve_frequency(v, kvco=800e6), 5.996e9)
+    assert kvco == pytest.approx(800e6, rel=2e-3)
+
+
+def test_fine_points_undo_the_coarse_reading(monkeypatch):
+    low = 1 / (1 + spur_bench.COARSE_LOW)
+    rows, lock, kvco = fine(monkeypatch, curve_frequency, 5.996e9, reading=low, scale=1 + spur_bench.COARSE_LOW)
+    assert lock == pytest.approx(0.61, abs=1e-3)
+    assert kvco == pytest.approx(400e6, rel=2e-3)
+    assert rows[0][2] == pytest.approx(curve_frequency(rows[0][1]) * low, rel=1e-12)
+    # left uncorrected, the low reading moves the lock by about 20 mV
+    rows, lock, kvco = fine(monkeypatch, curve_frequency, 5.996e9, reading=low)
+    assert lock == pytest.approx(0.61 + 6e9 * spur_bench.COARSE_LOW / 400e6, abs=2e-3)
+
+
+def test_fine_points_complete_a_misplaced_set(monkeypatch):
+    # a middle frequency 100 MHz high puts the first points below 6 GHz, 0.3 to 0.7 V
+    calls = []
+    rows, lock, kvco = fine(monkeypatch, lambda v: curve_frequency(v, lock=0.74), 6.1e9, calls=calls)
+    assert calls == [pytest.approx([0.3, 0.4, 0.5, 0.6, 0.7]), pytest.approx([0.8, 0.9])]
+    straight = float(np.interp(6e9, [curve_frequency(0.7, lock=0.74), curve_frequency(0.8, lock=0.74)], [0.7, 0.8]))
+    assert lock == pytest.approx(straight, abs=1e-9)
+    assert lock == pytest.approx(0.74, abs=2e-3)
+    assert kvco == pytest.approx(400e6, rel=2e-3)
+
+
+def test_fine_points_fail_when_the_band_misses_or_falls(monkeypatch):
+    with pytest.raises(spice.SimulationError):
+        fine(monkeypatch, lambda v: curve_frequency(v) - 300e6, 5.7e9)
+    with pytest.raises(spice.SimulationError):
+        fine(monkeypatch, lambda v: curve_frequency(v) + 300e6, 6.3e9)
+    with pytest.raises(spice.SimulationError):
+        fine(monkeypatch, lambda v: 6e9 - 400e6 * (v - 0.61), 6.004e9)
+    with pytest.raises((ValueError, spice.SimulationError)):
+        fine(monkeypatch, lambda v: float("nan"), 6e9)

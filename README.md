@@ -89,14 +89,13 @@ last line of `SIGNOFF OPEN` means that every failing item is in `signoff/pending
 | Bench | Form | Figures |
 |---|---|---|
 | loop | `benches/loop.py` | whole transistor loop at tt, split runs at ss and ff: settle_cycles, hold_cycles, model_error_pct, power_mw, count_ok, sign_ok |
-| model | `benches/model.py` | bandwidth_mhz, phase_margin_deg (both ends of the lock range), jitter_ps, lock_time_us, monitor_error_pct, free and held pump gain |
+| model | `benches/model.py` | f_low_ghz, f_high_ghz, overlap_pct, reach from vmid, conduction, swing and device voltage (tuning sweeps); pn_1mhz_dbc (noise runs, estimate); bandwidth_mhz, phase_margin_deg (both ends of the lock range), jitter_ps, lock_time_us, monitor_error_pct, free and held pump gain |
 | loop_gain | `benches/model.py --gain` | bandwidth_mhz, phase_margin_deg on the band nearest 6 GHz over the search residue, tt |
-| tuning | `benches/tuning.py` | f_low_ghz, f_high_ghz, overlap_pct, reach from vmid |
-| vco_noise | `benches/vco_noise.py` | pn_1mhz_dbc (estimate) |
 | spur | `benches/spur.py` | ref_spur_dbc, 10 mismatch samples at tt |
 | buffer | `benches/buffer.sp` | duty_pct, 20 mismatch samples a corner |
 | pfd | `benches/pfd.py` | phase-window flags for ±1 ns and ±100 ps |
 | logic | `benches/logic.py` | failures, cases (behavioural loop with the RTL in d_cosim, tt) |
+| logic_short | `benches/logic.py --short` | failures, cases of the cold start and held_off_10mhz alone, tt |
 | reset | `benches/reset.py` | unknown_outputs (Icarus) |
 | flow | `benches/flow.py` (flow/) | setup_slack_ns, hold_slack_ns, route_violations, logic_power_mw of the logic through the kit's stock OpenROAD flow |
 | core | `benches/core.py` (krivo_vco) | f_high_ghz of the drawn core and bank at code 0 and vctrl 0.9 V |

@@ -468,3 +468,13 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   loop bench takes only the band nearest 6 GHz and five fine points around its lock (the spur bench's
   runs) instead of the whole sweep, the model bench runs its noise beside its sweeps, and the filter fault
   reruns a short bench at tt (loop_gain) rather than the whole model at every corner.
+- **A starved bench timed out, so the verdict followed the machine's load.** A clean-clone run of
+  .ci/run of commit 738e039 on 8 idle cores took 93.5 minutes (653 CPU-minutes) and ended SIGNOFF FAIL.
+  signoff had 32 bench runs at once, and the loop, tuning and vco_noise benches ran at normal priority
+  with their own thread pools beside them, about three simulations each. The loop_gain bench at tt, at
+  nice 19, took 34 minutes for its first settled run (2 to 3 on an idle core) and met its 60-minute
+  time-out, so the filter fault read phase_margin_lock_tt as failing without the fault. The same commit
+  had passed in 70 minutes on another machine. The oscillator's locked rows now read the model bench,
+  which already ran the tuning sweeps and noise runs, so the tuning and vco_noise benches left the rows.
+  signoff takes as many bench runs at once as the machine has cores, with only the loop bench at normal
+  priority, and every time-out is about twice the bench's wall time in a packed run.
