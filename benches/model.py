@@ -43,7 +43,7 @@ MONITOR_READS = (56e-6, 59e-6)
 MONITOR_WINDOW = (36e-6, 56e-6)  # the monitor's 4096 reference cycles before the first read
 MONITOR_COUNT = 1024       # 6.000 GHz
 MON_LO, MON_HI = 4, 5
-LANE_JOBS = 2              # simulations at once in each of the bench's two lanes
+LANE_JOBS = 2              # simulations at once in the sweeps' lane
 COARSE_LOW = 1.3e-3        # trap at the coarse step reads the tank this much low
 SEARCH_CLEAR = 5e6         # a corrected coarse reading this far from the target decides its search trial
 PHASE_NOISE = ("pn_100khz_dbc", "pn_1mhz_dbc", "pn_10mhz_dbc")
@@ -663,9 +663,10 @@ def main():
     vmid = spice.corner_values(corner)["vdd"] / 2
 
     # TWO LANES
-    # The oscillator's noise runs in one lane, and the sweeps, blocks, drift and cold start in the other,
-    # each with at most LANE_JOBS simulations at once. Both start from one settled state at the settle
-    # code, and the noise bench's band search reads the sweeps' runs at vmid as they come.
+    # The oscillator's noise runs in one lane, with its pushing settles side by side. The sweeps, blocks,
+    # drift and cold start run in the other, LANE_JOBS simulations at once and the drift beside the blocks.
+    # Both start from one settled state at the settle code, and the noise bench's band search reads the
+    # sweeps' runs at vmid as they come.
     readings = Readings(vmid)
     frequency_of = search_frequencies(lambda code: readings.get(code, tuning.STEPS_BAND),
                                       lambda code: readings.get(code, vco_noise.STEPS))
@@ -681,10 +682,15 @@ def main():
             swept = tuning.measure(corner, folder / "tuning", LANE_JOBS, state, readings.add)
         finally:
             readings.close()
-        params = loop_parameters(corner, folder, LANE_JOBS, swept=swept)
+
+        # The drift runs need only the sweeps' fit, so they run beside the block measurements.
+        with ThreadPoolExecutor(max_workers=1) as side:
+            drifted = side.submit(temperature_drift, corner, folder / "drift", model.OscillatorFit(swept["rows"]),
+                                  int(swept["figures"]["found_code"]))
+            params = loop_parameters(corner, folder, LANE_JOBS, swept=swept)
+            drift, temperatures = drifted.result()
         params["corner"] = corner
         fit, band = params["fit"], params["band"]
-        drift, temperatures = temperature_drift(corner, folder / "drift", fit, band)
         reach = SEARCH_RESIDUE + drift
         lock_low, lock_high = model.lock_range(fit, band, vmid, reach, extend=True)
 

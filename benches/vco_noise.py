@@ -56,7 +56,7 @@ PUSHES = {
 NODES = {"tail": "xvco.vcs", "vgf": "xvco.xcore.vgf"}
 LINEARITY = 0.2            # bound on the mismatch of the two one-sided slopes
 VB_SPAN = 0.02             # the search's first two vb guesses either side of the settled value
-JOBS = 2                   # settled runs at once
+JOBS = 4                   # settled runs at once, every pushing run
 
 # DEVICE GROUPS
 # First match wins, and a device in no group fails the run. A drawn resistor's segments carry _2, _3

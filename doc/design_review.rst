@@ -395,14 +395,14 @@ datasheet.
      - The tail and the varactor bias are converted by their static pushing from settled runs either
        side, with a 20 % linearity guard, and each device counts its pushed or its ISF terms, whichever
        is larger. vb bends past the guard and stays on the ISF terms (1 to 5 % of the noise).
-     - vco_noise prints pushing_tail_mhz_per_ma beside isf_tail_mhz_per_ma at every corner, and
+     - The noise runs print pushing_tail_mhz_per_ma beside isf_tail_mhz_per_ma at every corner (the model bench as noise_ figures), and
        known-answer tests of the conversion in tests/test_noise.py.
      - yes
    * - N6
      - The noise bench measured band 7 at every corner.
      - minor
      - The bench runs the calibration's binary search at vmid and measures on the band it finds.
-     - vco_noise prints band at every corner, and a test of the search rule.
+     - The noise runs print band at every corner (noise_band in the model bench), and a test of the search rule.
      - yes
    * - N7
      - The pair conducted for about 185° at tt and 225° at ss, with 0.29 and 0.19 V single-ended.
@@ -412,7 +412,7 @@ datasheet.
        Kvco at ff so far that the loop bandwidth fell below 3 MHz at every corner, so it was
        reverted. 150° at the same average current needs 1.6 to 2 times the gate swing or the pair's
        width, which the coupling ratio, the reach and the ff device voltage do not leave.
-     - The tuning bench prints conduction_deg, amplitude_se_v and tank_efficiency_pct at every corner.
+     - The tuning sweeps print conduction_deg, amplitude_se_v and tank_efficiency_pct at every corner (the model bench in CI).
      - yes (conduction missed, pending as class_c)
    * - N8
      - The unfiltered varactor bias and the 20 kΩ gate feeds gave 58 % of the noise at ss, and the
@@ -422,21 +422,21 @@ datasheet.
        hold is high, and 5 kΩ gate feeds. The start-up from discharged nodes at ss, −40 °C and 1.14 V
        starts at 0.71 µs and is within 5 % of its settled swing by 2.37 µs (schematic, with a
        resistor stand-in for the tail reference).
-     - vco_noise at every corner, make startup at ss_cold.
+     - The model bench's noise runs at every corner, make startup at ss_cold.
      - yes
    * - N9
      - The phase noise missed −106 dBc/Hz at ss.
      - minor
      - N5 and N8. On the extracted core and bank the core gives −108.9, −107.0 and −109.3 dBc/Hz
        at 1 MHz at tt, ss and ff (CI run of commit 61e2411).
-     - vco_noise at every corner.
+     - The model bench's noise runs at every corner.
      - yes
    * - U2
      - A wider swing raises the peak voltage across the open bank switches, the pair and the varactors
        at ff, 1.26 V and −40 °C, against the kit's 1.65 V for sg13_lv devices.
      - major
      - The bank's open switch nodes are held at vmid.
-     - Row device_voltage_ff on tuning.peak_device_v, from the settled run at ff.
+     - Row device_voltage_ff on model.peak_device_v, from the settled run at ff.
      - yes
    * - vmid
      - The varactor bias returned about 20 µA into vmid and lifted it 38 to 47 mV, and the filter's
@@ -445,4 +445,63 @@ datasheet.
      - A buffer on vmid (an amplifier from the unloaded vdd/2 divider driving a PMOS source against a
        40 µA sink).
      - Rows vmid_error and hold_preset on the bias bench at every corner.
+     - yes
+
+Review of the sign-off schedule
+-------------------------------
+
+The schedule and CPU of the sign-off were read again against a clean-clone run of .ci/run that
+ended SIGNOFF FAIL on a starved bench. The figures below are from the clean-clone run of commit
+b682452 (8 cores, empty HOME), whose bench table .ci/run prints (scripts/bench_times.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - V4
+     - CI took 70 to 93.5 minutes against an aim of 50. The model bench ran the tuning sweeps and the
+       noise runs that the tuning and vco_noise benches ran again, the spur samples settled the
+       oscillator each, the pfd bench took 333 to 355 CPU-s a corner, and the logic fault reran the
+       whole logic bench after the main batch.
+     - major
+     - The oscillator's locked rows read the model bench, and the tuning and vco_noise benches left
+       the rows (they stay make targets). One settled state serves the model bench's sweeps, noise runs
+       and pushing runs, and its band search reads the sweeps' runs. The spur at tt and its samples take
+       the oscillator's gain from short runs near lock (213 to 339 CPU-s a sample). The pfd bench runs
+       five cases in one deck at a 4.9 ps maximum step (162 to 179 CPU-s a corner, 98 to 115 in the
+       fault runs). The logic fault reruns a short logic bench (cold start and held_off_10mhz, 654
+       CPU-s). The logic benches fit the oscillator from the coarse sweep alone.
+     - .ci/run on a clean clone: 95 minutes wall and 639 CPU-minutes of bench commands, SIGNOFF PASS
+       on both configurations with every row met and all four faults caught. The unchanged spur and
+       loop runs at ss and ff took 1.6 to 1.7 times their CPU-s of the run of commit 738e039, so the
+       work is about 380 CPU-minutes on that machine. The 50-minute aim is not met (ci_time in
+       signoff/pending).
+     - partly
+   * - V5
+     - signoff ran 32 bench runs at once with three benches at normal priority, and the loop_gain bench
+       at nice 19 met its 60-minute time-out, so the verdict followed the machine's load.
+     - blocker
+     - signoff takes as many bench runs at once as the machine has cores, in the locked rows' order,
+       which now put the whole loop first and the model bench second. Only the loop bench runs at
+       normal priority. Each time-out allows at least twice the bench's wall time in the packed run
+       (model 110 minutes against 77 to 84, loop 100 against 41 to 55, loop_gain 40 against 15.6).
+     - One clean-clone run, SIGNOFF PASS. A second run in a row has not been made here.
+     - partly
+   * - W4
+     - The whole loop at tt is one long simulation, so it bounds CI's wall time.
+     - major
+     - The loop bench starts first at normal priority, and its band search runs in four decks side by
+       side. In the packed run the whole loop at tt took 50.8 minutes (settling 7, band search 1, soak
+       8, open-loop preset 3.6, closed loop 31), and the model bench's three corners took 77 to 84, so
+       the model bench is the longest chain. Its pushing settles now run four at once and its drift
+       runs beside the block measurements.
+     - The bench table of .ci/run. The pushing and drift schedule was run once outside CI, the model
+       bench at ss through signoff sim on a nearly idle machine: the same figures as the CI run, 3,449
+       CPU-s and 19.3 minutes wall.
      - yes

@@ -28,27 +28,31 @@ layout.
 
 | Row | Figure (tt, ss, ff) | Limit | Run, source |
 |---|---|---|---|
-| Tuning range | 5.509 to 6.421, 5.333 to 6.287, 5.703 to 6.565 GHz | 5.85 to 6.15 GHz covered | tuning, extracted core and bank |
+| Tuning range | 5.509 to 6.421, 5.333 to 6.287, 5.703 to 6.565 GHz | 5.85 to 6.15 GHz covered | model (tuning sweeps), extracted core and bank |
 | Top of the drawn core and bank | 6.425, 6.290, 6.568 GHz | at least 6.15 GHz | core (krivo_vco), extracted |
-| Least band overlap | 76.7, 77.4, 75.3 % | at least 25 % | tuning, extracted |
-| Least reach from vmid | 93.0, 89.2, 91.9 MHz | 80.5, 82.1, 78.6 MHz | tuning, extracted |
-| VCO phase noise at 1 MHz | −108.9, −107.0, −109.3 dBc/Hz | at most −106 dBc/Hz | vco_noise, extracted, estimate |
+| Least band overlap | 76.7, 77.4, 75.3 % | at least 25 % | model (tuning sweeps), extracted |
+| Least reach from vmid | 93.0, 89.2, 91.9 MHz | 80.5, 82.1, 78.6 MHz | model (tuning sweeps), extracted |
+| VCO phase noise at 1 MHz | −108.9, −107.0, −109.3 dBc/Hz | at most −106 dBc/Hz | model (noise runs), extracted, estimate |
 | Loop bandwidth, over the lock range and its ends | 4.09 to 4.50, 4.35 to 5.10, 3.45 to 3.94 MHz | 3 to 5.5 MHz | model, on the pump's free gain |
 | Phase margin | 63.0, 58.2, 65.8° | at least 55° | model |
 | Integrated jitter | 0.50, 0.65, 0.42 ps | at most 1.5 ps | model, estimate |
 | Lock time from cold start | 27.9, 28.4, 27.8 µs | at most 40 µs | model, behavioural loop with the RTL |
 | Monitor error | 0.098, 0, 0 % | at most 0.2 % | model |
-| Reference spur | −81.1, −68.4, −80.8 dBc; 10 samples at tt −64.1 to −82.2 dBc | at most −42 dBc | spur, extracted core |
+| Reference spur | −81.0, −68.4, −80.8 dBc; 10 samples at tt −64.1 to −81.7 dBc | at most −42 dBc | spur, extracted core |
 | Lock offset | −5.1, 0.0, −1.2 ps | | spur, extracted core |
 | Duty cycle, 20 samples | 49.81 to 50.11, 49.52 to 50.25, 49.72 to 50.13 % | 47 to 53 % | buffer, schematic |
 | Lock from a 100 ps step, settle and hold | 11 and 30, 9 and 32, 12 and 29 cycles | at most 40, at least 20 | loop: whole transistor loop at tt, split runs at ss and ff |
 | Model agreement | 17.8, 7.7, 5.2 % | at most 20 % | loop |
 | Power of the analog blocks in lock | 13.34 mW at tt | at most 30 mW | loop, extracted core and bank |
 | Logic bench, reset test | 0 failures in 19 cases, 0 unknown outputs | | logic, reset |
+| Short logic bench | 0 failures in 6 checks (cold start and held_off_10mhz) | | logic_short |
 | Logic through the OpenROAD flow | setup 7.140 ns, hold 0.100 ns, 0 route violations, 0.983 mW | slack at least 0, 0 violations, at most 1 mW | flow, routed logic |
 
-The figures above come from the CI run of commit 61e2411 (a clean clone, empty HOME, 8 cores, 70.1
-minutes wall), which ended SIGNOFF PASS on both configurations. The datasheet gives each bench's CPU time and the pump's free and held gain at three vctrl levels.
+The figures above come from the CI run of commit b682452 (a clean clone, empty HOME, 8 cores, 95
+minutes wall), which ended SIGNOFF PASS on both configurations with all four faults caught. `make lock`
+on a fresh clone of commit 738e039 with an empty HOME took 54.7 minutes wall beside other runs, ended
+with exit 0 and drew the plot below (11 and 30 cycles, 17.8 %); the loop bench has since changed only in
+running its band search in four decks side by side. The datasheet gives each bench's CPU time and the pump's free and held gain at three vctrl levels.
 
 The lock transient of the transistor loop at typical (`make lock`):
 
@@ -100,13 +104,16 @@ last line of `SIGNOFF OPEN` means that every failing item is in `signoff/pending
 | flow | `benches/flow.py` (flow/) | setup_slack_ns, hold_slack_ns, route_violations, logic_power_mw of the logic through the kit's stock OpenROAD flow |
 | core | `benches/core.py` (krivo_vco) | f_high_ghz of the drawn core and bank at code 0 and vctrl 0.9 V |
 
-The tuning, vco_noise, model, loop_gain, spur and loop benches simulate the extracted core and bank.
-Every bench simulates what it reports and shares no result with another. The loop and spur benches
-settle the oscillator once and sweep only the band nearest 6 GHz around its lock, and the loop bench
-measures the model's blocks beside its transistor deck. `make signoff` and CI run the whole IP's
-benches all at once (`signoff run -j 32`), with every bench but the loop, tuning and vco_noise at nice
-19, because signoff starts benches in the order of the locked rows and the whole loop at tt, the
-longest, comes sixth. The logic fault (tests/faults/logic_lock_ignores_wide.patch) must make the logic bench fail, the layout
+The model, loop_gain, spur and loop benches simulate the extracted core and bank, and so do `make tuning`
+and `make vco-noise-plot`, whose tuning and vco_noise benches no row reads. Every bench simulates what it
+reports and shares no result with another. The model bench settles the oscillator once for its sweeps,
+noise runs and pushing runs. The loop bench settles the oscillator, sweeps only the band nearest 6 GHz
+around its lock and measures the model's blocks beside its transistor deck. The spur at tt and its
+mismatch samples take the oscillator's gain from short runs near lock, and ss and ff settle first.
+`make signoff` and CI give signoff as many bench runs at once as the machine has cores, with every bench
+but the loop at nice 19; signoff starts them in the order of the locked rows, which put the whole loop
+first and the model bench second. .ci/run prints each bench run's CPU and wall time. The logic fault
+(tests/faults/logic_lock_ignores_wide.patch) must make the short logic bench fail, the layout
 fault (tests/faults/bank_switch_via.patch, one missing Via1 on a bank switch) the bank's LVS, the
 filter fault (tests/faults/filter_c1_quarter.patch, C1's units drawn at the size of 1 pF) the loop_gain
 bench's phase margin at tt, and the detector fault (tests/faults/pfd_window_one_cell.patch, each phase-window delay

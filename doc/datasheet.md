@@ -30,14 +30,14 @@ commit named in the README):
 
 | Row | tt | ss | ff | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency | 5.509 GHz | 5.333 GHz | 5.703 GHz | at most 5.85 GHz | extracted core and bank | tuning |
-| Highest frequency | 6.421 GHz | 6.287 GHz | 6.565 GHz | at least 6.15 GHz | extracted core and bank | tuning |
+| Lowest frequency | 5.509 GHz | 5.333 GHz | 5.703 GHz | at most 5.85 GHz | extracted core and bank | model (tuning sweeps) |
+| Highest frequency | 6.421 GHz | 6.287 GHz | 6.565 GHz | at least 6.15 GHz | extracted core and bank | model (tuning sweeps) |
 | Top of the drawn core and bank (core_top) | 6.425 GHz | 6.290 GHz | 6.568 GHz | at least 6.15 GHz | extracted core and bank | core |
-| Least band overlap | 76.7 % | 77.4 % | 75.3 % | at least 25 % | extracted core and bank | tuning |
-| Least reach below vmid | 93.0 MHz | 89.2 MHz | 91.9 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | tuning |
-| Least reach above vmid | 114.9 MHz | 121.7 MHz | 95.3 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | tuning |
-| VCO phase noise at 1 MHz (estimate) | −108.9 dBc/Hz | −107.0 dBc/Hz | −109.3 dBc/Hz | at most −106 dBc/Hz | extracted core and bank | vco_noise |
-| Peak voltage across any oscillator device | | | 1.299 V | at most 1.65 V at ff (project row) | extracted core and bank | tuning |
+| Least band overlap | 76.7 % | 77.4 % | 75.3 % | at least 25 % | extracted core and bank | model (tuning sweeps) |
+| Least reach below vmid | 93.0 MHz | 89.2 MHz | 91.9 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | model (tuning sweeps) |
+| Least reach above vmid | 114.9 MHz | 121.7 MHz | 95.3 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | model (tuning sweeps) |
+| VCO phase noise at 1 MHz (estimate) | −108.9 dBc/Hz | −107.0 dBc/Hz | −109.3 dBc/Hz | at most −106 dBc/Hz | extracted core and bank | model (noise runs) |
+| Peak voltage across any oscillator device | | | 1.299 V | at most 1.65 V at ff (project row) | extracted core and bank | model (tuning sweeps) |
 | vmid against vdd/2, core and bank loading it | +0.30 mV | −0.10 mV | +0.76 mV | within ±10 mV (project row) | schematic | bias |
 | Loop filter preset from en | 503 ns | 530 ns | 411 ns | at most 1,280 ns (project row) | schematic | bias |
 | Loop bandwidth, over the lock range and at both its ends | 4.09 to 4.50 MHz | 4.35 to 5.10 MHz | 3.45 to 3.94 MHz | 3 to 5.5 MHz | model | model |
@@ -45,13 +45,14 @@ commit named in the README):
 | Integrated jitter, 10 kHz to 90 MHz (estimate) | 0.50 ps | 0.65 ps | 0.42 ps | at most 1.5 ps (stretch 1.2 ps) | model | model |
 | Lock time from cold start | 27.9 µs | 28.4 µs | 27.8 µs | at most 40 µs | model | model |
 | Monitor error | 0.098 % | 0.000 % | 0.000 % | at most 0.2 % | model | model |
-| Reference spur | −81.1 dBc | −68.4 dBc | −80.8 dBc | at most −42 dBc (stretch −45) | extracted core, schematic pump and filter | spur |
-| Reference spur, 10 mismatch samples at tt | −64.1 to −82.2 dBc | | | at most −42 dBc | extracted core, schematic pump and filter | spur |
+| Reference spur | −81.0 dBc | −68.4 dBc | −80.8 dBc | at most −42 dBc (stretch −45) | extracted core, schematic pump and filter | spur |
+| Reference spur, 10 mismatch samples at tt | −64.1 to −81.7 dBc | | | at most −42 dBc | extracted core, schematic pump and filter | spur |
 | Duty cycle, 20 mismatch samples | 49.81 to 50.11 % | 49.52 to 50.25 % | 49.72 to 50.13 % | 47 to 53 % | schematic | buffer |
 | Lock from a 100 ps step, settle and hold cycles | 11, 30 | 9, 32 | 12, 29 | at most 40, at least 20 | extracted core and bank (ss, ff: fitted oscillator around transistors) | loop |
 | Model agreement | 17.8 % | 7.7 % | 5.2 % | at most 20 % | extracted core and bank, and model | loop |
 | Power of every analog block in lock | 13.34 mW | | | at most 30 mW | extracted core and bank | loop |
 | Logic bench | 0 failures, 19 cases | | | 0 failures, at least 6 cases | model and RTL | logic |
+| Short logic bench (project rows) | 0 failures, 6 cases | | | 0 failures, at least 6 cases | model and RTL | logic_short |
 | Unknown outputs after reset | 0 | | | 0 | RTL | reset |
 | Logic setup slack, slow and fast Liberty, 5 % derate | 7.140 ns (worst, slow) | | | at least 0 | routed logic | flow |
 | Logic hold slack, slow and fast Liberty, 5 % derate | 0.100 ns (worst, fast) | | | at least 0 | routed logic | flow |
@@ -59,17 +60,20 @@ commit named in the README):
 | Logic power at 50 MHz, typical Liberty | 0.983 mW | | | at most 1 mW | routed logic | flow |
 | IP power (analog in lock and logic), goal | 14.32 mW | | | at most 30 mW | loop and flow | goal |
 
-Every figure in the table is from a clean-clone run of .ci/run on commit 61e2411 (empty HOME, 8
-cores; its wall time and CPU are in the CPU section). The pump, filter and logic are unchanged since
-commit 0779727, so their rows repeat that run's figures. The vco_noise rows and the device-voltage,
-vmid and preset rows of the project's configuration are met at every corner. The oscillator's
-class-C conduction and its swing at ss stay open (class_c in `signoff/pending`).
+Every figure in the table is from a clean-clone run of .ci/run on commit b682452 (empty HOME, 8
+cores; its wall time and CPU are in the CPU section). Both configurations ended SIGNOFF PASS with every
+row met. The circuits are those of commit 61e2411, and every figure repeats that run's but the spur at
+tt and its samples, whose oscillator gain now comes from short runs near lock. The model bench runs
+the tuning sweeps and the oscillator's noise runs and prints their figures, so the oscillator's rows
+read it. The oscillator's class-C conduction and its swing at ss stay open (class_c in
+`signoff/pending`).
 
 The four planted faults are each caught by the row they aim at: the logic's lock on the count alone
-(tests/faults/logic_lock_ignores_wide.patch) by the logic bench's held_off_10mhz case, one missing
-Via1 on a bank switch (tests/faults/bank_switch_via.patch) by the bank's LVS, C1's units drawn at the
-size of 1 pF (tests/faults/filter_c1_quarter.patch) by the loop_gain bench's phase margin at tt (47.9°), and phase-window
-delay lines of one cell (tests/faults/pfd_window_one_cell.patch) by wide_lag.
+(tests/faults/logic_lock_ignores_wide.patch) by the short logic bench's held_off_10mhz case (1 failure),
+one missing Via1 on a bank switch (tests/faults/bank_switch_via.patch) by the bank's LVS, C1's units
+drawn at the size of 1 pF (tests/faults/filter_c1_quarter.patch) by the loop_gain bench's phase margin
+at tt (48.2°), and phase-window delay lines of one cell (tests/faults/pfd_window_one_cell.patch) by
+wide_lag at every corner.
 
 ## Ports
 
@@ -149,7 +153,8 @@ MON_HI returns, so a pair read across an update does not tear.
 | Unit bench, cold start | locked pin after the sequence starts | 1538 cycles (30.8 µs), 1810 with the extra count |
 | Unit bench, reference stopped after lock | lost after the last clk_logic edge | 361 ns |
 | Reset test (benches/reset.py, Icarus) | unknown outputs over 8 reset and 3000 later edges | 0 |
-| Logic bench (benches/logic.py, behavioural loop at tt) | failures, cases | 0 failures in 19 cases (`signoff sim`, CPU 933 s) |
+| Logic bench (benches/logic.py, behavioural loop at tt, oscillator fitted from the coarse sweep) | failures, cases | 0 failures in 19 cases (CI run of commit b682452, 1,223 CPU-s) |
+| Short logic bench (benches/logic.py --short, cold start and held_off_10mhz) | failures, cases | 0 failures in 6 checks (same run, 788 CPU-s); 1 failure with the logic fault |
 | make logic-sweeps (behavioural loop at tt) | reference 170 to 240 MHz in 2 MHz steps, band grid in eighths of a step | 36 of 36 and 16 of 16 pass |
 | OpenSTA on the Yosys netlist, typical library, no wires or clock tree, activity 0.1 | logic power, estimate before any flow | 0.55 mW |
 
@@ -307,8 +312,9 @@ gate-side varactor feeds are 5 kΩ. The bank's open switch nodes are held at vmi
 V/R current, like the pump. A tail reference from the constant-gm core held the swing near 0.31 V at
 every corner but bent the tuning curve at ff and cost the loop bandwidth (doc/failures.md).
 
-Tuning bench (`benches/tuning.py`, CI run of commit 61e2411, extracted core and bank, divider and
-buffer as the tank's load, tail reference from the bias block's schematic):
+Tuning sweeps (`benches/tuning.py`, run inside the model bench in the CI run of commit b682452, extracted
+core and bank, divider and buffer as the tank's load, tail reference from the bias block's schematic;
+`make tuning` runs them alone and gave the same figures at tt):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -327,7 +333,6 @@ buffer as the tank's load, tail reference from the bias block's schematic):
 | Peak across a varactor, an open bank switch | 0.949, 0.830 V | 0.765, 0.729 V | 1.115, 0.929 V | at most 1.65 V |
 | Peak across any device at vctrl 0.3 or 0.9 V | 1.213 V | 1.071 V | 1.402 V | |
 | Core, amplifier and tail reference power | 2.79 mW | 2.21 mW | 3.52 mW | |
-| CPU | 689 s | 696 s | 839 s | |
 
 The conduction angle is the share of the cycle in which a pair device carries more than 5 % of its peak
 current. The current efficiency is the fundamental of the differential drain current over the pair's DC
@@ -357,8 +362,10 @@ The varactor's gate bias comes from a silicided resistor into a weak-inversion r
 when hot and rises when cold, as the balance point of the tuning curve does with the swing. This
 centres the curve on vmid at every corner and doubles the temperature drift.
 
-Phase noise (`benches/vco_noise.py`, estimate, CI run of commit 61e2411, extracted core and bank). The
-bench runs the calibration's search at vmid, settles on the band it finds, takes the ISF from 20 charge
+Phase noise (`benches/vco_noise.py`, estimate, run inside the model bench in the CI run of commit
+b682452, extracted core and bank; `make noise` runs it alone and gave the same figures at tt). The
+bench starts from the tuning sweeps' settled state, runs the calibration's search at vmid on the sweeps'
+runs, settles on the band it finds, takes the ISF from 20 charge
 kicks and each device's noise from .noise at 16 bias points of the cycle. The tail current and the
 varactor bias are converted by their static pushing, from settled runs either side, wherever that
 exceeds the ISF terms.
@@ -374,11 +381,10 @@ exceeds the ISF terms.
 | Tail pushing, settled and from the ISF | 36.3, 15.5 MHz/mA | 30.2, 13.0 MHz/mA | 39.4, 15.2 MHz/mA | |
 | Varactor bias pushing, settled and fast | −383, −433 MHz/V | −446, −505 MHz/V | −335, −373 MHz/V | |
 | FoM (core, amplifier and tail reference power) | 180.0 dB | 179.1 dB | 179.4 dB | |
-| CPU | 1,180 s | 1,108 s | 1,353 s | |
 
 The resistors group holds the varactor feeds and the pair's gate resistors, and the tail group the tail
 devices, their filter and the bias block that feeds the tail reference. The FoM is
-−L(1 MHz) + 20 log(6 GHz / 1 MHz) − 10 log(P / 1 mW) with the tuning bench's power. The tail's settled
+−L(1 MHz) + 20 log(6 GHz / 1 MHz) − 10 log(P / 1 mW) with the tuning sweeps' power. The tail's settled
 pushing is 2.3 to 2.6 times what the ISF implies, because the tail current moves the frequency through
 the amplitude and the varactor nodes after the ISF's read window.
 
@@ -391,7 +397,7 @@ the two phases.
 
 ![Oscillator phase noise by source at ss](plots/vco_noise_ss.png)
 
-The source plot is the vco_noise run at ss of the same CI run (`make vco-noise-plot CORNER=ss` draws it
+The source plot is the vco_noise run at ss of the CI run of commit 61e2411, whose noise figures this run repeats (`make vco-noise-plot CORNER=ss` draws it
 again from a run of its own).
 
 ## Layout
@@ -560,7 +566,7 @@ No figure that was reached misses its bound.
 | Part | Power | Run, source |
 |---|---|---|
 | Every analog block in lock, tt | 13.34 mW | loop bench at tt, CI run of commit 61e2411, extracted core and bank |
-| Core, dynamic-bias amplifier and tail reference, tt | 2.79 mW | tuning bench, CI run of commit 61e2411, extracted core and bank |
+| Core, dynamic-bias amplifier and tail reference, tt | 2.79 mW | model bench's tuning sweeps, CI run of commit b682452, extracted core and bank |
 | ÷2, CML→CMOS, ÷15 and ÷4, tt | 3.86 mW | `benches/dividers.py`, schematic |
 | Output buffer, tt | 5.08 to 5.29 mW | `benches/buffer.sp`, 20 samples, schematic |
 | Logic at 50 MHz, typical Liberty | 0.983 mW | flow bench, routed logic, OpenSTA's default activity |
@@ -570,34 +576,40 @@ The whole IP takes 14.32 mW (the analog blocks in lock and the routed logic), ag
 
 ## CPU
 
-CPU of each bench a corner, in seconds, from the CI run of commit 61e2411 (extracted core and bank).
-Every bench simulates what it reports: no result is shared between benches or fault runs.
+CPU and wall time of each bench run in the clean-clone run of .ci/run on commit b682452 (empty HOME,
+8 cores), as .ci/run prints them (scripts/bench_times.py). Every bench simulates what it reports: no
+result is shared between benches or fault runs. signoff had as many bench runs at once as the machine
+has cores, in the rows' order, with the loop bench at normal priority and every other bench at nice 19.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| tuning | 689 | 696 | 839 |
-| vco_noise | 1,180 | 1,108 | 1,353 |
-| model | 2,835 | 2,520 | 2,995 |
-| loop_gain | 501 | | |
-| spur | 421 (samples 361 to 434) | 335 | 517 |
-| loop | 2,019 (whole loop) | 1,102 (split runs) | 1,475 (split runs) |
-| pfd | 348 | 355 | 333 |
-| logic | 1,032 | | |
-| flow | 295 (no corners) | | |
-| bias | 8 | 8 | 8 |
-| core (krivo_vco) | 224 | 320 | 315 |
-| buffer | about 10 a sample | | |
-| reset | 0.5 | | |
+| Bench | CPU tt | CPU ss | CPU ff | Wall in the run |
+|---|---|---|---|---|
+| loop (whole loop at tt, split runs at ss and ff) | 4,519 s | 2,610 s | 3,404 s | 50.8, 40.9, 54.8 min |
+| model (tuning sweeps, noise runs, blocks, drift, ends, cold start) | 5,233 s | 4,767 s | 5,496 s | 81, 76.5, 84.0 min |
+| spur | 273 s | 722 s | 1,073 s | 20.2, 34.6, 36.5 min |
+| spur, 10 mismatch samples at tt | 213 to 339 s each | | | 6.7 to 12.5 min each |
+| logic | 1,223 s | | | 16.8 min |
+| logic_short | 788 s | | | 10.3 min |
+| loop_gain | 893 s | | | 15.6 min |
+| flow (no corners) | 543 s | | | 9.6 min |
+| pfd | 162 s | 170 s | 179 s | 4.5 min and less |
+| bias | 13 s | 12 s | 14 s | 0.4 min |
+| reset | 1 s | | | |
+| core (krivo_vco, at nice 19 beside the whole IP) | 497 s | 711 s | 678 s | 28.4, 34.6, 24.8 min |
+| Fault reruns: loop_gain, logic_short, pfd at tt, ss, ff | 734 s, 654 s, 115, 110, 98 s | | | 9.9, 7.8, under 2 min |
 
-The vco_noise bench now settles the oscillator six times a corner (at the settle code, on the found
-band after four search runs, and either side of the tail and varactor bias for their pushing), three
-or more short runs each, against once before.
+The buffer deck's 60 mismatch runs are not in the table, since a deck prints no CPU figure. The run
+took 95 minutes wall (5,720 s): 2 minutes of set-up, tests and layout, 84 minutes of bench runs and
+10 minutes of fault reruns, with 639 CPU-minutes of bench commands. A standalone vco_noise run at nice
+19 ran beside its first 23 minutes and a model run at nice 19 beside its last 10. The model bench at
+ff is the longest chain, and the whole loop at tt took 50.8 minutes, of which the closed loop 31. The
+unchanged runs (spur and loop at ss and ff) took 1.6 to 1.7 times their CPU-s of the run of commit
+738e039, so the machine ran slower than then. The aim of 50 minutes is not met (ci_time in
+`signoff/pending`).
 
-The CI run of commit 61e2411 took 70.1 minutes wall (4,205 s) on a clean clone with an empty HOME,
-with signoff/krivo_vco.toml beside the whole IP's benches and its three fault runs (366 s). CI starts
-every bench of the whole IP at once (`signoff run -j 32`). The loop, tuning and vco_noise benches run at
-normal priority and the rest at nice 19, because the whole loop at tt is the longest chain. The filter
-fault reruns the loop_gain bench at tt alone, the logic fault the logic bench and the detector fault the
-pfd bench. Both configurations ended SIGNOFF PASS, with all four faults caught and the open items in
-`signoff/pending`. The run of commit 26033be, with the tail reference from the constant-gm core, took
-83.8 minutes beside other runs and missed the bandwidth at every corner and core_top at ss.
+The model bench's pushing settles now run four at once and its drift runs beside the block
+measurements, which the CI run above did not have. One run of the model bench at ss through `signoff
+sim` on a nearly idle machine gave the CI run's figures in 3,449 CPU-s and 19.3 minutes wall.
+
+Inside the model bench at tt (the same bench run outside CI beside other runs, CPU-s by folder): the
+tuning sweeps 1,528 s, the noise runs 2,188 s (of which the pushing settles 1,440 s), drift 799 s,
+the free lock, offset and block runs 426 s, the ends 112 s, loop_noise 117 s and the cold start 69 s.

@@ -478,3 +478,17 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   which already ran the tuning sweeps and noise runs, so the tuning and vco_noise benches left the rows.
   signoff takes as many bench runs at once as the machine has cores, with only the loop bench at normal
   priority, and every time-out is about twice the bench's wall time in a packed run.
+- **Short runs near lock moved the spur at ss and ff.** The spur bench's oscillator gain was taken from
+  short runs with no settled state (the slow nodes at the tuning bench's guesses, a window of codes grown
+  from code 7, the fine points at the coarse step scaled by the trap's 0.13 %). At tt the spur moved by
+  0.12 dB and the static offset by 0.03 ps. At ss the spur read −67.6 dBc against −68.4 and the band
+  search picked band 2 instead of 3, and at ff −82.9 against −80.8 dBc, because the swing there sits
+  far from the guessed gate bias and Kvco follows the swing. Only tt and its mismatch samples take the
+  short runs; ss and ff settle first as before.
+- **CI within 50 minutes was not reached.** With the tuning and vco_noise benches out of the rows, the
+  spur samples, the pfd bench and the logic fault shortened, and as many bench runs as cores, the
+  clean-clone run of commit b682452 took 95 minutes and passed. The model bench at ff was the longest
+  chain (84 minutes beside the others), then the whole loop at tt (51 minutes). The same unchanged runs
+  took 1.6 to 1.7 times the CPU-s of the run of commit 738e039, so the machine itself ran slower. The
+  model bench's pushing settles now run four at once and its drift runs beside the block measurements,
+  which shortens its chain but not its CPU.
