@@ -367,11 +367,9 @@ def band_search(corner, folder, circuit_text, state, vdd):
     body = oscillator_body(0) + oscillator.kick("tankp", "tankn", state["kick"])
 
     def run(group):
-        codes = range(group, 16, BAND_GROUPS)
-        alters = [[f"alter vb{k} dc = {vdd if code >> k & 1 else 0}" for k in range(4)] for code in codes]
-        tables = oscillator.transient(circuit_text, "", body, Path(folder) / f"bands_{group}", "bands",
-                                      state["ic"], ["tankp", "tankn"], CODE_RUN, step, alters)
-        return {code: oscillator.tone(table, "tankp", "tankn", CODE_WINDOW)[0] for code, table in zip(codes, tables)}
+        return oscillator.code_frequencies(circuit_text, "", body, Path(folder) / f"bands_{group}", "bands",
+                                           state["ic"], range(group, 16, BAND_GROUPS), vdd, CODE_RUN, step,
+                                           CODE_WINDOW)
 
     with ThreadPoolExecutor(max_workers=BAND_GROUPS) as pool:
         found = {code: f for part in pool.map(run, range(BAND_GROUPS)) for code, f in part.items()}

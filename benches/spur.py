@@ -98,11 +98,8 @@ def oscillator_gain(corner, folder, extra=()):
     deck = tuning.body(0, vmid, defined) + oscillator.kick("tankp", "tankn", state["kick"])
 
     def band(codes, name):
-        alters = [[f"alter vb{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(4)] for code in codes]
-        tables = oscillator.transient(header, netlist, deck, folder, name, state["ic"], ["tankp", "tankn"],
-                                      tuning.LENGTH, step, alters)
-        return {code: oscillator.tone(table, "tankp", "tankn", tuning.T_MEASURE)[0]
-                for code, table in zip(codes, tables)}
+        return oscillator.code_frequencies(header, netlist, deck, folder, name, state["ic"], codes, vdd,
+                                           tuning.LENGTH, step, tuning.T_MEASURE)
 
     window = spur.code_window(state["frequency"], tuning.SETTLE_CODE, TARGET, CODE_STEP_GUESS, WINDOW, CODES)
     at_mid = band(window, "codes")
@@ -169,14 +166,10 @@ def gain_near_lock(corner, folder):
     at_mid = {}
 
     def band(codes, name):
-        if not codes:
-            return
-        step = 1.0 / (TARGET * tuning.STEPS_BAND)
-        alters = [[f"alter vb{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(4)] for code in codes]
-        tables = oscillator.transient(header, netlist, deck, folder, name, ic, ["tankp", "tankn"], tuning.LENGTH,
-                                      step, alters)
-        at_mid.update({code: oscillator.tone(table, "tankp", "tankn", tuning.T_MEASURE)[0]
-                       for code, table in zip(codes, tables)})
+        if codes:
+            at_mid.update(oscillator.code_frequencies(header, netlist, deck, folder, name, ic, codes, vdd,
+                                                      tuning.LENGTH, 1.0 / (TARGET * tuning.STEPS_BAND),
+                                                      tuning.T_MEASURE))
 
     band([tuning.SETTLE_CODE], "near_code")
     window = spur.code_window(at_mid[tuning.SETTLE_CODE], tuning.SETTLE_CODE, TARGET, CODE_STEP_GUESS,

@@ -37,6 +37,16 @@ def transient(header, netlist, body, folder, name, ic, probes, length, step, alt
     return [spice.read_table(folder / f"{name}_{index}.txt") for index in range(len(cases))]
 
 
+def code_frequencies(header, netlist, body, folder, name, ic, codes, vdd, length, step, t_start):
+    """{code: Hz} of the tank at each band code, one run a code in one deck from the same .ic state.
+
+    body drives the four band bits from sources vb0 to vb3, which each run sets by alter.
+    """
+    alters = [[f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)] for code in codes]
+    tables = transient(header, netlist, body, folder, name, ic, ["tankp", "tankn"], length, step, alters)
+    return {code: tone(table, "tankp", "tankn", t_start)[0] for code, table in zip(codes, tables)}
+
+
 def tone(table, plus, minus, t_start):
     """Frequency from rising zero crossings of the differential swing, and the single-ended amplitude."""
     t = table["time"]

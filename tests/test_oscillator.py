@@ -175,3 +175,25 @@ def test_residual_is_the_distance_to_the_settled_frequency():
     frequency, _ = oscillator.settled_frequency(history)
     assert oscillator.residual_frequency(history) == pytest.approx(abs(history[-1]["frequency"] - frequency))
     assert oscillator.residual_frequency(history) == pytest.approx(0.4e6)
+
+
+def test_code_frequencies_sets_each_code_and_reads_its_tone(monkeypatch):
+    calls = {}
+
+    def fake_transient(header, netlist, body, folder, name, ic, probes, length, step, alters=(), currents=()):
+        calls["alters"] = alters
+        t = np.arange(0, 3.5e-9, 1e-12)
+        tables = []
+        for index in range(len(alters)):
+            f = 6.0e9 - 60e6 * index
+            tables.append({"time": t, "v(tankp)": 0.6 + 0.3 * np.sin(2 * np.pi * f * t),
+                           "v(tankn)": 0.6 - 0.3 * np.sin(2 * np.pi * f * t)})
+        return tables
+
+    monkeypatch.setattr(oscillator, "transient", fake_transient)
+    found = oscillator.code_frequencies("", "", "", ".", "bands", {}, [5, 10], 1.2, 3.5e-9, 1e-12, 1.5e-9)
+    assert list(found) == [5, 10]
+    assert found[5] == pytest.approx(6.0e9, rel=1e-3)
+    assert found[10] == pytest.approx(5.94e9, rel=1e-3)
+    assert calls["alters"][0] == ["alter vb0 dc = 1.2", "alter vb1 dc = 0", "alter vb2 dc = 1.2", "alter vb3 dc = 0"]
+    assert calls["alters"][1] == ["alter vb0 dc = 0", "alter vb1 dc = 1.2", "alter vb2 dc = 0", "alter vb3 dc = 1.2"]
