@@ -290,7 +290,7 @@ JUMP_START = 0.3e-9      # the feed nodes' jump as the swing starts, read over J
 JUMP_CYCLES = 6
 CODE_RUN = 3.5e-9        # each band's run from the settled state
 CODE_WINDOW = 1.5e-9     # frequency counted from here
-FIRST_BANDS = (5, 6)     # settled before the band search, which starts from the last
+FIRST_BANDS = (6,)       # settled before the band search, which starts from the last
 BAND_GROUPS = 4          # band search decks side by side
 
 
@@ -381,8 +381,9 @@ def transistor_state(loop, folder, code):
     """Settled and soaked oscillator state, at the given band or at the one the band search finds."""
     vdd = loop.values["vdd"]
     if code is None:
-        # Bands 5 and 6 settle at once, because the search at tt ends on one of them and each settling
-        # takes several minutes; another band found is settled after the search.
+        # Band 6 settles before the search, because the search at tt ends on it (the model bench's
+        # found_code and this search in the CI runs of commits 61e2411 and b682452); another band found is
+        # settled after the search. Settling band 5 beside it cost 270 CPU-s for a state no run used.
         with ThreadPoolExecutor(max_workers=len(FIRST_BANDS)) as pool:
             states = dict(zip(FIRST_BANDS, pool.map(
                 lambda band: oscillator_state(loop.corner, folder, loop.circuit, band), FIRST_BANDS)))

@@ -44,7 +44,9 @@ KVCO_LENGTH = 2.5e-9
 KVCO_START = 1.0e-9
 
 # STATIC PUSHING
-# Each slow node is stepped either side of the settled state and settled again. The tail step is 4 % of
+# Each slow node is stepped either side of the band's settled state, and each stepped deck's settled
+# frequency comes from one run from that state, brought to zero drift along the band search's line
+# (the full search runs where that step is above its tolerance). The tail step is 4 % of
 # its current, so that the frequency moves well past the search's own residual. The gate bias is held
 # by a source, because its filter settles in microseconds, and its pushing is taken per volt.
 # vb is left to the ISF terms: it moves the tank by only about 40 MHz/V, bent by a third over 0.13 V,
@@ -57,6 +59,8 @@ NODES = {"tail": "xvco.vcs", "vgf": "xvco.xcore.vgf"}
 LINEARITY = 0.2            # bound on the mismatch of the two one-sided slopes
 VB_SPAN = 0.02             # the search's first two vb guesses either side of the settled value
 JOBS = 4                   # settled runs at once, every pushing run
+SETTLE_LENGTH = 50e-9      # each pushed run, as long as a run of the settled-state search
+SETTLE_STEPS = 50          # trap steps a 6 GHz cycle, as in that search
 
 # DEVICE GROUPS
 # First match wins, and a device in no group fails the run. A drawn resistor's segments carry _2, _3
@@ -177,6 +181,21 @@ def settle_from(header, netlist, deck, folder, state, name, pinned=()):
                              name=name, kick_current=state["kick"])
 
 
+def pushed_run(header, netlist, deck, folder, state, name, pinned=()):
+    """(settled Hz, correction in Hz) of a stepped deck from one run started at the band's settled state.
+
+    The step moves vb's root by a few mV, so the run's drift is brought to zero along the band search's
+    own line (oscillator.settled_along); a correction above the search's tolerance sends the caller to
+    the full search.
+    """
+    ic = {key: value for key, value in state["ic"].items() if key not in pinned}
+    follow = [source for node, (_, source) in tuning.SETTLE_NODES.items() if node not in pinned]
+    probes = ["tankp", "tankn", "xvco.vb"] + sorted(set(follow))
+    _, reading = oscillator.settle_run(header, netlist, deck, folder, f"{name}0", "xvco.vb", ic, probes,
+                                       state["kick"], ("tankp", "tankn"), SETTLE_LENGTH, 1 / (6e9 * SETTLE_STEPS))
+    return oscillator.settled_along(state["history"], reading)
+
+
 def push_source(node, value, centre):
     """Source that steps a slow node: a current drawn from vcs, or a voltage on vgf."""
     if node == "tail":
@@ -197,9 +216,13 @@ def pushings(header, netlist, base, folder, state):
         _, step = PUSHES[node]
         pinned = {"xvco.xcore.vgf"} if node == "vgf" else set()
         deck = base + push_source(node, sign * step, centres[node])
-        result = settle_from(header, netlist, deck, folder, state, f"push_{node}_{'mp'[sign > 0]}", pinned)
-        settled, _ = oscillator.settled_frequency(result["history"])
-        return {"value": centres[node] + sign * step, "frequency": settled}
+        name = f"push_{node}_{'mp'[sign > 0]}"
+        settled, correction = pushed_run(header, netlist, deck, folder, state, name, pinned)
+        if abs(correction) > oscillator.SETTLED_HZ:
+            # Too far from the band's line for one step: the full search from the band's state.
+            result = settle_from(header, netlist, deck, folder, state, name, pinned)
+            settled, _ = oscillator.settled_frequency(result["history"])
+        return {"value": centres[node] + sign * step, "frequency": settled, "correction": correction}
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = dict(zip(tasks, pool.map(run, tasks)))
@@ -208,6 +231,7 @@ def pushings(header, netlist, base, folder, state):
         runs = (results[(node, -1)], {"value": centres[node], "frequency": frequency}, results[(node, 1)])
         found[node] = noise.static_pushing(node, unit, *[(run["value"], run["frequency"]) for run in runs],
                                            bound=LINEARITY)
+        found[node]["correction_hz"] = max(abs(results[(node, sign)]["correction"]) for sign in (-1, 1))
     return found
 
 
@@ -462,6 +486,7 @@ def noise_of(corner, folder, header, netlist, start=None, frequency_of=None):
     })
     for node in PUSHES:
         figures[f"pushing_{node}_linearity_pct"] = 100 * pushing[node]["mismatch"]
+        figures[f"pushing_{node}_correction_mhz"] = pushing[node]["correction_hz"] / 1e6
     figures.update({
         "leeson_1mhz_dbc": leeson,
         "leeson_gap_db": figures["pn_1mhz_dbc"] - leeson,

@@ -112,13 +112,10 @@ def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"
     residual = float("inf")
     for index in range(runs):
         ic[node] = value
-        deck = body + kick(tank[0], tank[1], kick_current)
-        table = transient(header, netlist, deck, folder, f"{name}{index}", ic, probes, length, step,
-                          currents=currents)[0]
-        rate = drift(table, node, t_start)
-        f, amplitude = tone(table, tank[0], tank[1], t_start)
-        history.append({"value": value, "drift": rate, "frequency": f, "amplitude": amplitude,
-                        "kick": kick_current})
+        table, reading = settle_run(header, netlist, body, folder, f"{name}{index}", node, ic, probes, kick_current,
+                                    tank, length, step, currents)
+        rate, f, amplitude = reading["drift"], reading["frequency"], reading["amplitude"]
+        history.append(reading)
         points.append((value, rate))
         means.append({key: float(np.mean(table[f"v({source})"][table["time"] >= t_start]))
                       for key, (guess, source) in follow.items()})
@@ -140,6 +137,34 @@ def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"
     return {"ic": ic, "kick": kick_current, "frequency": history[-1]["frequency"],
             "amplitude": history[-1]["amplitude"], "history": history, "table": table, "t_start": t_start,
             "residual_hz": residual, "drift_v_per_s": history[-1]["drift"], "runs": len(history)}
+
+
+def settle_run(header, netlist, body, folder, name, node, ic, probes, kick_current, tank, length, step, currents=()):
+    """One run of a settled-state search: the table and its reading of the search node's drift over the second
+    half, the tank's frequency and amplitude there, the node's starting value and the kick."""
+    deck = body + kick(tank[0], tank[1], kick_current)
+    table = transient(header, netlist, deck, folder, name, ic, probes, length, step, currents=currents)[0]
+    t_start = length / 2
+    f, amplitude = tone(table, tank[0], tank[1], t_start)
+    return table, {"value": ic[node], "drift": drift(table, node, t_start), "frequency": f, "amplitude": amplitude,
+                   "kick": kick_current}
+
+
+def settled_along(history, reading):
+    """(frequency, correction) of a nearby deck at zero drift, from one run along a settled search's line.
+
+    history is the settled search of a deck; reading is one run of a slightly changed deck (a stepped
+    source), started from that search's settled state. The run's drift is brought to zero with the
+    slopes of frequency and drift against the search value that the last two runs of history give, one
+    Newton step on the same line that settled_frequency draws. The correction is the step in Hz.
+    """
+    if len(history) < 2:
+        raise ValueError("the slopes need two runs of the search")
+    (x0, y0, f0), (x1, y1, f1) = [(run["value"], run["drift"], run["frequency"]) for run in history[-2:]]
+    if x1 == x0 or y1 == y0:
+        raise ValueError("the last two runs give no line")
+    correction = -reading["drift"] * (f1 - f0) / (y1 - y0)
+    return float(reading["frequency"] + correction), float(correction)
 
 
 def settled_frequency(history):

@@ -152,12 +152,21 @@ def run(deck, folder, name="run", timeout=None):
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+        if timeout is None:
+            # Waited for by os.wait4, so that the run's own CPU time is known: it goes to NAME.cpu, a record
+            # of what the run cost that no bench reads back.
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=env, stdout=out,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = returncode = os.waitstatus_to_exitcode(status)
+            (folder / f"{name}.cpu").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
+        else:
+            returncode = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, stdout=out,
+                                        stderr=subprocess.STDOUT, timeout=timeout).returncode
     text = log.read_text(errors="replace")
     bad = _ERROR.search(text)
-    if result.returncode != 0 or bad:
-        where = bad.group(0).strip() if bad else f"exit {result.returncode}"
+    if returncode != 0 or bad:
+        where = bad.group(0).strip() if bad else f"exit {returncode}"
         raise SimulationError(f"{path}: {where}")
     return text
 

@@ -197,3 +197,27 @@ def test_code_frequencies_sets_each_code_and_reads_its_tone(monkeypatch):
     assert found[10] == pytest.approx(5.94e9, rel=1e-3)
     assert calls["alters"][0] == ["alter vb0 dc = 1.2", "alter vb1 dc = 0", "alter vb2 dc = 1.2", "alter vb3 dc = 0"]
     assert calls["alters"][1] == ["alter vb0 dc = 0", "alter vb1 dc = 1.2", "alter vb2 dc = 0", "alter vb3 dc = 1.2"]
+
+
+def test_settled_along_brings_a_stepped_run_to_zero_drift():
+    # The stepped deck's root sits 5 mV higher and 3 MHz up; one run at the band's root reads 0.1 MHz high.
+    history = [linear_run(0.70), linear_run(0.74)]
+    reading = {"value": 0.72, "drift": -4e5 * (0.72 - 0.725), "frequency": 6.003e9 - 20e6 * (0.72 - 0.725)}
+    frequency, correction = oscillator.settled_along(history, reading)
+    assert frequency == pytest.approx(6.003e9, abs=1e3)
+    assert correction == pytest.approx(-0.1e6, abs=1e3)
+    # A run on the other side of the root is corrected the other way.
+    reading = {"value": 0.73, "drift": -4e5 * (0.73 - 0.725), "frequency": 6.003e9 - 20e6 * (0.73 - 0.725)}
+    frequency, correction = oscillator.settled_along(history, reading)
+    assert frequency == pytest.approx(6.003e9, abs=1e3)
+    assert correction == pytest.approx(0.1e6, abs=1e3)
+
+
+def test_settled_along_without_a_line_fails():
+    reading = linear_run(0.72)
+    with pytest.raises(ValueError):
+        oscillator.settled_along([linear_run(0.70)], reading)
+    with pytest.raises(ValueError):
+        oscillator.settled_along([linear_run(0.70), linear_run(0.70)], reading)
+    with pytest.raises(KeyError):
+        oscillator.settled_along([linear_run(0.70), linear_run(0.74)], {"value": 0.72})

@@ -33,6 +33,21 @@ def test_run_reads_measures_and_table(tmp_path):
     assert table["v(out)"][-1] == pytest.approx(values["vend"], rel=1e-3)
 
 
+def test_run_records_its_own_cpu(tmp_path):
+    import resource
+
+    def children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    before = children()
+    spice.run(RC.replace("tran 10p 5n", "tran 1p 50n"), tmp_path, "rc")
+    spent = children() - before
+    recorded = float((tmp_path / "rc.cpu").read_text())
+    assert spent > 0
+    assert recorded == pytest.approx(spent, abs=0.02)
+
+
 @pytest.mark.parametrize("line", ["r2 out 0 nomodel_r w=1u", "x1 out 0 nokit_cap"])
 def test_run_fails_on_a_bad_deck(tmp_path, line):
     with pytest.raises(spice.SimulationError):

@@ -367,8 +367,12 @@ b682452, extracted core and bank; `make noise` runs it alone and gave the same f
 bench starts from the tuning sweeps' settled state, runs the calibration's search at vmid on the sweeps'
 runs, settles on the band it finds, takes the ISF from 20 charge
 kicks and each device's noise from .noise at 16 bias points of the cycle. The tail current and the
-varactor bias are converted by their static pushing, from settled runs either side, wherever that
-exceeds the ISF terms.
+varactor bias are converted by their static pushing wherever that exceeds the ISF terms. Each
+stepped deck, either side, is one run from the band's settled state, brought to zero drift along the
+band search's own line (oscillator.settled_along); its correction is printed (noise_pushing_*_correction_mhz),
+and one above the search's 0.5 MHz tolerance would send that deck to the full search. Run alone at tt and
+inside the model bench at ss, the corrections were 0.09 MHz or less and the pushing within 0.4 % of the
+three-run searches it replaced.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
