@@ -492,3 +492,8 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   took 1.6 to 1.7 times the CPU-s of the run of commit 738e039, so the machine itself ran slower. The
   model bench's pushing settles now run four at once and its drift runs beside the block measurements,
   which shortens its chain but not its CPU.
+- **CI within 50 minutes was not reached a second time.** The pushing runs now take one run a stepped deck
+  (the model bench at ss fell from 3,449 to 2,426 CPU-s alone, with every row figure unchanged) and the
+  whole loop settles only band 6 before its search, but the clean-clone run of commit 9f54325 took 84
+  minutes and passed. Under the full load each ngspice run took 1.4 to 1.7 times its CPU-s on an idle
+  machine (settle runs 117 to 122 s against 69 to 72 s), with 16 to 20 simulations runnable on 8 cores.
