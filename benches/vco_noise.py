@@ -59,8 +59,6 @@ NODES = {"tail": "xvco.vcs", "vgf": "xvco.xcore.vgf"}
 LINEARITY = 0.2            # bound on the mismatch of the two one-sided slopes
 VB_SPAN = 0.02             # the search's first two vb guesses either side of the settled value
 JOBS = 4                   # settled runs at once, every pushing run
-SETTLE_LENGTH = 50e-9      # each pushed run, as long as a run of the settled-state search
-SETTLE_STEPS = 50          # trap steps a 6 GHz cycle, as in that search
 
 # DEVICE GROUPS
 # First match wins, and a device in no group fails the run. A drawn resistor's segments carry _2, _3
@@ -192,7 +190,8 @@ def pushed_run(header, netlist, deck, folder, state, name, pinned=()):
     follow = [source for node, (_, source) in tuning.SETTLE_NODES.items() if node not in pinned]
     probes = ["tankp", "tankn", "xvco.vb"] + sorted(set(follow))
     _, reading = oscillator.settle_run(header, netlist, deck, folder, f"{name}0", "xvco.vb", ic, probes,
-                                       state["kick"], ("tankp", "tankn"), SETTLE_LENGTH, 1 / (6e9 * SETTLE_STEPS))
+                                       state["kick"], ("tankp", "tankn"), oscillator.SETTLE_LENGTH,
+                                       1 / (oscillator.SETTLE_FREQUENCY * oscillator.SETTLE_STEPS))
     return oscillator.settled_along(state["history"], reading)
 
 

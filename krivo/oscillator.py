@@ -83,8 +83,15 @@ def secant(points, low, high):
 SETTLED_HZ = 0.5e6
 
 
-def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"), runs=6, length=50e-9,
-           steps=50, frequency=6e9, name="settle", currents=(), kick_current=12e-3, tolerance=SETTLED_HZ):
+# Each run of the search: 50 ns at 50 trap steps a cycle of the frequency guess.
+SETTLE_LENGTH = 50e-9
+SETTLE_STEPS = 50
+SETTLE_FREQUENCY = 6e9
+
+
+def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"), runs=6, length=SETTLE_LENGTH,
+           steps=SETTLE_STEPS, frequency=SETTLE_FREQUENCY, name="settle", currents=(), kick_current=12e-3,
+           tolerance=SETTLED_HZ):
     """Settled state of the slow nodes by a secant search over at least three and at most `runs` short runs.
 
     search is (node, first guess, second guess) for the node driven by a slow integrator, whose drift
@@ -114,7 +121,7 @@ def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"
         ic[node] = value
         table, reading = settle_run(header, netlist, body, folder, f"{name}{index}", node, ic, probes, kick_current,
                                     tank, length, step, currents)
-        rate, f, amplitude = reading["drift"], reading["frequency"], reading["amplitude"]
+        rate, amplitude = reading["drift"], reading["amplitude"]
         history.append(reading)
         points.append((value, rate))
         means.append({key: float(np.mean(table[f"v({source})"][table["time"] >= t_start]))

@@ -143,7 +143,7 @@ _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
                     r"could not find a valid modelname", re.I | re.M)
 
 
-def run(deck, folder, name="run", timeout=None):
+def run(deck, folder, name="run"):
     """Run one ngspice deck in batch mode; any error line voids it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -152,17 +152,13 @@ def run(deck, folder, name="run", timeout=None):
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        if timeout is None:
-            # Waited for by os.wait4, so that the run's own CPU time is known: it goes to NAME.cpu, a record
-            # of what the run cost that no bench reads back.
-            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=env, stdout=out,
-                                       stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = returncode = os.waitstatus_to_exitcode(status)
-            (folder / f"{name}.cpu").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
-        else:
-            returncode = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, stdout=out,
-                                        stderr=subprocess.STDOUT, timeout=timeout).returncode
+        # Waited for by os.wait4, so that the run's own CPU time is known: it goes to NAME.cpu, a record of
+        # what the run cost that no bench reads back.
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=env, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = returncode = os.waitstatus_to_exitcode(status)
+        (folder / f"{name}.cpu").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
     text = log.read_text(errors="replace")
     bad = _ERROR.search(text)
     if returncode != 0 or bad:
