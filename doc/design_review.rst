@@ -395,7 +395,7 @@ datasheet.
      - The tail and the varactor bias are converted by their static pushing from settled runs either
        side, with a 20 % linearity guard, and each device counts its pushed or its ISF terms, whichever
        is larger. vb bends past the guard and stays on the ISF terms (1 to 5 % of the noise).
-     - The noise runs print pushing_tail_mhz_per_ma beside isf_tail_mhz_per_ma at every corner (the model bench as noise_ figures), and
+     - The noise runs print pushing_tail_mhz_per_ma beside isf_tail_mhz_per_ma at every corner (the model bench as the noise\_ figures), and
        known-answer tests of the conversion in tests/test_noise.py.
      - yes
    * - N6
@@ -451,8 +451,9 @@ Review of the sign-off schedule
 -------------------------------
 
 The schedule and CPU of the sign-off were read again against a clean-clone run of .ci/run that
-ended SIGNOFF FAIL on a starved bench. The figures below are from the clean-clone run of commit
-b682452 (8 cores, empty HOME), whose bench table .ci/run prints (scripts/bench_times.py).
+ended SIGNOFF FAIL on a starved bench. The figures below are from the clean-clone runs of commits
+b682452, 9f54325 and d271675 (8 cores, empty HOME), whose bench tables .ci/run prints
+(scripts/bench_times.py).
 
 .. list-table::
    :header-rows: 1
@@ -472,17 +473,17 @@ b682452 (8 cores, empty HOME), whose bench table .ci/run prints (scripts/bench_t
      - major
      - The oscillator's locked rows read the model bench, and the tuning and vco_noise benches left
        the rows (they stay make targets). One settled state serves the model bench's sweeps, noise runs
-       and pushing runs, and its band search reads the sweeps' runs. The spur at tt and its samples take
-       the oscillator's gain from short runs near lock (213 to 339 CPU-s a sample). The pfd bench runs
-       five cases in one deck at a 4.9 ps maximum step (162 to 179 CPU-s a corner, 98 to 115 in the
-       fault runs). The logic fault reruns a short logic bench (cold start and held_off_10mhz, 654
-       CPU-s). The logic benches fit the oscillator from the coarse sweep alone.
-     - .ci/run on a clean clone: 95 minutes wall and 639 CPU-minutes of bench commands, SIGNOFF PASS
-       on both configurations with every row met and all four faults caught. The unchanged spur and
-       loop runs at ss and ff took 1.6 to 1.7 times their CPU-s of the run of commit 738e039, so the
-       work is about 380 CPU-minutes on that machine. The 50-minute aim is not met (ci_time in
-       signoff/pending).
-     - partly
+       and pushing runs, and its band search reads the sweeps' runs; its pushing takes one run a
+       stepped deck, brought to zero drift along the band settle's line. The spur at tt and its samples
+       take the oscillator's gain from short runs near lock. The pfd bench runs five cases in one deck
+       at a 4.9 ps maximum step. The logic fault reruns a short logic bench (cold start and
+       held_off_10mhz). The logic benches fit the oscillator from the coarse sweep alone.
+     - .ci/run on a clean clone of commit d271675 on 8 idle cores: 38.9 minutes wall and 259
+       CPU-minutes of bench commands, SIGNOFF PASS on both configurations with every row met and all
+       four faults caught; the spur samples took 113 to 175 CPU-s each, the pfd bench 100 to 104 a
+       corner and the logic fault's rerun 418. The run of commit 9f54325, whose benches are the same,
+       took 84 minutes on a machine where each bench took 1.6 to 2.6 times these CPU-s.
+     - yes
    * - V5
      - signoff ran 32 bench runs at once with three benches at normal priority, and the loop_gain bench
        at nice 19 met its 60-minute time-out, so the verdict followed the machine's load.
@@ -491,17 +492,17 @@ b682452 (8 cores, empty HOME), whose bench table .ci/run prints (scripts/bench_t
        which now put the whole loop first and the model bench second. Only the loop bench runs at
        normal priority. Each time-out allows at least twice the bench's wall time in the packed run
        (model 110 minutes against 77 to 84, loop 100 against 41 to 55, loop_gain 40 against 15.6).
-     - One clean-clone run, SIGNOFF PASS. A second run in a row has not been made here.
-     - partly
+     - Three clean-clone runs in a row (commits b682452, 9f54325 and d271675) ended SIGNOFF PASS. In
+       the run of commit d271675 each bench ended within a third of its time-out (model 28.7 minutes
+       against 110, loop 21.0 against 100, loop_gain 6.1 against 40).
+     - yes
    * - W4
      - The whole loop at tt is one long simulation, so it bounds CI's wall time.
      - major
-     - The loop bench starts first at normal priority, and its band search runs in four decks side by
-       side. In the packed run the whole loop at tt took 50.8 minutes (settling 7, band search 1, soak
-       8, open-loop preset 3.6, closed loop 31), and the model bench's three corners took 77 to 84, so
-       the model bench is the longest chain. Its pushing settles now run four at once and its drift
-       runs beside the block measurements.
-     - The bench table of .ci/run. The pushing and drift schedule was run once outside CI, the model
-       bench at ss through signoff sim on a nearly idle machine: the same figures as the CI run, 3,449
-       CPU-s and 19.3 minutes wall.
+     - The loop bench starts first at normal priority, settles only band 6 before its search, and its
+       band search runs in four decks side by side. In the run of commit d271675 the whole loop at tt
+       took 20.0 minutes (settling 2.6, band search 0.3, soak 2.5, open-loop preset 1.3, closed loop
+       13.4) and the model bench at ff 28.7, so the model bench is the longest chain.
+     - The bench table of .ci/run of commit d271675, and the run folder's NAME.cpu files and their
+       times.
      - yes

@@ -37,7 +37,7 @@ layout.
 | Phase margin | 63.0, 58.2, 65.8° | at least 55° | model |
 | Integrated jitter | 0.50, 0.65, 0.42 ps | at most 1.5 ps | model, estimate |
 | Lock time from cold start | 27.9, 28.4, 27.8 µs | at most 40 µs | model, behavioural loop with the RTL |
-| Monitor error | 0.098, 0, 0 % | at most 0.2 % | model |
+| Monitor error | 0.098, 0.098, 0 % | at most 0.2 % | model |
 | Reference spur | −81.0, −68.4, −80.8 dBc; 10 samples at tt −64.1 to −81.7 dBc | at most −42 dBc | spur, extracted core |
 | Lock offset | −5.1, 0.0, −1.2 ps | | spur, extracted core |
 | Duty cycle, 20 samples | 49.81 to 50.11, 49.52 to 50.25, 49.72 to 50.13 % | 47 to 53 % | buffer, schematic |
@@ -48,11 +48,10 @@ layout.
 | Short logic bench | 0 failures in 6 checks (cold start and held_off_10mhz) | | logic_short |
 | Logic through the OpenROAD flow | setup 7.140 ns, hold 0.100 ns, 0 route violations, 0.983 mW | slack at least 0, 0 violations, at most 1 mW | flow, routed logic |
 
-The figures above come from the CI run of commit b682452 (a clean clone, empty HOME, 8 cores, 95
-minutes wall), which ended SIGNOFF PASS on both configurations with all four faults caught. `make lock`
-on a fresh clone of commit 738e039 with an empty HOME took 54.7 minutes wall beside other runs, ended
-with exit 0 and drew the plot below (11 and 30 cycles, 17.8 %); the loop bench has since changed only in
-running its band search in four decks side by side. The datasheet gives each bench's CPU time and the pump's free and held gain at three vctrl levels.
+The figures above come from the CI run of commit d271675 (a clean clone, empty HOME, 8 idle cores,
+38.9 minutes wall), which ended SIGNOFF PASS on both configurations with all four faults caught. `make
+setup` and `make lock` on a fresh clone of the same commit with an empty HOME took 19.7 minutes wall, with
+a loop, a spur and a pfd run beside its first 7 minutes, ended with exit 0 and drew the plot below (11 and 30 cycles, 17.8 %). The datasheet gives each bench's CPU time and the pump's free and held gain at three vctrl levels.
 
 The lock transient of the transistor loop at typical (`make lock`):
 

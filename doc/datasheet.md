@@ -44,7 +44,7 @@ commit named in the README):
 | Phase margin, worst over the lock range | 63.0° | 58.2° | 65.8° | at least 55° | model | model |
 | Integrated jitter, 10 kHz to 90 MHz (estimate) | 0.50 ps | 0.65 ps | 0.42 ps | at most 1.5 ps (stretch 1.2 ps) | model | model |
 | Lock time from cold start | 27.9 µs | 28.4 µs | 27.8 µs | at most 40 µs | model | model |
-| Monitor error | 0.098 % | 0.000 % | 0.000 % | at most 0.2 % | model | model |
+| Monitor error | 0.098 % | 0.098 % | 0.000 % | at most 0.2 % | model | model |
 | Reference spur | −81.0 dBc | −68.4 dBc | −80.8 dBc | at most −42 dBc (stretch −45) | extracted core, schematic pump and filter | spur |
 | Reference spur, 10 mismatch samples at tt | −64.1 to −81.7 dBc | | | at most −42 dBc | extracted core, schematic pump and filter | spur |
 | Duty cycle, 20 mismatch samples | 49.81 to 50.11 % | 49.52 to 50.25 % | 49.72 to 50.13 % | 47 to 53 % | schematic | buffer |
@@ -60,10 +60,10 @@ commit named in the README):
 | Logic power at 50 MHz, typical Liberty | 0.983 mW | | | at most 1 mW | routed logic | flow |
 | IP power (analog in lock and logic), goal | 14.32 mW | | | at most 30 mW | loop and flow | goal |
 
-Every figure in the table is from a clean-clone run of .ci/run on commit b682452 (empty HOME, 8
-cores; its wall time and CPU are in the CPU section). Both configurations ended SIGNOFF PASS with every
-row met. The circuits are those of commit 61e2411, and every figure repeats that run's but the spur at
-tt and its samples, whose oscillator gain now comes from short runs near lock. The model bench runs
+Every figure in the table is from a clean-clone run of .ci/run on commit d271675 (empty HOME, 8
+idle cores, 38.9 minutes wall; its CPU is in the CPU section). Both configurations ended SIGNOFF PASS
+with every row met. The circuits are those of commit 61e2411, and every figure repeats the run of
+commit b682452 but the monitor error at ss (0.098 % against 0.000 %, one count of 1024). The model bench runs
 the tuning sweeps and the oscillator's noise runs and prints their figures, so the oscillator's rows
 read it. The oscillator's class-C conduction and its swing at ss stay open (class_c in
 `signoff/pending`).
@@ -153,7 +153,7 @@ MON_HI returns, so a pair read across an update does not tear.
 | Unit bench, cold start | locked pin after the sequence starts | 1538 cycles (30.8 µs), 1810 with the extra count |
 | Unit bench, reference stopped after lock | lost after the last clk_logic edge | 361 ns |
 | Reset test (benches/reset.py, Icarus) | unknown outputs over 8 reset and 3000 later edges | 0 |
-| Logic bench (benches/logic.py, behavioural loop at tt, oscillator fitted from the coarse sweep) | failures, cases | 0 failures in 19 cases (CI run of commit b682452, 1,223 CPU-s) |
+| Logic bench (benches/logic.py, behavioural loop at tt, oscillator fitted from the coarse sweep) | failures, cases | 0 failures in 19 cases (CI run of commit d271675, 640 CPU-s) |
 | Short logic bench (benches/logic.py --short, cold start and held_off_10mhz) | failures, cases | 0 failures in 6 checks (same run, 788 CPU-s); 1 failure with the logic fault |
 | make logic-sweeps (behavioural loop at tt) | reference 170 to 240 MHz in 2 MHz steps, band grid in eighths of a step | 36 of 36 and 16 of 16 pass |
 | OpenSTA on the Yosys netlist, typical library, no wires or clock tree, activity 0.1 | logic power, estimate before any flow | 0.55 mW |
@@ -580,40 +580,39 @@ The whole IP takes 14.32 mW (the analog blocks in lock and the routed logic), ag
 
 ## CPU
 
-CPU and wall time of each bench run in the clean-clone run of .ci/run on commit b682452 (empty HOME,
-8 cores), as .ci/run prints them (scripts/bench_times.py). Every bench simulates what it reports: no
-result is shared between benches or fault runs. signoff had as many bench runs at once as the machine
-has cores, in the rows' order, with the loop bench at normal priority and every other bench at nice 19.
+CPU and wall time of each bench run in the clean-clone run of .ci/run on commit d271675 (empty HOME,
+8 idle cores), as .ci/run prints them (scripts/bench_times.py). Every bench simulates what it reports:
+no result is shared between benches or fault runs. signoff had as many bench runs at once as the
+machine has cores, in the rows' order, with the loop bench at normal priority and every other bench at
+nice 19; the drawn core's configuration ran beside it on two runs at nice 19.
 
 | Bench | CPU tt | CPU ss | CPU ff | Wall in the run |
 |---|---|---|---|---|
-| loop (whole loop at tt, split runs at ss and ff) | 4,519 s | 2,610 s | 3,404 s | 50.8, 40.9, 54.8 min |
-| model (tuning sweeps, noise runs, blocks, drift, ends, cold start) | 5,233 s | 4,767 s | 5,496 s | 81, 76.5, 84.0 min |
-| spur | 273 s | 722 s | 1,073 s | 20.2, 34.6, 36.5 min |
-| spur, 10 mismatch samples at tt | 213 to 339 s each | | | 6.7 to 12.5 min each |
-| logic | 1,223 s | | | 16.8 min |
-| logic_short | 788 s | | | 10.3 min |
-| loop_gain | 893 s | | | 15.6 min |
-| flow (no corners) | 543 s | | | 9.6 min |
-| pfd | 162 s | 170 s | 179 s | 4.5 min and less |
-| bias | 13 s | 12 s | 14 s | 0.4 min |
-| reset | 1 s | | | |
-| core (krivo_vco, at nice 19 beside the whole IP) | 497 s | 711 s | 678 s | 28.4, 34.6, 24.8 min |
-| Fault reruns: loop_gain, logic_short, pfd at tt, ss, ff | 734 s, 654 s, 115, 110, 98 s | | | 9.9, 7.8, under 2 min |
+| loop (whole loop at tt, split runs at ss and ff) | 1,589 s | 983 s | 1,312 s | 20.0, 15.4, 21.0 min |
+| model (tuning sweeps, noise runs, blocks, drift, ends, cold start) | 1,879 s | 1,674 s | 2,045 s | 24.8, 24.9, 28.7 min |
+| spur | 99 s | 261 s | 443 s | 4.2, 9.5, 17.0 min |
+| spur, 10 mismatch samples at tt | 113 to 175 s each | | | 2.8 to 6.6 min each |
+| logic | 640 s | | | 6.9 min |
+| logic_short | 443 s | | | 5.2 min |
+| loop_gain | 432 s | | | 6.1 min |
+| flow (no corners) | 266 s | | | 3.3 min |
+| pfd | 104 s | 100 s | 101 s | 1.9 min each |
+| bias | 7 s | 8 s | 7 s | 0.2 min and less |
+| reset | under 1 s | | | |
+| core (krivo_vco, at nice 19 beside the whole IP) | 174 s | 251 s | 272 s | 6.7, 9.7, 11.1 min |
+| Fault reruns: loop_gain, logic_short, pfd at tt, ss, ff | 403 s, 418 s, 83, 77, 67 s | | | 5.6, 4.9, 1.4 min and less |
 
 The buffer deck's 60 mismatch runs are not in the table, since a deck prints no CPU figure. The run
-took 95 minutes wall (5,720 s): 2 minutes of set-up, tests and layout, 84 minutes of bench runs and
-10 minutes of fault reruns, with 639 CPU-minutes of bench commands. A standalone vco_noise run at nice
-19 ran beside its first 23 minutes and a model run at nice 19 beside its last 10. The model bench at
-ff is the longest chain, and the whole loop at tt took 50.8 minutes, of which the closed loop 31. The
-unchanged runs (spur and loop at ss and ff) took 1.6 to 1.7 times their CPU-s of the run of commit
-738e039, so the machine ran slower than then. The aim of 50 minutes is not met (ci_time in
-`signoff/pending`).
+took 38.9 minutes wall (2,335 s): about 1 minute of set-up, tests and layout, 32.8 minutes of bench
+runs (1,967 s) and 5.7 minutes of fault reruns (339 s), with 259 CPU-minutes of bench commands, and it
+ended SIGNOFF PASS on both configurations with every row met and all four faults caught. The model
+bench at ff is the longest chain (28.7 minutes); the whole loop at tt took 20.0 minutes: settling 2.6,
+band search 0.3, soak 2.5, open-loop preset 1.3 and the closed loop 13.4. Inside the model bench at ff
+(CPU-s by folder, NAME.cpu): the tuning sweeps 796 s, the noise runs 627 s, drift 226 s, the free lock,
+offset and block runs 205 s, the ends 50 s, the cold start 46 s and loop_noise 45 s.
 
-The model bench's pushing settles now run four at once and its drift runs beside the block
-measurements, which the CI run above did not have. One run of the model bench at ss through `signoff
-sim` on a nearly idle machine gave the CI run's figures in 3,449 CPU-s and 19.3 minutes wall.
-
-Inside the model bench at tt (the same bench run outside CI beside other runs, CPU-s by folder): the
-tuning sweeps 1,528 s, the noise runs 2,188 s (of which the pushing settles 1,440 s), drift 799 s,
-the free lock, offset and block runs 426 s, the ends 112 s, loop_noise 117 s and the cold start 69 s.
+The clean-clone run of commit 9f54325, whose benches commit d271675 leaves as they were, took 84
+minutes on another machine, where each bench took 1.6 to 2.6 times the CPU-s of this run (the model
+bench at tt 4,457 against 1,879, the logic bench 1,048 against 640); the runs of commits b682452 and
+738e039 took 95 and 93.5 minutes. On this machine 8 and 16 copies of one settle deck run at once took
+33.3 and 32.6 CPU-s each against 30.8 s alone, so running more simulations than cores cost little CPU here.
