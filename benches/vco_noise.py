@@ -191,7 +191,7 @@ def pushed_run(header, netlist, deck, folder, state, name, pinned=()):
     probes = ["tankp", "tankn", "xvco.vb"] + sorted(set(follow))
     _, reading = oscillator.settle_run(header, netlist, deck, folder, f"{name}0", "xvco.vb", ic, probes,
                                        state["kick"], ("tankp", "tankn"), oscillator.SETTLE_LENGTH,
-                                       1 / (oscillator.SETTLE_FREQUENCY * oscillator.SETTLE_STEPS))
+                                       oscillator.run_step())
     return oscillator.settled_along(state["history"], reading)
 
 

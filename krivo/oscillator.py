@@ -89,6 +89,11 @@ SETTLE_STEPS = 50
 SETTLE_FREQUENCY = 6e9
 
 
+def run_step(frequency=SETTLE_FREQUENCY, steps=SETTLE_STEPS):
+    """Fixed trap step of a settle run: steps a cycle of the frequency guess."""
+    return 1.0 / (frequency * steps)
+
+
 def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"), runs=6, length=SETTLE_LENGTH,
            steps=SETTLE_STEPS, frequency=SETTLE_FREQUENCY, name="settle", currents=(), kick_current=12e-3,
            tolerance=SETTLED_HZ):
@@ -110,7 +115,7 @@ def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"
     node, first, second = search
     ic = {key: guess for key, (guess, source) in follow.items()}
     probes = list(tank) + [node] + sorted({source for guess, source in follow.values()})
-    step = 1.0 / (frequency * steps)
+    step = run_step(frequency, steps)
     t_start = length / 2
     points = []
     means = []
