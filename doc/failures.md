@@ -499,7 +499,7 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   machine (settle runs 117 to 122 s against 69 to 72 s), with 16 to 20 simulations runnable on 8 cores.
 - **The CI time followed the machine.** The benches of commit 9f54325 ran unchanged in the clean-clone
   run of commit d271675 on another machine with 8 idle cores, which took 38.9 minutes wall and
-  SIGNOFF PASS, each bench taking 1.6 to 2.6 times fewer CPU-s than in the 84-minute run. On that
+  SIGNOFF PASS; in the 84-minute run each bench had taken 1.6 to 2.6 times its CPU-s there. On that
   machine 8 and 16 copies of one settle deck run at once took 33.3 and 32.6 CPU-s each against 30.8 s
   alone, so the 1.4 to 1.7 times seen before came from the machine, not from running more simulations
   than cores, and no bound on the simulations at once was built. The aim of 50 minutes holds on that
