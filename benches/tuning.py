@@ -23,13 +23,13 @@ STEPS_DENSE = 200     # steps a cycle where the loop model takes its slope
 LENGTH = 3.5e-9       # each tuning run, from the settled state
 T_MEASURE = 1.5e-9    # start of the frequency window
 SETTLE_CODE = 7
-VB_GUESSES = (0.68, 0.78)
+VB_GUESSES = (0.62, 0.68)
 
 # The varactor gate bias drifts by a few mV under the swing with a 30 ns time constant, which moves the
 # frequency by about 2 MHz, so it is settled like the slow nodes.
 SETTLE_NODES = {
     "xvco.vcs": (0.30, "xvco.vcs"),
-    "xvco.xcore.vtg": (0.48, "itail"),  # the filter node settles to the diode's gate
+    "xvco.xcore.vtg": (0.42, "itail"),  # the filter node settles to the diode's gate
     "xvco.xcore.vgv": (1.12, "xvco.xcore.vgv"),
     "xvco.xcore.vgf": (1.12, "xvco.xcore.vgv"),  # the filtered gate bias settles to the divider
 }
@@ -40,6 +40,8 @@ JOBS = 3              # sweeps at once
 DEVICE_MAX_V = 1.65   # sg13_lv VGS at 125 C, SG13G2 Process Specification Rev. 1.2, sections 2.1 and 2.2
 PAIR = {"xm1": ("tankp", "xvco.xcore.gp"), "xm2": ("tankn", "xvco.xcore.gn")}  # drain, gate
 TAIL = "xvco.vcs"
+TAIL_DEVICE = "xmt"   # drain at TAIL, source at ground
+STRESS_CODES = (0, 15)  # lowest and highest bands, at both vctrl ends
 VARACTORS = [(f"xvco.xcore.vg{k}", f"xvco.xcore.vs{k}") for k in range(1, 5)]  # gate, channel
 CONDUCTION_FRACTION = 0.05  # of the peak drain current
 
@@ -120,9 +122,18 @@ def open_bits(code):
     return [k for k in range(4) if not (code >> k) & 1]
 
 
+def operating_point(device, quantity):
+    # The kit wraps each PSP device in a subcircuit, and its operating-point quantities can be saved in a
+    # transient.
+    return f"@n.xvco.xcore.{device}.nsg13_lv_nmos[{quantity}]"
+
+
 def drain_current(device):
-    # The kit wraps each PSP device in a subcircuit, and its channel current can be saved in a transient.
-    return f"@n.xvco.xcore.{device}.nsg13_lv_nmos[ids]"
+    return operating_point(device, "ids")
+
+
+def saturation_voltage(device):
+    return operating_point(device, "vdss")  # PSP's own drain-source saturation voltage
 
 
 def column(table, name):
@@ -131,78 +142,120 @@ def column(table, name):
     return table[name]
 
 
-def stress_tables(header, netlist, defined, folder, state, points):
-    """Transients from the settled state at SETTLE_CODE, one a vctrl point, with the pair currents and
-    every node that a stressed device touches."""
+def stress_runs(vmid):
+    """(code, vctrl) of each stress run: the settle code at vmid and both ends, then each of STRESS_CODES at both
+    ends."""
+    return [(SETTLE_CODE, vmid)] + [(code, v) for code in (SETTLE_CODE, *STRESS_CODES) for v in ENDS]
+
+
+def stress_tables(header, netlist, defined, folder, state, runs, vdd):
+    """Transients from the settled state, one a (code, vctrl) run in one deck, with the pair currents, the tail's
+    saturation voltage and every node that a stressed device touches."""
     nodes = ["tankp", "tankn", TAIL] + [gate for drain, gate in PAIR.values()]
     nodes += [node for pair in VARACTORS for node in pair]
-    for k in open_bits(SETTLE_CODE):
+    for k in sorted({k for code, v in runs for k in open_bits(code)}):
         nodes += [f"b{k}", f"xvco.xbank.sp{k}", f"xvco.xbank.sn{k}"]
-    vectors = " ".join([f"v({node})" for node in nodes] + [drain_current(device) for device in PAIR])
+    vectors = " ".join([f"v({node})" for node in nodes] + [drain_current(device) for device in PAIR]
+                       + [saturation_voltage(TAIL_DEVICE)])
 
     step = 1.0 / (state["frequency"] * STEPS_DENSE)
-    deck = body(SETTLE_CODE, points[0], defined) + oscillator.kick("tankp", "tankn", state["kick"])
+    deck = body(*runs[0], defined) + oscillator.kick("tankp", "tankn", state["kick"])
     control = ["set wr_singlescale", "set wr_vecnames", "option method=trap", f"save {vectors}"]
-    for index, vctrl in enumerate(points):
+    for index, (code, vctrl) in enumerate(runs):
+        control += [f"alter vb{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(4)]
         control += [f"alter vtune dc = {vctrl}", f"tran {step:.6e} {LENGTH:.6e} 0 {step:.6e}",
                     f"wrdata stress_{index}.txt {vectors}", "destroy all"]
     text = (f"stress\n{header}{netlist}{deck}{oscillator.initial_conditions(state['ic'])}"
             ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     spice.run(text, folder, "stress")
-    return [spice.read_table(Path(folder) / f"stress_{index}.txt") for index in range(len(points))]
+    return [spice.read_table(Path(folder) / f"stress_{index}.txt") for index in range(len(runs))]
 
 
-def peaks(table):
-    """Peak voltage across each stressed device type after T_MEASURE, in V."""
+def peaks(table, code=SETTLE_CODE):
+    """Peak voltage across each stressed device type after T_MEASURE, in V; the bank's only while a switch is
+    open."""
     def across(nodes):
         pairs = [(column(table, f"v({first})"), column(table, f"v({second})")) for first, second in nodes]
         return measure_module.largest_peak_difference(column(table, "time"), pairs, T_MEASURE)
 
-    switches = [(f"xvco.xbank.sp{k}", f"xvco.xbank.sn{k}", f"b{k}") for k in open_bits(SETTLE_CODE)]
-    return {
+    found = {
         "peak_pair_dg_v": across([(drain, gate) for drain, gate in PAIR.values()]),
         "peak_pair_ds_v": across([(drain, TAIL) for drain, gate in PAIR.values()]),
         "peak_pair_gs_v": across([(gate, TAIL) for drain, gate in PAIR.values()]),
         "peak_varactor_v": across(VARACTORS),
-        "peak_bank_dg_v": across([(node, gate) for plus, minus, gate in switches for node in (plus, minus)]),
-        "peak_bank_ds_v": across([(plus, minus) for plus, minus, gate in switches]),
     }
+    switches = [(f"xvco.xbank.sp{k}", f"xvco.xbank.sn{k}", f"b{k}") for k in open_bits(code)]
+    if switches:
+        found["peak_bank_dg_v"] = across([(node, gate) for plus, minus, gate in switches for node in (plus, minus)])
+        found["peak_bank_ds_v"] = across([(plus, minus) for plus, minus, gate in switches])
+    return found
 
 
 def class_c_figures(table):
-    """Conduction angle, single-ended amplitude and tank current efficiency of the pair after T_MEASURE."""
+    """Conduction angle, single-ended amplitude, tank current efficiency and tank resistance of the pair after
+    T_MEASURE."""
     t = column(table, "time")
     f, _ = oscillator.tone(table, "tankp", "tankn", T_MEASURE)
     cycles = int(np.floor((t[-1] - T_MEASURE) * f))
     currents = [column(table, drain_current(device)) for device in PAIR]
+    tank = [column(table, f"v({node})") for node in ("tankp", "tankn")]
+    # |I1((i1 - i2) / 2)| / (i1 + i2)dc, 2/pi for a switching pair and 1 for ideal class-C pulses
+    efficiency = measure_module.current_efficiency(t, *currents, f, T_MEASURE, cycles)
     return {
         # The worse device of the two, since narrow pulses are the aim
         "conduction_deg": max(measure_module.conduction_angle(t, current, f, T_MEASURE, cycles,
                                                               CONDUCTION_FRACTION) for current in currents),
-        "amplitude_se_v": 0.5 * float(np.ptp(column(table, "v(tankp)")[t >= T_MEASURE])),
-        # |I1((i1 - i2) / 2)| / (i1 + i2)dc, 2/pi for a switching pair and 1 for ideal class-C pulses
-        "tank_efficiency_pct": 100 * measure_module.current_efficiency(t, *currents, f, T_MEASURE, cycles),
+        "amplitude_se_v": 0.5 * float(np.ptp(tank[0][t >= T_MEASURE])),
+        "tank_efficiency_pct": 100 * efficiency,
+        "eta": efficiency,
+        # The differential amplitude is eta times the tail current times this
+        "tank_rp_ohm": measure_module.tank_resistance(t, *tank, *currents, f, T_MEASURE, cycles),
+    }
+
+
+def headroom(table):
+    """Least margin of the tail device to saturation and least drain-source voltage of the pair after T_MEASURE."""
+    t = column(table, "time")
+    tail = column(table, f"v({TAIL})")
+    return {
+        "tail_margin_v": measure_module.least_difference(
+            t, [(tail, column(table, saturation_voltage(TAIL_DEVICE)))], T_MEASURE),
+        "pair_vds_min_v": measure_module.least_difference(
+            t, [(column(table, f"v({drain})"), tail) for drain, gate in PAIR.values()], T_MEASURE),
     }
 
 
 def stress(header, netlist, defined, folder, state, vmid):
-    """Class-C shape and device peaks in the settled state, with the device peaks again at both vctrl ends,
-    and the runs' rows (code, vctrl, f_hz, steps_per_cycle, amplitude_v) at the fine step."""
-    points = [vmid, *ENDS]
-    tables = stress_tables(header, netlist, defined, folder, state, points)
+    """Class-C shape, headroom and device peaks in the settled state, with the device peaks again at both vctrl
+    ends of the settle code and of STRESS_CODES, and the settle code's rows (code, vctrl, f_hz,
+    steps_per_cycle, amplitude_v) at the fine step.
+
+    The runs of STRESS_CODES give no rows, since the table already holds those band ends.
+    """
+    runs = stress_runs(vmid)
+    tables = stress_tables(header, netlist, defined, folder, state, runs, 2 * vmid)  # vmid is half the supply
     rows = []
-    for v, table in zip(points, tables):
+    for (code, v), table in zip(runs, tables):
+        # Every run must oscillate, or its peaks would read low
         f, amplitude = oscillator.tone(table, "tankp", "tankn", T_MEASURE)
-        rows.append((SETTLE_CODE, v, f, STEPS_DENSE, amplitude))
-    settled, *ends = tables
-    device = peaks(settled)
+        if code == SETTLE_CODE:
+            rows.append((code, v, f, STEPS_DENSE, amplitude))
+
+    # DEVICE PEAKS
+    found = [peaks(table, code) for (code, v), table in zip(runs, tables)]
+    largest = [max(values.values()) for values in found]
+    worst = int(np.argmax(largest))
     return rows, {
-        **class_c_figures(settled),
-        **device,
-        "peak_device_v": max(device.values()),
-        "device_margin_v": DEVICE_MAX_V - max(device.values()),
+        **class_c_figures(tables[0]),
+        **headroom(tables[0]),
+        **found[0],
+        "peak_device_settle_v": largest[0],
+        "peak_device_v": largest[worst],
+        "peak_device_code": runs[worst][0],
+        "peak_device_vctrl_v": runs[worst][1],
+        "device_margin_v": DEVICE_MAX_V - largest[worst],
         "bank_open_mask": sum(1 << k for k in open_bits(SETTLE_CODE)),
-        "peak_device_ends_v": max(value for table in ends for value in peaks(table).values()),
+        "peak_device_ends_v": max(largest[1:1 + len(ENDS)]),
     }
 
 
@@ -245,7 +298,7 @@ def measure(corner, folder, jobs=JOBS, state=None, on_rows=None):
 
 def sweeps(corner, folder, header, netlist, jobs, state=None, on_rows=None):
     """Settled state (the given one, or settled here), every code at both ends and at vmid, a dense sweep
-    around the band nearest 6 GHz, and the class-C shape and device peaks of the settled state."""
+    around the band nearest 6 GHz, and the class-C shape, headroom and device peaks of the stress runs."""
     defined = cells(netlist)
     vdd = spice.corner_values(corner)["vdd"]
     vmid = vdd / 2
@@ -282,7 +335,7 @@ def sweeps(corner, folder, header, netlist, jobs, state=None, on_rows=None):
         found = min(CODES, key=lambda code: abs(at_mid[code] - TARGET))
 
         # STRESS RUN AND DENSE SWEEP ON THE FOUND BAND AND ITS NEIGHBOURS
-        # The stress runs are the settle code's own runs at vmid and both ends at the fine step, and the
+        # The stress runs give the settle code's own runs at vmid and both ends at the fine step, and the
         # found band's run at vmid comes first in a deck of its own, so that on_rows has it early. The
         # dense sweep leaves those points to them.
         stressed = submit(stress, header, netlist, defined, folder, state, vmid, rows=lambda result: result[0])

@@ -487,6 +487,25 @@ def current_efficiency(t, first, second, frequency, t_start, cycles):
     return abs(fundamental(t, 0.5 * (first - second), frequency, t_start, cycles)) / dc
 
 
+def tank_resistance(t, plus, minus, first, second, frequency, t_start, cycles):
+    """Large-signal differential parallel resistance of a tank that a pair drives, over whole cycles from t_start.
+
+    It is the fundamental of plus - minus over the fundamental of (first - second) / 2, where first is
+    the current that the device on plus draws from it. That current peaks as plus swings low, so a
+    current in phase with the voltage means a swapped side or sign and is an error.
+    """
+    t, plus = _trace(t, plus, "plus")
+    _, minus = _trace(t, minus, "minus")
+    _, first = _trace(t, first, "first")
+    _, second = _trace(t, second, "second")
+
+    voltage = fundamental(t, plus - minus, frequency, t_start, cycles)
+    current = fundamental(t, 0.5 * (first - second), frequency, t_start, cycles)
+    if current == 0 or (voltage / current).real >= 0:
+        raise ValueError("the pair's current is not opposite the tank voltage")
+    return abs(voltage) / abs(current)
+
+
 # DEVICE STRESS
 
 def peak_difference(t, first, second, t_start):
@@ -505,3 +524,22 @@ def largest_peak_difference(t, pairs, t_start):
     if len(pairs) == 0:
         raise ValueError("no device to measure")
     return max(peak_difference(t, first, second, t_start) for first, second in pairs)
+
+
+def least_difference(t, pairs, t_start):
+    """Least first - second over the samples from t_start on and over every (first, second) pair.
+
+    Unlike peak_difference it keeps the sign, so it reads a margin such as a drain-source voltage.
+    """
+    if len(pairs) == 0:
+        raise ValueError("no device to measure")
+    t_start = _finite(t_start, "t_start")
+    least = []
+    for first, second in pairs:
+        times, first = _trace(t, first, "first")
+        _, second = _trace(times, second, "second")
+        window = times >= t_start
+        if np.count_nonzero(window) < 2:
+            raise ValueError(f"fewer than 2 samples after {t_start:.6e} s")
+        least.append(np.min(first[window] - second[window]))
+    return float(min(least))

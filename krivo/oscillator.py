@@ -64,16 +64,33 @@ def drift(table, node, t_start):
     return float(np.polyfit(t[window], table[f"v({node})"][window], 1)[0])
 
 
-def secant(points, low, high):
+# A run whose tank amplitude differs from the newest run's by more than this share was taken in
+# another state of the core (the first run starts its follow nodes at their guesses), so it is no
+# partner for the secant.
+AMPLITUDE_MATCH = 0.1
+
+
+def secant(points, low, high, amplitudes=None):
     """Next guess from the (value, drift) points, kept within [low, high].
 
     Once the drift has changed sign, the newest point of each sign is used (false position), because
     the drift of a class-C core bends sharply where its amplitude collapses and a plain secant through
-    two points on one side can overshoot far past the root.
+    two points on one side can overshoot far past the root. With amplitudes, one a point, a point
+    whose tank amplitude is more than AMPLITUDE_MATCH away from the newest point's is left out while
+    two others remain.
     """
     x1, y1 = points[-1]
-    other = [(x, y) for x, y in points[:-1] if (y > 0) != (y1 > 0)]
-    x0, y0 = other[-1] if other else points[-2]
+    earlier = list(points[:-1])
+    if amplitudes is not None:
+        if len(amplitudes) != len(points):
+            raise ValueError(f"{len(amplitudes)} amplitudes for {len(points)} points")
+        newest = amplitudes[-1]
+        matching = [point for point, amplitude in zip(points[:-1], amplitudes[:-1])
+                    if abs(amplitude - newest) <= AMPLITUDE_MATCH * abs(newest)]
+        if matching:
+            earlier = matching
+    other = [(x, y) for x, y in earlier if (y > 0) != (y1 > 0)]
+    x0, y0 = other[-1] if other else earlier[-1]
     value = x1 if y1 == y0 else x1 - y1 * (x1 - x0) / (y1 - y0)
     return float(np.clip(value, low, high))
 
@@ -136,7 +153,8 @@ def settle(header, netlist, body, folder, search, follow, tank=("tankp", "tankn"
             value = second
         else:
             # Keep a wild secant step inside the bracket of the guesses widened by 0.3 V.
-            value = secant(points, min(first, second) - 0.3, max(first, second) + 0.3)
+            value = secant(points, min(first, second) - 0.3, max(first, second) + 0.3,
+                           [run["amplitude"] for run in history])
             residual = residual_frequency(history)
         ic.update(predict(points, means, value))
         if index >= 2 and residual <= tolerance:

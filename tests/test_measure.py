@@ -1078,6 +1078,78 @@ def test_efficiency_refuses_missing_or_reversed_current():
         measure.current_efficiency(t[:0], first[:0], second[:0], 6e9, 0.0, 1)
 
 
+def tank_swing(differential, frequency=6e9, cycles=12, points=200, phase=0.0):
+    """Tank sides around 0.9 V whose difference is differential * cos(theta)."""
+    t = np.arange(cycles * points + 1) / (frequency * points)
+    half = 0.5 * differential * np.cos(2 * np.pi * frequency * t + phase)
+    return t, 0.9 + half, 0.9 - half
+
+
+def test_tank_resistance_of_sine_currents():
+    # (first - second) / 2 is -1 mA cos(theta) against 0.62 V cos(theta) across the tank
+    t, plus, minus = tank_swing(0.62)
+    theta = 2 * np.pi * 6e9 * t
+    first, second = 1e-3 * (1 - np.cos(theta)), 1e-3 * (1 + np.cos(theta))
+    assert measure.tank_resistance(t, plus, minus, first, second, 6e9, 0.3e-9, 10) == pytest.approx(620, rel=1e-3)
+    assert measure.tank_resistance(t, plus, minus, 2 * first, 2 * second, 6e9, 0.3e-9, 10) == pytest.approx(
+        310, rel=1e-3)
+    assert measure.tank_resistance(t, minus, plus, second, first, 6e9, 0.3e-9, 10) == pytest.approx(620, rel=1e-3)
+
+
+@pytest.mark.parametrize("degrees", [60, 120, 180])
+def test_tank_resistance_of_class_c_pulses_gives_the_amplitude(degrees):
+    half_angle = math.radians(degrees) / 2
+    t, plus, minus = tank_swing(0.6)
+    _, first = truncated_cosine(half_angle, phase=math.pi)
+    _, second = truncated_cosine(half_angle)
+    fundamental = 4e-3 * (half_angle - math.sin(half_angle) * math.cos(half_angle)) / (
+        math.pi * (1 - math.cos(half_angle)))
+    resistance = measure.tank_resistance(t, plus, minus, first, second, 6e9, 0.3e-9, 10)
+    assert resistance == pytest.approx(0.6 / fundamental, rel=2e-3)
+
+    # A_diff = eta * I_tail * Rp
+    efficiency = measure.current_efficiency(t, first, second, 6e9, 0.3e-9, 10)
+    tail = measure.average(t, first + second, 0.3e-9, 0.3e-9 + 10 / 6e9)
+    assert efficiency * tail * resistance == pytest.approx(0.6, rel=2e-3)
+
+
+def test_tank_resistance_is_a_ratio_of_magnitudes():
+    # A current 30 degrees off the voltage reads the same as one exactly opposite it
+    t, plus, minus = tank_swing(0.62)
+    _, shifted_plus, shifted_minus = tank_swing(0.62, phase=math.radians(30))
+    theta = 2 * np.pi * 6e9 * t
+    first, second = 1e-3 * (1 - np.cos(theta)), 1e-3 * (1 + np.cos(theta))
+    assert measure.tank_resistance(t, shifted_plus, shifted_minus, first, second, 6e9, 0.3e-9, 10) == pytest.approx(
+        measure.tank_resistance(t, plus, minus, first, second, 6e9, 0.3e-9, 10), rel=1e-6)
+
+
+def test_tank_resistance_refuses_a_swapped_side_or_sign():
+    t, plus, minus = tank_swing(0.6)
+    _, first = truncated_cosine(math.radians(60), phase=math.pi)
+    _, second = truncated_cosine(math.radians(60))
+    for case in [(minus, plus, first, second), (plus, minus, second, first), (plus, minus, -first, -second)]:
+        with pytest.raises(ValueError):
+            measure.tank_resistance(t, *case, 6e9, 0.3e-9, 10)
+
+
+def test_tank_resistance_refuses_missing_or_garbled_input():
+    t, plus, minus = tank_swing(0.6)
+    _, first = truncated_cosine(math.radians(60), phase=math.pi)
+    _, second = truncated_cosine(math.radians(60))
+    with pytest.raises(ValueError):
+        measure.tank_resistance(t, plus, minus, first, first, 6e9, 0.3e-9, 10)
+    with pytest.raises(ValueError):
+        measure.tank_resistance(t, plus, plus, first, second, 6e9, 0.3e-9, 10)
+    with pytest.raises(ValueError):
+        measure.tank_resistance(t, plus, minus, first, second[:-1], 6e9, 0.3e-9, 10)
+    with pytest.raises(ValueError):
+        measure.tank_resistance(t, np.where(t > 1e-9, NAN, plus), minus, first, second, 6e9, 0.3e-9, 10)
+    with pytest.raises(ValueError):
+        measure.tank_resistance(t, plus, minus, first, second, 6e9, 0.3e-9, 20)
+    with pytest.raises(ValueError):
+        measure.tank_resistance(t[:0], plus[:0], minus[:0], first[:0], second[:0], 6e9, 0.0, 1)
+
+
 # DEVICE STRESS
 
 def test_peak_difference_of_opposite_sines():
@@ -1138,13 +1210,59 @@ def test_largest_peak_difference_refuses_no_pairs_or_a_bad_one():
         measure.largest_peak_difference(t, [(np.ones_like(t), np.zeros_like(t)), (np.ones(3), np.zeros(3))], 0.0)
 
 
+def test_least_difference_keeps_the_sign_of_a_margin():
+    # Tail at 0.28 V with 30 mV of ripple against a 0.20 V saturation voltage
+    t = np.linspace(0, 4e-9, 4801)
+    drain = 0.28 + 0.03 * np.sin(2 * np.pi * 12e9 * t)
+    saturation = np.full_like(t, 0.20)
+    assert measure.least_difference(t, [(drain, saturation)], 1e-9) == pytest.approx(0.05, rel=1e-4)
+    assert measure.least_difference(t, [(saturation, drain)], 1e-9) == pytest.approx(-0.11, rel=1e-4)
+
+
+def test_least_difference_picks_the_worst_pair_in_either_order():
+    t = np.linspace(0, 4e-9, 4801)
+    wave = np.sin(2 * np.pi * 6e9 * t)
+    source = np.full_like(t, 0.28)
+    narrow, wide = (0.9 + 0.5 * wave, source), (0.9 - 0.6 * wave, source)
+    assert measure.least_difference(t, [narrow, wide], 1e-9) == pytest.approx(0.02, abs=1e-5)
+    assert measure.least_difference(t, [wide, narrow], 1e-9) == pytest.approx(0.02, abs=1e-5)
+
+
+def test_least_difference_ignores_samples_before_the_window():
+    t = np.linspace(0, 4e-9, 4001)
+    first = np.where(t < 1e-9, -3.0, 1.0)
+    second = np.zeros_like(t)
+    assert measure.least_difference(t, [(first, second)], 1e-9) == pytest.approx(1.0)
+    assert measure.least_difference(t, [(first, second)], 0.0) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("t, v", BAD_TRACES)
+def test_least_difference_refuses_bad_traces(t, v):
+    with pytest.raises(ValueError):
+        measure.least_difference(t, [(v, v)], 0.0)
+
+
+def test_least_difference_refuses_no_pairs_or_a_bad_one():
+    t = np.linspace(0, 4e-9, 401)
+    good = (np.ones_like(t), np.zeros_like(t))
+    with pytest.raises(ValueError):
+        measure.least_difference(t, [], 0.0)
+    with pytest.raises(ValueError):
+        measure.least_difference(t, [good, (np.ones(3), np.zeros(3))], 0.0)
+    with pytest.raises(ValueError):
+        measure.least_difference(t, [good], 4e-9)
+    with pytest.raises(ValueError):
+        measure.least_difference(t, [good], NAN)
+
+
 # TUNING BENCH STRESS FIGURES
 
-def stress_table(swap=False, angles=(120, 150)):
-    """Settled-run columns as the stress run writes them, with known peaks; swap exchanges the two sides."""
+def stress_table(swap=False, angles=(120, 150), swing=1.0):
+    """Stress-run columns as the stress run writes them, with known peaks; swap exchanges the two sides, and swing
+    scales every voltage swing."""
     frequency = 6e9
     t = np.arange(21 * 200 + 1) / (frequency * 200)
-    wave = np.sin(2 * np.pi * frequency * t)
+    wave = swing * np.sin(2 * np.pi * frequency * t)
     sides = {
         "plus": {"tank": 1.26 + 0.40 * wave, "gate": 0.6 - 0.32 * wave, "switch": 0.63 + 0.20 * wave},
         "minus": {"tank": 1.26 - 0.30 * wave, "gate": 0.6 + 0.24 * wave, "switch": 0.63 - 0.25 * wave},
@@ -1162,7 +1280,13 @@ def stress_table(swap=False, angles=(120, 150)):
         "v(xvco.xbank.sp3)": sides[plus]["switch"], "v(xvco.xbank.sn3)": sides[minus]["switch"],
         tuning.drain_current("xm1"): second if swap else first,
         tuning.drain_current("xm2"): first if swap else second,
+        tuning.saturation_voltage("xmt"): 0.22 + 0.01 * np.sin(2 * np.pi * frequency * t),
     }
+    # Bits 0 to 2 are open only at low codes, bit 1 with the widest switch swing
+    for k, amplitude in enumerate((0.10, 0.30, 0.15)):
+        table[f"v(b{k})"] = np.zeros_like(t)
+        table[f"v(xvco.xbank.sp{k})"] = 0.63 + amplitude * wave
+        table[f"v(xvco.xbank.sn{k})"] = 0.63 - amplitude * wave
     for k, amplitude in enumerate((0.20, 0.25, 0.35, 0.30), start=1):
         table[f"v(xvco.xcore.vg{k})"] = 1.12 + amplitude * wave
         table[f"v(xvco.xcore.vs{k})"] = 0.63 - amplitude * wave
@@ -1212,3 +1336,87 @@ def test_class_c_figures_fail_on_a_missing_current():
     with pytest.raises(spice.SimulationError):
         tuning.class_c_figures(table)
 
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_class_c_figures_read_the_tank_resistance_in_either_order(swap):
+    def fundamental(degrees):
+        half_angle = math.radians(degrees) / 2
+        return 4e-3 * (half_angle - math.sin(half_angle) * math.cos(half_angle)) / (
+            math.pi * (1 - math.cos(half_angle)))
+
+    # 0.70 V across the tank against the mean fundamental of the two devices' pulses
+    figures = tuning.class_c_figures(stress_table(swap))
+    assert figures["tank_rp_ohm"] == pytest.approx(0.70 / (0.5 * (fundamental(120) + fundamental(150))), rel=3e-3)
+    assert figures["eta"] == pytest.approx(figures["tank_efficiency_pct"] / 100)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_headroom_of_the_tail_and_the_pair(swap):
+    figures = tuning.headroom(stress_table(swap))
+    # Tail at 0.30 V against 0.22 to 0.23 V, and the wider tank side 0.40 V below 1.26 V
+    assert figures["tail_margin_v"] == pytest.approx(0.07, abs=1e-5)
+    assert figures["pair_vds_min_v"] == pytest.approx(0.56, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", [tuning.saturation_voltage("xmt"), "v(xvco.vcs)", "v(tankn)"])
+def test_headroom_fails_on_a_missing_column(name):
+    table = stress_table()
+    del table[name]
+    with pytest.raises(spice.SimulationError):
+        tuning.headroom(table)
+
+
+def test_stress_peaks_count_the_open_bits_of_their_own_code():
+    table = stress_table()
+    assert tuning.peaks(table, 7)["peak_bank_dg_v"] == pytest.approx(0.88, rel=1e-3)
+    assert tuning.peaks(table, 0)["peak_bank_dg_v"] == pytest.approx(0.93, rel=1e-3)
+    assert tuning.peaks(table, 0)["peak_bank_ds_v"] == pytest.approx(0.60, rel=1e-3)
+    assert "peak_bank_dg_v" not in tuning.peaks(table, 15) and "peak_bank_ds_v" not in tuning.peaks(table, 15)
+
+
+def fake_stress(monkeypatch, swings):
+    """tuning.stress on stand-in runs whose swings scale as given, one a stress run; returns its result and deck."""
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: decks.append(text))
+    monkeypatch.setattr(spice, "read_table",
+                        lambda path: stress_table(swing=swings[int(Path(path).stem.split("_")[1])]))
+    state = {"frequency": 6e9, "kick": 12e-3, "ic": {"xvco.vcs": 0.3}}
+    rows, figures = tuning.stress("", "", set(), "unused", state, 0.6)
+    return rows, figures, decks[0]
+
+
+def test_stress_deck_sets_each_code_and_vctrl_before_its_run(monkeypatch):
+    rows, figures, deck = fake_stress(monkeypatch, [1.0] * 7)
+    runs = tuning.stress_runs(0.6)
+    assert runs == [(7, 0.6), (7, 0.3), (7, 0.9), (0, 0.3), (0, 0.9), (15, 0.3), (15, 0.9)]
+
+    # The sources as each run finds them
+    sources, seen = {}, []
+    for line in deck.splitlines():
+        if line.startswith("alter "):
+            name, value = line.split()[1], float(line.split("=")[1])
+            sources[name] = value
+        elif line.startswith("tran "):
+            code = sum(1 << k for k in range(4) if sources[f"vb{k}"] == pytest.approx(1.2))
+            seen.append((code, sources["vtune"]))
+    assert seen == runs
+    saved = next(line for line in deck.splitlines() if line.startswith("save "))
+    assert "v(xvco.xbank.sp0)" in saved and "v(b2)" in saved and tuning.saturation_voltage("xmt") in saved
+
+    # Only the settle code's runs give rows
+    assert [row[:2] for row in rows] == runs[:3]
+
+
+@pytest.mark.parametrize("worst", [0, 2, 4, 5])
+def test_stress_takes_the_worst_run_over_every_code_and_end(monkeypatch, worst):
+    # Each run's largest peak is the pair's drain-gate voltage, 0.66 + 0.72 * swing
+    swings = [1.0, 1.05, 1.1, 1.02, 1.04, 1.03, 1.01]
+    swings[worst] = 1.2
+    rows, figures, _ = fake_stress(monkeypatch, swings)
+    runs = tuning.stress_runs(0.6)
+    assert figures["peak_device_v"] == pytest.approx(0.66 + 0.72 * 1.2, rel=1e-3)
+    assert (figures["peak_device_code"], figures["peak_device_vctrl_v"]) == runs[worst]
+    assert figures["device_margin_v"] == pytest.approx(1.65 - figures["peak_device_v"])
+    assert figures["peak_device_settle_v"] == pytest.approx(0.66 + 0.72 * swings[0], rel=1e-3)
+    assert figures["peak_device_ends_v"] == pytest.approx(0.66 + 0.72 * max(swings[1:3]), rel=1e-3)
+    assert figures["peak_pair_dg_v"] == pytest.approx(figures["peak_device_settle_v"])
