@@ -115,7 +115,7 @@ vport port 0 dc {vctrl:.6f} ac 1
 vvb vb 0 0.7
 vvcs vcs 0 0.3
 iitail vdd itail 100u
-xport tankp tankn port vb vcs itail vmid_f 0 vdd 0 vco_core
+xport tankp tankn port vb vcs itail vmid_f 0 0 0 0 vdd 0 vco_core
 
 .control
 op
@@ -312,6 +312,21 @@ def free_lock(corner, folder, vctrl, vb):
         raise spice.SimulationError(f"free lock runs: {error}") from None
 
 
+def free_ends(corner, folder, drifted, fit, band, vb):
+    """(vctrl, free gain) at both ends of the lock range, the ends that end_gains takes.
+
+    drifted is temperature_drift's future, because the drift widens the range. The two ends' lock runs
+    go side by side.
+    """
+    drift, _ = drifted.result()
+    vmid = spice.corner_values(corner)["vdd"] / 2
+    ends = model.lock_range(fit, band, vmid, SEARCH_RESIDUE + drift)
+    with ThreadPoolExecutor(max_workers=len(ends)) as pool:
+        found = list(pool.map(lambda name, vctrl: free_lock(corner, Path(folder) / f"free_{name}", vctrl, vb),
+                              ("low", "high"), ends))
+    return [(vctrl, gain) for vctrl, (_, gain) in zip(ends, found)]
+
+
 def loop_parameters(corner, folder, jobs=tuning.JOBS, sweep="full", swept=None):
     """What phase_step needs, measured at the corner: pump gain and offset, filter, port and fit.
 
@@ -389,20 +404,34 @@ def loop_of(params, **changes):
     return model.Loop(**values)
 
 
-def icp_for_code(params, code):
-    """Pump current at another code: four units always on and the code adds one unit a count."""
-    return params["icp"] * (4 + code) / (4 + NOMINAL_CODE)
+def at_code(params, code, **changes):
+    """params with the pump at another code: four units always on and the code adds one unit a count.
+
+    The measured free gains over vctrl scale with the lock's own.
+    """
+    scale = (4 + code) / (4 + NOMINAL_CODE)
+    changed = dict(params, icp=params["icp"] * scale, **changes)
+    if "free_gains" in params:
+        changed["free_gains"] = [(vctrl, gain * scale) for vctrl, gain in params["free_gains"]]
+    return changed
 
 
 def range_figures(params, reach, points=25):
-    """Bandwidth and phase margin at every local Kvco that lock can occupy on the found band and its neighbours."""
+    """Bandwidth and phase margin at every local Kvco that lock can occupy on the found band and its neighbours.
+
+    With params["free_gains"], the (vctrl, free gain) points measured at the lock and both ends of the
+    lock range, each point takes the gain interpolated at its own vctrl; without them every point takes
+    params["icp"].
+    """
     fit, vmid = params["fit"], spice.corner_values(params["corner"])["vdd"] / 2
     dense = [band for band in (params["band"] - 1, params["band"], params["band"] + 1) if band in fit.bands
              and sum(1 for code, _ in fit.fine if code == band) >= 4]
+    gains = params.get("free_gains")
     results = []
     for band in dense:
-        kvcos = model.kvco_range(fit, band, vmid, reach, points)
-        for kvco, (bandwidth, margin) in zip(kvcos, model.loop_over_range(loop_of(params), kvcos)):
+        for vctrl, kvco in model.lock_points(fit, band, vmid, reach, points):
+            icp = params["icp"] if gains is None else model.gain_at(vctrl, gains)
+            (bandwidth, margin), = model.loop_over_range(loop_of(params, icp=icp), [kvco])
             results.append((band, kvco, bandwidth, margin))
     return results
 
@@ -410,7 +439,7 @@ def range_figures(params, reach, points=25):
 def advice(params, reach):
     """Bandwidth and margin at each pump code, with the worst of the lock range, for the record on stderr."""
     for code in range(8):
-        changed = dict(params, icp=icp_for_code(params, code))
+        changed = at_code(params, code)
         results = range_figures(changed, reach)
         bandwidths = [bandwidth for _, _, bandwidth, _ in results]
         margin = min(margin for _, _, _, margin in results)
@@ -424,7 +453,7 @@ def design_options(params, reach, shown=4):
     for code in range(8):
         for r1 in OPTION_R1:
             for c1 in OPTION_C1:
-                changed = dict(params, icp=icp_for_code(params, code), r1=r1, c1=c1)
+                changed = at_code(params, code, r1=r1, c1=c1)
                 results = range_figures(changed, reach, points=7)
                 bandwidths = [bandwidth for _, _, bandwidth, _ in results]
                 margin = min(margin for _, _, _, margin in results)
@@ -683,27 +712,34 @@ def main():
         finally:
             readings.close()
 
-        # The drift runs need only the sweeps' fit, so they run beside the block measurements.
-        with ThreadPoolExecutor(max_workers=1) as side:
-            drifted = side.submit(temperature_drift, corner, folder / "drift", model.OscillatorFit(swept["rows"]),
-                                  int(swept["figures"]["found_code"]))
+        # The drift runs need only the sweeps' fit, so they run beside the block measurements. The free
+        # lock runs at both ends of the lock range start once the drift has set the range, and go on
+        # beside the ends' Kvco and the cold start.
+        with ThreadPoolExecutor(max_workers=2) as side:
+            swept_fit, swept_band = model.OscillatorFit(swept["rows"]), int(swept["figures"]["found_code"])
+            drifted = side.submit(temperature_drift, corner, folder / "drift", swept_fit, swept_band)
+            ended = side.submit(free_ends, corner, folder, drifted, swept_fit, swept_band, state["ic"]["xvco.vb"])
             params = loop_parameters(corner, folder, LANE_JOBS, swept=swept)
             drift, temperatures = drifted.result()
-        params["corner"] = corner
-        fit, band = params["fit"], params["band"]
-        reach = SEARCH_RESIDUE + drift
-        lock_low, lock_high = model.lock_range(fit, band, vmid, reach, extend=True)
+            params["corner"] = corner
+            fit, band = params["fit"], params["band"]
+            reach = SEARCH_RESIDUE + drift
+            lock_low, lock_high = model.lock_range(fit, band, vmid, reach, extend=True)
 
-        # BOTH ENDS OF THE LOCK RANGE
-        ends = end_gains(corner, folder / "ends", params, model.lock_range(fit, band, vmid, reach))
+            # BOTH ENDS OF THE LOCK RANGE
+            ends = end_gains(corner, folder / "ends", params, model.lock_range(fit, band, vmid, reach))
 
-        # COLD START
-        try:
-            cold = cold_start(params, folder / "cold_start")
-        except spice.SimulationError as error:
-            cold = {}
-            missing.append(f"lock_time_us and monitor_error_pct: {error}")
+            # COLD START
+            try:
+                cold = cold_start(params, folder / "cold_start")
+            except spice.SimulationError as error:
+                cold = {}
+                missing.append(f"lock_time_us and monitor_error_pct: {error}")
+            free_low, free_high = ended.result()
         noise = oscillator_job.result()
+    if any(abs(vctrl - measured) > 1e-9 for (vctrl, _), (measured, _) in zip(ends, (free_low, free_high))):
+        raise spice.SimulationError("the ends' free lock runs and Kvco runs are at different vctrl")
+    params["free_gains"] = [free_low, (params["vctrl_lock"], params["icp"]), free_high]
 
     # OSCILLATOR
     oscillator_figures = dict(swept["figures"])
@@ -714,16 +750,20 @@ def main():
 
     # BANDWIDTH AND MARGIN OVER THE LOCK RANGE
     results = range_figures(params, reach)
-    at_ends = [(vctrl, kvco, *model.loop_over_range(loop_of(params), [kvco])[0]) for vctrl, kvco in ends]
-    figures = gain_figures(params, results + [(band, kvco, value, phase) for _, kvco, value, phase in at_ends])
+    at_ends = [(vctrl, kvco, gain, *model.loop_over_range(loop_of(params, icp=gain), [kvco])[0])
+               for (vctrl, kvco), (_, gain) in zip(ends, (free_low, free_high))]
+    figures = gain_figures(params, results + [(band, kvco, value, phase) for _, kvco, _, value, phase in at_ends])
     advice(params, reach)
     if not (BANDWIDTH_LIMITS[0] <= figures["bandwidth_mhz"] * 1e6 <= BANDWIDTH_LIMITS[1]
             and figures["phase_margin_deg"] >= MARGIN_LIMIT):
         design_options(params, reach)
     figures.update({"spline_residual_mhz": fit.residual() / 1e6, "drift_mhz": drift / 1e6,
                     "vctrl_drift_low_v": lock_low, "vctrl_drift_high_v": lock_high})
-    for name, (vctrl, kvco, value, phase) in zip(("low", "high"), at_ends):
+    for name, (vctrl, kvco, gain, value, phase) in zip(("low", "high"), at_ends):
+        # The held gain is measured at the lock vctrl alone, so each end's ratio is to that one.
         figures.update({f"vctrl_{name}_end_v": vctrl, f"kvco_{name}_end_mhz_per_v": kvco / 1e6,
+                        f"free_gain_{name}_end_ua": gain * 1e6,
+                        f"free_over_held_{name}_end": gain / params["gain_held"],
                         f"bandwidth_{name}_end_mhz": value / 1e6, f"phase_margin_{name}_end_deg": phase})
 
     # JITTER ESTIMATE

@@ -319,9 +319,41 @@ def lock_range(fit, band, vmid, reach, extend=False):
     return min(ends), max(ends)
 
 
-def kvco_range(fit, band, vmid, reach, points=25):
+def lock_points(fit, band, vmid, reach, points=25):
+    """(vctrl, local Kvco) at points evenly spread over the lock range of a band."""
     low, high = lock_range(fit, band, vmid, reach)
-    return [fit.kvco(band, v) for v in np.linspace(low, high, points)]
+    return [(float(v), fit.kvco(band, v)) for v in np.linspace(low, high, points)]
+
+
+def kvco_range(fit, band, vmid, reach, points=25):
+    return [kvco for _, kvco in lock_points(fit, band, vmid, reach, points)]
+
+
+# PUMP GAIN OVER VCTRL
+
+def gain_at(vctrl, points):
+    """Pump gain at vctrl from measured (vctrl, gain) points, in any order.
+
+    The gain is linear in vctrl between neighbouring points. Outside the measured span it holds the
+    value of the nearer end point rather than extrapolating, since the gain is not known to be linear
+    there.
+    """
+    if vctrl is None:
+        raise ValueError("no vctrl for the pump gain")
+    vctrl = _finite(vctrl, "vctrl")
+    table = []
+    for point in points:
+        point = tuple(point) if isinstance(point, (tuple, list)) else (point,)
+        if len(point) != 2 or any(value is None for value in point):
+            raise ValueError(f"a gain point needs a vctrl and a gain: {point!r}")
+        table.append((_finite(point[0], "a gain point's vctrl"), _positive(point[1], "pump gain")))
+    if not table:
+        raise ValueError("no measured pump gain")
+    table.sort()
+    levels = [v for v, _ in table]
+    if len(set(levels)) != len(levels):
+        raise ValueError(f"two pump gains at one vctrl: {levels}")
+    return float(np.interp(vctrl, levels, [gain for _, gain in table]))
 
 
 # ADMITTANCE FITS

@@ -222,6 +222,66 @@ def test_lock_range_covers_the_residue():
     assert low < 0.3 and high > 0.9
 
 
+def test_lock_points_carry_their_vctrl():
+    fit = model.OscillatorFit(tuning_rows())
+    points = model.lock_points(fit, 7, 0.6, 56e6, 5)
+    low, high = model.lock_range(fit, 7, 0.6, 56e6)
+    assert [v for v, _ in points] == pytest.approx(list(np.linspace(low, high, 5)), abs=1e-12)
+    assert [kvco for _, kvco in points] == pytest.approx([fit.kvco(7, v) for v, _ in points], rel=1e-12)
+    assert model.kvco_range(fit, 7, 0.6, 56e6, 5) == [kvco for _, kvco in points]
+
+
+# PUMP GAIN OVER VCTRL
+
+GAINS = [(0.45, 500e-6), (0.6, 620e-6), (0.8, 560e-6)]
+
+
+def test_gain_is_linear_between_the_measured_points():
+    assert model.gain_at(0.525, GAINS) == pytest.approx(560e-6, rel=1e-12)
+    assert model.gain_at(0.5, GAINS) == pytest.approx(540e-6, rel=1e-12)
+    assert model.gain_at(0.7, GAINS) == pytest.approx(590e-6, rel=1e-12)
+    for v, gain in GAINS:
+        assert model.gain_at(v, GAINS) == pytest.approx(gain, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [[2, 1, 0], [1, 2, 0], [0, 2, 1]])
+def test_gain_points_in_any_order(order):
+    points = [GAINS[index] for index in order]
+    for v in (0.45, 0.5, 0.6, 0.7, 0.8):
+        assert model.gain_at(v, points) == pytest.approx(model.gain_at(v, GAINS), rel=1e-12)
+    # The low end keeps its own gain whichever comes first
+    assert model.gain_at(0.45, points[::-1]) == pytest.approx(500e-6, rel=1e-12)
+    assert model.gain_at(0.8, points[::-1]) == pytest.approx(560e-6, rel=1e-12)
+
+
+def test_gain_outside_the_measured_points_holds_the_end_value():
+    assert model.gain_at(0.3, GAINS) == pytest.approx(500e-6, rel=1e-12)
+    assert model.gain_at(0.44, GAINS) == pytest.approx(500e-6, rel=1e-12)
+    assert model.gain_at(0.81, GAINS) == pytest.approx(560e-6, rel=1e-12)
+    assert model.gain_at(0.9, GAINS) == pytest.approx(560e-6, rel=1e-12)
+    assert model.gain_at(0.2, [(0.6, 620e-6)]) == pytest.approx(620e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("vctrl, points", [
+    (0.5, [(0.45, None), (0.6, 620e-6), (0.8, 560e-6)]),
+    (0.5, [(0.45, NAN), (0.6, 620e-6), (0.8, 560e-6)]),
+    (0.5, [(0.45, 500e-6), (0.6, float("inf")), (0.8, 560e-6)]),
+    (0.5, [(0.45, 500e-6), (0.6, -620e-6), (0.8, 560e-6)]),
+    (0.5, [(0.45, 500e-6), (0.6, 0.0), (0.8, 560e-6)]),
+    (0.5, [(None, 500e-6), (0.6, 620e-6)]),
+    (0.5, [(NAN, 500e-6), (0.6, 620e-6)]),
+    (0.5, [(0.45, 500e-6), (0.45, 520e-6), (0.8, 560e-6)]),
+    (0.5, [(0.45,), (0.6, 620e-6)]),
+    (0.5, [500e-6, (0.6, 620e-6)]),
+    (0.5, []),
+    (NAN, GAINS),
+    (None, GAINS),
+])
+def test_missing_or_garbled_gain_fails(vctrl, points):
+    with pytest.raises(ValueError):
+        model.gain_at(vctrl, points)
+
+
 # PHASE STEP
 
 PARAMS = dict(icp=410e-6, r1=7.5e3, c1=32e-12, c2=0.2e-12, port_r=5e3, port_c=1.26e-12, kvco=283e6,
@@ -491,6 +551,72 @@ def test_pair_slope_known_answer_and_failures():
         bench.pair_slope(0.44, None, 0.46, 5.960e9, 0.005)
     with pytest.raises(ValueError):
         bench.pair_slope(0.44, 5.960e9, 0.441, 5.961e9, 0.005)
+
+
+# LOOP OVER THE LOCK RANGE ON THE FREE GAIN AT EACH VCTRL
+
+def range_params(**changes):
+    fit = model.OscillatorFit(tuning_rows())
+    return dict(PARAMS, fit=fit, band=7, corner="tt", **changes)
+
+
+def range_loop(icp, kvco):
+    return model.loop_over_range(model.Loop(**{**{key: PARAMS[key] for key in model.LOOP_KEYS}, "icp": icp}),
+                                 [kvco])[0]
+
+
+def test_range_figures_take_the_gain_at_each_point():
+    bench = bench_module()
+    fit = model.OscillatorFit(tuning_rows())
+    low, high = model.lock_range(fit, 7, 0.6, 56e6)
+    lock = fit.vctrl_for(7, 6.0e9)
+    gains = [(low, 300e-6), (lock, 410e-6), (high, 350e-6)]
+    results = bench.range_figures(range_params(free_gains=gains), 56e6, points=5)
+    found = [(kvco, bandwidth, margin) for band, kvco, bandwidth, margin in results if band == 7]
+    points = model.lock_points(fit, 7, 0.6, 56e6, 5)
+    assert len(found) == len(points) == 5
+    for (v, kvco), (kvco_found, bandwidth, margin) in zip(points, found):
+        assert kvco_found == kvco
+        assert (bandwidth, margin) == pytest.approx(range_loop(model.gain_at(v, gains), kvco), rel=1e-9)
+
+    # Each end is judged on its own gain: swapping the two moves the ends' bandwidths the other way
+    assert found[0][1] == pytest.approx(range_loop(300e-6, points[0][1])[0], rel=1e-9)
+    assert found[-1][1] == pytest.approx(range_loop(350e-6, points[-1][1])[0], rel=1e-9)
+    swapped = bench.range_figures(range_params(free_gains=[(low, 350e-6), (lock, 410e-6), (high, 300e-6)]), 56e6,
+                                  points=5)
+    swapped = [bandwidth for band, _, bandwidth, _ in swapped if band == 7]
+    assert swapped[0] > found[0][1] and swapped[-1] < found[-1][1]
+
+    # Points beyond the measured ends hold the nearer end's gain, on the neighbours as on the found band
+    inner = [(low + 0.03, 300e-6), (lock, 410e-6), (high - 0.03, 350e-6)]
+    held = bench.range_figures(range_params(free_gains=inner), 56e6, points=5)
+    for band in (6, 7, 8):
+        first, *_, last = [(kvco, bandwidth) for code, kvco, bandwidth, _ in held if code == band]
+        assert first[1] == pytest.approx(range_loop(300e-6, first[0])[0], rel=1e-9)
+        assert last[1] == pytest.approx(range_loop(350e-6, last[0])[0], rel=1e-9)
+
+
+def test_range_figures_without_measured_gains_take_the_lock_gain():
+    bench = bench_module()
+    plain = bench.range_figures(range_params(), 56e6, points=5)
+    flat = [(0.4, PARAMS["icp"]), (0.8, PARAMS["icp"])]
+    assert bench.range_figures(range_params(free_gains=flat), 56e6, points=5) == plain
+    for band, kvco, bandwidth, margin in plain:
+        assert (bandwidth, margin) == pytest.approx(range_loop(PARAMS["icp"], kvco), rel=1e-9)
+    assert {band for band, *_ in plain} == {6, 7, 8}
+
+
+def test_pump_code_scales_every_measured_gain():
+    bench = bench_module()
+    params = range_params(free_gains=[(0.45, 300e-6), (0.6, 410e-6), (0.75, 350e-6)])
+    changed = bench.at_code(params, 0, r1=5e3)
+    assert changed["icp"] == pytest.approx(205e-6, rel=1e-12)
+    assert changed["free_gains"] == [(0.45, pytest.approx(150e-6)), (0.6, pytest.approx(205e-6)),
+                                     (0.75, pytest.approx(175e-6))]
+    assert changed["r1"] == 5e3 and params["free_gains"][0][1] == 300e-6
+    assert bench.at_code(params, 4)["free_gains"] == params["free_gains"]
+    assert "free_gains" not in bench.at_code(range_params(), 7)
+    assert bench.at_code(range_params(), 7)["icp"] == pytest.approx(410e-6 * 11 / 8, rel=1e-12)
 
 
 # OSCILLATOR FIGURES AND THE NOISE BENCH'S BAND SEARCH
