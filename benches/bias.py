@@ -45,7 +45,7 @@ def deck(corner):
     # The core's hold follows the filter's, high as in the bias phase.
     text += "vamp ib_amp ampdiode 0\nxampdiode ampdiode ampdiode 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
     text += "vtail iref_tail taildiode 0\nvtankp tankp 0 {vdd}\nvtankn tankn 0 {vdd}\nvvb vb 0 0.7\n"
-    text += "vcoremid coremid vmid 0\nxcore tankp tankn vctrl vb vcs taildiode coremid hold vdd 0 vco_core\n"
+    text += "vcoremid coremid vmid 0\nxcore tankp tankn vctrl vb vcs taildiode coremid hold 0 0 0 vdd 0 vco_core\n"
 
     # The bank's pull devices on vmid, at mid code
     text += "".join(f"vbank{bit} bank{bit} 0 {{vdd*{(BANK_CODE >> bit) & 1}}}\n" for bit in range(4))
@@ -69,8 +69,10 @@ def deck(corner):
               "let vmid_error = v(vmid) - v(vddb)/2\nlet vmid_load = i(vcoremid)\nlet vmid_bank = i(vbankmid)\n"
               "let buffer_supply = abs(@n.xbias.xbufload1.nsg13_lv_pmos[ids]) + abs(@n.xbias.xbufload2.nsg13_lv_pmos[ids])"
               " + abs(@n.xbias.xbufpass.nsg13_lv_pmos[ids])\nlet buffer_source = abs(@n.xbias.xbufpass.nsg13_lv_pmos[ids])\n")
+    # Gear, because trap keeps a step-to-step current circulating in capacitor loops closed through the supplies.
+    # After a turn-on within one 1 ns step it held the amplifier diode's ammeter outside 1 % for microseconds.
     text += f"""
-.options method=trap
+.options method=gear
 .control
 op
 {probes}print {" ".join(OUTPUTS)} r1 supply vrmid

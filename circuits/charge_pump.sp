@@ -30,6 +30,14 @@ xpdiode vbp vbp vdd vdd sg13_lv_pmos w=25.2u l=1u ng=2 as=8.568p ad=4.788p ps=51
 xpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds up sources off
 xnoff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds down sources off
 
+* The cascode loop also rests with no current, vbp at vdd and vcascode near vss, and it stayed there after en
+* rose at tt and ff. While vbp sits near vdd the start-up follower lifts vcascode, which turns the cascode on.
+* The follower can only raise vcascode, and so only raise the loop current, so it cannot hold the loop off.
+* Once the loop runs, vbp sits 0.12 V (ff) to 0.48 V (ss, cold) below vcascode, and the follower passes at most
+* 20 pA (ff, hot, low supply) against the feed's 4 to 5.7 uA, so vcascode and the pump current do not move.
+xstartup startsupply vbp vcascode vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; follower, cut off once vbp falls
+xstarten startsupply enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; no start-up current while en is low
+
 * CODE GATE LINES
 xp0passn vbp icp0 vbp0 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
 xp0passp vbp icp0b vbp0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate line only
