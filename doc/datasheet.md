@@ -533,9 +533,11 @@ core and bank attached) gives:
 | Loop filter preset through hold, from en | 503 ns | 530 ns | 411 ns | at most 1,280 ns |
 
 Its loop gain, from decks built from the bias bench, crosses at 1.8 to 2.4 MHz with 69 to 93° of phase
-margin with C1 on the hold switch, and at 6.0 to 8.9 MHz with 105 to 114° with vmid's 2 pF alone. At ff
-the bench's ammeter on the amplifier diode creeps by 1.7 % over 10 µs while every node holds, so its
-startup_ok reads 0 there (bias_startup_ff in `signoff/pending`).
+margin with C1 on the hold switch, and at 6.0 to 8.9 MHz with 105 to 114° with vmid's 2 pF alone. From a
+cold start with en rising at 20 ns, every bias output settles within 1 % in 37.8, 50.5 and 64.9 ns at
+ff, tt and ss (the slowest is ib_amp; bias bench, schematic, run outside CI, gear integration; with the
+trapezoidal step an ammeter on the amplifier diode crept by 1.7 % over 10 µs at ff while every node
+held, which was the step's artifact, doc/failures.md).
 
 ## Crossings
 

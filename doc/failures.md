@@ -157,6 +157,36 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   width. The smaller swing at ff also bent the tuning curve below vmid: Kvco at the low end of the lock
   range fell to 111 MHz/V at ff and the loop bandwidth to 1.11 MHz, and every corner missed 3 MHz (2.84
   at tt, 2.74 at ss). The tail went back to the V/R current, and class-C stays open (class_c).
+- **Class-C by the swing: the coil, the tail and the varactor traded against the conduction.** The
+  coil went from 1.0 to 2.0 nH at Q 11, which raised the tank's Rp at the settle code from 319 to
+  about 600 Ω, and the tail reference moved to the constant-gm gate line. The tank capacitance, bank
+  and band segments were scaled down with it. Variants at ss (tuning bench, schematic, run outside CI;
+  conduction and swing at the settle code, reach the least over every band):
+
+  | Variant | Pair | Tail | Varactor | Conduction | Swing | Reach below vmid | Tail margin |
+  |---|---|---|---|---|---|---|---|
+  | J | 128 µm | 176 µm | 8.1 µm, 4 fingers | 162.7° | 0.51 V | 73 MHz | |
+  | R | 128 µm | 176 µm | 10.42 µm, 5 fingers | 176.9° | 0.484 V | 111.1 MHz | −7.2 mV |
+  | S | 128 µm | 176 µm | 9.3 µm, 4 fingers | 167.9° | 0.505 V | 87.8 MHz | −7.6 mV |
+  | P | 128 µm | 264 µm | 10.42 µm | 183.2° | 0.500 V | | |
+  | Q | 160 µm | 264 µm | 10.42 µm | 195.0° | 0.463 V | | |
+  | N | 96 µm | 264 µm | 10.42 µm | 171.5° | 0.526 V | 110.9 MHz | +17.6 mV |
+  | U1 | 80 µm | 264 µm | 10.42 µm | 169.3° | 0.533 V | 108.6 MHz | +17.0 mV |
+  | U2 | 96 µm | 264 µm | 9.3 µm | 163.4° | 0.547 V | 87.4 MHz | +17.2 mV |
+  | V | 96 µm | 264 µm | 9.9 µm, 5 fingers | 167.8° | 0.535 V | 100.3 MHz | +17.4 mV |
+
+  A wider pair conducts longer at the same tail, about 12° for each 32 µm, and so does a wider
+  varactor, about 8° from 9.3 to 10.42 µm, while the reach after calibration needs the width. The
+  176 µm tail sat inside its knee at ss (negative margin), and 264 µm holds it 17 mV off.
+- **The drawn core lost a quarter of the reach and swung widest on band 15 at ff.** V drawn and
+  extracted conducted for 152.0°, 158.4° and 146.9° at tt, ss and ff, narrower than its schematic, but
+  its reach below vmid fell to 74.2 MHz at ss (82.1 MHz needed) and band 15 at vctrl 0.9 V put 1.686 V
+  across the pair at ff, because the binary band segments over-compensated the drawn tank there (0.556
+  V single-ended on band 15 against 0.522 V at the settle code). The final core widens the varactors to
+  10.45 µm and their coupling capacitors to 9.9 µm, narrows the fixed capacitors to 9.9 µm to hold
+  band 7 near 6 GHz, and steps the tail by 16, 32 and 56 µm. Drawn and extracted it conducts for 156.0°,
+  161.9° and 151.5°, swings 0.483, 0.511 and 0.496 V, reaches 88.2 MHz below vmid at ss and peaks at
+  1.592 V at ff (tuning bench, run outside CI).
 - **First ISF kick read wrong.** The first kick came 2 ns after the run's starting kick, while the amplitude
   was still settling by 0.1 %, and its phase step was 25 % off the Fourier fit through the others. The first
   kick now comes 4 ns in, and the bench prints the fit's largest residual.
@@ -255,11 +285,20 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   about 150 ns to slew it through 2 pF before the source conducts. 1 pF gives 503 and 528 ns, with a phase
   margin of 69 to 93° with C1 through the hold switch and 105 to 114° with vmid's 2 pF alone (loop gain
   decks built from the bias bench, schematic).
-- **ib_amp does not settle within 1 % at ff (not fixed).** The bias bench's ammeter on the amplifier
-  diode creeps from 18.88 to 19.20 µA over 10 µs at ff while every node voltage and both devices' channel
-  currents hold to 1 µV and 19.208 µA from 0.5 µs on, with or without the vmid buffer, so startup_ok
-  reads 0 at ff. With the tail reference on the constant-gm gate line instead of the V/R one it settled
-  in 79 ns, which points at the V/R branch's load. The cause is not found.
+- **ib_amp did not settle within 1 % at ff: an artifact of the trapezoidal step.** The bias bench's
+  ammeter on the amplifier diode crept from 18.88 to 19.20 µA over 10 µs at ff while every node voltage
+  and both devices' channel currents held to 1 µV and 19.208 µA from 0.5 µs on, so startup_ok read 0 at
+  ff. Trap keeps a step-to-step current circulating in capacitor loops closed through the supplies, and
+  after a turn-on within one 1 ns step it held that ammeter outside 1 % for microseconds. The bench now
+  integrates with gear: ib_amp settles in 37.8, 50.5 and 64.9 ns at ff, tt and ss and startup_ok reads 1
+  at all three (bias bench, schematic, run outside CI), and a project row (bias_startup) holds it.
+- **Pump stuck at zero current from a cold start.** The pump's cascode bias loop has a second state in
+  which no branch conducts: with en rising after the supplies, the pump current stayed at 22 nA at tt
+  and 32 nA at ff for the whole run, and at ss it took 1,675 ns, past the 1,280 ns close phase (pump
+  start-up bench, schematic, committed pump). A start-up branch now lifts the cascode line from vdd
+  while en is high and the PMOS bias line is still near vdd, and turns itself off once the bias line
+  falls: the pump settles within 1 % in 307, 370 and 256 ns at tt, ss and ff (pump start-up bench,
+  schematic, run outside CI), and a project row (pump_startup) holds it.
 - **Pump output spike in lock.** In lock the down switch turned on about 45 ps before the up switch, so the
   pump output dipped 80 to 90 mV and recovered, 101 mV peak to peak at tt in the spur bench with the 0.2 pF
   C2. The NOR drivers of the down switches put 12.5 µm of gate on dn and dnb against 5 µm on up, so dn rose
