@@ -45,7 +45,7 @@ def deck(corner):
     # The core's hold follows the filter's, high as in the bias phase.
     text += "vamp ib_amp ampdiode 0\nxampdiode ampdiode ampdiode 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
     text += "vtail iref_tail taildiode 0\nvtankp tankp 0 {vdd}\nvtankn tankn 0 {vdd}\nvvb vb 0 0.7\n"
-    text += "vcoremid coremid vmid 0\nxcore tankp tankn vctrl vb vcs taildiode coremid hold 0 0 0 vdd 0 vco_core\n"
+    text += "vcoremid coremid vmid 0\nxcore tankp tankn vctrl vb vcs taildiode coremid hold vdd 0 vco_core\n"
 
     # The bank's pull devices on vmid, at mid code
     text += "".join(f"vbank{bit} bank{bit} 0 {{vdd*{(BANK_CODE >> bit) & 1}}}\n" for bit in range(4))

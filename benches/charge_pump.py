@@ -217,7 +217,7 @@ def free_deck(corner, error, level, name, waves=False):
     text += f"iiref vdd iref {IREF}\nxcp up upb dn dnb out icp0 icp1 icp2 iref en vdd 0 charge_pump\n"
     text += "vm out vctrl 0\nvhold hold 0 0\nvvmid vmid 0 {vdd/2}\nxlf vctrl hold vmid 0 loop_filter\n"
     text += ("vtankp tankp 0 {vdd}\nvtankn tankn 0 {vdd}\nvvb vb 0 0.7\nvvcs vcs 0 0.3\niitail vdd itail 100u\n"
-             "xcore tankp tankn vctrl vb vcs itail vmid 0 0 0 0 vdd 0 vco_core\n")
+             "xcore tankp tankn vctrl vb vcs itail vmid vdd 0 vco_core\n")
     text += f".ic v(vctrl)={vctrl:.6g} v(xlf.zero)={vctrl:.6g}\n"
     nodes = ["up", "upb", "dn", "dnb", "vctrl"] + [f"xcp.{gate}" for gate in GATES]
     start = 2e-9 + (FREE_CYCLES - FREE_CHARGE_CYCLES) * PERIOD - 1e-9

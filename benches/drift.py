@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import tuning  # noqa: E402
 from krivo import oscillator, spice  # noqa: E402
 
-CODES = {"tt": 12, "ss": 10, "ff": 14}  # band nearest 6 GHz at vmid in the tuning bench on the schematic
+CODES = {"tt": 8, "ss": 4, "ff": 12}  # band nearest 6 GHz at vmid in the tuning bench
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 125)
 VDD_LEVELS = (1.14, 1.26)

@@ -279,8 +279,8 @@ print conductance
 
 # OSCILLATOR STATE AND BAND
 
-VB_GUESSES = (0.62, 0.68)
-FOLLOW = {"xvco.vcs": (0.30, "xvco.vcs"), "xvco.xcore.vtg": (0.42, "iref_tail"),
+VB_GUESSES = (0.68, 0.78)
+FOLLOW = {"xvco.vcs": (0.30, "xvco.vcs"), "xvco.xcore.vtg": (0.48, "iref_tail"),
           "xvco.xcore.vgv": (1.12, "xvco.xcore.vgv"), "xvco.xcore.vgf": (1.12, "xvco.xcore.vgv")}
 GATES = [f"xvco.xcore.vg{k}" for k in range(1, 5)]
 CHANNELS = [f"xvco.xcore.vs{k}" for k in range(1, 5)]

@@ -43,14 +43,12 @@ def tail_copy(netlist):
         raise spice.SimulationError("no vco_core in the netlist")
     # A drawn resistor comes as segments NAME, NAME_2 and so on, joined by nets of its own.
     # The filter capacitor is drawn as units xcf1, xcf2 and so on, and the precharge switch stays off.
-    # The band bits are low, so the tail is the base device alone, as at code 0.
     lines = [line for line in match.group(0).splitlines()
-             if re.match(r"\s*(xrsh|xmd|xrf|xcf\d*|xmt\d?|xst\d|xpt)(_\d+)?\s", line, re.I)]
+             if re.match(r"\s*(xmd|xrf|xcf\d*|xmt|xpt)(_\d+)?\s", line, re.I)]
     found = {re.match(r"\s*(x[a-z]+)", line, re.I).group(1).lower() for line in lines}
-    kinds = {"xrsh", "xmd", "xrf", "xcf", "xmt", "xst", "xpt"}
-    if found != kinds:
-        raise spice.SimulationError(f"found {len(found)} of the {len(kinds)} tail device kinds in vco_core")
-    lines = [re.sub(r"\b(hold|b[123])\b", "vss", line) for line in lines]
+    if found != {"xmd", "xrf", "xcf", "xmt", "xpt"}:
+        raise spice.SimulationError(f"found {len(found)} of the 5 tail device kinds in vco_core")
+    lines = [re.sub(r"\bhold\b", "vss", line) for line in lines]
     return ".subckt tail_copy itail vcs vss\n" + "\n".join(lines) + "\n.ends tail_copy\n"
 
 

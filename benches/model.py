@@ -115,7 +115,7 @@ vport port 0 dc {vctrl:.6f} ac 1
 vvb vb 0 0.7
 vvcs vcs 0 0.3
 iitail vdd itail 100u
-xport tankp tankn port vb vcs itail vmid_f 0 0 0 0 vdd 0 vco_core
+xport tankp tankn port vb vcs itail vmid_f 0 vdd 0 vco_core
 
 .control
 op

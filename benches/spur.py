@@ -35,9 +35,10 @@ COARSE_LOW = 1.3e-3     # trap at the coarse step reads the tank this much low
 # GAIN NEAR LOCK
 # At tt the spur bench takes the gain from 3.5 ns runs with no settled state, the slow nodes starting at
 # the tuning bench's first guesses. The tank moves about 1 MHz for 100 mV of vb and the lock runs do not
-# depend on vb, but Kvco follows the swing, so the first vb guess is the settled vb at tt. At ss and ff
-# the same start left the swing far from its settled value on an earlier core (the spur read 0.8 dB high
-# at ss and 2.1 dB low at ff), so those corners keep the settled state. The band search starts at the settle code and grows a window of
+# depend on vb, but Kvco follows the swing: vb at 0.73 V in place of 0.68 V gave 4 % more swing and
+# 2.5 % less Kvco at tt, while 0.68 V gives the settled swing there. At ss and ff the same start leaves
+# the swing far from its settled value (the spur read 0.8 dB high at ss and 2.1 dB low at ff), so those
+# corners keep the settled state. The band search starts at the settle code and grows a window of
 # neighbours until it brackets 6 GHz. The fine points are coarse-step runs scaled by COARSE_LOW, which
 # holds the slope within 0.1 % and the lock vctrl within 1 mV of the fine step.
 NEAR_CORNERS = ("tt",)
@@ -225,7 +226,7 @@ xampload ib_amp ib_amp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=
 vtankp tankp 0 {{vdd}}
 vtankn tankn 0 {{vdd}}
 vvb vb 0 {vb:.6f}
-xcore tankp tankn vctrl vb vcs iref_tail vmid 0 0 0 0 vdd 0 vco_core
+xcore tankp tankn vctrl vb vcs iref_tail vmid 0 vdd 0 vco_core
 
 * DETECTOR
 {clock("ref", START)}{clock("fb", START + error)}vrst rst 0 pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)

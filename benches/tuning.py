@@ -23,13 +23,13 @@ STEPS_DENSE = 200     # steps a cycle where the loop model takes its slope
 LENGTH = 3.5e-9       # each tuning run, from the settled state
 T_MEASURE = 1.5e-9    # start of the frequency window
 SETTLE_CODE = 7
-VB_GUESSES = (0.62, 0.68)
+VB_GUESSES = (0.68, 0.78)
 
 # The varactor gate bias drifts by a few mV under the swing with a 30 ns time constant, which moves the
 # frequency by about 2 MHz, so it is settled like the slow nodes.
 SETTLE_NODES = {
     "xvco.vcs": (0.30, "xvco.vcs"),
-    "xvco.xcore.vtg": (0.42, "itail"),  # the filter node settles to the diode's gate
+    "xvco.xcore.vtg": (0.48, "itail"),  # the filter node settles to the diode's gate
     "xvco.xcore.vgv": (1.12, "xvco.xcore.vgv"),
     "xvco.xcore.vgf": (1.12, "xvco.xcore.vgv"),  # the filtered gate bias settles to the divider
 }

@@ -69,7 +69,7 @@ CORE = r"xvco\.xcore\."
 SEGMENT = r"(_\d+)?\."
 GROUPS = [
     ("floating", r"(^|\.)rfloat\w*$"),
-    ("tail", rf"^\w\.({CORE}(xmt\d?|xst\d|xmd|xrsh|xrf|xcf\d|xpt|xct){SEGMENT}|xbias\.)"),
+    ("tail", rf"^\w\.({CORE}(xmt|xmd|xrf|xcf\d|xpt|xct){SEGMENT}|xbias\.)"),
     ("pair", rf"^\w\.{CORE}(xm[12]|xc[pn]){SEGMENT}"),
     ("bias", rf"^\w\.{CORE}(xrb|xmr|xrr|xrfg|xcfg\d|xpg|xhin|xhip){SEGMENT}"),
     ("varactors", rf"^\w\.{CORE}(xv\d|xcg\d|xcs\d){SEGMENT}"),

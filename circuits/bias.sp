@@ -66,7 +66,7 @@ xbufsink1 vmid gn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4
 xbufsink2 vmid gn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 40 uA in all, above the core's 26 uA at ff
 
 * V/R BRANCH
-* The amplifier forces vdd/2 across sixteen R1 segments, so the pump current scales as vdd/(2 R1).
+* The amplifier forces vdd/2 across sixteen R1 segments, so the pump and tail currents scale as vdd/(2 R1).
 xvrtail vrtail gn vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
 xvrin1 vrload vrx vrtail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input pair
 xvrin2 vrgate vrmid vrtail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; input pair
@@ -95,13 +95,14 @@ xvr16 vr15 vss vss rppd w=2u l=14.25u ; R1 segment
 xcpout iref_cp vrgate vdd vdd sg13_lv_pmos w=8.05u l=2u as=2.737p ad=2.737p ps=16.78u pd=16.78u ; 20 uA, trimmed for its drain voltage
 
 * TAIL REFERENCE
-* The constant-gm current rises by about 15 % at ss and falls at ff, against the coil and the bank, which
-* lose most when slow and hot, so the swing holds near 0.5 V at every corner. The V/R current moves the
-* other way and spread the swing 2.2 times over the corners.
-xtailout1 iref_tail gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
-xtailout2 iref_tail gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
-xtailout3 iref_tail gp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 20 uA
-xtailout4 iref_tail gp vdd vdd sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 15 uA, 75 uA in all
+* The tail follows the V/R current. A reference from the constant-gm core held the swing near 0.31 V at
+* every corner, but the smaller swing at ff bent the tuning curve below vmid (Kvco 111 MHz/V at the low
+* end of the lock range), which the loop bandwidth cannot take.
+xtailout1 iref_tail vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
+xtailout2 iref_tail vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
+xtailout3 iref_tail vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
+xtailout4 iref_tail vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
+xtailout5 iref_tail vrgate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 20 uA
 
 * WIRE LOADS
 * About 300 um of line from the bias block to each consumer, estimated at 0.1 fF/um.

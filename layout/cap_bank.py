@@ -33,12 +33,9 @@ MIM_MARGIN = 0.6  # Metal5 bottom plate around the MIM, as the PCell draws it
 TOP_PLATE_INSET = 0.205  # TopMetal1 inside the smallest MIM, as the PCell draws it
 FINGER_PITCH = 0.51
 
-# DEVICE SIZES
-CAP_SIDES = [2.96, 4.21, 5.96, 8.45]
-SWITCH_FINGERS = 2  # bit 0; bit k has 2^k times as many
-SWITCH_FINGER_WIDTH = 1.6
-
 # FLOORPLAN (um)
+CAP_SIDES = [4.19, 5.95, 8.43, 11.95]
+SWITCH_FINGER_WIDTH = 1.6
 BAR_INNER = 1.6  # switch node bars start here, clear of the b and vdd lines in the channel
 BAR_OUTER = 2.6
 STACK_INNER = 2.15  # via stacks only along the outer edge of the bars, away from the control lines
@@ -134,7 +131,7 @@ class Bank:
 
     # BIT
     def bit(self, k, x0):
-        fingers = SWITCH_FINGERS * 2**k
+        fingers = 4 * 2**k
         length = fingers * FINGER_PITCH + 0.3
         self.device("nmos", {"w": um(SWITCH_FINGER_WIDTH * fingers), "l": "0.13u", "ng": str(fingers)},
                     x0, -SWITCH_FINGER_WIDTH / 2)

@@ -37,27 +37,6 @@ VIAS = [
 ]
 
 
-# DEVICE SIZES
-FIXED_CAP = 9.9              # side of the fixed tank capacitors
-VARACTOR_CAP = 9.9           # side of the varactor coupling capacitors
-VARACTOR = ("10.45u", "5")   # width and fingers of each varactor
-COUPLING_CAP = 26.0          # side of the pair's gate coupling capacitors
-PAIR_FINGERS = 24            # a row of the pair, two rows for each device
-TAIL_FINGERS = 33            # base tail device, one row of four
-DIODE_FINGERS = 6            # tail reference diode, one row
-SWITCH_FINGERS = {1: 5, 2: 10, 3: 20}    # segment switches, 2 um fingers
-
-# Band segment blocks (segment, fingers) from the axis outward, lower and upper row of each half.
-# The two rows of a half hold about as many fingers each, so that the base device starts inside the
-# vtg riser, which lands on its gate bar. Segment risers sit at each block's last source, so blocks
-# with an even count at the same outer edge would share a riser; xmt2 is split 9 and 7 to keep them apart.
-SEGMENT_BLOCKS = {
-    -1: (((3, 7), (1, 4)), ((3, 7), (2, 9))),
-    1: (((3, 7), (1, 4)), ((3, 7), (2, 7))),
-}
-SHIFT_LENGTH = 3.2           # level-shift resistor between itail and the reference drain
-
-
 def um(value):
     return int(round(value * 1000))
 
@@ -167,7 +146,7 @@ DRAIN_GAP = 1.2  # drain bar above the finger tops, 0.4 um clear of the source b
 
 def mos_row(drawing, fingers, finger_width, length):
     """An nmos PCell with its gate strapped below and its fingers strapped above, the sources on a
-    Metal1 bar and the drains on a Metal2 bar above it. An odd row ends in a drain strip."""
+    Metal1 bar and the drains on a Metal2 bar above it."""
     key = (fingers, finger_width, length)
     if key in drawing.rows:
         return drawing.rows[key]
@@ -203,16 +182,14 @@ def mos_row(drawing, fingers, finger_width, length):
         drawing.rect("Metal1", centre - 0.105, top - 0.45, centre + 0.105, top, row)
         drawing.rect("Via1", centre - 0.095, top - 0.40, centre + 0.095, top - 0.21, row)
         drawing.rect("Metal2", centre - 0.13, top - 0.45, centre + 0.13, top + DRAIN_GAP, row)
-    sources, drains = strips[0::2], strips[1::2]
-    drawing.rect("Metal1", sources[0][0], top + 0.30, sources[-1][2], top + 0.80, row)
+    drawing.rect("Metal1", strips[0][0], top + 0.30, strips[-1][2], top + 0.80, row)
 
     geometry = {
         "cell": row,
         "width": width,
         "gate": (poly_left, -0.56, poly_right, -0.28),
-        "source": (sources[0][0], top + 0.30, sources[-1][2], top + 0.80),
-        "drain": (drains[0][0] - 0.05, top + DRAIN_GAP, drains[-1][2] + 0.05, top + DRAIN_GAP + 2.0),
-        "sources": [(strip[0] + strip[2]) / 2 for strip in sources],
+        "source": (strips[0][0], top + 0.30, strips[-1][2], top + 0.80),
+        "drain": (strips[1][0] - 0.05, top + DRAIN_GAP, strips[-2][2] + 0.05, top + DRAIN_GAP + 2.0),
     }
     drawing.rect("Metal2", *geometry["drain"], cell=row)
     drawing.rows[key] = geometry
@@ -256,53 +233,35 @@ def tank_cap(drawing, size, x, y):
     return moved(place(x, y), *shapes_of(drawing, cell, "TopMetal1")[0])
 
 
-def varactor(drawing, x, gate_y, mirror_x):
-    """An rfnmos varactor with drain and source joined, placed at x with the bottom of its gate pad at
-    gate_y; returns its gate and channel pads (Metal2 to Metal5 stacks)."""
+def varactor(drawing, trans):
+    """An rfnmos varactor with drain and source joined; returns its gate and channel pads
+    (Metal2 to Metal5 stacks)."""
     if "varactor" not in drawing.rows:
         cell = drawing.layout.create_cell("varactor")
-        # The PCell cuts each finger down to the 5 nm grid, so the width is first rounded to a whole
-        # number of gridded fingers.
-        fingers = int(VARACTOR[1])
-        finger = round(float(VARACTOR[0].rstrip("u")) / fingers / 0.005) * 0.005
-        params = {"w": f"{round(finger * fingers, 3):g}u", "l": "0.25u", "ng": VARACTOR[1], "model": "sg13_lv_nmos"}
-        device = drawing.layout.create_cell("rfnmos", "SG13_dev", params)
+        device = drawing.layout.create_cell("rfnmos", "SG13_dev",
+                                            {"w": "11.58u", "l": "0.25u", "ng": "6", "model": "sg13_lv_nmos"})
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
 
         # CHANNEL
         # The bar joins the ends of the PCell's Metal2 source and drain strips, wherever the finger width
-        # and count put them.
-        strips = shapes_of(drawing, device, "Metal2")
-        end = max(box[2] for box in strips)
-        low, high = min(box[1] for box in strips), max(box[3] for box in strips)
-        middle = round((low + high) / 2, 3)
-        drawing.rect("Metal2", end, low, end + 0.48, high, cell)
-        drawing.rect("Metal2", end, middle - 0.4, end + 2.28, middle + 0.4, cell)
-        channel = (end + 1.48, middle - 0.4, end + 2.28, middle + 0.4)
-        drawing.stack("Metal2", "Metal5", *channel, cell)
+        # puts them.
+        end = max(box[2] for box in shapes_of(drawing, device, "Metal2"))
+        drawing.rect("Metal2", end, 1.30, end + 0.48, 5.28, cell)
+        drawing.rect("Metal2", end, 2.90, end + 2.28, 3.70, cell)
+        drawing.stack("Metal2", "Metal5", end + 1.48, 2.90, end + 2.28, 3.70, cell)
 
         # GATE
         # The gate ring is 0.30 um wide, just enough for one row of Via1 with its enclosure.
-        poly = shapes_of(drawing, device, "GatPoly")
-        inside = (min(box[0] for box in poly), min(box[1] for box in poly),
-                  max(box[2] for box in poly), max(box[3] for box in poly))
-        ring = [box for box in shapes_of(drawing, device, "Metal1")
-                if box[0] <= inside[0] and box[1] <= inside[1] and box[2] >= inside[2] and box[3] >= inside[3]]
-        if len(ring) != 1:
-            raise ValueError("rfnmos gate ring not found")
-        left, top = ring[0][0], ring[0][3]
         for number in range(3):
-            via = left + 0.09 + number * 0.45
-            drawing.rect("Via1", via, top - 0.245, via + 0.19, top - 0.055, cell)
-        drawing.rect("Metal2", left, top - 0.30, left + 1.39, top, cell)
-        drawing.rect("Metal2", left, top - 0.30, left + 0.80, top + 2.03, cell)
-        gate = (left, top + 1.23, left + 0.80, top + 2.03)
-        drawing.stack("Metal2", "Metal5", *gate, cell)
-        drawing.rows["varactor"] = (cell, gate, channel)
-    cell, gate, channel = drawing.rows["varactor"]
-    trans = place(x, round(gate_y - gate[1], 3), mirror_x=mirror_x)
-    drawing.top.insert(db.CellInstArray(cell.cell_index(), trans))
-    return moved(trans, *gate), moved(trans, *channel)
+            left = 0.80 + number * 0.45
+            drawing.rect("Via1", left, 5.625, left + 0.19, 5.815, cell)
+        drawing.rect("Metal2", 0.71, 5.57, 2.10, 5.87, cell)
+        drawing.rect("Metal2", 0.71, 5.57, 1.51, 7.90, cell)
+        drawing.stack("Metal2", "Metal5", 0.71, 7.10, 1.51, 7.90, cell)
+        drawing.rows["varactor"] = cell
+    drawing.top.insert(db.CellInstArray(drawing.rows["varactor"].cell_index(), trans))
+    end = max(box[2] for box in shapes_of(drawing, drawing.rows["varactor"], "Metal2")) - 2.28
+    return moved(trans, 0.71, 7.10, 1.51, 7.90), moved(trans, end + 1.48, 2.90, end + 2.28, 3.70)
 
 
 # FLOOR PLAN
@@ -311,52 +270,40 @@ TANK_LINE = (3.0, 9.0)       # TopMetal2 tank lines, 6 um wide
 INNER_CAPS = 13.0            # inner cap column ends here, far enough from the axis for the crossing stubs
 OUTER_CAPS = 48.0            # outer cap column starts here
 RAIL = (71.5, 73.5)          # ground rails at both sides
-BLOCK_GAP = 0.6              # between the segment blocks and the base device in a tail row
-SWITCH_Y = 51.0              # segment switches, under the tail
-SWITCH_GAP = 1.0
-TS_LINES = {3: (56.6, 57.0), 1: (57.3, 57.7), 2: (58.0, 58.4)}  # Metal2 lines joining the halves' segments
-SWITCH_GROUND = (50.2, 52.2)  # Metal5 from the switch sources to the side rails
 TAIL_Y = 57.5
 PAIR_Y = 69.5
 VB_Y = (79.2, 79.7)
-UNIT_HEIGHT = max(12.0, VARACTOR_CAP)    # the 9.5 um feed resistors set a varactor row's height
-ROW_GAP = 3.5                # room for the near fingers above each row
-ROW_Y = (81.5, 81.5 + COUPLING_CAP + ROW_GAP, 81.5 + COUPLING_CAP + UNIT_HEIGHT + 2 * ROW_GAP)
-TOP = ROW_Y[2] + UNIT_HEIGHT + ROW_GAP
+ROW_Y = (81.5, 111.0, 128.5)
+TOP = 146.0
 VGF_LANE = 45.5              # Metal3 lanes of the filtered varactor gate bias
 VCTRL_LANE = 31.5            # Metal3 lanes of the tuning voltage
 VGF_LINE = (53.0, 53.6)      # Metal4 lines that join the lanes of both halves
 VCTRL_LINE = (54.4, 55.0)
 VGV_LINE = (48.4, 49.0)      # Metal4 line from the replica to the bias filter
+FIXED_CAP = 20.7             # side of the fixed tank capacitors
 FILTER_CAP = 57.4            # side of the tail and bias filter units
 BOTTOM = -177.8              # bottom rail, below three rows of filter units
 HOLD_ROW = 7.0               # hold logic and precharge switches
-STUB = 2.0                   # TopMetal1 stubs, one row of TopVia2
-GATE_LINE = 10.8             # varactor gate line above a row's bottom, at the top of the gate feed
 
 
-def far_stub(drawing, side, plate):
+def far_stub(drawing, side, plate, bottom):
     """Joins an inner plate to the opposite tank line on TopMetal1, under its own line. The stubs
     of the two halves sit at different heights to pass each other."""
-    low = plate[1] + 0.6 + (STUB + 1.8 if side < 0 else 0.0)
-    if low + STUB > plate[3] - 0.2:
-        raise ValueError(f"plate {plate} too small for two stubs")
+    low = bottom + (9.0 if side < 0 else 2.0)
     inner_edge = plate[2] if side < 0 else plate[0]
-    drawing.rect("TopMetal1", inner_edge + side * 1.0, low, -side * TANK_LINE[1], low + STUB)
-    drawing.via_array(VIAS[5], *sorted_box(-side * TANK_LINE[0], low, -side * TANK_LINE[1], low + STUB))
+    drawing.rect("TopMetal1", inner_edge + side * 1.0, low, -side * TANK_LINE[1], low + 3.0)
+    drawing.via_array(VIAS[5], *sorted_box(-side * TANK_LINE[0], low, -side * TANK_LINE[1], low + 3.0))
 
 
-def near_finger(drawing, side, row_top, plate):
+def near_finger(drawing, side, row_top, plate_top):
     """Joins an outer plate to its own tank line through the gap above the row, so that the finger
     crosses no plate of the other line."""
     gap = row_top + 1.75
-    inner_edge = plate[0] if side > 0 else plate[2]
-    reach = inner_edge + side * 4.5
-    finger = sorted_box(side * TANK_LINE[1], gap - 1.25, reach, gap + 1.25)
-    drop = sorted_box(inner_edge + side * 0.5, plate[3] - 6.0, reach, gap + 1.25)
+    finger = sorted_box(side * TANK_LINE[1], gap - 1.25, side * (OUTER_CAPS + 8.0), gap + 1.25)
+    drop = sorted_box(side * (OUTER_CAPS + 2.0), plate_top - 6.0, side * (OUTER_CAPS + 8.0), gap + 1.25)
     drawing.rect("TopMetal2", *finger)
     drawing.rect("TopMetal2", *drop)
-    drawing.via_array(VIAS[5], drop[0], drop[1], drop[2], plate[3])
+    drawing.via_array(VIAS[5], drop[0], drop[1], drop[2], plate_top)
 
 
 def draw(path):
@@ -380,29 +327,26 @@ def draw(path):
         drawing.device("ptap1", {"w": "1u", "l": f"{TOP - 5.5:g}u"}, place(min(outer, inner) + 0.5, 2.5))
     drawing.pin("Metal1", "vss", -10, 0.2, 10, 1.8)
 
-    tail = mos_row(drawing, TAIL_FINGERS, 2.0, 0.5)
-    pair = mos_row(drawing, PAIR_FINGERS, 2.0, 0.13)
-    # All rows have 2 um fingers, so their row pairs share one height plan.
+    tail = mos_row(drawing, 24, 2.0, 0.5)
+    pair = mos_row(drawing, 32, 2.0, 0.13)
+    # Both rows have 2 um fingers, so their row pairs share one height plan.
     shared = tail["drain"][1] + tail["drain"][3]  # a row pair mirrors about the middle of its drain bar
     source = (tail["source"][1], shared - tail["source"][1])
     gate_top = shared - tail["gate"][1]
     if abs(shared - pair["drain"][1] - pair["drain"][3]) > 1e-6:
         raise ValueError("tail and pair rows differ in height")
-    inner = max(sum(mos_row(drawing, fingers, 2.0, 0.5)["width"] + BLOCK_GAP for _, fingers in row)
-                for rows in SEGMENT_BLOCKS.values() for row in rows)
-    reach = 3.0 + inner + tail["width"]  # outer end of the base rows
-    risers = {}
     for side in (-1, 1):
 
         # TAIL DEVICE
         # Two rows a side share their drain bar; the right half is the left one mirrored.
-        origin = side * reach
+        origin = -3.0 - tail["width"] if side < 0 else 3.0 + tail["width"]
         lower = put_row(drawing, tail, place(origin, TAIL_Y, mirror_x=side > 0))
         upper = put_row(drawing, tail, place(origin, TAIL_Y + shared, mirror_x=side > 0, mirror_y=True))
-        for row in (lower, upper):
-            rect("Metal1", 0, row["gate"][1], side * (reach - 0.22), row["gate"][3])
-        rect("Metal2", side * 2.6, lower["drain"][1], side * (reach - 0.9), lower["drain"][3])
-        end = side * reach
+        rect("Metal1", side * 3.5, lower["gate"][1], 0, lower["gate"][3])
+        rect("Metal1", side * 3.5, upper["gate"][1], 0, upper["gate"][3])
+        drain = lower["drain"]
+        rect("Metal2", side * 4.2, drain[1], side * 2.6, drain[3])
+        end = side * (3.0 + tail["width"])
         rect("Metal1", end + side * 1.0, TAIL_Y + source[0], end - side * 0.23, TAIL_Y + source[1])
         column = min(end + side * 1.3, end + side * 2.08)
         drawing.device("ptap1", {"w": "0.78u", "l": "8u"}, place(column, TAIL_Y + 0.5))
@@ -410,23 +354,6 @@ def draw(path):
         rect("Metal1", tie - 0.25, TAIL_Y + 0.6, tie + 0.25, PAIR_Y - 1.6)
         rect("Metal1", tie, TAIL_Y + source[0], end, TAIL_Y + source[1])
         rect("Metal1", side * RAIL[0], TAIL_Y + source[0], tie, TAIL_Y + source[0] + 1.0)
-
-        # BAND SEGMENTS
-        # Blocks of the segments fill the tail rows between the axis and the base device, with the same
-        # orientation. Each block's sources rise on Metal3 from the strip nearest the axis.
-        for row, y, mirror in zip(SEGMENT_BLOCKS[side], (TAIL_Y, TAIL_Y + shared), (False, True)):
-            edge = 3.0
-            for number, fingers in row:
-                block = mos_row(drawing, fingers, 2.0, 0.5)
-                far = edge + block["width"]
-                parts = put_row(drawing, block, place(side * far, y, mirror_x=side > 0, mirror_y=mirror))
-                distance = round(far - max(block["sources"]), 3)
-                if risers.setdefault((number, side), distance) != distance:
-                    raise ValueError(f"segment {number} blocks do not line up")
-                bar = parts["source"]
-                stack("Metal1", "Metal3", side * distance - 0.2, bar[1], side * distance + 0.2, bar[3])
-                rect("Metal3", side * distance - 0.2, TS_LINES[number][0], side * distance + 0.2, bar[3])
-                edge = far + BLOCK_GAP
 
         # CROSS-COUPLED PAIR
         origin = -3.0 - pair["width"] if side < 0 else 3.0 + pair["width"]
@@ -446,12 +373,10 @@ def draw(path):
         rect("Metal1", tie - 0.25, PAIR_Y - 2.3, tie + 0.25, PAIR_Y + 8.4)
 
         # COUPLING AND FIXED CAPACITORS
-        # The fixed capacitor sits at the top of the row, next to the gap its finger runs through.
         bottom = ROW_Y[0]
-        coupling = tank_cap(drawing, COUPLING_CAP, -INNER_CAPS - COUPLING_CAP if side < 0 else INNER_CAPS, bottom)
-        low = bottom + COUPLING_CAP - FIXED_CAP
-        fixed = tank_cap(drawing, FIXED_CAP, -OUTER_CAPS - FIXED_CAP if side < 0 else OUTER_CAPS, low)
-        rect("Metal5", side * (OUTER_CAPS + FIXED_CAP), low + 1.0, side * RAIL[0], low + FIXED_CAP - 1.0)
+        coupling = tank_cap(drawing, 26.0, -INNER_CAPS - 26.0 if side < 0 else INNER_CAPS, bottom)
+        fixed = tank_cap(drawing, FIXED_CAP, -OUTER_CAPS - FIXED_CAP if side < 0 else OUTER_CAPS, bottom)
+        rect("Metal5", side * (OUTER_CAPS + FIXED_CAP), bottom + 2, side * RAIL[0], bottom + 8)
 
         # gate feed, 4 segments of 9.5 um
         origin = side * 45.5 - (segments_width(4) if side > 0 else 0)
@@ -460,42 +385,40 @@ def draw(path):
             bias_end, gate_end = gate_end, bias_end
         rect("Metal1", gate_end[0], bottom - 0.9, gate_end[2], gate_end[3])
         stack("Metal1", "Metal5", gate_end[0] - 0.2, bottom - 0.9, gate_end[2] + 0.2, bottom + 0.1)
-        rect("Metal5", gate_end[0] - 0.2, bottom - 0.9, side * (INNER_CAPS + COUPLING_CAP) + side * 0.4, bottom + 0.1)
+        rect("Metal5", gate_end[0] - 0.2, bottom - 0.9, side * (INNER_CAPS + 26.0) + side * 0.4, bottom + 0.1)
         rect("Metal1", bias_end[0], VB_Y[0], bias_end[2], bias_end[3])
         stack("Metal1", "Metal2", bias_end[0], VB_Y[0] - 0.2, bias_end[2], VB_Y[1] + 0.2)
         rect("Metal2", bias_end[0], VB_Y[0], -bias_end[0] if side < 0 else 0, VB_Y[1])
 
         # VARACTOR UNITS
-        # The units are alike, so their inner nets carry names for the extraction to keep. The capacitors
-        # sit at the top of each row, where the gate line and the channel feed reach their bottom plates.
+        # The units are alike, so their inner nets carry names for the extraction to keep.
         for unit, bottom in zip((1, 3) if side < 0 else (2, 4), ROW_Y[1:]):
-            low = bottom + UNIT_HEIGHT - VARACTOR_CAP
-            channel_plate = tank_cap(drawing, VARACTOR_CAP, -INNER_CAPS - VARACTOR_CAP if side < 0 else INNER_CAPS, low)
-            gate_plate = tank_cap(drawing, VARACTOR_CAP, -OUTER_CAPS - VARACTOR_CAP if side < 0 else OUTER_CAPS, low)
-            drawing.name("Metal5", f"vs{unit}", side * (INNER_CAPS + VARACTOR_CAP / 2), low - 0.3)
-            drawing.name("Metal5", f"vg{unit}", side * (OUTER_CAPS + VARACTOR_CAP / 2), low - 0.3)
+            channel_plate = tank_cap(drawing, 14.0, -INNER_CAPS - 14.0 if side < 0 else INNER_CAPS, bottom)
+            gate_plate = tank_cap(drawing, 14.0, -OUTER_CAPS - 14.0 if side < 0 else OUTER_CAPS, bottom)
+            drawing.name("Metal5", f"vs{unit}", side * (INNER_CAPS + 7.0), bottom - 0.3)
+            drawing.name("Metal5", f"vg{unit}", side * (OUTER_CAPS + 7.0), bottom - 0.3)
             # The gate feed's upper end sits under the varactor's gate line, which takes it up to Metal5.
-            gate, channel = varactor(drawing, side * 39.5, bottom + GATE_LINE, mirror_x=side > 0)
+            gate, channel = varactor(drawing, place(side * 39.5, bottom + 3.7, mirror_x=side > 0))
             rect("Metal5", gate[0], gate[1], side * (OUTER_CAPS - 0.4), gate[3])
             feed_bias, feed_gate = resistor(drawing, "rppd", 9.5, 1, side * 41.3 - 0.25, bottom + 1.2)
             lane = (side * VGF_LANE - 0.4, side * VGF_LANE + 0.4)
             rect("Metal1", min(lane[0], feed_bias[0]), bottom + 0.4, max(lane[1], feed_bias[2]), feed_bias[3])
             stack("Metal1", "Metal3", lane[0], bottom + 0.4, lane[1], bottom + 1.2)
             stack("Metal1", "Metal5", feed_gate[0] - 0.2, gate[1], feed_gate[2] + 0.2, gate[3])
-            rect("Metal5", channel[0], channel[1], side * (INNER_CAPS + VARACTOR_CAP / 2), channel[3])
+            rect("Metal5", channel[0], channel[1], side * (INNER_CAPS + 0.4), channel[3])
 
             low, high = resistor(drawing, "rppd", 9.5, 1, side * 30.25 - 0.25, bottom + 2.0)
             lane = (side * VCTRL_LANE - 0.4, side * VCTRL_LANE + 0.4)
             rect("Metal1", min(lane[0], low[0]), bottom + 1.2, max(lane[1], low[2]), low[3])
             stack("Metal1", "Metal3", lane[0], bottom + 1.0, lane[1], bottom + 1.8)
             stack("Metal1", "Metal5", high[0] - 0.2, high[1], high[2] + 0.2, high[1] + 0.8)
-            rect("Metal5", high[0] - 0.2, high[1], side * (INNER_CAPS + VARACTOR_CAP / 2), high[1] + 0.8)
+            rect("Metal5", high[0] - 0.2, high[1], side * (INNER_CAPS + 13.4), high[1] + 0.8)
 
-            far_stub(drawing, side, channel_plate)
-            near_finger(drawing, side, bottom + UNIT_HEIGHT, gate_plate)
+            far_stub(drawing, side, channel_plate, bottom)
+            near_finger(drawing, side, bottom + 14.0, gate_plate[3])
 
-        far_stub(drawing, side, coupling)
-        near_finger(drawing, side, ROW_Y[0] + COUPLING_CAP, fixed)
+        far_stub(drawing, side, coupling, ROW_Y[0])
+        near_finger(drawing, side, ROW_Y[0] + 26.0, fixed[3])
 
         # BIAS LANES
         rect("Metal3", side * VGF_LANE - 0.4, VGF_LINE[0], side * VGF_LANE + 0.4, ROW_Y[2] + 1.2)
@@ -520,53 +443,9 @@ def draw(path):
     drawing.via_array(VIAS[0], -2.6, PAIR_Y + source[0], 2.6, PAIR_Y + source[1])
     stack("Metal2", "TopMetal1", -2.6, TAIL_Y + 6.0, 2.6, TAIL_Y + 9.0)
     drawing.pin("Metal2", "vcs", -1.0, PAIR_Y + 0.5, 1.0, PAIR_Y + 1.5)
-    tie = reach + 1.69
+    tie = 3.0 + tail["width"] + 1.69
     drawing.device("ptap1", {"w": f"{2 * tie + 0.78:g}u", "l": "0.78u"}, place(-tie - 0.39, PAIR_Y - 2.4))
     rect("Metal1", -tie - 0.25, PAIR_Y - 2.3, tie + 0.25, PAIR_Y - 1.72)
-
-    # BAND SWITCHES
-    # One row under the tail: xst1, xst3 on the axis and xst2. Metal2 lines join the risers of both
-    # halves, xst3 meets its line directly and the others through Metal3 drops. The sources reach the
-    # side rails on Metal5.
-    switches = {number: mos_row(drawing, fingers, 2.0, 0.13) for number, fingers in SWITCH_FINGERS.items()}
-    for side in (-1, 1):
-        gaps = sorted(distance for (_, half), distance in risers.items() if half == side)
-        if min(later - earlier for earlier, later in zip(gaps, gaps[1:])) < 0.61:
-            raise ValueError(f"segment risers too close: {risers}")
-    for number, line in TS_LINES.items():
-        left, right = -risers[(number, -1)], risers[(number, 1)]
-        rect("Metal2", left - 0.2, line[0], right + 0.2, line[1])
-        for x in (left, right):
-            drawing.via_array(VIAS[1], x - 0.2, line[0], x + 0.2, line[1])
-    x = -switches[3]["width"] / 2 - SWITCH_GAP - switches[1]["width"]
-    ends = [x]
-    for number in (1, 3, 2):
-        parts = put_row(drawing, switches[number], place(x, SWITCH_Y))
-        drain, line = parts["drain"], TS_LINES[number]
-        centre = round((drain[0] + drain[2]) / 2, 3)
-        if number == 3:
-            rect("Metal2", centre - 0.3, drain[3], centre + 0.3, line[1])
-        else:
-            if any(abs(centre - side * distance) < 0.61 for (_, side), distance in risers.items()):
-                raise ValueError(f"xst{number} drop meets a riser")
-            rect("Metal3", centre - 0.2, drain[3] - 0.8, centre + 0.2, line[1])
-            drawing.via_array(VIAS[1], centre - 0.2, drain[3] - 0.8, centre + 0.2, drain[3])
-            drawing.via_array(VIAS[1], centre - 0.2, line[0], centre + 0.2, line[1])
-        gate = parts["gate"]
-        centre = round((gate[0] + gate[2]) / 2, 3)
-        rect("Metal1", centre - 0.3, SWITCH_Y - 1.4, centre + 0.3, gate[3])
-        drawing.via_array(VIAS[0], centre - 0.3, SWITCH_Y - 1.4, centre + 0.3, SWITCH_Y - 0.8)
-        drawing.pin("Metal2", f"b{number}", centre - 0.3, SWITCH_Y - 1.4, centre + 0.3, SWITCH_Y - 0.8)
-        x += switches[number]["width"] + SWITCH_GAP
-    ends.append(x - SWITCH_GAP)
-    bar = (SWITCH_Y + switches[3]["source"][1], SWITCH_Y + switches[3]["source"][3])
-    rect("Metal1", ends[0] - 1.94, bar[0], ends[1] + 1.94, bar[1])
-    for side, end in zip((-1, 1), ends):
-        drawing.device("ptap1", {"w": "0.78u", "l": "2u"}, place(min(end + side * 1.3, end + side * 2.08), SWITCH_Y))
-        tie = end + side * 1.69
-        rect("Metal1", tie - 0.25, SWITCH_Y + 0.1, tie + 0.25, bar[1])
-        stack("Metal1", "Metal5", tie - 0.6, SWITCH_GROUND[0], tie + 0.6, SWITCH_GROUND[1])
-        rect("Metal5", side * RAIL[0], SWITCH_GROUND[0], tie, SWITCH_GROUND[1])
 
     # BOTTOM BAND
     tail_cap = tank_cap(drawing, 36.0, 34.0, 3.5)
@@ -580,29 +459,19 @@ def draw(path):
     stack("Metal1", "Metal2", vtg[0], 3.6, gate_end[2], 4.4)
     rect("Metal2", vtg[0], 3.6, vtg[1], TAIL_Y - 0.28)
     stack("Metal1", "Metal2", vtg[0], TAIL_Y - 1.2, vtg[1], TAIL_Y - 0.28)
-    if not (reach - tail["width"] + 0.22 <= -vtg[1] and -vtg[0] <= reach - 0.22):
-        raise ValueError("vtg misses the base tail gate bar")
+    rect("Metal1", vtg[0], TAIL_Y - 1.2, -3.0 - tail["width"] + 0.3, TAIL_Y - 0.28)
     stack("Metal2", "TopMetal1", vtg[0], 30.0, vtg[0] + 2.0, 32.0)
 
-    # The diode's gate and the filter's current end meet on itail at the height of the gate bar, and
-    # the level-shift resistor rises from there to the diode's drain bar.
-    diode = mos_row(drawing, DIODE_FINGERS, 2.0, 0.5)
+    diode = mos_row(drawing, 4, 2.0, 0.5)
     parts = put_row(drawing, diode, place(-17.0, 44.0))
-    gate = parts["gate"]
+    rect("Metal1", parts["gate"][2], parts["gate"][1] - 0.4, parts["gate"][2] + 1.2, parts["gate"][3])
+    stack("Metal1", "Metal2", parts["gate"][2] + 0.6, parts["gate"][1] - 0.4, parts["gate"][2] + 1.2, parts["gate"][3])
+    rect("Metal2", parts["drain"][0], parts["drain"][1], parts["gate"][2] + 1.2, parts["drain"][3])
+    rect("Metal2", parts["gate"][2] + 0.6, parts["gate"][1] - 0.4, parts["gate"][2] + 1.2, parts["drain"][3])
     itail = (current_end[0] - 0.2, current_end[2] + 0.2)
-    if gate[2] + 1.5 > itail[0]:
-        raise ValueError("reference diode runs into the itail riser")
-    rect("Metal1", gate[2], gate[1] - 0.4, gate[2] + 1.2, gate[3])
-    stack("Metal1", "Metal2", gate[2] + 0.6, gate[1] - 0.4, gate[2] + 1.2, gate[3])
-    rect("Metal2", gate[2] + 0.6, gate[1] - 0.4, itail[1], gate[3])
-    rect("Metal2", itail[0], current_end[1], itail[1], gate[3])
+    rect("Metal2", itail[0], current_end[1], itail[1], parts["drain"][3])
+    rect("Metal2", parts["gate"][2] + 0.6, parts["drain"][1], itail[1], parts["drain"][3])
     stack("Metal1", "Metal2", itail[0], current_end[1], itail[1], current_end[3])
-    shift = itail[1] + 1.0
-    low, high = resistor(drawing, "rppd", SHIFT_LENGTH, 1, shift, gate[1] - 0.4 + 0.43)
-    stack("Metal1", "Metal2", itail[0], low[1], itail[1], low[3])
-    rect("Metal1", itail[0], low[1], low[2], low[3])
-    stack("Metal1", "Metal2", shift - 0.2, high[1], shift + 0.7, parts["drain"][1] + 0.4)
-    rect("Metal2", parts["drain"][0], parts["drain"][1], shift + 0.7, parts["drain"][3])
     drawing.pin("Metal2", "itail", itail[0], 20.0, itail[1], 21.0)
     source = parts["source"]
     rect("Metal1", -22.0, source[1], source[0] + 0.3, source[3] + 0.4)

@@ -362,7 +362,7 @@ import vco_noise  # noqa: E402
 
 
 def test_coil_inductance_is_the_sum_of_its_halves():
-    assert vco_noise.coil_inductance() == pytest.approx(2.0e-9)
+    assert vco_noise.coil_inductance() == pytest.approx(1.0e-9)
 
 
 def test_kick_source_carries_its_charge():
@@ -379,22 +379,13 @@ def test_kicks_step_through_the_cycle():
     assert np.sort(phases) == pytest.approx(np.arange(vco_noise.KICKS) / vco_noise.KICKS, abs=1e-9)
 
 
-def test_tail_copy_takes_the_tail_devices():
+def test_tail_copy_takes_the_four_tail_devices():
     text = (ROOT / "circuits" / "vco_core.sp").read_text()
     copy = loop_noise.tail_copy(text)
     assert copy.startswith(".subckt tail_copy itail vcs vss")
     devices = [line for line in copy.splitlines() if line.startswith("x")]
-    # level shift, diode, filter resistor, four filter units, precharge switch, base tail, three
-    # segments and their three switches
-    assert len(devices) == 15
-    assert not any(f" {net} " in line for line in devices for net in ("hold", "b1", "b2", "b3"))
-
-
-def test_tail_copy_without_a_band_segment_fails():
-    text = (ROOT / "circuits" / "vco_core.sp").read_text()
-    text = "\n".join(line for line in text.splitlines() if not line.startswith("xst"))
-    with pytest.raises(spice.SimulationError, match="tail device kinds"):
-        loop_noise.tail_copy(text)
+    assert len(devices) == 8
+    assert not any(" hold " in line for line in devices)
 
 
 def test_tail_copy_without_the_core_fails():
