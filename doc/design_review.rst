@@ -506,3 +506,85 @@ b682452, 9f54325 and d271675 (8 cores, empty HOME), whose bench tables .ci/run p
      - The bench table of .ci/run of commit d271675, and the run folder's NAME.cpu files and their
        times.
      - yes
+
+Review of the class-C core and the loop on its gain
+---------------------------------------------------
+
+The fourth revision of the plan and the CI run of commit d271675 were read again against a core that
+was not in class-C (V1 to V3), and a second reader worked the swing, the device limit, the noise and the
+pump code by hand with a square-law pair (W1 to W5). A class-C core was built, drawn and measured
+(commit 56bf0ce) and then reverted, so the committed core is still the 1 nH core on the V/R tail; its
+attempts are in doc/failures.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - V1
+     - Both ends of the lock range took the pump's free gain measured at the lock vctrl, while the gain
+       at the ends is lower (about 0.72 of the held gain at 0.44 V at ff).
+     - major
+     - The model bench runs the spur bench's free lock runs at both ends of each corner's lock range
+       (folders free_low and free_high) and evaluates each end with its own gain.
+     - Model bench at every corner in CI (free_gain_low_end_ua, free_gain_high_end_ua,
+       bandwidth_low_end_mhz, bandwidth_high_end_mhz and the bandwidth row); tests/test_model.py.
+     - yes
+   * - V2
+     - The swing was current-limited on a 310 Ω tank, the tail sat at its knee at ss, and the pair
+       conducted for 191°, 241° and 168° at tt, ss and ff.
+     - blocker
+     - A 2 nH coil at Q 11 with a 96 µm pair, a 264 µm tail on the constant-gm reference and 10.45 µm
+       varactors conducted for 156.0°, 161.9° and 151.5° and swung 0.483, 0.511 and 0.496 V on the
+       extracted core, but its swing does not hold over temperature (W1), so it was reverted. The
+       tuning sweeps now print Rp, η, the tail's margin and the pair's least drain-source voltage.
+     - Rows class_c_conduction and class_c_swing on the model bench at tt, ss and ff, open in
+       signoff/pending with the attempts' figures.
+     - no
+   * - V3
+     - model_agreement at tt had 2 points of margin, and the transistor record's tail sat above the
+       model's.
+     - minor
+     - The free gain is read at both ends of the lock range as well as at the lock vctrl. The gain at
+       the error sizes that the step passes through is not measured on its own.
+     - The loop bench at tt in CI (model_agreement).
+     - partly
+   * - W1
+     - The V/R tail spreads 1.42 times between ss and ff, so class-C at ss would break the device limit
+       at ff.
+     - blocker
+     - device_voltage_ff reads seven stress runs: the settle code at vmid and both vctrl ends, and bands
+       0 and 15 at both ends. The constant-gm tail held the swing over the corners only through their
+       temperatures: at ss the swing halved from 125 to −40 °C and the frequency at vmid moved 55.5 MHz.
+       An amplitude loop on the tail is not built.
+     - device_voltage_ff on the model bench at ff in CI; class_c_conduction and class_c_swing in
+       signoff/pending.
+     - partly
+   * - W2
+     - Eight 5 kΩ varactor feeds alone give about −114.8 dBc/Hz, so a FoM of 184 dB at tt is out of reach.
+     - major
+     - The FoM aim at tt is 183 dB. The noise bench prints the resistors group's share (the feeds and
+       the pair's gate resistors) at every corner. The committed core's FoM stays near 180 dB.
+     - Model bench noise figures in CI (noise_share_resistors_pct, pn_1mhz_dbc); the datasheet gives
+       the FoM at each corner.
+     - partly
+   * - W3
+     - No single pump code fitted the bandwidth window over the corners and lock ends.
+     - major
+     - Not built on the committed core. The class-C attempt's Kvco at vmid was 400, 373 and 405 MHz/V at
+       tt, ss and ff against 413, 485 and 365, which narrows the spread between corners.
+     - Model bench at every corner and both ends in CI.
+     - no
+   * - W5
+     - vcs near 0.4 V leaves no headroom at ss.
+     - major
+     - vcs stays at 0.30 V. A tail mirror whose reference drain sits one resistor drop below its gate,
+       near the tail's own drain voltage, held 20 mV of margin at ss in the class-C attempt and was
+       reverted with it.
+     - tail_margin_v and pair_vds_min_v from the tuning sweeps at every corner in CI.
+     - no

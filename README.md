@@ -92,10 +92,12 @@ last line of `SIGNOFF OPEN` means that every failing item is in `signoff/pending
 | Bench | Form | Figures |
 |---|---|---|
 | loop | `benches/loop.py` | whole transistor loop at tt, split runs at ss and ff: settle_cycles, hold_cycles, model_error_pct, power_mw, count_ok, sign_ok |
-| model | `benches/model.py` | f_low_ghz, f_high_ghz, overlap_pct, reach from vmid, conduction, swing and device voltage (tuning sweeps); pn_1mhz_dbc (noise runs, estimate); bandwidth_mhz, phase_margin_deg (both ends of the lock range), jitter_ps, lock_time_us, monitor_error_pct, free and held pump gain |
+| model | `benches/model.py` | f_low_ghz, f_high_ghz, overlap_pct, reach from vmid, conduction, swing, Rp, eta, tail margin and device voltage over seven stress runs (tuning sweeps); pn_1mhz_dbc (noise runs, estimate); bandwidth_mhz, phase_margin_deg (both ends of the lock range), jitter_ps, lock_time_us, monitor_error_pct, free and held pump gain |
 | loop_gain | `benches/model.py --gain` | bandwidth_mhz, phase_margin_deg on the band nearest 6 GHz over the search residue, tt |
 | spur | `benches/spur.py` | ref_spur_dbc, 10 mismatch samples at tt |
 | buffer | `benches/buffer.sp` | duty_pct, 20 mismatch samples a corner |
+| bias | `benches/bias.py` | vmid_error_mv, preset_settle_ns, startup_ok (every bias output settled from en) |
+| pump_startup | `benches/pump_startup.py` | startup_ok, settle_ns of the pump current from en against the 1.28 µs close phase |
 | pfd | `benches/pfd.py` | phase-window flags for ±1 ns and ±100 ps |
 | logic | `benches/logic.py` | failures, cases (behavioural loop with the RTL in d_cosim, tt) |
 | logic_short | `benches/logic.py --short` | failures, cases of the cold start and held_off_10mhz alone, tt |

@@ -349,14 +349,16 @@ settled there, extracted, same CI run) is 6.425, 6.290 and 6.568 GHz at tt, ss a
 
 Each side of vmid must reach the band search's residue (56 MHz), the corner's temperature drift and
 10 MHz of margin, because the loop must hold lock from the calibration temperature to either end of
-−40 to 125 °C. The supply is static after calibration. The drift bench (`make drift`, at the found
-band and vmid, before the 5 kΩ channel feeds, the bias filters and the new tail reference) gave:
+−40 to 125 °C. The supply is static after calibration. The reach rows keep the drift bench's figures from
+before the 5 kΩ channel feeds and the bias filters. The drift bench on the present circuits (`make drift`,
+schematic, at bands 8, 4 and 12 and vmid, every process at −40 and 125 °C and both supply ends and at
+27 °C and 1.2 V, run outside CI, 2,123 CPU-s) gives less:
 
-| Process | Temperature part | Supply part | Reach needed |
-|---|---|---|---|
-| tt | 14.5 MHz | 8.6 MHz | 80.5 MHz |
-| ss | 16.0 MHz | 4.5 MHz | 82.1 MHz |
-| ff | 12.5 MHz | 12.0 MHz | 78.6 MHz |
+| Process | Temperature part, either supply end | Supply part, either temperature | Reach needed | Reach row |
+|---|---|---|---|---|
+| tt | 11.7 MHz | 4.0 MHz | 77.7 MHz | 80.5 MHz |
+| ss | 12.7 MHz | 3.1 MHz | 78.7 MHz | 82.1 MHz |
+| ff | 9.2 MHz | 8.2 MHz | 75.2 MHz | 78.6 MHz |
 
 The varactor's gate bias comes from a silicided resistor into a weak-inversion replica, so it falls
 when hot and rises when cold, as the balance point of the tuning curve does with the swing. This

@@ -157,10 +157,10 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   width. The smaller swing at ff also bent the tuning curve below vmid: Kvco at the low end of the lock
   range fell to 111 MHz/V at ff and the loop bandwidth to 1.11 MHz, and every corner missed 3 MHz (2.84
   at tt, 2.74 at ss). The tail went back to the V/R current, and class-C stays open (class_c).
-- **Class-C by the swing: the coil, the tail and the varactor traded against the conduction.** The
-  coil went from 1.0 to 2.0 nH at Q 11, which raised the tank's Rp at the settle code from 319 to
-  about 600 Ω, and the tail reference moved to the constant-gm gate line. The tank capacitance, bank
-  and band segments were scaled down with it. Variants at ss (tuning bench, schematic, run outside CI;
+- **Class-C by the swing: the coil, the tail and the varactor traded against the conduction (reverted).**
+  A 2.0 nH coil at Q 11 in place of 1.0 nH raised the tank's Rp at the settle code from 319 to about
+  600 Ω, with the tail reference on the constant-gm gate line, the tank capacitance and bank scaled
+  down and the tail grown with the band code by segments on b1 to b3 (commit 56bf0ce). Variants at ss (tuning bench, schematic, run outside CI;
   conduction and swing at the settle code, reach the least over every band):
 
   | Variant | Pair | Tail | Varactor | Conduction | Swing | Reach below vmid | Tail margin |
@@ -182,11 +182,42 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   extracted conducted for 152.0°, 158.4° and 146.9° at tt, ss and ff, narrower than its schematic, but
   its reach below vmid fell to 74.2 MHz at ss (82.1 MHz needed) and band 15 at vctrl 0.9 V put 1.686 V
   across the pair at ff, because the binary band segments over-compensated the drawn tank there (0.556
-  V single-ended on band 15 against 0.522 V at the settle code). The final core widens the varactors to
-  10.45 µm and their coupling capacitors to 9.9 µm, narrows the fixed capacitors to 9.9 µm to hold
-  band 7 near 6 GHz, and steps the tail by 16, 32 and 56 µm. Drawn and extracted it conducts for 156.0°,
-  161.9° and 151.5°, swings 0.483, 0.511 and 0.496 V, reaches 88.2 MHz below vmid at ss and peaks at
-  1.592 V at ff (tuning bench, run outside CI).
+  V single-ended on band 15 against 0.522 V at the settle code). The last sizing widened the varactors to
+  10.45 µm and their coupling capacitors to 9.9 µm, narrowed the fixed capacitors to 9.9 µm to hold
+  band 7 near 6 GHz, and stepped the tail by 16, 32 and 56 µm. Drawn and extracted it conducted for
+  156.0°, 161.9° and 151.5°, swung 0.483, 0.511 and 0.496 V, reached 88.2 MHz below vmid at ss and
+  peaked at 1.592 V at ff (tuning bench, run outside CI).
+- **The constant-gm tail reference held the swing over the corners only through their temperatures.**
+  With the last sizing on the constant-gm current, the model bench at ss (run outside CI, extracted core
+  and bank) measured 55.5 MHz of drift between −40 and 125 °C at vmid (the drift bench gave a temperature part
+  of 16.0 MHz at ss on the V/R tail of the 1 nH core), so the lock range ran from vctrl 0.30 to
+  0.886 V, where the pump's free gain is 0.72 and 0.58 of the held gain, and the bandwidth there fell
+  to 2.91 and 2.16 MHz. The noise bench's two one-sided tail pushings at ss differed by 29.3 % with a
+  0.1 mA step and 27.6 % with 0.05 mA, past its 20 % bound, so it gave no phase noise there. The swing at ss halves from 0.490 V at
+  125 °C to 0.252 V at −40 °C (schematic), because the constant-gm current scales with 1/mobility, about
+  2.2 times over the temperature range. It rises 15 % at ss and falls 4 % at ff only because ss is hot
+  and ff cold. The varactor bias did not move this drift: a polysilicon pull-up in place of the silicided
+  one gave 63.3 against 76.1 MHz (ss, schematic), a replica of 16 or 4 µm 64.7 and 65.9 MHz, and vgv
+  72 mV higher or lower 63.6 to 77.9 MHz. The corners need about 11 % more tail current at ss and 5.5 %
+  less at ff than at tt, which no open-loop reference flat in temperature gives (the V/R current goes
+  the other way by 16 and 18 %), so class-C at ss with the device limit at ff and a flat swing over
+  temperature needs an amplitude loop on the tail, which is not built.
+- **A V/R tail on the class-C core, and a swing limiter on the tail reference (not kept).** The last sizing
+  on 64 µA of V/R current, sized for the device limit at ff, swung 0.297 V at ss with 189° of conduction,
+  and Kvco there rose to 579 MHz/V (tuning bench, extracted core and bank, run outside CI). On 100 µA of
+  V/R current the settled swing was 0.650, 0.494 and 0.784 V at tt, ss and ff. Two NMOS rectifiers on
+  the tank, AC-coupled through 60 fF with their gates held at vss and their drains on the tail reference,
+  cut that to 0.608, 0.478 and 0.532 V (settled runs on the extracted core and bank, run outside CI),
+  because their onset follows the threshold, which is lowest at ff and highest at tt. Wider rectifiers
+  (16 and 24 µm, 96 to 120 fF) failed at ff: the search either moved vb by 0.14 V/µs after six runs or
+  ended on a swing of 0.763 V. The settled-state search sets the tail gate from the reference node run
+  by run, and with the limiter in that path this step is itself a loop, which a gain above one can
+  make diverge; this was not checked further. An amplitude loop needs a
+  set point that holds over threshold and temperature and a settled-state search that treats the tail
+  gate as a searched node, and neither is built.
+- **The class-C core was reverted.** The committed core went back to the 1 nH coil and the V/R tail,
+  whose rows held in the CI run of commit d271675, and class_c_conduction and class_c_swing stay open
+  with the attempts above.
 - **First ISF kick read wrong.** The first kick came 2 ns after the run's starting kick, while the amplitude
   was still settling by 0.1 %, and its phase step was 25 % off the Fourier fit through the others. The first
   kick now comes 4 ns in, and the bench prints the fit's largest residual.
