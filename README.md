@@ -30,15 +30,16 @@ layout.
 |---|---|---|---|
 | Tuning range | 5.509 to 6.421, 5.333 to 6.287, 5.703 to 6.565 GHz | 5.85 to 6.15 GHz covered | model (tuning sweeps), extracted core and bank |
 | Top of the drawn core and bank | 6.425, 6.290, 6.568 GHz | at least 6.15 GHz | core (krivo_vco), extracted |
-| Least band overlap | 76.7, 77.4, 75.3 % | at least 25 % | model (tuning sweeps), extracted |
-| Least reach from vmid | 93.0, 89.2, 91.9 MHz | 80.5, 82.1, 78.6 MHz | model (tuning sweeps), extracted |
+| Least band overlap | 76.7, 77.5, 75.3 % | at least 25 % | model (tuning sweeps), extracted |
+| Least reach from vmid | 93.0, 89.1, 91.9 MHz | 80.5, 82.1, 78.6 MHz | model (tuning sweeps), extracted |
+| Class-C conduction and swing (project rows, open) | 191.4°, 241.0°, 167.9°; 0.270, 0.179, 0.363 V | at most 170°, at least 0.35 V | model (tuning sweeps), extracted |
 | VCO phase noise at 1 MHz | −108.9, −107.0, −109.3 dBc/Hz | at most −106 dBc/Hz | model (noise runs), extracted, estimate |
-| Loop bandwidth, over the lock range and its ends | 4.09 to 4.50, 4.35 to 5.10, 3.45 to 3.94 MHz | 3 to 5.5 MHz | model, on the pump's free gain |
+| Loop bandwidth, over the lock range and its ends | 3.64 to 4.46, 4.01 to 5.10, 3.23 to 3.91 MHz | 3 to 5.5 MHz | model, on the pump's free gain |
 | Phase margin | 63.0, 58.2, 65.8° | at least 55° | model |
 | Integrated jitter | 0.50, 0.65, 0.42 ps | at most 1.5 ps | model, estimate |
 | Lock time from cold start | 27.9, 28.4, 27.8 µs | at most 40 µs | model, behavioural loop with the RTL |
-| Monitor error | 0.098, 0.098, 0 % | at most 0.2 % | model |
-| Reference spur | −81.0, −68.4, −80.8 dBc; 10 samples at tt −64.1 to −81.7 dBc | at most −42 dBc | spur, extracted core |
+| Monitor error | 0.098, 0, 0 % | at most 0.2 % | model |
+| Reference spur | −81.2, −68.4, −80.9 dBc; 10 samples at tt −64.1 to −81.7 dBc | at most −42 dBc | spur, extracted core |
 | Lock offset | −5.1, 0.0, −1.2 ps | | spur, extracted core |
 | Duty cycle, 20 samples | 49.81 to 50.11, 49.52 to 50.25, 49.72 to 50.13 % | 47 to 53 % | buffer, schematic |
 | Lock from a 100 ps step, settle and hold | 11 and 30, 9 and 32, 12 and 29 cycles | at most 40, at least 20 | loop: whole transistor loop at tt, split runs at ss and ff |
@@ -48,10 +49,13 @@ layout.
 | Short logic bench | 0 failures in 6 checks (cold start and held_off_10mhz) | | logic_short |
 | Logic through the OpenROAD flow | setup 7.140 ns, hold 0.100 ns, 0 route violations, 0.983 mW | slack at least 0, 0 violations, at most 1 mW | flow, routed logic |
 
-The figures above come from the CI run of commit d271675 (a clean clone, empty HOME, 8 idle cores,
-38.9 minutes wall), which ended SIGNOFF PASS on both configurations with all four faults caught. `make
-setup` and `make lock` on a fresh clone of the same commit with an empty HOME took 19.7 minutes wall, with
-a loop, a spur and a pfd run beside its first 7 minutes, ended with exit 0 and drew the plot below (11 and 30 cycles, 17.8 %). The datasheet gives each bench's CPU time and the pump's free and held gain at three vctrl levels.
+The figures above come from the CI run of commit c3f7855 (a clean clone, empty HOME, 8 idle cores,
+43.5 minutes wall, 294 CPU-minutes of bench commands), which ended SIGNOFF OPEN on the whole IP, with
+every row met but the two class-C rows listed in `signoff/pending`, and SIGNOFF PASS on the drawn core
+and bank, with all four faults caught. The lock plot below is from `make lock` on commit d271675, whose
+circuits differ from the committed ones only by the pump's start-up branch, which passes at most 20 pA
+once the pump runs (11 and 30 cycles, 17.8 %). The datasheet gives
+each bench's CPU time and the pump's free and held gain at three vctrl levels.
 
 The lock transient of the transistor loop at typical (`make lock`):
 

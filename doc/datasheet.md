@@ -33,19 +33,23 @@ commit named in the README):
 | Lowest frequency | 5.509 GHz | 5.333 GHz | 5.703 GHz | at most 5.85 GHz | extracted core and bank | model (tuning sweeps) |
 | Highest frequency | 6.421 GHz | 6.287 GHz | 6.565 GHz | at least 6.15 GHz | extracted core and bank | model (tuning sweeps) |
 | Top of the drawn core and bank (core_top) | 6.425 GHz | 6.290 GHz | 6.568 GHz | at least 6.15 GHz | extracted core and bank | core |
-| Least band overlap | 76.7 % | 77.4 % | 75.3 % | at least 25 % | extracted core and bank | model (tuning sweeps) |
-| Least reach below vmid | 93.0 MHz | 89.2 MHz | 91.9 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | model (tuning sweeps) |
-| Least reach above vmid | 114.9 MHz | 121.7 MHz | 95.3 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | model (tuning sweeps) |
+| Least band overlap | 76.7 % | 77.5 % | 75.3 % | at least 25 % | extracted core and bank | model (tuning sweeps) |
+| Least reach below vmid | 93.0 MHz | 89.1 MHz | 91.9 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | model (tuning sweeps) |
+| Least reach above vmid | 114.9 MHz | 121.8 MHz | 95.3 MHz | 80.5, 82.1, 78.6 MHz | extracted core and bank | model (tuning sweeps) |
 | VCO phase noise at 1 MHz (estimate) | −108.9 dBc/Hz | −107.0 dBc/Hz | −109.3 dBc/Hz | at most −106 dBc/Hz | extracted core and bank | model (noise runs) |
-| Peak voltage across any oscillator device | | | 1.299 V | at most 1.65 V at ff (project row) | extracted core and bank | model (tuning sweeps) |
+| Peak voltage across any oscillator device, seven stress runs | | | 1.498 V | at most 1.65 V at ff (project row) | extracted core and bank | model (tuning sweeps) |
+| Conduction angle of the pair | 191.4° | 241.0° | 167.9° | at most 170° (project row, open) | extracted core and bank | model (tuning sweeps) |
+| Single-ended swing | 0.270 V | 0.179 V | 0.363 V | at least 0.35 V (project row, open) | extracted core and bank | model (tuning sweeps) |
 | vmid against vdd/2, core and bank loading it | +0.30 mV | −0.10 mV | +0.76 mV | within ±10 mV (project row) | schematic | bias |
-| Loop filter preset from en | 503 ns | 530 ns | 411 ns | at most 1,280 ns (project row) | schematic | bias |
-| Loop bandwidth, over the lock range and at both its ends | 4.09 to 4.50 MHz | 4.35 to 5.10 MHz | 3.45 to 3.94 MHz | 3 to 5.5 MHz | model | model |
+| Loop filter preset from en | 503 ns | 530 ns | 410 ns | at most 1,280 ns (project row) | schematic | bias |
+| Bias outputs settled within 1 % from en | 50.5 ns | 64.9 ns | 37.8 ns | within the 2 µs run (project row) | schematic | bias |
+| Pump current within 1 % from en | 307 ns | 370 ns | 256 ns | within the 1.28 µs close phase (project row) | schematic | pump_startup |
+| Loop bandwidth, over the lock range and at both its ends | 3.64 to 4.46 MHz | 4.01 to 5.10 MHz | 3.23 to 3.91 MHz | 3 to 5.5 MHz | model | model |
 | Phase margin, worst over the lock range | 63.0° | 58.2° | 65.8° | at least 55° | model | model |
 | Integrated jitter, 10 kHz to 90 MHz (estimate) | 0.50 ps | 0.65 ps | 0.42 ps | at most 1.5 ps (stretch 1.2 ps) | model | model |
 | Lock time from cold start | 27.9 µs | 28.4 µs | 27.8 µs | at most 40 µs | model | model |
-| Monitor error | 0.098 % | 0.098 % | 0.000 % | at most 0.2 % | model | model |
-| Reference spur | −81.0 dBc | −68.4 dBc | −80.8 dBc | at most −42 dBc (stretch −45) | extracted core, schematic pump and filter | spur |
+| Monitor error | 0.098 % | 0.000 % | 0.000 % | at most 0.2 % | model | model |
+| Reference spur | −81.2 dBc | −68.4 dBc | −80.9 dBc | at most −42 dBc (stretch −45) | extracted core, schematic pump and filter | spur |
 | Reference spur, 10 mismatch samples at tt | −64.1 to −81.7 dBc | | | at most −42 dBc | extracted core, schematic pump and filter | spur |
 | Duty cycle, 20 mismatch samples | 49.81 to 50.11 % | 49.52 to 50.25 % | 49.72 to 50.13 % | 47 to 53 % | schematic | buffer |
 | Lock from a 100 ps step, settle and hold cycles | 11, 30 | 9, 32 | 12, 29 | at most 40, at least 20 | extracted core and bank (ss, ff: fitted oscillator around transistors) | loop |
@@ -60,13 +64,13 @@ commit named in the README):
 | Logic power at 50 MHz, typical Liberty | 0.983 mW | | | at most 1 mW | routed logic | flow |
 | IP power (analog in lock and logic), goal | 14.32 mW | | | at most 30 mW | loop and flow | goal |
 
-Every figure in the table is from a clean-clone run of .ci/run on commit d271675 (empty HOME, 8
-idle cores, 38.9 minutes wall; its CPU is in the CPU section). Both configurations ended SIGNOFF PASS
-with every row met. The circuits are those of commit 61e2411, and every figure repeats the run of
-commit b682452 but the monitor error at ss (0.098 % against 0.000 %, one count of 1024). The model bench runs
-the tuning sweeps and the oscillator's noise runs and prints their figures, so the oscillator's rows
-read it. The oscillator's class-C conduction and its swing at ss stay open (class_c in
-`signoff/pending`).
+Every figure in the table is from a clean-clone run of .ci/run on commit c3f7855 (empty HOME, 8
+idle cores, 43.5 minutes wall; its CPU is in the CPU section). signoff/krivo.toml ended SIGNOFF OPEN
+with every row met but the two class-C rows, which stand in `signoff/pending` with the attempts, and
+signoff/krivo_vco.toml ended SIGNOFF PASS. The model bench runs the tuning sweeps and the oscillator's
+noise runs and prints their figures, so the oscillator's rows read it. The bandwidth is taken over the
+lock range with the pump's free gain measured at each end, which lowered the least figure at tt from
+4.09 to 3.64 MHz and at ff from 3.45 to 3.23 MHz against the run of commit d271675.
 
 The four planted faults are each caught by the row they aim at: the logic's lock on the count alone
 (tests/faults/logic_lock_ignores_wide.patch) by the short logic bench's held_off_10mhz case (1 failure),
@@ -312,36 +316,45 @@ gate-side varactor feeds are 5 kΩ. The bank's open switch nodes are held at vmi
 V/R current, like the pump. A tail reference from the constant-gm core held the swing near 0.31 V at
 every corner but bent the tuning curve at ff and cost the loop bandwidth (doc/failures.md).
 
-Tuning sweeps (`benches/tuning.py`, run inside the model bench in the CI run of commit b682452, extracted
-core and bank, divider and buffer as the tank's load, tail reference from the bias block's schematic;
-`make tuning` runs them alone and gave the same figures at tt):
+Tuning sweeps (`benches/tuning.py`, run inside the model bench in the CI run of commit c3f7855, extracted
+core and bank, divider and buffer as the tank's load, tail reference from the bias block's schematic):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lowest frequency (code 15, vctrl 0.3 V) | 5.509 GHz | 5.333 GHz | 5.703 GHz | at most 5.85 GHz |
 | Highest frequency (code 0, vctrl 0.9 V) | 6.421 GHz | 6.287 GHz | 6.565 GHz | at least 6.15 GHz |
-| Least overlap of adjacent bands | 76.7 % | 77.4 % | 75.3 % | at least 25 % |
+| Least overlap of adjacent bands | 76.7 % | 77.5 % | 75.3 % | at least 25 % |
 | Largest step between bands at vmid | 55.6 MHz | 57.6 MHz | 52.7 MHz | |
-| Least reach from vmid, down and up | 93.0 and 114.9 MHz | 89.2 and 121.7 MHz | 91.9 and 95.3 MHz | 80.5, 82.1, 78.6 MHz |
-| Kvco at vmid, found band | 413 MHz/V | 485 MHz/V | 365 MHz/V | |
+| Least reach from vmid, down and up | 93.0 and 114.9 MHz | 89.1 and 121.8 MHz | 91.9 and 95.3 MHz | 80.5, 82.1, 78.6 MHz |
+| Kvco at vmid, found band | 413 MHz/V | 487 MHz/V | 365 MHz/V | |
 | Band nearest 6 GHz at vmid | 6 | 3 | 10 | |
-| Single-ended amplitude, settled band | 0.270 V | 0.180 V | 0.363 V | at least 0.30 V at ss (pending, class_c) |
-| Conduction angle of the pair | 191° | 241° | 168° | at most 150° (pending, class_c) |
-| Current efficiency, fundamental over tail | 78.3 % | 67.9 % | 82.9 % | |
+| Single-ended amplitude, settled band | 0.270 V | 0.179 V | 0.363 V | at least 0.35 V (open, class_c_swing) |
+| Conduction angle of the pair | 191.4° | 241.0° | 167.9° | at most 170° (open, class_c_conduction) |
+| Current efficiency η, fundamental over tail | 78.3 % | 67.8 % | 82.9 % | |
+| Tank Rp at the settle code, differential | 313 Ω | 292 Ω | 329 Ω | |
+| Tail margin to saturation, least over the cycle | 72.1 mV | 4.9 mV | 113.5 mV | |
+| Pair's least drain-source voltage | 0.634 V | 0.703 V | 0.565 V | |
 | Least amplitude over every band and vctrl | 0.207 V | 0.119 V | 0.291 V | |
-| Peak across a pair device (drain to source) | 1.178 V | 1.060 V | 1.299 V | at most 1.65 V at ff |
-| Peak across a varactor, an open bank switch | 0.949, 0.830 V | 0.765, 0.729 V | 1.115, 0.929 V | at most 1.65 V |
-| Peak across any device at vctrl 0.3 or 0.9 V | 1.213 V | 1.071 V | 1.402 V | |
+| Peak across a pair device (drain to source), settle code | 1.178 V | 1.063 V | 1.299 V | |
+| Peak across a varactor, an open bank switch, settle code | 0.949, 0.441 V | 0.763, 0.298 V | 1.115, 0.583 V | |
+| Peak across any device over the seven stress runs | 1.305 V | 1.112 V | 1.498 V | at most 1.65 V at ff |
 | Core, amplifier and tail reference power | 2.79 mW | 2.21 mW | 3.52 mW | |
 
 The conduction angle is the share of the cycle in which a pair device carries more than 5 % of its peak
 current. The current efficiency is the fundamental of the differential drain current over the pair's DC
 current, 2/π (63.7 %) for a pair that switches its whole tail current and toward 100 % for narrow
-pulses. The peak voltages are over the settled run at the settle code (bank bit 3 open), and the kit
-allows 1.65 V across sg13_lv devices (SG13G2 process specification, sections 2.1 and 2.2). The pair is
-not in class-C at any corner, and the swing at ss is 0.18 V against 0.30 V. A tail reference from the
-constant-gm core gave 0.31 V at every corner but bent Kvco at ff (doc/failures.md), and 150° at the same
-average current needs 1.6 to 2 times the gate swing or the pair's width.
+pulses, and Rp is the differential fundamental voltage over that current. The stress runs are the
+settle code at vmid and both vctrl ends and bands 0 and 15 at both ends; the worst is band 0 at vctrl
+0.3 V at ff. The kit allows 1.65 V across sg13_lv devices (SG13G2 process specification, sections 2.1
+and 2.2). The pair is not in class-C at tt and ss, and the tail sits at its knee at ss.
+
+A class-C core (2 nH coil at Q 11, 96 µm pair, 264 µm tail on the constant-gm reference, 10.45 µm
+varactors, commit 56bf0ce) conducted for 156.0°, 161.9° and 151.5° and swung 0.483, 0.511 and 0.496 V on
+the extracted core and bank with 1.592 V at ff (tuning bench, run outside CI). Its reference held the
+swing over the corners only through their temperatures, and at ss the swing halved from 125 to −40 °C
+and the frequency moved 55.5 MHz, so the lock range at ss widened past the pump's free gain and the
+bandwidth at its ends fell to 2.91 and 2.16 MHz. It was reverted, and class-C with a swing that holds
+over temperature needs an amplitude loop on the tail (doc/failures.md).
 
 The top of the drawn core and bank alone (core bench of signoff/krivo_vco.toml, code 0 at vctrl 0.9 V,
 settled there, extracted, same CI run) is 6.425, 6.290 and 6.568 GHz at tt, ss and ff against at least
@@ -365,7 +378,7 @@ when hot and rises when cold, as the balance point of the tuning curve does with
 centres the curve on vmid at every corner and doubles the temperature drift.
 
 Phase noise (`benches/vco_noise.py`, estimate, run inside the model bench in the CI run of commit
-b682452, extracted core and bank; `make noise` runs it alone and gave the same figures at tt). The
+c3f7855, extracted core and bank; `make noise` runs it alone and gave the same figures at tt). The
 bench starts from the tuning sweeps' settled state, runs the calibration's search at vmid on the sweeps'
 runs, settles on the band it finds, takes the ISF from 20 charge
 kicks and each device's noise from .noise at 16 bias points of the cycle. The tail current and the
@@ -386,7 +399,7 @@ three-run searches it replaced.
 | Shares at 1 MHz: resistors, pair, tail, tank | 28, 20, 22, 13 % | 37, 25, 6, 19 % | 16, 12, 48, 8 % | |
 | Tail pushing, settled and from the ISF | 36.3, 15.5 MHz/mA | 30.2, 13.0 MHz/mA | 39.4, 15.2 MHz/mA | |
 | Varactor bias pushing, settled and fast | −383, −433 MHz/V | −446, −505 MHz/V | −335, −373 MHz/V | |
-| FoM (core, amplifier and tail reference power) | 180.0 dB | 179.1 dB | 179.4 dB | |
+| FoM (core, amplifier and tail reference power) | 180.0 dB | 179.1 dB | 179.4 dB | aim at least 183 dB at tt, not met |
 
 The resistors group holds the varactor feeds and the pair's gate resistors, and the tail group the tail
 devices, their filter and the bias block that feeds the tail reference. The FoM is
@@ -584,7 +597,7 @@ The whole IP takes 14.32 mW (the analog blocks in lock and the routed logic), ag
 
 ## CPU
 
-CPU and wall time of each bench run in the clean-clone run of .ci/run on commit d271675 (empty HOME,
+CPU and wall time of each bench run in the clean-clone run of .ci/run on commit c3f7855 (empty HOME,
 8 idle cores), as .ci/run prints them (scripts/bench_times.py). Every bench simulates what it reports:
 no result is shared between benches or fault runs. signoff had as many bench runs at once as the
 machine has cores, in the rows' order, with the loop bench at normal priority and every other bench at
@@ -592,31 +605,26 @@ nice 19; the drawn core's configuration ran beside it on two runs at nice 19.
 
 | Bench | CPU tt | CPU ss | CPU ff | Wall in the run |
 |---|---|---|---|---|
-| loop (whole loop at tt, split runs at ss and ff) | 1,589 s | 983 s | 1,312 s | 20.0, 15.4, 21.0 min |
-| model (tuning sweeps, noise runs, blocks, drift, ends, cold start) | 1,879 s | 1,674 s | 2,045 s | 24.8, 24.9, 28.7 min |
-| spur | 99 s | 261 s | 443 s | 4.2, 9.5, 17.0 min |
-| spur, 10 mismatch samples at tt | 113 to 175 s each | | | 2.8 to 6.6 min each |
-| logic | 640 s | | | 6.9 min |
-| logic_short | 443 s | | | 5.2 min |
-| loop_gain | 432 s | | | 6.1 min |
-| flow (no corners) | 266 s | | | 3.3 min |
-| pfd | 104 s | 100 s | 101 s | 1.9 min each |
-| bias | 7 s | 8 s | 7 s | 0.2 min and less |
+| loop (whole loop at tt, split runs at ss and ff) | 1,783 s | 1,036 s | 1,439 s | 23.5, 16.6, 23.6 min |
+| model (tuning sweeps with seven stress runs, noise runs, blocks, drift, both ends' free lock runs, cold start) | 2,524 s | 2,163 s | 2,589 s | 30.5, 30.5, 35.2 min |
+| spur | 113 s | 285 s | 497 s | 5.0, 10.5, 19.9 min |
+| spur, 10 mismatch samples at tt | 125 to 244 s each | | | 3.2 to 10.9 min each |
+| logic | 548 s | | | 6.3 min |
+| logic_short | 374 s | | | 4.7 min |
+| loop_gain | 371 s | | | 5.7 min |
+| flow (no corners) | 234 s | | | 3.3 min |
+| pfd | 96 s | 91 s | 101 s | 2.0, 1.9, 2.1 min |
+| bias | 7 s | 6 s | 6 s | 0.1 min |
+| pump_startup | 3 s | 3 s | 3 s | 0.1 min |
 | reset | under 1 s | | | |
-| core (krivo_vco, at nice 19 beside the whole IP) | 174 s | 251 s | 272 s | 6.7, 9.7, 11.1 min |
-| Fault reruns: loop_gain, logic_short, pfd at tt, ss, ff | 403 s, 418 s, 83, 77, 67 s | | | 5.6, 4.9, 1.4 min and less |
+| core (krivo_vco, at nice 19 beside the whole IP) | 187 s | 272 s | 304 s | 7.5, 10.6, 13.2 min |
+| Fault reruns: loop_gain, logic_short, pfd at tt, ss, ff | 363 s, 366 s, 61, 61, 63 s | | | 5.0, 4.3, 1.1 min and less |
 
 The buffer deck's 60 mismatch runs are not in the table, since a deck prints no CPU figure. The run
-took 38.9 minutes wall (2,335 s): about 1 minute of set-up, tests and layout, 32.8 minutes of bench
-runs (1,967 s) and 5.7 minutes of fault reruns (339 s), with 259 CPU-minutes of bench commands, and it
-ended SIGNOFF PASS on both configurations with every row met and all four faults caught. The model
-bench at ff is the longest chain (28.7 minutes); the whole loop at tt took 20.0 minutes: settling 2.6,
-band search 0.3, soak 2.5, open-loop preset 1.3 and the closed loop 13.4. Inside the model bench at ff
-(CPU-s by folder, NAME.cpu): the tuning sweeps 796 s, the noise runs 627 s, drift 226 s, the free lock,
-offset and block runs 205 s, the ends 50 s, the cold start 46 s and loop_noise 45 s.
-
-The clean-clone run of commit 9f54325, whose benches commit d271675 leaves as they were, took 84
-minutes on another machine, where each bench took 1.6 to 2.6 times the CPU-s of this run (the model
-bench at tt 4,457 against 1,879, the logic bench 1,048 against 640); the runs of commits b682452 and
-738e039 took 95 and 93.5 minutes. On this machine 8 and 16 copies of one settle deck run at once took
-33.3 and 32.6 CPU-s each against 30.8 s alone, so running more simulations than cores cost little CPU here.
+took 43.5 minutes wall (2,608 s), with 294 CPU-minutes of bench commands, and ended SIGNOFF OPEN on the
+whole IP (the two class-C rows) and SIGNOFF PASS on the drawn core, with all four faults caught. The
+model bench at ff is the longest chain (35.2 minutes). Its CPU rose from 1,674 to 2,045 s a corner in
+the run of commit d271675 to 2,163 to 2,589 s, for the free lock runs at both ends of the lock range and
+the stress runs. A first clean-clone run of commit eff04ea, whose benches are the same, took 49 minutes
+and 342 CPU-minutes and ended SIGNOFF FAIL only because the class-C rows were listed in
+`signoff/pending` under keys that signoff does not read as rows.
