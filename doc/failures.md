@@ -574,3 +574,8 @@ The swaps that locked at once, all at tt with `benches/loop.py --behavioural ...
   alone, so the 1.4 to 1.7 times seen before came from the machine, not from running more simulations
   than cores, and no bound on the simulations at once was built. The aim of 50 minutes holds on that
   machine; a machine two and a half times slower would not hold it.
+- **Open rows listed under keys that signoff does not read.** The clean-clone run of commit eff04ea
+  (49 minutes, 342 CPU-minutes) ended SIGNOFF FAIL on the two class-C rows alone, because
+  `signoff/pending` listed them under their bare names, which signoff takes as the project's own keys.
+  Under krivo:spec:class_c_conduction and krivo:spec:class_c_swing the run of commit c3f7855 ended
+  SIGNOFF OPEN in 43.5 minutes and 294 CPU-minutes.
