@@ -9,13 +9,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from krivo import measure, spice, spur  # noqa: E402
+from charge_pump import EDGE, IREF, NOMINAL_CODE  # noqa: E402  the pump as the charge-pump bench drives it
 
-IREF = 20e-6
-NOMINAL_CODE = 4
 UNIT = 88e-6
 EN_RISE = 20e-9
-EDGE = 30e-12
 STEP = 1e-9
 SETTLED = 0.01
 CORNERS = ["tt", "ss", "ff", "ss_cold", "ff_hot_low"]

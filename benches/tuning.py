@@ -255,7 +255,7 @@ def stress(header, netlist, defined, folder, state, vmid):
         "peak_device_vctrl_v": runs[worst][1],
         "device_margin_v": DEVICE_MAX_V - largest[worst],
         "bank_open_mask": sum(1 << k for k in open_bits(SETTLE_CODE)),
-        "peak_device_ends_v": max(largest[1:1 + len(ENDS)]),
+        "peak_device_ends_v": max(value for (code, v), value in zip(runs[1:], largest[1:]) if code == SETTLE_CODE),
     }
 
 

@@ -325,10 +325,6 @@ def lock_points(fit, band, vmid, reach, points=25):
     return [(float(v), fit.kvco(band, v)) for v in np.linspace(low, high, points)]
 
 
-def kvco_range(fit, band, vmid, reach, points=25):
-    return [kvco for _, kvco in lock_points(fit, band, vmid, reach, points)]
-
-
 # PUMP GAIN OVER VCTRL
 
 def gain_at(vctrl, points):

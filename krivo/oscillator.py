@@ -76,8 +76,8 @@ def secant(points, low, high, amplitudes=None):
     Once the drift has changed sign, the newest point of each sign is used (false position), because
     the drift of a class-C core bends sharply where its amplitude collapses and a plain secant through
     two points on one side can overshoot far past the root. With amplitudes, one a point, a point
-    whose tank amplitude is more than AMPLITUDE_MATCH away from the newest point's is left out while
-    two others remain.
+    whose tank amplitude is more than AMPLITUDE_MATCH away from the newest point's is left out, unless
+    no earlier point matches.
     """
     x1, y1 = points[-1]
     earlier = list(points[:-1])

@@ -228,7 +228,6 @@ def test_lock_points_carry_their_vctrl():
     low, high = model.lock_range(fit, 7, 0.6, 56e6)
     assert [v for v, _ in points] == pytest.approx(list(np.linspace(low, high, 5)), abs=1e-12)
     assert [kvco for _, kvco in points] == pytest.approx([fit.kvco(7, v) for v, _ in points], rel=1e-12)
-    assert model.kvco_range(fit, 7, 0.6, 56e6, 5) == [kvco for _, kvco in points]
 
 
 # PUMP GAIN OVER VCTRL
